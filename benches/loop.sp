@@ -1,0 +1,93 @@
+loop gain of lcosc, loop broken at the tank pins
+* ----------------------------------------------------------------------------
+* loop.sp  differential loop gain T = -Y_core/Y_ext at the pins
+* ----------------------------------------------------------------------------
+* A series voltage source and a shunt current source sit between each core pin
+* and the fixture, driven in antiphase on TP and TN. With the current sources
+* idle, T = v_ext/v_core. With the voltage sources idle, the same T follows
+* from the split of the injected current, T = -i_core/i_ext, which is printed
+* as ah0_i for comparison.
+
+.include fixture.sp
+.param vdd=1.2
+
+vboard  bvdd  0     {vdd}
+xdut    tpc   tnc   ibias vdd vss lcosc
+xfix    tpx   tnx   ibias vdd vss bvdd fixture
+
+* injection at the cell boundary
+vinjp   tpx   tpc   dc 0 ac 0.5
+vinjn   tnx   tnc   dc 0 ac 0.5 180
+iinjp   0     tpc   dc 0 ac 0
+iinjn   0     tnc   dc 0 ac 0
+
+.control
+op
+let tail_a   = v(xdut.sa)
+let tail_b   = v(xdut.sb)
+let vtail_mv = 1000*tail_a
+if tail_b < tail_a
+  let vtail_mv = 1000*tail_b
+end
+print vtail_mv
+
+* voltage injection
+ac dec 1000 0.1G 30G
+let tv   = (v(tpx)-v(tnx))/(v(tpc)-v(tnc))
+let tvr  = real(tv)
+let tvi  = imag(tv)
+let freq = real(frequency)
+
+* current injection
+alter vinjp acmag=0
+alter vinjn acmag=0
+alter iinjp acmag=0.5
+alter iinjn acmag=0.5
+alter iinjn acphase=180
+ac dec 1000 0.1G 30G
+let iext = i(vinjp)-i(vinjn)
+let ti   = -(iext+1)/(-iext)
+let tir  = real(ti)
+
+* zero-phase crossings of T with positive real part
+let points = length(ac1.freq)
+let best   = 1e30
+let ah_bw  = 0
+let k      = 1
+while k < points
+  let lower = ac1.tvi[k-1]
+  let upper = ac1.tvi[k]
+  if lower*upper <= 0
+    if lower <> upper
+      let share = lower/(lower-upper)
+      let fx    = ac1.freq[k-1] + share*(ac1.freq[k]-ac1.freq[k-1])
+      let rx    = ac1.tvr[k-1] + share*(ac1.tvr[k]-ac1.tvr[k-1])
+      let rix   = tir[k-1] + share*(tir[k]-tir[k-1])
+      if rx > 0
+        let away = abs(fx-1e9)
+        if away < best
+          let best   = away
+          let f0_ghz = fx/1e9
+          let ah0    = rx
+          let ah0_i  = rix
+        end
+        if fx >= 2e9
+          if rx > ah_bw
+            let ah_bw = rx
+          end
+        end
+      end
+    end
+  end
+  let k = k + 1
+end
+
+if best < 1e30
+  print f0_ghz
+  print ah0
+  print ah0_i
+end
+print ah_bw
+.endc
+
+.end
