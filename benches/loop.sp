@@ -53,6 +53,7 @@ let tir  = real(ti)
 let points = length(ac1.freq)
 let best   = 1e30
 let ah_bw  = 0
+let f_bw_ghz = 0
 let k      = 1
 while k < points
   let lower = ac1.tvi[k-1]
@@ -73,7 +74,8 @@ while k < points
         end
         if fx >= 2e9
           if rx > ah_bw
-            let ah_bw = rx
+            let ah_bw    = rx
+            let f_bw_ghz = fx/1e9
           end
         end
       end
@@ -88,6 +90,7 @@ if best < 1e30
   print ah0_i
 end
 print ah_bw
+print f_bw_ghz
 .endc
 
 .end

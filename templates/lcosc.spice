@@ -44,8 +44,15 @@ XC1   GA  GB  cap_cmim w=@c1_w@u l=@c1_l@u
 XCC1  NGA GA  cap_cmim w=@cc_w@u l=@cc_l@u
 XCC2  NGB GB  cap_cmim w=@cc_w@u l=@cc_l@u
 
-* damped supply decoupling
-XCD   VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u
+* damped supply decoupling, eight units because one cap_cmim stops at 30 um
+XCD1  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u
+XCD2  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u
+XCD3  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u
+XCD4  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u
+XCD5  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u
+XCD6  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u
+XCD7  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u
+XCD8  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u
 XRD   DM  VSS VSS rppd w=@rd_w@u l=@rd_l@u b=0
 
 .ends lcosc

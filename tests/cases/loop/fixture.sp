@@ -1,0 +1,20 @@
+* ----------------------------------------------------------------------------
+* fixture.sp  plain tanks in series, stand-in for the loop bench tests
+* ----------------------------------------------------------------------------
+* Three parallel tanks in series between the pins. Each resonates at its own
+* frequency with its own resistance, set by the test with .param lines. The
+* impedance at each resonance is close to that tank's resistance.
+
+.subckt fixture tp tn ibias vdd vss bvdd
+l1      tp     n1     5n
+c1      tp     n1     5p
+r1      tp     n1     {r1}
+l2      n1     n2     {l2}
+c2      n1     n2     {c2}
+r2      n1     n2     {r2}
+l3      n2     tn     {l3}
+c3      n2     tn     {c3}
+r3      n2     tn     {r3}
+vground vss    0      0
+rsupply bvdd   vdd    1
+.ends fixture
