@@ -1,0 +1,29 @@
+# ----------------------------------------------------------------------------
+# Makefile  build and test of the kiltank oscillator cores
+# ----------------------------------------------------------------------------
+SPEC    ?= specs/osc1.tcl
+CONFIG  ?= signoff/lcosc.toml
+
+.PHONY: all netlist test unit signoff bias clean
+
+# netlist and layout of the chapter's oscillator
+all:
+	bin/kiltank size $(SPEC)
+
+netlist:
+	bin/kiltank size $(SPEC) --no-layout
+
+unit:
+	tclsh tests/all.tcl
+
+signoff: all
+	signoff run $(CONFIG)
+
+test: unit signoff
+
+clean:
+	rm -rf build
+
+# schematic operating points at every corner
+bias: netlist
+	for corner in tt ss_hot ss_cold ff_cold ff_hot; do tclsh tools/bias_op.tcl $$corner || exit 1; done

@@ -1,0 +1,16 @@
+# ----------------------------------------------------------------------------
+# tools.test  own characterisation scripts on bad input
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set bias_op [file join $root tools bias_op.tcl]
+
+test bias-1 {an unknown corner fails} -body {
+    exec tclsh $bias_op nocorner
+} -returnCodes error -match glob -result {*no corner nocorner*}
+
+test bias-2 {a missing corner argument fails} -body {
+    exec tclsh $bias_op
+} -returnCodes error -match glob -result {*usage*}
+
+cleanupTests
