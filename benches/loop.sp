@@ -6,7 +6,9 @@ loop gain of lcosc, loop broken at the tank pins
 * and the fixture, driven in antiphase on TP and TN. With the current sources
 * idle, T = v_ext/v_core. With the voltage sources idle, the same T follows
 * from the split of the injected current, T = -i_core/i_ext, which is printed
-* as ah0_i for comparison.
+* as ah0_i for comparison. gneg_ms and gext_ms split T at the wanted mode into
+* the core's net negative conductance and the fixture's conductance, both
+* differential.
 
 .include fixture.sp
 .param vdd=1.2
@@ -37,6 +39,8 @@ let tv   = (v(tpx)-v(tnx))/(v(tpc)-v(tnc))
 let tvr  = real(tv)
 let tvi  = imag(tv)
 let freq = real(frequency)
+let gneg = -1000*real(i(vinjp)/(v(tpc)-v(tnc)))
+let gext = -1000*real(i(vinjp)/(v(tpx)-v(tnx)))
 
 * current injection
 alter vinjp acmag=0
@@ -64,6 +68,8 @@ while k < points
       let fx    = ac1.freq[k-1] + share*(ac1.freq[k]-ac1.freq[k-1])
       let rx    = ac1.tvr[k-1] + share*(ac1.tvr[k]-ac1.tvr[k-1])
       let rix   = tir[k-1] + share*(tir[k]-tir[k-1])
+      let gnx   = ac1.gneg[k-1] + share*(ac1.gneg[k]-ac1.gneg[k-1])
+      let gex   = ac1.gext[k-1] + share*(ac1.gext[k]-ac1.gext[k-1])
       if rx > 0
         let away = abs(fx-1e9)
         if away < best
@@ -71,6 +77,8 @@ while k < points
           let f0_ghz = fx/1e9
           let ah0    = rx
           let ah0_i  = rix
+          let gneg_ms = gnx
+          let gext_ms = gex
         end
         if fx >= 2e9
           if rx > ah_bw
@@ -88,6 +96,8 @@ if best < 1e30
   print f0_ghz
   print ah0
   print ah0_i
+  print gneg_ms
+  print gext_ms
 end
 print ah_bw
 print f_bw_ghz

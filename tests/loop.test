@@ -64,6 +64,12 @@ test loop-1 {T equals gn Rp exactly at the tank resonance} -body {
          [near [dict get $figures ah0_i] [dict get $figures ah0] 0.001]
 } -result {1 1 1}
 
+test loop-1b {T splits into the core and fixture conductances} -body {
+    set figures [run_loop [one_tank 2.5m 800]]
+    list [near [dict get $figures gneg_ms] 2.5 0.001] \
+         [near [dict get $figures gext_ms] 1.25 0.005]
+} -result {1 1}
+
 test loop-2 {T scales with the core conductance} -body {
     set figures [run_loop [one_tank 1.5m 800]]
     near [dict get $figures ah0] 1.2 0.005
