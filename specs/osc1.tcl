@@ -54,5 +54,5 @@ c1_w        8
 c1_l        8
 cc_w        20
 cc_l        20
-cd_w  25
-cd_l  25
+cd_w        25
+cd_l        25

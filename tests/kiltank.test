@@ -16,6 +16,31 @@ proc kiltank {args} {
     return [list $code [string trim $output] [llength $written]]
 }
 
+# osc1 with one line changed or deleted, written to a scratch folder
+set edits [dict create]
+foreach line [split [read_file [file join $cases spec_edits.tcl]] \n] {
+    if {[string trim $line] eq {} || [string index $line 0] eq "#"} continue
+    dict set edits [lindex $line 0] [lrange $line 1 end]
+}
+set variants [scratch]
+
+proc variant {name} {
+    global root edits variants
+    set edit [dict get $edits $name]
+    set key [lindex $edit 0]
+    set lines {}
+    foreach line [split [read_file [file join $root specs osc1.tcl]] \n] {
+        if {[lindex $line 0] eq $key && [string index $line 0] ne "#"} {
+            if {[llength $edit] == 1} continue
+            set line [format "%-11s %s" $key [lindex $edit 1]]
+        }
+        lappend lines $line
+    }
+    set path [file join $variants $name.tcl]
+    write_file $path [join $lines \n]
+    return $path
+}
+
 # ---------------------------------------------------------------- good input
 test size-1 {osc1 fills the template completely} -body {
     set build [scratch]
@@ -38,31 +63,36 @@ test bad-1 {missing specification file} -body {
 } -match glob -result {1 {kiltank: *no_such_spec.tcl: no such specification file} 0}
 
 test bad-2 {specification without a key} -body {
-    kiltank [file join $cases missing_key.tcl]
+    kiltank [variant missing_key]
 } -match glob -result {1 {kiltank: *missing_key.tcl: key tank_rp is missing} 0}
 
 test bad-3 {specification without a device size} -body {
-    kiltank [file join $cases missing_device.tcl]
+    kiltank [variant missing_device]
 } -match glob -result {1 {kiltank: *missing_device.tcl: key c1_w is missing} 0}
 
 test bad-4 {value with a unit glued on} -body {
-    kiltank [file join $cases non_numeric.tcl]
+    kiltank [variant non_numeric]
 } -match glob -result {1 {kiltank: *non_numeric.tcl: key mt_l is not a number: 0.5u} 0}
 
 test bad-5 {unknown kit} -body {
-    kiltank [file join $cases nokit.tcl]
+    kiltank [variant nokit]
 } -match glob -result {1 {kiltank: *nokit.tcl: key kit names an unknown kit: nokit} 0}
 
 test bad-6 {line of three words} -body {
-    kiltank [file join $cases garbled.tcl]
+    kiltank [variant garbled]
 } -match glob -result {1 {kiltank: *garbled.tcl: line * is not a key and one value: rb_l        1.46 um} 0}
 
 test bad-7 {negative size} -body {
-    kiltank [file join $cases negative.tcl]
+    kiltank [variant negative]
 } -match glob -result {1 {kiltank: *negative.tcl: key ree_w must be positive: -2} 0}
+
+test bad-9 {zero size, just past the positive limit} -body {
+    kiltank [variant zero]
+} -match glob -result {1 {kiltank: *zero.tcl: key ree_l must be positive: 0} 0}
 
 test bad-8 {no specification named} -body {
     kiltank
 } -match glob -result {2 {usage: kiltank size SPEC*} 0}
 
+file delete -force $variants
 cleanupTests
