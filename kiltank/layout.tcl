@@ -10,12 +10,22 @@ proc kiltank::layout::generate {folder root} {
     set rcfile [file join $::env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
     set generator [file join $root magic lcosc.tcl]
     set ::env(KILTANK_BUILD) $folder
-    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $generator </dev/null} output]} {
+    if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $generator </dev/null 2>@1} output]} {
         error "magic failed: [lindex [split [string trim $output] \n] end]"
     }
     foreach suffix {mag gds} {
         if {![file isfile [file join $folder lcosc.$suffix]]} {
             error "magic wrote no lcosc.$suffix in $folder"
         }
+    }
+
+    # Magic writes rppd bodies without their EXTBlock
+    set python python3
+    if {[info exists ::env(PYTHON_EXE)]} {
+        set python $::env(PYTHON_EXE)
+    }
+    set tool [file join $root tools add_extblock.py]
+    if {[catch {exec $python $tool [file join $folder lcosc.gds] 2>@1} output]} {
+        error "add_extblock failed: [lindex [split [string trim $output] \n] end]"
     }
 }
