@@ -1,0 +1,107 @@
+# ----------------------------------------------------------------------------
+# layout.test  Magic generator and EXTBlock marking
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
+set extblock [file join $root tools add_extblock.py]
+
+# runs a klayout.db script and returns what it prints
+proc klayout_db {script} {
+    global python
+    exec $python -c "import klayout.db as db\n$script"
+}
+
+# a GDS with one rppd-like body: poly, PolyRes, pSD and SalBlock, 2 um x 10 um
+proc resistor_gds {path {salblock 1}} {
+    set blocking [expr {$salblock ? "top.shapes(layout.layer(28, 0)).insert(body)" : "pass"}]
+    klayout_db "
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell('r')
+body = db.Box(0, 0, 2000, 10000)
+for pair in ((5, 0), (128, 0), (14, 0)):
+    top.shapes(layout.layer(*pair)).insert(body)
+$blocking
+layout.write('$path')"
+}
+
+# EXTBlock shapes of a GDS as count and bounding box
+proc extblocks {path} {
+    klayout_db "
+layout = db.Layout()
+layout.read('$path')
+top = layout.top_cells()\[0\]
+index = layout.find_layer(111, 0)
+region = db.Region() if index is None else db.Region(top.begin_shapes_rec(index)).merged()
+box = region.bbox()
+print(region.count(), box.left, box.bottom, box.right, box.top)"
+}
+
+# ---------------------------------------------------------------- EXTBlock
+test extblock-1 {an rppd body gets EXTBlock 0.18 um around it} -body {
+    set folder [scratch]
+    set gds [file join $folder r.gds]
+    resistor_gds $gds
+    exec $python $extblock $gds
+    set result [extblocks $gds]
+    file delete -force $folder
+    set result
+} -result {1 -180 -180 2180 10180}
+
+test extblock-2 {a second run adds nothing} -body {
+    set folder [scratch]
+    set gds [file join $folder r.gds]
+    resistor_gds $gds
+    exec $python $extblock $gds
+    set output [exec $python $extblock $gds]
+    file delete -force $folder
+    set output
+} -match glob -result {add_extblock: 0 EXTBlock shapes added*}
+
+test extblock-3 {silicided poly is no rppd body} -body {
+    set folder [scratch]
+    set gds [file join $folder r.gds]
+    resistor_gds $gds 0
+    exec $python $extblock $gds
+    set result [extblocks $gds]
+    file delete -force $folder
+    lindex $result 0
+} -result 0
+
+test extblock-4 {a missing GDS fails} -body {
+    exec $python $extblock [file join [scratch] none.gds]
+} -returnCodes error -match glob -result {*}
+
+# ---------------------------------------------------------------- generator
+test generator-1 {osc1 gives a GDS with every net labelled and seven EXTBlocks} -body {
+    set build [scratch]
+    exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --build $build
+    set gds [file join $build lcosc lcosc.gds]
+    set labels [klayout_db "
+layout = db.Layout()
+layout.read('$gds')
+top = layout.top_cells()\[0\]
+names = set()
+for index in layout.layer_indexes():
+    for shape in top.shapes(index).each():
+        if shape.is_text():
+            names.add(shape.text.string)
+print(top.name, ' '.join(sorted(names)))"]
+    set blocks [lindex [extblocks $gds] 0]
+    file delete -force $build
+    list $labels $blocks
+} -result {{lcosc DM GA GB IBIAS NGA NGB SA SB TN TP VDD VM VSS} 7}
+
+test generator-2 {Magic without a sizing file fails} -body {
+    set build [scratch]
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set env(KILTANK_BUILD) $build
+    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $root magic lcosc.tcl] < /dev/null 2>@1}]
+    unset env(KILTANK_BUILD)
+    set written [glob -nocomplain -directory $build *.gds]
+    file delete -force $build
+    list $status $written
+} -result {1 {}}
+
+cleanupTests
