@@ -213,3 +213,38 @@ cancels only 1/AH0 of the core's, while the growing oscillation must cancel
 all of it. As the swing limits, the frequency rises again (0.96 GHz at
 110 ns), so the transient osc bench, not f0_ghz of the loop bench, is the
 figure for osc_freq.
+
+## 10 After Extraction
+
+The core as drawn by magic/lcosc.tcl measures 112.8 um by 84.9 um
+(9580 um2) and carries 342 fF of wiring capacitance, 52 fF of it on TP and
+51 fF on TN. The loop bench on the extracted core
+(`signoff sim signoff/lcosc.toml loop --samples 0`, the same figures as
+`signoff run signoff/lcosc.toml`) gave the following figures.
+
+| corner  | vtail_mv | f0_ghz  | ah0   | gneg_ms | gext_ms | ah_bw | f_bw_ghz |
+|---------|----------|---------|-------|---------|---------|-------|----------|
+| tt      | 295.7    | 0.9749  | 2.275 | 2.360   | 1.037   | 0     |          |
+| ss_hot  | 353.4    | 0.9684  | 1.816 | 1.823   | 1.004   | 0     |          |
+| ss_cold | 306.6    | 0.9728  | 2.338 | 2.399   | 1.026   | 0     |          |
+| ff_cold | 251.1    | 0.9794  | 2.680 | 2.846   | 1.062   | 0.520 | 2.23     |
+| ff_hot  | 307.5    | 0.9765  | 2.164 | 2.267   | 1.046   | 0.408 | 2.07     |
+
+Every loop row is met. loop_gain is lowest at ss_hot with 1.816, 0.9% above
+its limit, because the wiring capacitance lowers the filter pole further. Over
+30 mismatch samples at tt, ah0 lies between 2.127 and 2.432 and f0_ghz between
+0.9738 and 0.9756 (mc_loop_gain and mc_freq of `signoff run`).
+
+The swing and growth benches on the extracted core
+(`signoff sim signoff/lcosc.toml swing --samples 0` and the same for growth)
+gave the following figures.
+
+| corner  | swing_mv | vtail_min_mv | pin_low_mv | pin_high_mv | idd_steady_ma | ah0_growth |
+|---------|----------|--------------|------------|-------------|---------------|------------|
+| tt      | 631      | 258          | 434        | 1087        | 0.783         | 2.77       |
+| ss_hot  | 559      | 313          | 444        | 1022        | 0.791         | 2.15       |
+| ss_cold | 585      | 256          | 359        | 982         | 0.756         | 2.84       |
+| ff_cold | 655      | 220          | 461        | 1133        | 0.780         | 3.28       |
+| ff_hot  | 607      | 293          | 536        | 1145        | 0.814         | 2.55       |
+
+The growth figure again lies 18 to 22% above the loop bench at every corner.
