@@ -56,8 +56,9 @@ let a broken core pass or a good one fail, and minor otherwise.
      - serious
      - 4 nH and 1.0 ohm on each pin. Without C_1 the schematic core has
        ah_bw of 1.36 to 1.85 at 3.8 to 4.2 GHz.
-     - tests/fixture.test (bond-1), C_1-removed run (sizing notes, section 5);
-       the fault entry is pending (kiltank:faults:no_lowpass_cap)
+     - tests/fixture.test (bond-1), C_1-removed run (sizing notes, section 5),
+       fault no_lowpass_cap_gain in ``signoff run``; its spur_pins entry is
+       pending (kiltank:faults:no_lowpass_cap)
    * - R6
      - ah_bw as the largest Re T over a band reads the skirt of a resonance
        above the band.
@@ -149,3 +150,10 @@ let a broken core pass or a good one fail, and minor otherwise.
      - minor
      - Eight 25 um units in parallel, written out as eight instances.
      - templates/lcosc.spice; lvs in ``signoff run``
+   * - N5
+     - With ngspice's default of 100 DC iterations the operating point fails at
+       ff_cold once C_1 is removed, and the transient start that ngspice then
+       tries never ends, so the fault run hangs instead of failing.
+     - minor
+     - itl1 = 1000 for every simulation of the configuration.
+     - fault no_lowpass_cap_gain in ``signoff run``

@@ -116,8 +116,8 @@ by C_1 and not by the devices.
 
 The 4 nH bond wires and the pins' capacitance resonate between 2 and 4.2 GHz.
 The loop bench finds the bond-wire crossing at 2.03 GHz with ah_bw = 0.37 at
-tt. With C_1 removed (the line XC1 deleted from templates/lcosc.spice in a
-copy of the project, then `bin/kiltank size specs/osc1.tcl --no-layout` and
+tt. With C_1 removed (tests/faults/no_lowpass_cap.patch applied to a copy of
+the project, then `bin/kiltank size specs/osc1.tcl --no-layout` and
 `signoff sim signoff/lcosc.toml loop --schematic --samples 0`), the crossing
 moves to 3.8 to 4.2 GHz and ah_bw rises above 1 at every corner, as the
 following table shows.
@@ -248,3 +248,8 @@ gave the following figures.
 | ff_hot  | 607      | 293          | 536        | 1145        | 0.814         | 2.55       |
 
 The growth figure again lies 18 to 22% above the loop bench at every corner.
+
+The planted faults of the configuration are caught on the extracted core by
+`signoff run signoff/lcosc.toml`: halved_tail by loop_gain, no_lowpass_cap_gain
+by bondwire_gain (ah_bw of 1.29 to 1.91 at 3.5 to 3.9 GHz) and
+shorted_degeneration by lvs.
