@@ -251,5 +251,5 @@ The growth figure again lies 18 to 22% above the loop bench at every corner.
 
 The planted faults of the configuration are caught on the extracted core by
 `signoff run signoff/lcosc.toml`: halved_tail by loop_gain, no_lowpass_cap_gain
-by bondwire_gain (ah_bw of 1.29 to 1.91 at 3.5 to 3.9 GHz) and
+by bondwire_gain (ah_bw of 1.29 to 1.91 at 3.5 to 4.1 GHz) and
 shorted_degeneration by lvs.
