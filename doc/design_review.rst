@@ -122,13 +122,15 @@ let a broken core pass or a good one fail, and minor otherwise.
        when a line above 2 GHz exceeds it.
      - osc bench, pending (lcosc:spec:spur_pins, lcosc:faults:no_lowpass_cap_spur)
    * - N1
-     - The filter's loss at f0 is 38% larger than C_1 and the models' gate
-       capacitance predict, because gate-drain coupling driven in antiphase
-       adds about 140 fF at each gate node.
+     - The PSP models' C_gg figure is a quarter to a third of the gate
+       capacitance that an AC run measures (13.8 against 46.8 fF for a PMOS
+       unit), so a filter sized from it has its pole 40% higher than drawn
+       and AH0 comes out 16% high.
      - serious
-     - The sizing engine must take the gate-node capacitance from an AC run
-       of the devices.
-     - sizing notes, section 4; kiltank:tool:sizing, pending
+     - Gate capacitance is taken from a 1 GHz AC run of the devices, for the
+       hand calculation now and for the device tables of the sizing engine.
+     - sizing notes, section 4 (tools/bias_op.tcl with benches/gate_cap.sp);
+       the tables are pending (kiltank:tool:sizing)
    * - N2
      - The loop bench's zero-phase frequency lies 3% above the small-signal
        running frequency, because at that crossing the fixture cancels only
@@ -157,3 +159,11 @@ let a broken core pass or a good one fail, and minor otherwise.
      - minor
      - itl1 = 1000 for every simulation of the configuration.
      - fault no_lowpass_cap_gain in ``signoff run``
+   * - N6
+     - With the gate capacitance measured by AC, C_1 of 97 fF is only 58% of
+       the gate node, below the rule of three times half the device load
+       (210 fF), so process spread of the devices moves the filter pole.
+     - minor
+     - Recorded. The loop rows hold at every corner and in 30 mismatch
+       samples after extraction. The sizing engine applies the rule.
+     - sizing notes, section 5; kiltank:tool:sizing, pending

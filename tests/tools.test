@@ -13,4 +13,8 @@ test bias-2 {a missing corner argument fails} -body {
     exec tclsh $bias_op
 } -returnCodes error -match glob -result {*usage*}
 
+test bias-3 {a missing deck fails} -body {
+    exec tclsh $bias_op tt [file join $root benches no_such_deck.sp]
+} -returnCodes error -match glob -result {*no file*no_such_deck.sp*}
+
 cleanupTests

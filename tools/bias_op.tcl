@@ -2,7 +2,7 @@
 # ----------------------------------------------------------------------------
 # bias_op.tcl  schematic operating point at one corner
 # ----------------------------------------------------------------------------
-# usage: tclsh tools/bias_op.tcl CORNER   (after make netlist)
+# usage: tclsh tools/bias_op.tcl CORNER [DECK]   (after make netlist)
 
 set root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -11,8 +11,10 @@ proc fail {message} {
     exit 1
 }
 
-if {[llength $argv] != 1} { fail "usage: tclsh tools/bias_op.tcl CORNER" }
+if {[llength $argv] < 1 || [llength $argv] > 2} { fail "usage: tclsh tools/bias_op.tcl CORNER \[DECK\]" }
 set wanted [lindex $argv 0]
+set deck_path [file join $root benches bias_op.sp]
+if {[llength $argv] == 2} { set deck_path [lindex $argv 1] }
 if {![info exists env(PDK_ROOT)]} { fail "PDK_ROOT is not set" }
 set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
 
@@ -46,7 +48,7 @@ set cap [expr {[dict exists $corner cap] ? [dict get $corner cap] : "typ"}]
 # deck with the kit's corner libraries
 set folder [file join $root build bias $wanted]
 file mkdir $folder
-set deck [split [slurp [file join $root benches bias_op.sp]] \n]
+set deck [split [slurp $deck_path] \n]
 set header [list [lindex $deck 0] \
     ".lib $kit/models/cornerMOSlv.lib mos_$process" \
     ".lib $kit/models/cornerRES.lib res_$res" \

@@ -83,36 +83,43 @@ where g_mp and g_mn are the transconductances of one side (two instances),
 and G_load is the differential load of the filter, the bias resistors and
 the output conductances. The figures at tt are given in the following table.
 
-| quantity                                  | value      |
-|-------------------------------------------|------------|
-| g_mp, g_mn of one side                    | 4.96 mS, 4.90 mS |
-| G_m, with the C_C to gate divider of 0.98 | 4.28 mS    |
-| Re H_LP at 0.977 GHz (pole of section 5)  | 0.907      |
-| G_load, filter                            | 0.21 mS    |
-| G_load, bias resistors                    | 0.02 mS    |
-| G_load, output conductance                | 0.29 mS    |
-| AH0 estimated                             | 2.69       |
-| AH0 simulated (loop bench)                | 2.33       |
+| quantity                                       | value            |
+|------------------------------------------------|------------------|
+| g_mp, g_mn of one side                         | 4.96 mS, 4.90 mS |
+| gate-node capacitance (section 5)              | 335 fF           |
+| Re H_LP at 0.977 GHz, pole at 2.13 GHz         | 0.826            |
+| C_C to NMOS gate divider                       | 0.923            |
+| G_m                                            | 4.18 mS          |
+| G_load, filter                                 | 0.39 mS          |
+| G_load, bias resistors                         | 0.02 mS          |
+| G_load, output conductance                     | 0.29 mS          |
+| net negative conductance, Re H_LP G_m - G_load | 2.75 mS          |
+| AH0 estimated with 1/R_p = 1.25 mS             | 2.20             |
+| AH0 simulated (loop bench)                     | 2.33             |
 
-The estimate is 16% high. The loop bench splits the simulated figure into
-the core's net negative conductance, 2.44 mS, and the fixture's conductance
-at the pins, 1.05 mS. The hand figures for these are 3.36 mS and 1.25 mS,
-so the estimate is high on the core side by 38% and partly offset on the tank
-side. A run with R_B shorted and C_1 removed gives 3.77 mS, 6% below the
-unfiltered hand figure of 3.99 mS, so most of the error lies in the filter.
-Fitting the filter's loss gives an effective gate-node capacitance of about
-376 fF, against 234 fF from C_1 and the models' gate capacitance. The
-difference is gate-drain coupling of both pairs, which the cross-coupling
-drives in antiphase. The sizing engine must take the gate-node capacitance
-from an AC measurement of the devices, not from C_gg alone.
+The estimate is 6% low. The loop bench splits the simulated figure into the
+core's net negative conductance, 2.44 mS, and the fixture's conductance at
+the pins, 1.05 mS. The hand figure is 13% high on the core side, and R_p
+seen through the bond wires is 19% higher than the tank's own, so the two
+errors partly cancel. A run with R_B shorted and C_1 removed gives 3.77 mS,
+6% below the unfiltered hand figure of 3.99 mS, so the filter holds most of
+the remaining error.
+
+Note that the models' own C_gg figure must not be used for the filter. At
+the tt operating point it reads 13.8 fF for a PMOS unit and 6.2 fF for an
+NMOS unit, while a 1 GHz AC run of the same units gives 46.8 fF and 25.1 fF
+(`tclsh tools/bias_op.tcl tt benches/gate_cap.sp`). An estimate built on the
+models' figure puts the pole at 3.0 GHz and AH0 at 2.69, 16% high.
 
 ## 5 Low-Pass Filter and Bond-Wire Mode
 
-Each gate node carries 2 C_1 to the differential ground, the PMOS gates and
-the NMOS gates through C_C, 234 fF counted and about 376 fF effective. With
-R_B = 224 ohm the pole lies at 3.0 GHz counted and 1.9 GHz effective. C_1 is
-2.4 times the counted device load at the node (40 fF), so the filter is set
-by C_1 and not by the devices.
+Each gate node carries 2 C_1 (195 fF) to the differential ground, the two
+PMOS gates (94 fF) and the two NMOS gates through C_C (46 fF), 335 fF in all.
+With R_B = 224 ohm the pole lies at 2.13 GHz. 2 C_1 is 1.4 times the device
+load at the node (140 fF) and 58% of the node, so C_1 sets the filter by a
+small margin only. C_1 of 97 fF is below three times half the device load
+(210 fF), the rule the sizing engine applies, and the engine is expected to
+enlarge it.
 
 The 4 nH bond wires and the pins' capacitance resonate between 2 and 4.2 GHz.
 The loop bench finds the bond-wire crossing at 2.03 GHz with ah_bw = 0.37 at
