@@ -129,7 +129,7 @@ let a broken core pass or a good one fail, and minor otherwise.
      - serious
      - Gate capacitance is taken from a 1 GHz AC run of the devices, for the
        hand calculation now and for the device tables of the sizing engine.
-     - sizing notes, section 4 (tools/bias_op.tcl with benches/gate_cap.sp);
+     - sizing notes, section 4 (tools/bias_op.tcl with tools/gate_cap.sp);
        the tables are pending (kiltank:tool:sizing)
    * - N2
      - The loop bench's zero-phase frequency lies 3% above the small-signal

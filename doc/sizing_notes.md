@@ -108,7 +108,7 @@ the remaining error.
 Note that the models' own C_gg figure must not be used for the filter. At
 the tt operating point it reads 13.8 fF for a PMOS unit and 6.2 fF for an
 NMOS unit, while a 1 GHz AC run of the same units gives 46.8 fF and 25.1 fF
-(`tclsh tools/bias_op.tcl tt benches/gate_cap.sp`). An estimate built on the
+(`tclsh tools/bias_op.tcl tt tools/gate_cap.sp`). An estimate built on the
 models' figure puts the pole at 3.0 GHz and AH0 at 2.69, 16% high.
 
 ## 5 Low-Pass Filter and Bond-Wire Mode
