@@ -33,6 +33,10 @@ if tail_b < tail_a
 end
 print vtail_mv
 
+* the core's own supply current, less the fixture's 20 uA reference
+let itail_ma = -1000*i(vboard) - 0.020
+print itail_ma
+
 * voltage injection
 ac dec 1000 0.1G 30G
 let tv   = (v(tpx)-v(tnx))/(v(tpc)-v(tnc))
