@@ -4,7 +4,7 @@
 SPEC    ?= specs/osc1.tcl
 CONFIG  ?= signoff/lcosc.toml
 
-.PHONY: all netlist test unit signoff bias clean
+.PHONY: all netlist test unit signoff bias tables clean
 
 # netlist and layout of the chapter's oscillator
 all:
@@ -27,3 +27,7 @@ clean:
 # schematic operating points at every corner
 bias: netlist
 	for corner in tt ss_hot ss_cold ff_cold ff_hot; do tclsh tools/bias_op.tcl $$corner || exit 1; done
+
+# gm/id tables of the low-voltage MOSFETs
+tables:
+	tclsh tools/tables.tcl

@@ -122,15 +122,15 @@ let a broken core pass or a good one fail, and minor otherwise.
        when a line above 2 GHz exceeds it.
      - osc bench, pending (lcosc:spec:spur_pins, lcosc:faults:no_lowpass_cap_spur)
    * - N1
-     - The PSP models' C_gg figure is a quarter to a third of the gate
-       capacitance that an AC run measures (13.8 against 46.8 fF for a PMOS
-       unit), so a filter sized from it has its pole 40% higher than drawn
+     - The PSP models report the gate overlaps apart from cgg, so cgg alone is
+       a quarter to a third of the gate capacitance (13.8 against 46.8 fF for
+       a PMOS unit). A filter sized from it has its pole 40% higher than drawn
        and AH0 comes out 16% high.
      - serious
-     - Gate capacitance is taken from a 1 GHz AC run of the devices, for the
-       hand calculation now and for the device tables of the sizing engine.
+     - Gate capacitance is cgg + cgsol + cgdol, checked against a 1 GHz AC
+       run, in the hand calculation and in the device tables.
      - sizing notes, section 4 (tools/bias_op.tcl with tools/gate_cap.sp);
-       the tables are pending (kiltank:tool:sizing)
+       tests/devices.test (parse-1)
    * - N2
      - The loop bench's zero-phase frequency lies 3% above the small-signal
        running frequency, because at that crossing the fixture cancels only

@@ -2,9 +2,10 @@ gate capacitance of the pair units at the tt operating point
 * ----------------------------------------------------------------------------
 * gate_cap.sp  gate capacitance of the pair units from a 1 GHz AC run
 * ----------------------------------------------------------------------------
-* The PSP models report a cgg of about a quarter of what an AC run measures,
-* so the filter is sized from this deck. Bias voltages are the schematic
-* operating point of the core at tt, drains and bulk held at AC ground.
+* The PSP models report the gate overlaps (cgsol, cgdol) apart from cgg, so
+* cgg alone is a quarter to a third of what an AC run measures. Bias voltages
+* are the schematic operating point of the core at tt, drains and bulk held
+* at AC ground.
 
 vdp     dp    0     -0.511
 vgp     gp    0     dc -0.511 ac 1

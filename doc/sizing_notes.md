@@ -105,11 +105,13 @@ errors partly cancel. A run with R_B shorted and C_1 removed gives 3.77 mS,
 6% below the unfiltered hand figure of 3.99 mS, so the filter holds most of
 the remaining error.
 
-Note that the models' own C_gg figure must not be used for the filter. At
-the tt operating point it reads 13.8 fF for a PMOS unit and 6.2 fF for an
-NMOS unit, while a 1 GHz AC run of the same units gives 46.8 fF and 25.1 fF
-(`tclsh tools/bias_op.tcl tt tools/gate_cap.sp`). An estimate built on the
-models' figure puts the pole at 3.0 GHz and AH0 at 2.69, 16% high.
+Note that the PSP models report the gate overlaps (cgsol and cgdol) apart
+from cgg, so cgg alone must not be used for the filter. At the tt operating
+point cgg reads 13.8 fF for a PMOS unit and 6.2 fF for an NMOS unit, while a
+1 GHz AC run of the same units gives 46.8 fF and 25.1 fF
+(`tclsh tools/bias_op.tcl tt tools/gate_cap.sp`), equal to cgg plus both
+overlaps. An estimate built on cgg alone puts the pole at 3.0 GHz and AH0 at
+2.69, 16% high. The device tables of the sizing tool hold the sum.
 
 ## 5 Low-Pass Filter and Bond-Wire Mode
 
