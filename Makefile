@@ -4,7 +4,7 @@
 SPEC    ?= specs/osc1.tcl
 CONFIG  ?= signoff/lcosc.toml
 
-.PHONY: all netlist test unit signoff bias tables clean
+.PHONY: all netlist test unit signoff bias tables agreement clean
 
 # netlist and layout of the chapter's oscillator
 all:
@@ -31,3 +31,7 @@ bias: netlist
 # gm/id tables of the low-voltage MOSFETs
 tables:
 	tclsh tools/tables.tcl
+
+# predicted AH0, tail current and swing against the last sign-off run
+agreement:
+	tclsh tools/agreement.tcl build/lcosc/sizing.tcl build/signoff/lcosc/spec/values.csv

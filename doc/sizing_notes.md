@@ -262,3 +262,35 @@ The planted faults of the configuration are caught on the extracted core by
 `signoff run signoff/lcosc.toml`: halved_tail by loop_gain, no_lowpass_cap_gain
 by bondwire_gain (ah_bw of 1.29 to 1.91 at 3.5 to 4.1 GHz) and
 shorted_degeneration by lvs.
+
+## 11 Prediction and Agreement
+
+`kiltank size` predicts the core's figures at tt from the device tables in
+data/ (`make tables`) and writes them into build/lcosc/sizing.tcl. The bias
+follows the mirror, the replica and both pairs, iterated on the tail voltage,
+and AH0 follows section 4 with the gate capacitance from the tables. The
+tables hold cgg plus both overlaps for one 5 um finger, which reads 20% above
+the AC figure for the NMOS unit and 16% above it for the PMOS unit, whose
+fingers share their diffusions. `make agreement` compares the prediction with
+the extracted core's tt figures of the last `signoff run` (build/signoff/
+lcosc/spec/values.csv, because report.json keeps only each row's worst
+corner). The tail current and swing are recorded there by the stretch rows
+tail_current and swing. The comparison gave the following figures.
+
+| figure       | predicted | extracted, tt | ratio |
+|--------------|-----------|---------------|-------|
+| AH0          | 2.034     | 2.274         | 0.894 |
+| tail current | 0.736 mA  | 0.739 mA      | 0.997 |
+| swing        | 465 mV    | 631 mV        | 0.736 |
+
+AH0 and the tail current agree within 20%. The swing does not, because
+(4/pi) I_tail R_p' loads the tank with the small-signal output conductance
+and filter loss of the core, while in the steady cycle each device is off or
+in triode for part of the period. The miss is listed as
+kiltank:tool:agreement. The drive convention of the compared AH0 is the
+loop bench's, which section 9 checked against the envelope growth rate.
+
+The sizes themselves are still those of section 1. The prediction takes
+73 ms of which nearly all is reading the tables
+(`time tclsh` of a script that calls `kiltank::sizing::predict` at five
+corners).
