@@ -45,10 +45,15 @@ proc kiltank::sizing::read_spec {path} {
 proc kiltank::sizing::check {spec path wanted} {
     variable kits
     variable words
+    variable required
 
-    foreach key [lsort -unique [concat $kiltank::sizing::required $wanted]] {
+    # specification keys must be there, device sizes may be
+    foreach key [lsort -unique [concat $required $wanted]] {
         if {![dict exists $spec $key]} {
-            error "$path: key $key is missing"
+            if {$key in $required} {
+                error "$path: key $key is missing"
+            }
+            continue
         }
         set value [dict get $spec $key]
         if {$key ni $words && ![string is double -strict $value]} {
@@ -61,10 +66,14 @@ proc kiltank::sizing::check {spec path wanted} {
     if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $spec name]]} {
         error "$path: key name is not a cell name: [dict get $spec name]"
     }
-    foreach key $wanted {
+    foreach key [lsort -unique [concat $required $wanted]] {
+        if {$key in $words || $key eq "pn_dbchz" || ![dict exists $spec $key]} continue
         if {[dict get $spec $key] <= 0} {
             error "$path: key $key must be positive: [dict get $spec $key]"
         }
+    }
+    if {[dict get $spec pn_dbchz] >= 0} {
+        error "$path: key pn_dbchz must be negative: [dict get $spec pn_dbchz]"
     }
     return $spec
 }
@@ -90,7 +99,15 @@ namespace eval kiltank::sizing {
     # reference fixture
     variable bond_l       4e-9
     variable bond_r       1.0
-    variable pad_c        96e-15
+    variable pin_c        149e-15
+    variable drain_c      0.0
+
+    # passives at the ss (wcs) and ff (bcs) corners against tt
+    variable passive_corner {
+        tt {rppd 1.0  cmim 1.0}
+        ss {rppd 1.09 cmim 1.10}
+        ff {rppd 0.91 cmim 0.90}
+    }
 }
 
 proc kiltank::sizing::rppd {w l} {
@@ -131,7 +148,7 @@ proc kiltank::sizing::device_at {type process temp l vds vsb key value} {
 proc kiltank::sizing::bias {sizing process temp} {
     set ibias [dict get $sizing ibias]
     set vdd   [dict get $sizing vdd]
-    set rt    [rppd [dict get $sizing rt_w] [dict get $sizing rt_l]]
+    set rt    [expr {[dict get $kiltank::sizing::passive_corner $process rppd]*[rppd [dict get $sizing rt_w] [dict get $sizing rt_l]]}]
 
     set mirror [device_at nmos $process $temp [dict get $sizing mr_l] 0.45 0 \
         id_w [expr {$ibias/[dict get $sizing mr_w]}]]
@@ -168,17 +185,22 @@ proc kiltank::sizing::bias {sizing process temp} {
 # ---------------------------------------------------------------- loop gain and swing
 # AH0 = R_p (Re H_LP G_m - G_load), with R_p free of core loading and G_load
 # the filter, bias resistors and output conductances, all differential.
-proc kiltank::sizing::predict {sizing {process tt} {temp 27}} {
-    set point [bias $sizing $process $temp]
+proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
+    if {$point eq {}} {
+        set point [bias $sizing $process $temp]
+    }
     dict with point {}
 
     set rp   [dict get $sizing tank_rp]
     set f0   [kiltank::resonator::f0 [dict get $sizing tank_lp] [dict get $sizing tank_cp]]
-    set ree  [rppd [dict get $sizing ree_w] [dict get $sizing ree_l]]
-    set rb   [rppd [dict get $sizing rb_w] [dict get $sizing rb_l]]
-    set rg   [rppd [dict get $sizing rg_w] [dict get $sizing rg_l]]
-    set c1   [cmim [dict get $sizing c1_w] [dict get $sizing c1_l]]
-    set cc   [cmim [dict get $sizing cc_w] [dict get $sizing cc_l]]
+    set scale [dict get $kiltank::sizing::passive_corner $process]
+    set r_scale [dict get $scale rppd]
+    set c_scale [dict get $scale cmim]
+    set ree  [expr {$r_scale*[rppd [dict get $sizing ree_w] [dict get $sizing ree_l]]}]
+    set rb   [expr {$r_scale*[rppd [dict get $sizing rb_w] [dict get $sizing rb_l]]}]
+    set rg   [expr {$r_scale*[rppd [dict get $sizing rg_w] [dict get $sizing rg_l]]}]
+    set c1   [expr {$c_scale*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]]}]
+    set cc   [expr {$c_scale*[cmim [dict get $sizing cc_w] [dict get $sizing cc_l]]}]
 
     set c_node [expr {2*$c1 + $cgg_p + [series_c $cc $cgg_n]}]
     set fp [expr {1.0/(2*acos(-1)*$rb*$c_node)}]
@@ -187,16 +209,361 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27}} {
     set divider [expr {$cc/($cc + $cgg_n)}]
 
     set g_m [expr {$gm_p/2.0 + $divider*$gm_n/(2.0 + $gm_n*$ree)}]
-    set g_filter [expr {$x*$x/(1 + $x*$x)/$rb}]
-    set g_bias [expr {$re_h/$rg}]
     set g_out [expr {$gds_p + $gds_n/(1 + $gm_n*$ree/2.0)}]
-    set g_load [expr {($g_filter + $g_bias + $g_out)/2.0}]
-    set ah0 [expr {$rp*($re_h*$g_m - $g_load)}]
+    set c_drain [expr {$kiltank::sizing::drain_c*2*([dict get $sizing mp_w] + [dict get $sizing mn_w])}]
 
-    set rp_loaded [expr {1.0/(1.0/$rp + $g_load)}]
+    # zero-phase crossing of T = -Y_core/Y_ext near the tank resonance
+    set previous {}
+    set crossing {}
+    for {set step 0} {$step <= 150} {incr step} {
+        set f [expr {$f0*(0.85 + 0.002*$step)}]
+        set sample [loop_gain $sizing $f $g_m $fp $rb $c_node $rg $g_out $c_drain]
+        if {$previous ne {} && [dict get $previous imaginary]*[dict get $sample imaginary] <= 0
+                && [dict get $sample real] > 0} {
+            set share [expr {[dict get $previous imaginary]/([dict get $previous imaginary] - [dict get $sample imaginary])}]
+            set crossing [dict create]
+            foreach key {f real g_ext g_load} {
+                dict set crossing $key [expr {[dict get $previous $key] + $share*([dict get $sample $key] - [dict get $previous $key])}]
+            }
+            break
+        }
+        set previous $sample
+    }
+    # a core that cannot start has no crossing with a positive real part
+    if {$crossing eq {}} {
+        set crossing [dict create f $f0 real 0.0 \
+            g_ext [dict get $sample g_ext] g_load [dict get $sample g_load]]
+    }
+    set ah0 [dict get $crossing real]
+    set f_loop [dict get $crossing f]
+    set x [expr {$f_loop/$fp}]
+    set re_h [expr {1.0/(1 + $x*$x)}]
+    set g_load [dict get $crossing g_load]
+
+    set rp_loaded [expr {1.0/([dict get $crossing g_ext] + $g_load)}]
     set headroom [expr {2*min([dict get $sizing vdd] - $v_pins, $v_pins - $v_tail)}]
     set swing [expr {min(4/acos(-1)*$itail*$rp_loaded, $headroom)}]
 
     return [dict create ah0 $ah0 itail $itail swing $swing fp $fp re_h $re_h c_node $c_node \
-        g_m $g_m g_load $g_load v_tail $v_tail v_pins $v_pins headroom $headroom]
+        g_m $g_m g_load $g_load g_ext [dict get $crossing g_ext] f_loop $f_loop \
+        v_tail $v_tail v_pins $v_pins headroom $headroom]
+}
+
+# Differential admittances at frequency f: the fixture seen at the pins, and
+# the core as -G_m H_LP plus its loads. Returns T = -Y_core/Y_ext and the real
+# parts that set the swing.
+proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out c_drain} {
+    variable bond_l
+    variable bond_r
+    variable pin_c
+    set omega [expr {2*acos(-1)*$f}]
+    set rp [dict get $sizing tank_rp]
+    set lp [dict get $sizing tank_lp]
+    set cp [dict get $sizing tank_cp]
+
+    # tank through both bond wires, pads and ESD at the pins
+    set tank_re [expr {1.0/$rp}]
+    set tank_im [expr {$omega*$cp - 1.0/($omega*$lp)}]
+    set magnitude [expr {$tank_re**2 + $tank_im**2}]
+    set z_re [expr {$tank_re/$magnitude + 2*$bond_r}]
+    set z_im [expr {-$tank_im/$magnitude + 2*$omega*$bond_l}]
+    set magnitude [expr {$z_re**2 + $z_im**2}]
+    set ext_re [expr {$z_re/$magnitude}]
+    set ext_im [expr {-$z_im/$magnitude + $omega*$pin_c/2.0}]
+
+    # core: filter transfer, filter input, bias, output and drain loads
+    set x [expr {$f/$fp}]
+    set h_re [expr {1.0/(1 + $x*$x)}]
+    set h_im [expr {-$x/(1 + $x*$x)}]
+    set filter_re [expr {$x*$x/(1 + $x*$x)/$rb}]
+    set filter_im [expr {$omega*$c_node/(1 + $x*$x)}]
+    set load_re [expr {($filter_re + $h_re/$rg + $g_out)/2.0}]
+    set load_im [expr {($filter_im + $omega*$c_drain)/2.0}]
+    set core_re [expr {-$g_m*$h_re + $load_re}]
+    set core_im [expr {-$g_m*$h_im + $load_im}]
+
+    # T = -Y_core/Y_ext
+    set magnitude [expr {$ext_re**2 + $ext_im**2}]
+    set t_re [expr {-($core_re*$ext_re + $core_im*$ext_im)/$magnitude}]
+    set t_im [expr {-($core_im*$ext_re - $core_re*$ext_im)/$magnitude}]
+    return [dict create f $f real $t_re imaginary $t_im g_ext $ext_re g_load $load_re]
+}
+
+# ---------------------------------------------------------------- sizing rules
+namespace eval kiltank::sizing {
+    variable rules {
+        pair_l          0.13
+        pair_finger     5
+        pair_gm_id      13
+        tail_l          0.5
+        tail_finger     2
+        mirror_max      25
+        ah0_low         1.8
+        ah0_high        3.0
+        ah0_margin      1.02
+        supply_max      1.0e-3
+        supply_rise     1.07
+        fp_ratio        2.2
+        c1_rule         3.0
+        cc_divider      0.92
+        rg_ratio        25
+        tail_headroom   0.30
+        rppd_l_min      0.5
+        cd_side         25
+        cd_units        8
+    }
+    variable corners {tt 27 ss 125 ss -40 ff -40 ff 125}
+    variable device_keys {
+        mp_w mp_l mp_ng mn_w mn_l mn_ng mt_w mt_l mt_ng mr_w mr_l mr_ng
+        ree_w ree_l rb_w rb_l rt_w rt_l rg_w rg_l rd_w rd_l
+        c1_w c1_l cc_w cc_l cd_w cd_l
+    }
+}
+
+proc kiltank::sizing::rule {name} {
+    variable rules
+    return [dict get $rules $name]
+}
+
+proc kiltank::sizing::grid {value {step 0.01}} {
+    return [format %.2f [expr {round($value/$step)*$step}]]
+}
+
+# rppd of width w for a resistance, widened until the bar is long enough
+proc kiltank::sizing::rppd_bar {resistance widths} {
+    variable rppd_sheet
+    variable rppd_head
+    foreach w $widths {
+        set l [expr {($resistance*$w - $rppd_head)/$rppd_sheet}]
+        if {$l >= [rule rppd_l_min]} {
+            return [list $w [grid $l]]
+        }
+    }
+    error "R = [format %.1f $resistance] ohm is below the shortest rppd bar"
+}
+
+# square cap_cmim side in um for at least a capacitance
+proc kiltank::sizing::cmim_side {capacitance} {
+    set side 2
+    while {[cmim $side $side] < $capacitance} {
+        incr side
+        if {$side > 30} {
+            error "C = [format %.0f [expr {$capacitance*1e15}]] fF needs a cap_cmim above 30 um"
+        }
+    }
+    return $side
+}
+
+# AH0 over the corners of the specification: {lowest corner highest corner}
+proc kiltank::sizing::ah0_spread {sizing {points {}}} {
+    variable corners
+    set low {}
+    set high {}
+    foreach {process temp} $corners {
+        set point {}
+        if {[dict exists $points "$process $temp"]} {
+            set point [dict get $points "$process $temp"]
+        }
+        set ah0 [dict get [predict $sizing $process $temp $point] ah0]
+        if {$low eq {} || $ah0 < [lindex $low 0]} { set low [list $ah0 "$process $temp"] }
+        if {$high eq {} || $ah0 > [lindex $high 0]} { set high [list $ah0 "$process $temp"] }
+    }
+    return [concat $low $high]
+}
+
+# ---------------------------------------------------------------- sizing steps
+# Every device of the core from the specification. Sizes that the
+# specification gives itself are kept as given.
+proc kiltank::sizing::derive {spec} {
+    variable device_keys
+    variable bond_l
+    set sizing $spec
+    set ibias [dict get $spec ibias]
+    set rp    [dict get $spec tank_rp]
+    set f_tank [kiltank::resonator::f0 [dict get $spec tank_lp] [dict get $spec tank_cp]]
+    set q_tank [kiltank::resonator::q_parallel [dict get $spec tank_lp] [dict get $spec tank_cp] $rp]
+
+    # tank against the wanted frequency
+    set f0 [dict get $spec f0]
+    if {abs($f_tank - $f0) > 0.1*$f0} {
+        error [format "tank resonance %.4g GHz is more than 10%% from f0 %.4g GHz" \
+            [expr {$f_tank*1e-9}] [expr {$f0*1e-9}]]
+    }
+
+    # step 1, minimum resonator power and its swing at the hot corner
+    set nu [kiltank::resonator::detuning_offset [dict get $spec offset] $f0]
+    set power [kiltank::resonator::minimum_power [dict get $spec pn_dbchz] $nu $q_tank \
+        [dict get $spec nf] [dict get $spec ah0_target] 398.15]
+    set swing_min [expr {sqrt(2*$power*$rp)}]
+    dict set sizing predicted_pmin_uw [format %.4g [expr {$power*1e6}]]
+
+    # a specification with every size is only checked
+    if {[llength [given_keys $spec]] == [llength $device_keys]} {
+        return $sizing
+    }
+
+    # fixed devices
+    set fixed [dict create mr_w [rule tail_finger] mr_l [rule tail_l] mr_ng 1 \
+        rg_w 0.5 rt_w 0.5 rb_w 2 rd_w 10 \
+        cd_w [rule cd_side] cd_l [rule cd_side]]
+    set rg [expr {[rule rg_ratio]*$rp}]
+    dict set fixed rg_l [lindex [rppd_bar $rg 0.5] 1]
+    set cd [expr {[rule cd_units]*[cmim [rule cd_side] [rule cd_side]]}]
+    dict set fixed rd_l [lindex [rppd_bar [expr {sqrt(2*$bond_l/$cd)}] 10] 1]
+    dict for {key value} $fixed {
+        if {![dict exists $spec $key]} { dict set sizing $key $value }
+    }
+
+    # no complementary core swings more than the supply across its pins
+    set vdd [dict get $spec vdd]
+    if {$swing_min > $vdd} {
+        error [format "swing %.0f mV from the phase noise exceeds the headroom of %.0f mV" \
+            [expr {$swing_min*1e3}] [expr {$vdd*1e3}]]
+    }
+
+    # step 2, tail current: fingers per side from the swing up to the supply
+    # and the largest mirror ratio
+    set side_max [expr {min(([rule supply_max]/[rule supply_rise] - $ibias)/2.0, [rule mirror_max]*$ibias)}]
+    set fingers [expr {max(2, 2*int(ceil($swing_min*acos(-1)/4/$rp/(2*$ibias)/2.0)))}]
+    set last {}
+    while {$fingers*$ibias <= $side_max} {
+        set candidate [size_for $sizing $spec $fingers]
+        set last $candidate
+        if {[dict get $candidate feasible]} {
+            set sizing [dict get $candidate sizing]
+            break
+        }
+        incr fingers 2
+    }
+    if {$last eq {}} {
+        error [format "swing %.0f mV from the phase noise needs more tail current than the supply limit allows" \
+            [expr {$swing_min*1e3}]]
+    }
+    if {![dict get $last feasible]} {
+        lassign [dict get $last spread] low where high highest
+        error [format "AH0 target unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f" \
+            $low $where $high $highest [expr {2e3*($fingers - 2)*$ibias}] \
+            [expr {[rule ah0_low]*[rule ah0_margin]}] [expr {[rule ah0_high]/[rule ah0_margin]}]]
+    }
+
+    # step 3, swing against the headroom
+    set prediction [predict $sizing tt 27]
+    if {$swing_min > [dict get $prediction headroom]} {
+        error [format "swing %.0f mV from the phase noise exceeds the headroom of %.0f mV" \
+            [expr {$swing_min*1e3}] [expr {[dict get $prediction headroom]*1e3}]]
+    }
+    return $sizing
+}
+
+# Pair, filter, bias and degeneration for a tail of a number of fingers a side.
+proc kiltank::sizing::size_for {sizing spec fingers} {
+    set ibias [dict get $spec ibias]
+    set rp    [dict get $spec tank_rp]
+    set f0    [dict get $spec f0]
+    set side  [expr {$fingers*$ibias}]
+    set given [given_keys $spec]
+    set pair_l [rule pair_l]
+
+    # step 4, pairs at the chosen gm/id, two units a side
+    set chosen [dict create mt_ng [expr {$fingers/2}] mt_w [expr {$fingers/2*[rule tail_finger]}] \
+        mt_l [rule tail_l] mn_l $pair_l mp_l $pair_l]
+    foreach {prefix type vsb} {mn nmos 0.3 mp pmos 0} {
+        set width [kiltank::devices::width $type tt 27 $pair_l 0.4 $vsb [rule pair_gm_id] $side]
+        set count [expr {max(1, round($width/2.0/[rule pair_finger]))}]
+        dict set chosen ${prefix}_ng $count
+        dict set chosen ${prefix}_w [expr {$count*[rule pair_finger]}]
+    }
+    dict for {key value} $chosen {
+        if {$key ni $given} { dict set sizing $key $value }
+    }
+
+    # gate loads at tt
+    set nmos [kiltank::devices::small_signal nmos tt 27 $pair_l 0.4 0.3 \
+        [expr {2.0*[dict get $sizing mn_w]}] $side]
+    set pmos [kiltank::devices::small_signal pmos tt 27 $pair_l 0.4 0 \
+        [expr {2.0*[dict get $sizing mp_w]}] $side]
+    set cgg_n [dict get $nmos cgg]
+    set cgg_p [dict get $pmos cgg]
+    set divider [rule cc_divider]
+    set cc_side [cmim_side [expr {$cgg_n*$divider/(1 - $divider)}]]
+    set load [expr {$cgg_p + [series_c [cmim $cc_side $cc_side] $cgg_n]}]
+
+    # step 5, filter: C_1 over the device load, R_B for the pole
+    set c1_side [cmim_side [expr {[rule c1_rule]*$load/2.0}]]
+    set c_node [expr {2*[cmim $c1_side $c1_side] + $load}]
+    set rb [expr {1.0/(2*acos(-1)*[rule fp_ratio]*$f0*$c_node)}]
+    lassign [rppd_bar $rb {2 4 6 8 10}] rb_w rb_l
+    foreach {key value} [list cc_w $cc_side cc_l $cc_side c1_w $c1_side c1_l $c1_side rb_w $rb_w rb_l $rb_l] {
+        if {$key ni $given} { dict set sizing $key $value }
+    }
+
+    # tail headroom at ss and -40 C through R_T
+    if {"rt_l" ni $given} {
+        dict set sizing rt_l 40
+        for {set pass 0} {$pass < 4} {incr pass} {
+            set point [bias $sizing ss -40]
+            set rt [expr {[rppd 0.5 [dict get $sizing rt_l]] + \
+                ([rule tail_headroom] - [dict get $point v_tail])/$ibias}]
+            dict set sizing rt_l [lindex [rppd_bar $rt 0.5] 1]
+        }
+    }
+
+    # bias does not depend on R_EE, so it is found once a corner
+    set points [dict create]
+    foreach {process temp} $kiltank::sizing::corners {
+        dict set points "$process $temp" [bias $sizing $process $temp]
+    }
+
+    # step 6, R_EE centres AH0 on the target over the corners
+    set low_bound [expr {[rule ah0_low]*[rule ah0_margin]}]
+    set high_bound [expr {[rule ah0_high]/[rule ah0_margin]}]
+    set target [dict get $spec ah0_target]
+    set widths {2 4 6 8 10}
+    if {"ree_l" in $given} {
+        set spread [ah0_spread $sizing $points]
+    } else {
+        set lower 20.0
+        set upper 2000.0
+        for {set pass 0} {$pass < 16} {incr pass} {
+            set ree [expr {sqrt($lower*$upper)}]
+            lassign [rppd_bar $ree $widths] ree_w ree_l
+            dict set sizing ree_w $ree_w
+            dict set sizing ree_l $ree_l
+            lassign [ah0_spread $sizing $points] low where high
+            if {sqrt($low*$high) > $target} { set lower $ree } else { set upper $ree }
+        }
+        set spread [ah0_spread $sizing $points]
+        # the lowest corner takes precedence over centring
+        if {[lindex $spread 0] < $low_bound} {
+            set upper [expr {max($ree, 20.0)}]
+            set lower 20.0
+            lassign [rppd_bar $lower $widths] ree_w ree_l
+            dict set sizing ree_w $ree_w
+            dict set sizing ree_l $ree_l
+            if {[lindex [ah0_spread $sizing $points] 0] >= $low_bound} {
+                for {set pass 0} {$pass < 16} {incr pass} {
+                    set ree [expr {sqrt($lower*$upper)}]
+                    lassign [rppd_bar $ree $widths] ree_w ree_l
+                    dict set sizing ree_w $ree_w
+                    dict set sizing ree_l $ree_l
+                    if {[lindex [ah0_spread $sizing $points] 0] >= $low_bound} { set lower $ree } else { set upper $ree }
+                }
+                lassign [rppd_bar $lower $widths] ree_w ree_l
+                dict set sizing ree_w $ree_w
+                dict set sizing ree_l $ree_l
+            }
+            set spread [ah0_spread $sizing $points]
+        }
+    }
+    set feasible [expr {[lindex $spread 0] >= $low_bound && [lindex $spread 2] <= $high_bound}]
+    return [dict create feasible $feasible sizing $sizing spread $spread]
+}
+
+proc kiltank::sizing::given_keys {spec} {
+    variable device_keys
+    set given {}
+    foreach key $device_keys {
+        if {[dict exists $spec $key]} { lappend given $key }
+    }
+    return $given
 }

@@ -42,7 +42,7 @@ proc variant {name} {
 }
 
 # ---------------------------------------------------------------- good input
-test size-1 {osc1 fills the template completely} -body {
+test size-1 {osc1 is sized and fills the template completely} -body {
     set build [scratch]
     exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $build
     set netlist [read_file [file join $build lcosc lcosc.spice]]
@@ -50,12 +50,24 @@ test size-1 {osc1 fills the template completely} -body {
     file delete -force $build
     list [regexp {@[a-z_0-9]+@} $netlist] [regexp {\.subckt lcosc TP TN IBIAS VDD VSS} $netlist] \
         [regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8$} $netlist] \
-        [regexp -line {^dict set sizing ree_l +0.77$} $sizing]
-} -result {0 1 1 1}
+        [regexp -line {^dict set sizing mt_ng +10$} $sizing] \
+        [regexp -line {^dict set sizing predicted_ah0 +[0-9.]+$} $sizing]
+} -result {0 1 1 1 1}
 
 test size-2 {no m on any instance} -body {
     regexp -nocase -line {^x.*\sm=} [read_file [file join $root templates lcosc.spice]]
 } -result 0
+
+test size-3 {a size given in the specification is kept} -body {
+    set folder [scratch]
+    set path [file join $folder given.tcl]
+    write_file $path "[read_file [file join $root specs osc1.tcl]]\nc1_w        12\nc1_l        12\n"
+    set build [scratch]
+    exec tclsh [file join $root bin kiltank] size $path --no-layout --build $build
+    set netlist [read_file [file join $build lcosc lcosc.spice]]
+    file delete -force $build $folder
+    regexp -line {^XC1   GA  GB  cap_cmim w=12u l=12u$} $netlist
+} -result 1
 
 # ---------------------------------------------------------------- bad input
 test bad-1 {missing specification file} -body {
@@ -66,13 +78,13 @@ test bad-2 {specification without a key} -body {
     kiltank [variant missing_key]
 } -match glob -result {1 {kiltank: *missing_key.tcl: key tank_rp is missing} 0}
 
-test bad-3 {specification without a device size} -body {
-    kiltank [variant missing_device]
-} -match glob -result {1 {kiltank: *missing_device.tcl: key c1_w is missing} 0}
+test bad-3 {specification without the supply} -body {
+    kiltank [variant missing_supply]
+} -match glob -result {1 {kiltank: *missing_supply.tcl: key vdd is missing} 0}
 
 test bad-4 {value with a unit glued on} -body {
     kiltank [variant non_numeric]
-} -match glob -result {1 {kiltank: *non_numeric.tcl: key mt_l is not a number: 0.5u} 0}
+} -match glob -result {1 {kiltank: *non_numeric.tcl: key nf is not a number: 4x} 0}
 
 test bad-5 {unknown kit} -body {
     kiltank [variant nokit]
@@ -80,15 +92,32 @@ test bad-5 {unknown kit} -body {
 
 test bad-6 {line of three words} -body {
     kiltank [variant garbled]
-} -match glob -result {1 {kiltank: *garbled.tcl: line * is not a key and one value: rb_l        1.46 um} 0}
+} -match glob -result {1 {kiltank: *garbled.tcl: line * is not a key and one value: tank_rp     800 ohm} 0}
 
-test bad-7 {negative size} -body {
+test bad-7 {negative tank capacitance} -body {
     kiltank [variant negative]
-} -match glob -result {1 {kiltank: *negative.tcl: key ree_w must be positive: -2} 0}
+} -match glob -result {1 {kiltank: *negative.tcl: key tank_cp must be positive: -5e-12} 0}
 
-test bad-9 {zero size, just past the positive limit} -body {
+test bad-9 {zero offset, just past the positive limit} -body {
     kiltank [variant zero]
-} -match glob -result {1 {kiltank: *zero.tcl: key ree_l must be positive: 0} 0}
+} -match glob -result {1 {kiltank: *zero.tcl: key offset must be positive: 0} 0}
+
+test bad-10 {phase noise of 0 dBc/Hz, just past the negative limit} -body {
+    kiltank [variant positive_noise]
+} -match glob -result {1 {kiltank: *positive_noise.tcl: key pn_dbchz must be negative: 0} 0}
+
+# ---------------------------------------------------------------- specifications the algebra cannot size
+test unsized-1 {a tank 17% below f0} -body {
+    kiltank [variant off_frequency]
+} -match glob -result {1 {kiltank: *off_frequency.tcl: tank resonance 1.007 GHz is more than 10% from f0 1.2 GHz} 0}
+
+test unsized-2 {AH0 unreachable under the supply current} -body {
+    kiltank [variant unreachable]
+} -match glob -result {1 {kiltank: *unreachable.tcl: AH0 target unreachable: AH0 runs from * outside 1.84 to 2.94} 0}
+
+test unsized-3 {a phase noise whose swing exceeds the headroom} -body {
+    kiltank [variant no_headroom]
+} -match glob -result {1 {kiltank: *no_headroom.tcl: swing * mV from the phase noise exceeds the headroom of * mV} 0}
 
 test bad-8 {no specification named} -body {
     kiltank
