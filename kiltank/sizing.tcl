@@ -79,12 +79,58 @@ proc kiltank::sizing::check {spec path wanted} {
 }
 
 # ---------------------------------------------------------------- writing
-proc kiltank::sizing::dump {spec} {
+# Each line names where its value came from.
+proc kiltank::sizing::dump {spec {given {}}} {
+    variable origins
     set lines [list "# sizing of [dict get $spec name], written by kiltank size" {}]
     foreach key [lsort [dict keys $spec]] {
-        lappend lines [format {dict set sizing %-12s %s} $key [list [dict get $spec $key]]]
+        set line [format {dict set sizing %-18s %-10s} $key [list [dict get $spec $key]]]
+        if {$key in $given || ![dict exists $origins $key]} {
+            append line " ;# specification"
+        } else {
+            append line " ;# [dict get $origins $key]"
+        }
+        lappend lines [string trimright $line]
     }
     return [join $lines \n]\n
+}
+
+namespace eval kiltank::sizing {
+    variable origins {
+        mp_w    "step 4, g_m/I_D 13 at tt from data/sg13_lv_pmos_tt_27.csv"
+        mp_ng   "step 4, 5 um fingers, two units a side"
+        mp_l    "step 4, rule"
+        mn_w    "step 4, g_m/I_D 13 at tt from data/sg13_lv_nmos_tt_27.csv"
+        mn_ng   "step 4, 5 um fingers, two units a side"
+        mn_l    "step 4, rule"
+        mt_w    "step 2, tail fingers a side, fewest that hold AH0 over the corners"
+        mt_ng   "step 2, 2 um fingers, two units a side"
+        mt_l    "step 2, rule"
+        mr_w    "rule, one 2 um finger"
+        mr_l    "rule"
+        mr_ng   "rule"
+        ree_w   "step 6, widest needed for the shortest rppd bar"
+        ree_l   "step 6, R_EE centres AH0 over the corners, equation of section 2.1"
+        rb_w    "step 5, widest needed for the shortest rppd bar"
+        rb_l    "step 5, R_B sets the gate-node pole at 2.2 f0"
+        c1_w    "step 5, C_1 at least 3 times half the device load at the gate node"
+        c1_l    "step 5, square"
+        cc_w    "step 4, C_C to NMOS gate divider of 0.92"
+        cc_l    "step 4, square"
+        rt_w    "rule"
+        rt_l    "step 4, R_T puts the tail at 0.30 V at ss and -40 C"
+        rg_w    "rule"
+        rg_l    "rule, R_G = 25 R_p"
+        rd_w    "rule"
+        rd_l    "step 7, R_D = sqrt(2 L_bond/C_D)"
+        cd_w    "step 7, eight units"
+        cd_l    "step 7, eight units"
+        predicted_pmin_uw  "step 1, equation 1.20 at 125 C"
+        predicted_ah0      "AH0 = Re(-Y_core/Y_ext) at the zero-phase crossing, tt"
+        predicted_itail_ma "mirror, replica and pairs from the tables, tt"
+        predicted_swing_mv "(4/pi) I_tail R_p' at the pins, tt"
+        predicted_fp_ghz   "1/(2 pi R_B C_node), tt"
+    }
 }
 
 # ---------------------------------------------------------------- passive devices

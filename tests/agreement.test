@@ -10,7 +10,7 @@ set values [file join $cases agreement values.csv]
 proc predictions {folder ah0 itail swing} {
     set path [file join $folder sizing.tcl]
     write_file $path [join [list "# sizing of a case" \
-        "dict set sizing predicted_ah0      $ah0" \
+        "dict set sizing predicted_ah0      $ah0    ;# AH0 at tt" \
         "dict set sizing predicted_itail_ma $itail" \
         "dict set sizing predicted_swing_mv $swing"] \n]
     return $path

@@ -33,8 +33,8 @@ lassign $argv sizing_path values_path
 # predictions
 set sizing [dict create]
 foreach line [split [slurp $sizing_path] \n] {
-    if {[regexp {^dict set sizing (\S+)\s+(.*)$} [string trim $line] -> key value]} {
-        dict set sizing $key [string trim $value]
+    if {[regexp {^dict set sizing (\S+)\s+(\S+)(\s+;#.*)?$} [string trim $line] -> key value]} {
+        dict set sizing $key $value
     }
 }
 
