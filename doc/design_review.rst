@@ -167,3 +167,27 @@ let a broken core pass or a good one fail, and minor otherwise.
      - Recorded. The loop rows hold at every corner and in 30 mismatch
        samples after extraction. The sizing engine applies the rule.
      - sizing notes, section 5; kiltank:tool:sizing, pending
+   * - N7
+     - With the constant I_BIAS of the fixture, AH0 spreads by 1.53 over the
+       corners against a window of 1.67. The engine keeps 2% at each end, and
+       extraction takes 2.7% at ss_hot, so loop_gain holds there with 0.2%.
+     - serious
+     - Recorded. The temperature-tracking bias planned for the core narrows
+       the spread. The engine refuses a specification whose predicted spread
+       does not fit with its margins.
+     - loop_gain at ss_hot in ``signoff run`` (sizing notes, section 12);
+       tests/kiltank.test (unsized-2)
+   * - N8
+     - The engine places the gate-node pole at 2.2 f0 instead of deriving R_B
+       and C_1 from the bond-wire mode and its loop-gain limit, so a fixture
+       with other bond wires is not covered by the rule.
+     - minor
+     - Recorded. The bond-wire crossing is judged by bondwire_gain on the
+       extracted core, and no_lowpass_cap_gain shows that row can fail.
+     - bondwire_gain and fault no_lowpass_cap_gain in ``signoff run``
+   * - N9
+     - The predicted swing, (4/pi) I_tail R_p' with the small-signal loads of
+       the core, is 22% below the extracted swing at tt.
+     - minor
+     - Listed as kiltank:tool:agreement with the measured ratios.
+     - ``make agreement`` in .ci/run
