@@ -47,9 +47,9 @@ let a broken core pass or a good one fail, and minor otherwise.
      - AH0 = R_p/R_N leaves out the filter's loading and loss and the output
        conductance, 27% off.
      - serious
-     - The hand estimate uses the filter's Re H_LP and G_load (see S1).
-     - sizing notes, section 4; the engine's agreement check is pending
-       (kiltank:tool:agreement)
+     - The hand estimate and the engine use the filter's H_LP and G_load
+       (see S1).
+     - sizing notes, sections 4 and 11; ``make agreement`` (AH0 within 5%)
    * - R5
      - With 1 nH bond wires the pin resonance lies where the core is lossy,
        so removing C_1 changes nothing and the fault cannot be caught.
@@ -109,9 +109,9 @@ let a broken core pass or a good one fail, and minor otherwise.
        Sized for 2.3 by the formula, a core reads near 2.8.
      - serious
      - AH0 = R_p (Re H_LP G_m - G_load), with R_p free of core loading. The
-       loop bench prints gneg_ms and gext_ms, the two sides of that formula.
-     - sizing notes, section 4; the engine's use of it is pending
-       (kiltank:tool:sizing)
+       loop bench prints gneg_ms and gext_ms, the two sides of that formula,
+       and the engine takes T = -Y_core/Y_ext at its zero-phase crossing.
+     - sizing notes, sections 4 and 11; tests/sizing.test (predict-2)
    * - S2
      - Without C_1 the core runs at the bond-wire mode, so a post script that
        takes the carrier from zero crossings calls the spur the carrier and
@@ -164,9 +164,9 @@ let a broken core pass or a good one fail, and minor otherwise.
        the gate node, below the rule of three times half the device load
        (210 fF), so process spread of the devices moves the filter pole.
      - minor
-     - Recorded. The loop rows hold at every corner and in 30 mismatch
-       samples after extraction. The sizing engine applies the rule.
-     - sizing notes, section 5; kiltank:tool:sizing, pending
+     - The engine applies the rule, which gives C_1 of 13 um x 13 um in the
+       core signed off now.
+     - sizing notes, sections 5 and 12; tests/sizing.test (derive-2)
    * - N7
      - With the constant I_BIAS of the fixture, AH0 spreads by 1.53 over the
        corners against a window of 1.67. The engine keeps 2% at each end, and
