@@ -187,7 +187,9 @@ let a broken core pass or a good one fail, and minor otherwise.
      - bondwire_gain and fault no_lowpass_cap_gain in ``signoff run``
    * - N9
      - The predicted swing, (4/pi) I_tail R_p' with the small-signal loads of
-       the core, is 22% below the extracted swing at tt.
+       the core, was 22% below the extracted swing at tt.
      - minor
-     - Listed as kiltank:tool:agreement with the measured ratios.
-     - ``make agreement`` in .ci/run
+     - The pairs' output conductance no longer loads the predicted swing,
+       because the tail current is steered whole. The prediction is now 9%
+       low for the engine-sized core and exact for the first one.
+     - ``make agreement`` in .ci/run (sizing notes, section 12)

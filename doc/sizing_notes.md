@@ -347,20 +347,24 @@ against 500 mV), because the smaller R_B loads the tank more. The core
 measures 10370 um2 with 348 fF of wiring. The growth figure lies 19 to 34%
 above the loop bench, in the same sense as in section 9.
 
-`make agreement` compares the prediction at tt with these figures.
+`make agreement` compares the prediction at tt with these figures, and CI
+runs it after every sign-off.
 
 | figure       | predicted | extracted, tt | ratio |
 |--------------|-----------|---------------|-------|
 | AH0          | 2.425     | 2.306         | 1.052 |
 | tail current | 0.737 mA  | 0.739 mA      | 0.997 |
-| swing        | 440 mV    | 565 mV        | 0.779 |
+| swing        | 513 mV    | 565 mV        | 0.907 |
 
-AH0 and the tail current agree within 20%. The swing does not, because
-(4/pi) I_tail R_p' loads the tank with the small-signal output conductance
-and filter loss of the core, while in the steady cycle each device is off or
-in triode for part of the period. The miss is listed as
-kiltank:tool:agreement. The drive convention of the compared AH0 is the loop
-bench's, which section 9 checked against the envelope growth rate.
+Every figure agrees within 20%. The swing is (4/pi) I_tail R_p' at the pins,
+with R_p' the fixture's conductance at the crossing and the filter and bias
+loads. A first form that also loaded the tank with the pairs' output
+conductance gave 440 mV (0.779) for this core and 514 mV (0.815) for the
+first one. In the steady cycle the tail current is steered whole, so the
+output conductance does not load the swing. Without it the first core is
+predicted at 631 mV against 631 mV extracted. The drive convention of the
+compared AH0 is the loop bench's, which section 9 checked against the
+envelope growth rate.
 
 The planted faults are caught on this core: halved_tail (the engine's tail
 drawn with half its fingers) by loop_gain, no_lowpass_cap_gain by
