@@ -191,5 +191,5 @@ let a broken core pass or a good one fail, and minor otherwise.
      - minor
      - The pairs' output conductance no longer loads the predicted swing,
        because the tail current is steered whole. The prediction is now 9%
-       low for the engine-sized core and exact for the first one.
+       low for the engine-sized core and 3% low for the first one.
      - ``make agreement`` in .ci/run (sizing notes, section 12)

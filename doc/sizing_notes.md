@@ -362,7 +362,7 @@ loads. A first form that also loaded the tank with the pairs' output
 conductance gave 440 mV (0.779) for this core and 514 mV (0.815) for the
 first one. In the steady cycle the tail current is steered whole, so the
 output conductance does not load the swing. Without it the first core is
-predicted at 631 mV against 631 mV extracted. The drive convention of the
+predicted at 611 mV against 631 mV extracted (0.968). The drive convention of the
 compared AH0 is the loop bench's, which section 9 checked against the
 envelope growth rate.
 
