@@ -288,7 +288,7 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
 
     # In the steady cycle the tail current is steered whole, so the pairs'
     # output conductance does not load the swing. Of the variants tried on
-    # both signed-off cores, this one came within 8% of the extracted swing.
+    # both signed-off cores, this one came within 10% of the extracted swing.
     set rp_loaded [expr {1.0/([dict get $crossing g_ext] + $g_load - $g_out/2.0)}]
     set headroom [expr {2*min([dict get $sizing vdd] - $v_pins, $v_pins - $v_tail)}]
     set swing [expr {min(4/acos(-1)*$itail*$rp_loaded, $headroom)}]
