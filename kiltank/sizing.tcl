@@ -146,7 +146,6 @@ namespace eval kiltank::sizing {
     variable bond_l       4e-9
     variable bond_r       1.0
     variable pin_c        149e-15
-    variable drain_c      0.0
 
     # passives at the ss (wcs) and ff (bcs) corners against tt
     variable passive_corner {
@@ -175,7 +174,6 @@ proc kiltank::sizing::series_c {first second} {
 # ---------------------------------------------------------------- operating point
 # Device figures with VDS between two table points, interpolated linearly.
 proc kiltank::sizing::device_at {type process temp l vds vsb key value} {
-    set grid {0.2 0.4 0.6}
     set vds [expr {min(max($vds, 0.2), 0.6)}]
     set lower [expr {$vds < 0.4 ? 0.2 : 0.4}]
     set upper [expr {$lower + 0.2}]
@@ -229,8 +227,8 @@ proc kiltank::sizing::bias {sizing process temp} {
 }
 
 # ---------------------------------------------------------------- loop gain and swing
-# AH0 = R_p (Re H_LP G_m - G_load), with R_p free of core loading and G_load
-# the filter, bias resistors and output conductances, all differential.
+# AH0 is T = -Y_core/Y_ext at its zero-phase crossing, with the core as
+# -G_m H_LP plus the filter, bias and output loads, all differential.
 proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     if {$point eq {}} {
         set point [bias $sizing $process $temp]
@@ -250,20 +248,17 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
 
     set c_node [expr {2*$c1 + $cgg_p + [series_c $cc $cgg_n]}]
     set fp [expr {1.0/(2*acos(-1)*$rb*$c_node)}]
-    set x [expr {$f0/$fp}]
-    set re_h [expr {1.0/(1 + $x*$x)}]
     set divider [expr {$cc/($cc + $cgg_n)}]
 
     set g_m [expr {$gm_p/2.0 + $divider*$gm_n/(2.0 + $gm_n*$ree)}]
     set g_out [expr {$gds_p + $gds_n/(1 + $gm_n*$ree/2.0)}]
-    set c_drain [expr {$kiltank::sizing::drain_c*2*([dict get $sizing mp_w] + [dict get $sizing mn_w])}]
 
     # zero-phase crossing of T = -Y_core/Y_ext near the tank resonance
     set previous {}
     set crossing {}
     for {set step 0} {$step <= 150} {incr step} {
         set f [expr {$f0*(0.85 + 0.002*$step)}]
-        set sample [loop_gain $sizing $f $g_m $fp $rb $c_node $rg $g_out $c_drain]
+        set sample [loop_gain $sizing $f $g_m $fp $rb $c_node $rg $g_out]
         if {$previous ne {} && [dict get $previous imaginary]*[dict get $sample imaginary] <= 0
                 && [dict get $sample real] > 0} {
             set share [expr {[dict get $previous imaginary]/([dict get $previous imaginary] - [dict get $sample imaginary])}]
@@ -301,7 +296,7 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
 # Differential admittances at frequency f: the fixture seen at the pins, and
 # the core as -G_m H_LP plus its loads. Returns T = -Y_core/Y_ext and the real
 # parts that set the swing.
-proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out c_drain} {
+proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
     variable bond_l
     variable bond_r
     variable pin_c
@@ -320,14 +315,14 @@ proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out c_drain} {
     set ext_re [expr {$z_re/$magnitude}]
     set ext_im [expr {-$z_im/$magnitude + $omega*$pin_c/2.0}]
 
-    # core: filter transfer, filter input, bias, output and drain loads
+    # core: filter transfer, filter input, bias and output loads
     set x [expr {$f/$fp}]
     set h_re [expr {1.0/(1 + $x*$x)}]
     set h_im [expr {-$x/(1 + $x*$x)}]
     set filter_re [expr {$x*$x/(1 + $x*$x)/$rb}]
     set filter_im [expr {$omega*$c_node/(1 + $x*$x)}]
     set load_re [expr {($filter_re + $h_re/$rg + $g_out)/2.0}]
-    set load_im [expr {($filter_im + $omega*$c_drain)/2.0}]
+    set load_im [expr {$filter_im/2.0}]
     set core_re [expr {-$g_m*$h_re + $load_re}]
     set core_im [expr {-$g_m*$h_im + $load_im}]
 
@@ -567,7 +562,6 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     set low_bound [expr {[rule ah0_low]*[rule ah0_margin]}]
     set high_bound [expr {[rule ah0_high]/[rule ah0_margin]}]
     set target [dict get $spec ah0_target]
-    set widths {2 4 6 8 10}
     if {"ree_l" in $given} {
         set spread [ah0_spread $sizing $points]
     } else {
@@ -575,9 +569,7 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
         set upper 2000.0
         for {set pass 0} {$pass < 16} {incr pass} {
             set ree [expr {sqrt($lower*$upper)}]
-            lassign [rppd_bar $ree $widths] ree_w ree_l
-            dict set sizing ree_w $ree_w
-            dict set sizing ree_l $ree_l
+            set sizing [with_ree $sizing $ree]
             lassign [ah0_spread $sizing $points] low where high
             if {sqrt($low*$high) > $target} { set lower $ree } else { set upper $ree }
         }
@@ -586,26 +578,26 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
         if {[lindex $spread 0] < $low_bound} {
             set upper [expr {max($ree, 20.0)}]
             set lower 20.0
-            lassign [rppd_bar $lower $widths] ree_w ree_l
-            dict set sizing ree_w $ree_w
-            dict set sizing ree_l $ree_l
+            set sizing [with_ree $sizing $lower]
             if {[lindex [ah0_spread $sizing $points] 0] >= $low_bound} {
                 for {set pass 0} {$pass < 16} {incr pass} {
                     set ree [expr {sqrt($lower*$upper)}]
-                    lassign [rppd_bar $ree $widths] ree_w ree_l
-                    dict set sizing ree_w $ree_w
-                    dict set sizing ree_l $ree_l
+                    set sizing [with_ree $sizing $ree]
                     if {[lindex [ah0_spread $sizing $points] 0] >= $low_bound} { set lower $ree } else { set upper $ree }
                 }
-                lassign [rppd_bar $lower $widths] ree_w ree_l
-                dict set sizing ree_w $ree_w
-                dict set sizing ree_l $ree_l
+                set sizing [with_ree $sizing $lower]
             }
             set spread [ah0_spread $sizing $points]
         }
     }
     set feasible [expr {[lindex $spread 0] >= $low_bound && [lindex $spread 2] <= $high_bound}]
     return [dict create feasible $feasible sizing $sizing spread $spread]
+}
+
+# R_EE as the narrowest rppd bar that reaches it
+proc kiltank::sizing::with_ree {sizing resistance} {
+    lassign [rppd_bar $resistance {2 4 6 8 10}] width length
+    return [dict replace $sizing ree_w $width ree_l $length]
 }
 
 proc kiltank::sizing::given_keys {spec} {
