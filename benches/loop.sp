@@ -9,6 +9,13 @@ loop gain of lcosc, loop broken at the tank pins
 * as ah0_i for comparison. gneg_ms and gext_ms split T at the wanted mode into
 * the core's net negative conductance and the fixture's conductance, both
 * differential.
+*
+* f0_ghz and ah0 belong to the positive-real zero-phase crossing nearest
+* 1 GHz, the wanted mode. ah_bw is the largest Re T at any other such crossing
+* from 0.1 to 30 GHz outside 0.8 to 1.25 times f0_ghz, and 0 when there is
+* none. A nearest crossing outside 0.8 to 1.25 GHz does not count as the
+* wanted mode: it is still printed as f0_ghz and ah0, and ah_bw then takes
+* every crossing, that one included.
 
 .include fixture.sp
 .param vdd=1.2
@@ -58,11 +65,12 @@ let ti   = -(iext+1)/(-iext)
 let tir  = real(ti)
 
 * zero-phase crossings of T with positive real part
-let points = length(ac1.freq)
-let best   = 1e30
-let ah_bw  = 0
-let f_bw_ghz = 0
-let k      = 1
+let points     = length(ac1.freq)
+let cross_freq = vector(points)
+let cross_real = vector(points)
+let count      = 0
+let best       = 1e30
+let k          = 1
 while k < points
   let lower = ac1.tvi[k-1]
   let upper = ac1.tvi[k]
@@ -75,22 +83,45 @@ while k < points
       let gnx   = ac1.gneg[k-1] + share*(ac1.gneg[k]-ac1.gneg[k-1])
       let gex   = ac1.gext[k-1] + share*(ac1.gext[k]-ac1.gext[k-1])
       if rx > 0
-        let away = abs(fx-1e9)
+        let cross_freq[count] = fx
+        let cross_real[count] = rx
+        let count = count + 1
+        let away  = abs(fx-1e9)
         if away < best
-          let best   = away
-          let f0_ghz = fx/1e9
-          let ah0    = rx
-          let ah0_i  = rix
+          let best    = away
+          let f0_ghz  = fx/1e9
+          let ah0     = rx
+          let ah0_i   = rix
           let gneg_ms = gnx
           let gext_ms = gex
         end
-        if fx >= 2e9
-          if rx > ah_bw
-            let ah_bw    = rx
-            let f_bw_ghz = fx/1e9
-          end
-        end
       end
+    end
+  end
+  let k = k + 1
+end
+
+* window around the wanted mode
+* Without a wanted mode the window stays at 0 to 0, so that every crossing
+* counts toward ah_bw.
+let window_low  = 0
+let window_high = 0
+if best < 1e30
+  if f0_ghz >= 0.8 & f0_ghz <= 1.25
+    let window_low  = 0.8e9*f0_ghz
+    let window_high = 1.25e9*f0_ghz
+  end
+end
+
+* largest crossing outside the window
+let ah_bw    = 0
+let f_bw_ghz = 0
+let k        = 0
+while k < count
+  if cross_freq[k] < window_low | cross_freq[k] > window_high
+    if cross_real[k] > ah_bw
+      let ah_bw    = cross_real[k]
+      let f_bw_ghz = cross_freq[k]/1e9
     end
   end
   let k = k + 1

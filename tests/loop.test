@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set standins [file join $cases loop]
 set pi [expr {acos(-1)}]
+set f1 [expr {1.0/(2*$pi*sqrt(5e-9*5e-12))}]
 
 # capacitance that resonates with l at f
 proc resonant_c {l f} {
@@ -16,8 +17,11 @@ proc run_loop {parameters {fixture fixture.sp}} {
     global root standins
     set folder [scratch]
     set deck [split [read_file [file join $root benches loop.sp]] \n]
-    set title [lindex $deck 0]
-    set lines [list $title ".include core_conductance.sp" ".param $parameters"]
+
+    # The parameters go after the fixture's include, so that they override
+    # its defaults.
+    set deck [linsert $deck [lsearch -exact $deck .control] ".param $parameters"]
+    set lines [list [lindex $deck 0] ".include core_conductance.sp"]
     write_file [file join $folder run.sp] [join [concat $lines [lrange $deck 1 end]] \n]
     file copy [file join $standins core_conductance.sp] $folder
     if {$fixture ne {}} {
@@ -58,9 +62,8 @@ proc one_tank {gn r1 {vsa 0.3} {vsb 0.25}} {
 # 0.3 % low, so ah0 is held to 0.5 %.
 test loop-1 {T equals gn Rp exactly at the tank resonance} -body {
     set figures [run_loop [one_tank 2.5m 800]]
-    set f1 [expr {1e-9/(2*$pi*sqrt(5e-9*5e-12))}]
     list [near [dict get $figures ah0] 2.0 0.005] \
-         [near [dict get $figures f0_ghz] $f1 0.001] \
+         [near [dict get $figures f0_ghz] [expr {$f1/1e9}] 0.001] \
          [near [dict get $figures ah0_i] [dict get $figures ah0] 0.001]
 } -result {1 1 1}
 
@@ -95,41 +98,110 @@ test tail-2 {vtail_mv takes the lower tail node, SA lower} -body {
 } -result 1
 
 # ---------------------------------------------------------------- bond-wire mode
-# tanks at 1, 3 and 5 GHz, 0.5 nH each above 1 GHz
-proc three_tanks {r2 r3} {
-    set c2 [resonant_c 0.5e-9 3e9]
-    set c3 [resonant_c 0.5e-9 5e9]
-    return "gn=2.5m vsa=0.3 vsb=0.25 r1=800 l2=0.5n c2=$c2 r2=$r2 l3=0.5n c3=$c3 r3=$r3"
+# three tanks, each given as {f r l}
+proc tanks {first second third} {
+    set parameters "gn=2.5m vsa=0.3 vsb=0.25"
+    set i 1
+    foreach tank [list $first $second $third] {
+        lassign $tank f r l
+        append parameters " l$i=$l c$i=[resonant_c $l $f] r$i=$r"
+        incr i
+    }
+    return $parameters
 }
 
+set wanted  [list $f1 800 5e-9]
+set shorted {5e9 1m 0.5e-9}
+
 test bw-1 {ah_bw is the larger crossing, 3 GHz tank larger} -body {
-    set figures [run_loop [three_tanks 200 120]]
+    set figures [run_loop [tanks $wanted {3e9 200 0.5e-9} {5e9 120 0.5e-9}]]
     list [near [dict get $figures ah_bw] 0.5 0.05] \
          [near [dict get $figures f_bw_ghz] 3.0 0.03] \
          [near [dict get $figures ah0] 2.0 0.05]
 } -result {1 1 1}
 
 test bw-2 {ah_bw is the larger crossing, 5 GHz tank larger} -body {
-    set figures [run_loop [three_tanks 120 200]]
+    set figures [run_loop [tanks $wanted {3e9 120 0.5e-9} {5e9 200 0.5e-9}]]
     list [near [dict get $figures ah_bw] 0.5 0.05] \
          [near [dict get $figures f_bw_ghz] 5.0 0.03]
 } -result {1 1}
 
-# a lone tank just below and just above the 2 GHz edge
-proc edge_tank {f} {
-    set c2 [resonant_c 0.5e-9 $f]
-    set c3 [resonant_c 0.5e-9 5e9]
-    return "gn=2.5m vsa=0.3 vsb=0.25 r1=1m l2=0.5n c2=$c2 r2=200 l3=0.5n c3=$c3 r3=1m"
-}
-
-test edge-1 {a crossing at 1.98 GHz is the wanted mode, not the bond-wire mode} -body {
-    set figures [run_loop [edge_tank 1.98e9]]
-    list [near [dict get $figures f0_ghz] 1.98 0.002] [expr {[dict get $figures ah_bw] == 0}]
+test bw-3 {a crossing at 1.9 GHz counts} -body {
+    set figures [run_loop [tanks $wanted {1.9e9 200 0.5e-9} $shorted]]
+    list [near [dict get $figures ah_bw] 0.5 0.03] \
+         [near [dict get $figures f_bw_ghz] 1.9 0.01]
 } -result {1 1}
 
-test edge-2 {a crossing at 2.02 GHz counts as the bond-wire mode} -body {
-    set figures [run_loop [edge_tank 2.02e9]]
-    list [near [dict get $figures f_bw_ghz] 2.02 0.002] [near [dict get $figures ah_bw] 0.5 0.01]
+# The 0.6 GHz tanks take 2 nH. With 0.5 nH their Q is near 100, and the grid
+# reads the peak up to 6 % low.
+test bw-4 {a crossing at 0.6 GHz, below the wanted mode, counts} -body {
+    set figures [run_loop [tanks $wanted {0.6e9 200 2e-9} $shorted]]
+    list [near [dict get $figures ah_bw] 0.5 0.03] \
+         [near [dict get $figures f_bw_ghz] 0.6 0.01] \
+         [near [dict get $figures f0_ghz] [expr {$f1/1e9}] 0.001]
+} -result {1 1 1}
+
+test bw-5 {ah_bw is the larger crossing, 0.6 GHz tank larger} -body {
+    set figures [run_loop [tanks $wanted {0.6e9 200 2e-9} {3e9 120 0.5e-9}]]
+    list [near [dict get $figures ah_bw] 0.5 0.03] \
+         [near [dict get $figures f_bw_ghz] 0.6 0.01]
+} -result {1 1}
+
+test bw-6 {ah_bw is the larger crossing, 3 GHz tank larger than 0.6 GHz} -body {
+    set figures [run_loop [tanks $wanted {0.6e9 120 2e-9} {3e9 200 0.5e-9}]]
+    list [near [dict get $figures ah_bw] 0.5 0.03] \
+         [near [dict get $figures f_bw_ghz] 3.0 0.01]
+} -result {1 1}
+
+test bw-7 {without a wanted mode a 3 GHz crossing is f0 and ah_bw at once} -body {
+    set figures [run_loop [tanks {1e9 1m 5e-9} {3e9 200 0.5e-9} $shorted]]
+    list [near [dict get $figures ah_bw] 0.5 0.03] \
+         [near [dict get $figures f_bw_ghz] 3.0 0.01] \
+         [near [dict get $figures f0_ghz] 3.0 0.01]
+} -result {1 1 1}
+
+# ---------------------------------------------------------------- window edges
+# A second tank 2 % inside and outside 0.8 and 1.25 times f1. The wanted
+# tank's reactance pulls its crossing and lowers Re T there; 2 nH and 400 ohm
+# hold the pull under 0.6 % and Re T near 1, with a peak the grid resolves.
+proc edge_tank {ratio} {
+    tanks $::wanted [list [expr {$ratio*$::f1}] 400 2e-9] $::shorted
+}
+
+test window-1 {a crossing at 1.225 f0 lies inside the window} -body {
+    set figures [run_loop [edge_tank 1.225]]
+    list [near [dict get $figures f0_ghz] [expr {$f1/1e9}] 0.001] \
+         [expr {[dict get $figures ah_bw] == 0}]
+} -result {1 1}
+
+test window-2 {a crossing at 1.275 f0 counts} -body {
+    set figures [run_loop [edge_tank 1.275]]
+    list [near [dict get $figures f_bw_ghz] [expr {1.275*$f1/1e9}] 0.01] \
+         [near [dict get $figures ah_bw] 1.0 0.03]
+} -result {1 1}
+
+test window-3 {a crossing at 0.816 f0 lies inside the window} -body {
+    set figures [run_loop [edge_tank 0.816]]
+    list [near [dict get $figures f0_ghz] [expr {$f1/1e9}] 0.001] \
+         [expr {[dict get $figures ah_bw] == 0}]
+} -result {1 1}
+
+test window-4 {a crossing at 0.784 f0 counts} -body {
+    set figures [run_loop [edge_tank 0.784]]
+    list [near [dict get $figures f_bw_ghz] [expr {0.784*$f1/1e9}] 0.01] \
+         [near [dict get $figures ah_bw] 1.0 0.03]
+} -result {1 1}
+
+test window-5 {the window follows a wanted mode at 1.15 GHz} -body {
+    set figures [run_loop [tanks {1.15e9 800 5e-9} {1.4e9 400 2e-9} $shorted]]
+    list [near [dict get $figures f0_ghz] 1.15 0.002] \
+         [expr {[dict get $figures ah_bw] == 0}]
+} -result {1 1}
+
+test window-6 {the same 1.4 GHz crossing counts next to a wanted mode at f1} -body {
+    set figures [run_loop [tanks $wanted {1.4e9 400 2e-9} $shorted]]
+    list [near [dict get $figures f_bw_ghz] 1.4 0.01] \
+         [near [dict get $figures ah_bw] 1.0 0.03]
 } -result {1 1}
 
 # ---------------------------------------------------------------- bad input

@@ -3,11 +3,15 @@
 * ----------------------------------------------------------------------------
 * Three parallel tanks in series between the pins. Each resonates at its own
 * frequency with its own resistance, set by the test with .param lines. The
-* impedance at each resonance is close to that tank's resistance.
+* impedance at each resonance is close to that tank's resistance. The first
+* tank's l1 and c1 default to 5 nH and 5 pF. ngspice keeps the last .param of
+* a name, so a test that sets them puts its line after the include.
+
+.param l1=5n c1=5p
 
 .subckt fixture tp tn ibias vdd vss bvdd
-l1      tp     n1     5n
-c1      tp     n1     5p
+l1      tp     n1     {l1}
+c1      tp     n1     {c1}
 r1      tp     n1     {r1}
 l2      n1     n2     {l2}
 c2      n1     n2     {c2}
