@@ -1,0 +1,293 @@
+# ----------------------------------------------------------------------------
+# access.test  path resistance of hand-set extracted netlists
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set tool    [file join $root tools access.tcl]
+set core    [file join $cases access core.spice]
+set folder  [scratch]
+set edits   0
+
+
+proc access {netlist args} {
+    global tool
+    set status [catch {exec tclsh $tool $netlist {*}$args 2>@1} output]
+    set output [regsub {\nchild process exited abnormally$} [string trim $output] {}]
+    return [list $status $output]
+}
+
+# table rows as name -> {ohm share}, sums as name -> value
+proc figures {output} {
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+) = (\S+)$} $line -> name value]} {
+            dict set figures $name $value
+        } elseif {[regexp {^(\w+_[AB])\s+([0-9.]+)\s*(\S*)$} $line -> name value share]} {
+            dict set figures $name [string trim "$value $share"]
+        }
+    }
+    return $figures
+}
+
+proc figure {name args} {
+    global core
+    lassign [access $core {*}$args] status output
+    if {$status} { error $output }
+    return [dict get [figures $output] $name]
+}
+
+# the core case with the lines of some elements replaced, or dropped when empty
+proc variant {changes {map {}}} {
+    global core folder edits
+    set lines {}
+    set found {}
+    foreach line [split [read_file $core] \n] {
+        set name [lindex [split $line] 0]
+        if {[dict exists $changes $name]} {
+            lappend found $name
+            set line [dict get $changes $name]
+            if {$line eq {}} continue
+        }
+        lappend lines [string map $map $line]
+    }
+    foreach name [dict keys $changes] {
+        if {$name ni $found} { error "no element $name in the core case" }
+    }
+    set path [file join $folder edit[incr edits].spice]
+    write_file $path [join $lines \n]
+    return $path
+}
+
+# ---------------------------------------------------------------- one sink
+test access-1 {two resistors in series add} -body {
+    figure pin_rb_A
+} -result 3.000
+
+test access-2 {parallel routes combine} -body {
+    list [figure pin_rb_B] [figure rb_c1_B]
+} -result {2.000 6.000}
+
+test access-3 {a single sink behind a dangling branch} -body {
+    list [figure rb_c1_A] [figure rb_cc_A] [figure rb_cc_B]
+} -result {3.000 6.000 2.000}
+
+# ---------------------------------------------------------------- several sinks
+test access-4 {a shared then split feed takes the mean of the inverse} -body {
+    list [figure pin_drain_A] [figure ree_tail_A] [figure vdd_source_B] [figure rb_pgate_A]
+} -result {4.500 3.000 3.000 3.000}
+
+test access-5 {split feeds without a shared part} -body {
+    list [figure cc_ngate_A] [figure ree_source_A] [figure vdd_source_A] [figure vss_source_A]
+} -result {1.000 0.500 0.500 2.000}
+
+test access-6 {a chain to two sinks} -body {
+    list [figure ree_tail_B] [figure vss_source_B] [figure cc_ngate_B]
+} -result {1.250 2.500 1.500}
+
+test access-7 {a sink on the source node counts zero} -body {
+    figure pin_drain_B
+} -result 1.250
+
+test access-8 {fingers on one shared diffusion load it twice} -body {
+    figure ree_source_B
+} -result 3.000
+
+# 193/66 ohm by hand inversion of the four-node matrix
+test access-9 {a mesh to two gates, one on a continued line} -body {
+    figure rb_pgate_B
+} -result 2.924
+
+test access-10 {sums follow each pin through its own R_B} -body {
+    lmap name {pin_to_c1_A pin_to_c1_B pair_to_tail_A pair_to_tail_B} { figure $name }
+} -result {9.000 5.000 3.500 4.250}
+
+test access-11 {a side-A change moves only the side-A figures} -body {
+    lassign [access [variant {Rw0 {Rw0 TP TP__n1 2}}]] status output
+    set figures [figures $output]
+    list $status [dict get $figures pin_rb_A] [dict get $figures pin_rb_B] \
+         [dict get $figures pin_to_c1_A] [dict get $figures pin_to_c1_B]
+} -result {0 4.000 2.000 10.000 5.000}
+
+# ---------------------------------------------------------------- shares
+test access-share-1 {shares of R_B and R_EE} -body {
+    list [figure pin_rb_A -rb 200 -ree 100] [figure ree_tail_A -rb 200 -ree 100] \
+         [figure pin_to_c1_share_A -rb 200 -ree 100] [figure pair_to_tail_share_B -rb 200 -ree 100]
+} -result {{3.000 0.0150} {3.000 0.0300} 0.0450 0.0425}
+
+test access-share-2 {drains and supplies have no share} -body {
+    list [figure pin_drain_A -rb 200 -ree 100] [figure vss_source_B -rb 200 -ree 100]
+} -result {4.500 2.500}
+
+test access-share-3 {no share without the values} -body {
+    lassign [access $core] status output
+    list $status [figure pin_rb_A] [dict exists [figures $output] pin_to_c1_share_A]
+} -result {0 3.000 0}
+
+test access-share-4 {only R_EE given} -body {
+    list [figure pin_rb_A -ree 100] [figure ree_source_A -ree 100]
+} -result {3.000 {0.500 0.0050}}
+
+# ---------------------------------------------------------------- limit
+test access-limit-1 {pin to C_1 just below the limit passes} -body {
+    lindex [access $core -rb 181 -limit 0.05] 0
+} -result 0
+
+test access-limit-2 {pin to C_1 just above the limit fails} -body {
+    lassign [access $core -rb 179 -limit 0.05] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {access: pin_to_c1_A = 9.000 ohm reaches 0.05 x R_B = 8.950 ohm}}
+
+test access-limit-3 {only side B above the limit} -body {
+    lassign [access [variant {Rw9 {Rw9 ga__rb ga__c1 8}}] -rb 181 -limit 0.05] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {access: pin_to_c1_B = 10.000 ohm reaches 0.05 x R_B = 9.050 ohm}}
+
+test access-limit-4 {both sides above, side A worse} -body {
+    lassign [access $core -rb 90 -limit 0.05] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {access: pin_to_c1_A = 9.000 ohm reaches 0.05 x R_B = 4.500 ohm}}
+
+test access-limit-5 {both sides above, side B worse} -body {
+    lassign [access [variant {Rw9 {Rw9 ga__rb ga__c1 8}}] -rb 90 -limit 0.05] status output
+    list $status [lindex [split $output \n] end]
+} -result {1 {access: pin_to_c1_B = 10.000 ohm reaches 0.05 x R_B = 4.500 ohm}}
+
+test access-limit-6 {the table is printed before the verdict} -body {
+    lassign [access $core -rb 179 -limit 0.05] status output
+    dict get [figures $output] pin_to_c1_A
+} -result 9.000
+
+test access-limit-7 {a limit needs R_B} -body {
+    access $core -limit 0.05
+} -result {1 {access: -limit needs -rb}}
+
+# ---------------------------------------------------------------- bad input
+test access-bad-1 {a missing file fails} -body {
+    access [file join $folder none.spice]
+} -match glob -result {1 {access: no file */none.spice}}
+
+test access-bad-2 {a garbled resistor value fails} -body {
+    access [variant {Rw3 {Rw3 TP__n2 TP__d1 4x}}]
+} -match glob -result {1 {access: *edit*.spice line * resistor rw3 value '4x' is not a positive number}}
+
+test access-bad-3 {a zero resistor value fails} -body {
+    lindex [access [variant {Rw3 {Rw3 TP__n2 TP__d1 0}}]] 0
+} -result 1
+
+test access-bad-4 {a missing R_B fails} -body {
+    access [variant {X0 {}}]
+} -result {1 {access: no rppd between tp and gb}}
+
+test access-bad-5 {a second R_B fails} -body {
+    access [variant {X0 "X0 TP__rb gb__rb VSS rppd\nX25 TP__rb gb__rb VSS rppd"}]
+} -result {1 {access: 2 devices for R_B from tp, expected one}}
+
+test access-bad-6 {a missing tail fails} -body {
+    access [variant {X20 {} X21 {}}]
+} -result {1 {access: no sg13_lv_nmos with its gate on vm and drain on sb}}
+
+test access-bad-7 {a broken net fails} -body {
+    access [variant {Rw14 {} Rw15 {}}]
+} -result {1 {access: rb_c1_B: net gb is broken, gb__c1 is not reached from gb__rb}}
+
+test access-bad-8 {a missing supply port fails} -body {
+    access [variant {} {{VDD } {VCC }}]
+} -result {1 {access: vdd_source_A: no node vdd}}
+
+test access-bad-9 {a file without a subcircuit fails} -body {
+    set path [file join $folder flat.spice]
+    write_file $path "Rw0 TP TP__n1 1\n"
+    access $path
+} -match glob -result {1 {access: */flat.spice has no .subckt}}
+
+test access-bad-10 {an unknown option fails} -body {
+    access $core -rbb 100
+} -match glob -result {1 {access: usage: *}}
+
+test access-bad-11 {a value that is not a number fails} -body {
+    access $core -rb abc
+} -result {1 {access: -rb needs a positive number, not abc}}
+
+# ---------------------------------------------------------------- sizing allowances
+# The core case measures 9 ohm from pin TP to C_1 (5 ohm from TN) and
+# 3.5 ohm from the pair sources to R_EE on both sides together.
+proc sizing_file {rb rb_path ree ree_path {extra {}}} {
+    global folder edits
+    set path [file join $folder sizing[incr edits].tcl]
+    write_file $path [join [concat [list "# sizing of a case" \
+        "dict set sizing predicted_rb_ohm       $rb ;# R_B bar, tt" \
+        "dict set sizing predicted_ree_ohm      $ree" \
+        "dict set sizing predicted_rb_path_ohm  $rb_path" \
+        "dict set sizing predicted_ree_path_ohm $ree_path"] $extra] \n]
+    return $path
+}
+
+proc last_line {result} {
+    list [lindex $result 0] [lindex [split [lindex $result 1] \n] end]
+}
+
+test access-sizing-1 {paths equal to the allowances pass} -body {
+    last_line [access $core -sizing [sizing_file 180 9 100 3.5]]
+} -result {0 {ree_path = 3.500 ohm against the allowance 3.500 ohm}}
+
+test access-sizing-2 {R_B and R_EE come from the sizing file} -body {
+    dict get [figures [lindex [access $core -sizing [sizing_file 180 9 100 3.5]] 1]] pin_rb_A
+} -result {3.000 0.0167}
+
+test access-sizing-3 {an extracted path 23% above its allowance passes} -body {
+    lindex [access $core -sizing [sizing_file 180 7.3 100 3.5]] 0
+} -result 0
+
+test access-sizing-4 {an extracted path 26% above its allowance fails} -body {
+    last_line [access $core -sizing [sizing_file 180 7.14 100 3.5]]
+} -result {1 {access: rb path beyond 25% of the sizing tool's allowance}}
+
+test access-sizing-5 {an extracted path 24% below its allowance passes} -body {
+    lindex [access $core -sizing [sizing_file 180 9 100 4.6]] 0
+} -result 0
+
+test access-sizing-6 {an extracted path 26% below its allowance fails} -body {
+    last_line [access $core -sizing [sizing_file 180 9 100 4.73]]
+} -result {1 {access: ree path beyond 25% of the sizing tool's allowance}}
+
+test access-sizing-7 {the worse side is held, side B worse} -body {
+    set sizing [sizing_file 180 7.6 100 3.5]
+    list [lindex [access $core -sizing $sizing] 0] \
+        [last_line [access [variant {Rw9 {Rw9 ga__rb ga__c1 8}}] -sizing $sizing]]
+} -result {0 {1 {access: rb path beyond 25% of the sizing tool's allowance}}}
+
+test access-sizing-8 {the limit takes R_B from the sizing file} -body {
+    list [lindex [access $core -limit 0.05 -sizing [sizing_file 181 9 100 3.5]] 0] \
+        [last_line [access $core -limit 0.05 -sizing [sizing_file 179 9 100 3.5]]]
+} -result {0 {1 {access: pin_to_c1_A = 9.000 ohm reaches 0.05 x R_B = 8.950 ohm}}}
+
+test access-sizing-9 {a sizing file without an allowance fails} -body {
+    set path [sizing_file 180 9 100 3.5]
+    write_file $path [regsub -line {^dict set sizing predicted_ree_path_ohm.*$} [read_file $path] {}]
+    last_line [access $core -sizing $path]
+} -match glob -result {1 {access: *sizing*.tcl has no predicted_ree_path_ohm}}
+
+test access-sizing-10 {a garbled allowance fails} -body {
+    last_line [access $core -sizing [sizing_file 180 9x 100 3.5]]
+} -match glob -result {1 {access: *: predicted_rb_path_ohm is not a positive number: 9x}}
+
+test access-sizing-11 {a missing sizing file fails} -body {
+    last_line [access $core -sizing [file join $folder none.tcl]]
+} -match glob -result {1 {access: no sizing file */none.tcl}}
+
+# ---------------------------------------------------------------- ngspice
+test access-ngspice-1 {the gate mesh agrees with ngspice} -body {
+    set deck [list "gb net alone"]
+    foreach line [split [read_file $core] \n] {
+        if {[regexp {^Rw\d+\s+gb__} $line]} { lappend deck $line }
+    }
+    lappend deck "Vsource gb__rb 0 0" "I1 0 gb__g1 0.5" "I2 0 gb__g2 0.5" \
+        .control op "let mean = (v(gb__g1)+v(gb__g2))/2" "print mean" .endc .end
+    set path [file join $folder mesh.sp]
+    write_file $path [join $deck \n]
+    regexp -line {^mean = (\S+)} [exec ngspice -b $path 2>@1] -> spice
+    list [format %.3f $spice] [figure rb_pgate_B]
+} -result {2.924 2.924}
+
+file delete -force $folder
+cleanupTests

@@ -1,0 +1,418 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# access.tcl  wire and via resistance of the core's paths
+# ----------------------------------------------------------------------------
+
+set usage "usage: tclsh tools/access.tcl NETLIST ?-rb OHM? ?-ree OHM? ?-limit FRACTION? ?-sizing FILE?"
+
+# An extracted path may differ from the sizing tool's allowance by this share.
+set allowance_tolerance 0.25
+
+set model(pmos)      sg13_lv_pmos
+set model(nmos)      sg13_lv_nmos
+set model(resistor)  rppd
+set model(capacitor) cap_cmim
+
+#              pin  gate  ngate  tail
+set nets(A)   {tp   ga    nga    sa}
+set nets(B)   {tn   gb    ngb    sb}
+
+proc fail {message} {
+    puts stderr "access: $message"
+    exit 1
+}
+
+# A plain positive decimal as a double, else empty. Scan it rather than
+# hand it to expr, which reads a leading zero as octal.
+proc positive {text} {
+    if {![regexp {^([0-9]+\.?[0-9]*|\.[0-9]+)([eE][-+]?[0-9]+)?$} $text]} { return {} }
+    scan $text %g value
+    if {!($value > 0)} { return {} }
+    return $value
+}
+
+# ---------------------------------------------------------------- arguments
+if {[llength $argv] % 2 != 1} { fail $usage }
+set netlist_path [lindex $argv 0]
+set options [dict create]
+foreach {option value} [lrange $argv 1 end] {
+    if {$option ni {-rb -ree -limit -sizing}} { fail $usage }
+    if {$option eq "-sizing"} {
+        dict set options -sizing $value
+        continue
+    }
+    set number [positive $value]
+    if {$number eq {}} { fail "$option needs a positive number, not $value" }
+    dict set options $option $number
+}
+# R_B, R_EE and their path allowances from the sizing file, which is read
+# and never evaluated
+set allowances [dict create]
+if {[dict exists $options -sizing]} {
+    set path [dict get $options -sizing]
+    if {![file isfile $path]} { fail "no sizing file $path" }
+    set channel [open $path r]
+    set sizing [dict create]
+    foreach line [split [read $channel] \n] {
+        if {[regexp {^dict set sizing (\S+)\s+(\S+)} $line -> key value]} {
+            dict set sizing $key $value
+        }
+    }
+    close $channel
+    foreach {option key} {-rb predicted_rb_ohm -ree predicted_ree_ohm
+            rb predicted_rb_path_ohm ree predicted_ree_path_ohm} {
+        if {![dict exists $sizing $key]} { fail "$path has no $key" }
+        set number [positive [dict get $sizing $key]]
+        if {$number eq {}} { fail "$path: $key is not a positive number: [dict get $sizing $key]" }
+        if {[string index $option 0] eq "-"} {
+            if {![dict exists $options $option]} { dict set options $option $number }
+        } else {
+            dict set allowances $option $number
+        }
+    }
+}
+if {[dict exists $options -limit] && ![dict exists $options -rb]} {
+    fail "-limit needs -rb"
+}
+
+# ---------------------------------------------------------------- netlist
+proc net_of {node} {
+    set end [string first __ $node]
+    if {$end < 0} { return $node }
+    return [string range $node 0 $end-1]
+}
+
+# both directions of a resistor, parallel ones summed
+proc connect {net a b conductance} {
+    global graph
+    foreach {from to} [list $a $b $b $a] {
+        set total $conductance
+        if {[info exists graph($net)] && [dict exists $graph($net) $from $to]} {
+            set total [expr {$total + [dict get $graph($net) $from $to]}]
+        }
+        dict set graph($net) $from $to $total
+    }
+}
+
+if {![file isfile $netlist_path]} { fail "no file $netlist_path" }
+set channel [open $netlist_path r]
+set text [read $channel]
+close $channel
+
+# logical lines with their first line number
+set lines {}
+set number 0
+foreach line [split $text \n] {
+    incr number
+    set line [string trim $line]
+    if {$line eq {} || [string index $line 0] eq "*"} continue
+    if {[string index $line 0] eq "+" && [llength $lines]} {
+        lset lines end 1 "[lindex $lines end 1] [string range $line 1 end]"
+        continue
+    }
+    lappend lines [list $number $line]
+}
+
+# Node names are folded to lower case, as ngspice reads them.
+set nodes   [dict create]
+set devices {}
+set inside  0
+foreach entry $lines {
+    lassign $entry number line
+    set words [regexp -all -inline {\S+} [string tolower $line]]
+    set kind [lindex $words 0]
+    if {!$inside} {
+        if {$kind eq ".subckt"} {
+            set inside 1
+            foreach port [lrange $words 2 end] { dict set nodes $port 1 }
+        }
+        continue
+    }
+    switch -glob -- $kind {
+        .ends break
+        r* {
+            lassign $words name a b value
+            set ohms [positive $value]
+            if {$ohms eq {}} {
+                fail "$netlist_path line $number: resistor $name value '$value' is not a positive number"
+            }
+            dict set nodes $a 1
+            dict set nodes $b 1
+            if {$a ne $b && [net_of $a] eq [net_of $b]} {
+                connect [net_of $a] $a $b [expr {1.0/$ohms}]
+            }
+        }
+        c* {
+            foreach node [lrange $words 1 2] { dict set nodes $node 1 }
+        }
+        x* {
+            set terminals {}
+            foreach word [lrange $words 1 end] {
+                if {[string first = $word] >= 0} break
+                lappend terminals $word
+            }
+            foreach node [lrange $terminals 0 end-1] { dict set nodes $node 1 }
+            lappend devices [list [lindex $terminals end] [lrange $terminals 0 end-1]]
+        }
+    }
+}
+if {!$inside} { fail "$netlist_path has no .subckt" }
+
+# ---------------------------------------------------------------- devices
+# ends of every two-terminal device between nets a and b, as {end on a, end on b}
+proc between {model a b} {
+    global devices
+    set found {}
+    foreach device $devices {
+        lassign $device kind terminals
+        if {$kind ne $model} continue
+        lassign $terminals first second
+        if {[net_of $first] eq $a && [net_of $second] eq $b} {
+            lappend found [list $first $second]
+        } elseif {[net_of $first] eq $b && [net_of $second] eq $a} {
+            lappend found [list $second $first]
+        }
+    }
+    if {![llength $found]} { fail "no $model between $a and $b" }
+    return $found
+}
+
+# Every MOS finger with its gate on one net and a diffusion on another, as
+# {drain gate source}. Take the drain by its net: the extractor swaps drain
+# and source from finger to finger.
+proc fingers {model gate drain} {
+    global devices
+    set found {}
+    foreach device $devices {
+        lassign $device kind terminals
+        if {$kind ne $model} continue
+        lassign $terminals d g s
+        if {[net_of $g] ne $gate} continue
+        if {[net_of $d] eq $drain} {
+            lappend found [list $d $g $s]
+        } elseif {[net_of $s] eq $drain} {
+            lappend found [list $s $g $d]
+        }
+    }
+    if {![llength $found]} { fail "no $model with its gate on $gate and drain on $drain" }
+    return $found
+}
+
+proc single {found what} {
+    if {[llength $found] != 1} { fail "[llength $found] devices for $what, expected one" }
+    return [lindex $found 0]
+}
+
+proc column {rows index} {
+    lmap row $rows { lindex $row $index }
+}
+
+# ---------------------------------------------------------------- paths
+set kinds {
+    pin_rb      rb
+    rb_c1       rb
+    rb_cc       rb
+    rb_pgate    rb
+    cc_ngate    rb
+    pin_drain   {}
+    ree_source  ree
+    ree_tail    ree
+    vdd_source  {}
+    vss_source  {}
+}
+
+# path name -> {source sinks}
+set paths [dict create]
+foreach side {A B} other {B A} {
+    lassign $nets($side) pin gate ngate tail
+    lassign $nets($other) other_pin other_gate - other_tail
+
+    # named devices
+    set rb_in  [single [between $model(resistor) $pin $other_gate] "R_B from $pin"]
+    set rb_out [single [between $model(resistor) $other_pin $gate] "R_B into $gate"]
+    set ree    [single [between $model(resistor) $tail $other_tail] R_EE]
+    set cc     [single [between $model(capacitor) $ngate $gate] "C_C on $gate"]
+    set c1     [between $model(capacitor) $gate $other_gate]
+
+    # fingers
+    set pmos   [fingers $model(pmos) $gate $pin]
+    set pair   [fingers $model(nmos) $ngate $pin]
+    set tails  [fingers $model(nmos) vm $tail]
+
+    dict set paths pin_rb_$side     [list $pin               [list [lindex $rb_in 0]]]
+    dict set paths rb_c1_$side      [list [lindex $rb_out 1] [column $c1 0]]
+    dict set paths rb_cc_$side      [list [lindex $rb_out 1] [list [lindex $cc 1]]]
+    dict set paths rb_pgate_$side   [list [lindex $rb_out 1] [column $pmos 1]]
+    dict set paths cc_ngate_$side   [list [lindex $cc 0]     [column $pair 1]]
+    dict set paths pin_drain_$side  [list $pin               [concat [column $pmos 0] [column $pair 0]]]
+    dict set paths ree_source_$side [list [lindex $ree 0]    [column $pair 2]]
+    dict set paths ree_tail_$side   [list [lindex $ree 0]    [column $tails 0]]
+    dict set paths vdd_source_$side [list vdd                [column $pmos 2]]
+    dict set paths vss_source_$side [list vss                [column $tails 2]]
+}
+
+# ---------------------------------------------------------------- resistance
+# Mean over every pair of sinks of the inverse of the net's conductance
+# matrix, source grounded. That equals the mean sink voltage for 1/k A into
+# each of the k sinks, so one solve per path does.
+proc resistance {source sinks} {
+    global graph nodes
+    if {![dict exists $nodes $source]} { error "no node $source" }
+    set net [net_of $source]
+    set adjacency [expr {[info exists graph($net)] ? $graph($net) : {}}]
+
+    # the source's part of the net
+    set reached [dict create $source 1]
+    set queue [list $source]
+    while {[llength $queue]} {
+        set queue [lassign $queue node]
+        if {![dict exists $adjacency $node]} continue
+        foreach next [dict keys [dict get $adjacency $node]] {
+            if {![dict exists $reached $next]} {
+                dict set reached $next 1
+                lappend queue $next
+            }
+        }
+    }
+
+    # 1/k A into every sink
+    set weights [dict create]
+    set share [expr {1.0/[llength $sinks]}]
+    foreach sink $sinks {
+        if {![dict exists $reached $sink]} {
+            error "net $net is broken, $sink is not reached from $source"
+        }
+        set before [expr {[dict exists $weights $sink] ? [dict get $weights $sink] : 0.0}]
+        dict set weights $sink [expr {$before + $share}]
+    }
+    set load $weights
+
+    # elimination, fewest neighbours first
+    set open [dict remove $reached $source]
+    set steps {}
+    while {[dict size $open]} {
+        set fewest Inf
+        foreach node [dict keys $open] {
+            set degree [dict size [dict get $adjacency $node]]
+            if {$degree < $fewest} {
+                set fewest $degree
+                set pivot $node
+            }
+        }
+        set neighbours [dict get $adjacency $pivot]
+        set total 0.0
+        foreach g [dict values $neighbours] { set total [expr {$total + $g}] }
+        set current [expr {[dict exists $load $pivot] ? [dict get $load $pivot] : 0.0}]
+        lappend steps [list $pivot $total $current $neighbours]
+
+        dict for {i gi} $neighbours {
+            if {$i eq $source} continue
+            dict unset adjacency $i $pivot
+            set before [expr {[dict exists $load $i] ? [dict get $load $i] : 0.0}]
+            dict set load $i [expr {$before + $gi*$current/$total}]
+            dict for {j gj} $neighbours {
+                if {$j eq $i} continue
+                set g [expr {$gi*$gj/$total}]
+                if {[dict exists $adjacency $i $j]} {
+                    set g [expr {$g + [dict get $adjacency $i $j]}]
+                }
+                dict set adjacency $i $j $g
+            }
+        }
+        dict unset adjacency $pivot
+        dict unset open $pivot
+    }
+
+    # back substitution
+    set voltage [dict create $source 0.0]
+    foreach step [lreverse $steps] {
+        lassign $step node total current neighbours
+        set sum $current
+        dict for {next g} $neighbours {
+            set sum [expr {$sum + $g*[dict get $voltage $next]}]
+        }
+        dict set voltage $node [expr {$sum/$total}]
+    }
+
+    set figure 0.0
+    dict for {sink weight} $weights {
+        set figure [expr {$figure + $weight*[dict get $voltage $sink]}]
+    }
+    return $figure
+}
+
+# ---------------------------------------------------------------- report
+set ohm [dict create]
+foreach {kind reference} $kinds {
+    foreach side {A B} {
+        set name ${kind}_$side
+        lassign [dict get $paths $name] source sinks
+        if {[catch {resistance $source $sinks} value]} { fail "$name: $value" }
+        dict set ohm $name $value
+    }
+}
+
+# The R_B fed from pin TP drives gate net gb, so pin TP's way to C_1 ends on
+# side B's rb_c1 row, and pin TN's on side A's.
+set sums [dict create \
+    pin_to_c1_A    [expr {[dict get $ohm pin_rb_A] + [dict get $ohm rb_c1_B]}] \
+    pin_to_c1_B    [expr {[dict get $ohm pin_rb_B] + [dict get $ohm rb_c1_A]}] \
+    pair_to_tail_A [expr {[dict get $ohm ree_source_A] + [dict get $ohm ree_tail_A]}] \
+    pair_to_tail_B [expr {[dict get $ohm ree_source_B] + [dict get $ohm ree_tail_B]}]]
+
+# table
+puts [format "%-14s %10s %8s" path ohm share]
+foreach {kind reference} $kinds {
+    foreach side {A B} {
+        set name ${kind}_$side
+        set value [dict get $ohm $name]
+        set share {}
+        if {[dict exists $options -$reference]} {
+            set share [format %.4f [expr {$value/[dict get $options -$reference]}]]
+        }
+        puts [string trimright [format "%-14s %10.3f %8s" $name $value $share]]
+    }
+}
+
+# sums
+puts {}
+foreach {name value} $sums {
+    puts [format "%s = %.3f" $name $value]
+}
+foreach {prefix reference} {pin_to_c1 -rb pair_to_tail -ree} {
+    if {![dict exists $options $reference]} continue
+    foreach side {A B} {
+        set share [expr {[dict get $sums ${prefix}_$side]/[dict get $options $reference]}]
+        puts [format "%s_share_%s = %.4f" $prefix $side $share]
+    }
+}
+
+# limit on the worse side
+if {[dict exists $options -limit]} {
+    set worst pin_to_c1_A
+    if {[dict get $sums pin_to_c1_B] > [dict get $sums pin_to_c1_A]} { set worst pin_to_c1_B }
+    set bound [expr {[dict get $options -limit]*[dict get $options -rb]}]
+    if {[dict get $sums $worst] >= $bound} {
+        fail [format "%s = %.3f ohm reaches %g x R_B = %.3f ohm" \
+            $worst [dict get $sums $worst] [dict get $options -limit] $bound]
+    }
+}
+
+# extracted paths against the sizing tool's allowances
+if {[dict size $allowances]} {
+    set worst [expr {max([dict get $sums pin_to_c1_A], [dict get $sums pin_to_c1_B])}]
+    set measured [dict create rb $worst \
+        ree [expr {[dict get $ohm ree_source_A] + [dict get $ohm ree_source_B]}]]
+    set missed {}
+    foreach name {rb ree} {
+        set value [dict get $measured $name]
+        set allowed [dict get $allowances $name]
+        puts [format "%s_path = %.3f ohm against the allowance %.3f ohm" $name $value $allowed]
+        if {abs($value/$allowed - 1) > $allowance_tolerance} {
+            lappend missed $name
+        }
+    }
+    if {[llength $missed]} {
+        fail "[join $missed { and }] path beyond [expr {round(100*$allowance_tolerance)}]% of the sizing tool's allowance"
+    }
+}
