@@ -84,7 +84,7 @@ proc kiltank::sizing::dump {spec {given {}}} {
     variable origins
     set lines [list "# sizing of [dict get $spec name], written by kiltank size" {}]
     foreach key [lsort [dict keys $spec]] {
-        set line [format {dict set sizing %-18s %-10s} $key [list [dict get $spec $key]]]
+        set line [format {dict set sizing %-22s %-10s} $key [list [dict get $spec $key]]]
         if {$key in $given || ![dict exists $origins $key]} {
             append line " ;# specification"
         } else {
@@ -103,16 +103,16 @@ namespace eval kiltank::sizing {
         mn_w    "step 4, g_m/I_D 13 at tt from data/sg13_lv_nmos_tt_27.csv"
         mn_ng   "step 4, 5 um fingers, two units a side"
         mn_l    "step 4, rule"
-        mt_w    "step 2, tail fingers a side, fewest that hold AH0 over the corners"
+        mt_w    "step 2, tail fingers a side, most AH0 margin over the corners"
         mt_ng   "step 2, 2 um fingers, two units a side"
         mt_l    "step 2, rule"
         mr_w    "rule, one 2 um finger"
         mr_l    "rule"
         mr_ng   "rule"
-        ree_w   "step 6, widest needed for the shortest rppd bar"
-        ree_l   "step 6, R_EE centres AH0 over the corners, equation of section 2.1"
-        rb_w    "step 5, widest needed for the shortest rppd bar"
-        rb_l    "step 5, R_B sets the gate-node pole at 2.2 f0"
+        ree_w   "step 6, narrowest for the shortest rppd bar"
+        ree_l   "step 6, R_EE centres AH0 over the corners, less the access allowance"
+        rb_w    "step 5, narrowest whose contact heads take half the 5% access budget or less"
+        rb_l    "step 5, R_B sets the gate-node pole at 2.2 f0, less the access allowance"
         c1_w    "step 5, C_1 at least 3 times half the device load at the gate node"
         c1_l    "step 5, square"
         cc_w    "step 4, C_C to NMOS gate divider of 0.92"
@@ -125,40 +125,147 @@ namespace eval kiltank::sizing {
         rd_l    "step 7, R_D = sqrt(2 L_bond/C_D)"
         cd_w    "step 7, eight units"
         cd_l    "step 7, eight units"
-        predicted_pmin_uw  "step 1, equation 1.20 at 125 C"
-        predicted_ah0      "AH0 = Re(-Y_core/Y_ext) at the zero-phase crossing, tt"
-        predicted_itail_ma "mirror, replica and pairs from the tables, tt"
-        predicted_swing_mv "(4/pi) I_tail R_p' at the pins, passive loads only, tt"
-        predicted_fp_ghz   "1/(2 pi R_B C_node), tt"
+        predicted_pmin_uw      "step 1, equation 1.20 at 125 C"
+        predicted_ah0          "loop factor times Re(-Y_core/Y_ext) at the zero-phase crossing, tt"
+        predicted_itail_ma     "mirror, replica and pairs from the tables, tt"
+        predicted_swing_mv     "(4/pi) I_tail R_p' at the pins, passive loads only, tt"
+        predicted_fp_ghz       "1/(2 pi R_B C_node), tt"
+        predicted_rb_ohm       "R_B bar, tt"
+        predicted_ree_ohm      "R_EE bar, tt"
+        predicted_rb_path_ohm  "pin through R_B to C_1 less the bar: both heads and the wiring allowance"
+        predicted_ree_path_ohm "pair sources to R_EE on both sides: both heads and the wiring allowance"
     }
 }
 
 # ---------------------------------------------------------------- passive devices
 namespace eval kiltank::sizing {
-    # rppd body and contact heads, cap_cmim area and edge, from the kit
-    # models at tt
+    # rppd body and contact heads at tt, cap_cmim area and edge, from the
+    # kit models; rppd at the other corners comes from data/rppd_corners.csv
     variable rppd_sheet   260.0
     variable rppd_head    70.0
+    variable rppd_corners {}
     variable cmim_area    1.5e-15
     variable cmim_edge    0.04e-15
 
     # reference fixture
     variable bond_l       4e-9
     variable bond_r       1.0
-    variable pin_c        149e-15
+    variable pin_c        211e-15
 
-    # passives at the ss (wcs) and ff (bcs) corners against tt
+    # cap_cmim at the ss (wcs) and ff (bcs) corners against tt
     variable passive_corner {
-        tt {rppd 1.0  cmim 1.0}
-        ss {rppd 1.09 cmim 1.10}
-        ff {rppd 0.91 cmim 0.90}
+        tt {cmim 1.0}
+        ss {cmim 1.10}
+        ff {cmim 0.90}
     }
 }
 
-proc kiltank::sizing::rppd {w l} {
+# sheet and head of rppd by "process temp", from the corner table
+proc kiltank::sizing::rppd_corners {} {
+    variable rppd_corners
+    if {[dict size $rppd_corners] > 0} {
+        return $rppd_corners
+    }
+    set path [file join $kiltank::devices::folder rppd_corners.csv]
+    if {![file isfile $path]} {
+        error "no rppd corner table $path (make tables)"
+    }
+    set channel [open $path r]
+    set lines [split [string trim [read $channel]] \n]
+    close $channel
+    set table [dict create]
+    foreach line [lrange $lines 2 end] {
+        lassign [split $line ,] process temp res sheet head
+        if {![string is double -strict $sheet] || ![string is double -strict $head]} {
+            error "$path: garbled line: $line"
+        }
+        dict set table "$process $temp" [list $sheet $head]
+    }
+    set rppd_corners $table
+    return $table
+}
+
+proc kiltank::sizing::rppd {w l {process tt} {temp 27}} {
     variable rppd_sheet
     variable rppd_head
-    return [expr {$rppd_sheet*$l/$w + $rppd_head/$w}]
+    if {$process eq "tt" && $temp == 27} {
+        return [expr {$rppd_sheet*$l/$w + $rppd_head/$w}]
+    }
+    set table [rppd_corners]
+    if {![dict exists $table "$process $temp"]} {
+        error "no rppd figures at $process, $temp C"
+    }
+    lassign [dict get $table "$process $temp"] sheet head
+    return [expr {$sheet*$l/$w + $head/$w}]
+}
+
+# ---------------------------------------------------------------- access resistance
+# The RC extraction puts the contact heads of an rppd bar and the wiring to
+# it in series with the bar. A head is one row of poly contacts (0.16 um at
+# 0.34 um pitch, 15 ohm each), one row of Via1 cuts (0.19 um at 0.41 um
+# pitch, 9 ohm each) across the bar and the generator's Via2 row above it. The postsim model takes 4.5 ohm um/w
+# off each head in exchange. The wiring allowances are the rest of the
+# extracted path: pin to C_1 through R_B, and pair sources to R_EE on both
+# sides (tools/access.tcl).
+namespace eval kiltank::sizing {
+    variable contact_r    15.0
+    variable via1_r       9.0
+    variable postsim_head 4.5
+    variable wiring {
+        rb   1.4
+        ree  6.2
+    }
+}
+
+proc kiltank::sizing::head_resistance {w} {
+    variable contact_r
+    variable via1_r
+    set contacts [expr {int(($w + 0.04)/0.34)}]
+    set cuts [expr {int(($w + 0.07)/0.41)}]
+    set stacked [expr {int(($w - 0.03)/0.41)}]
+    return [expr {$contact_r/$contacts + $via1_r/$cuts + $via1_r/$stacked}]
+}
+
+# extracted series resistance of an rppd bar's heads and wiring, as
+# tools/access.tcl measures it
+proc kiltank::sizing::path_resistance {name w} {
+    variable wiring
+    return [expr {2*[head_resistance $w] + [dict get $wiring $name]}]
+}
+
+# the same, less the share that the postsim model drops
+proc kiltank::sizing::access {name w} {
+    variable postsim_head
+    return [expr {[path_resistance $name $w] - 2*$postsim_head/$w}]
+}
+
+# R_B or R_EE as the extracted core sees it at a corner
+proc kiltank::sizing::effective {sizing name process temp} {
+    set w [dict get $sizing ${name}_w]
+    return [expr {[rppd $w [dict get $sizing ${name}_l] $process $temp] + [access $name $w]}]
+}
+
+# Narrowest rppd bar, no shorter than the rule allows, whose two heads
+# stay below a share of the resistance that it gives with its access
+# resistance at tt; the widest where none does.
+proc kiltank::sizing::access_bar {resistance name {share 1.0}} {
+    variable rppd_sheet
+    variable rppd_head
+    set chosen {}
+    foreach w {2 4 6 8 10} {
+        set l [expr {(($resistance - [access $name $w])*$w - $rppd_head)/$rppd_sheet}]
+        if {$l < [rule rppd_l_min]} {
+            continue
+        }
+        set chosen [list $w [grid $l]]
+        if {2*[head_resistance $w] <= $share*$resistance} {
+            break
+        }
+    }
+    if {$chosen eq {}} {
+        error [format "R = %.1f ohm is below the shortest rppd bar with its access resistance" $resistance]
+    }
+    return $chosen
 }
 
 proc kiltank::sizing::cmim {w l} {
@@ -192,7 +299,7 @@ proc kiltank::sizing::device_at {type process temp l vds vsb key value} {
 proc kiltank::sizing::bias {sizing process temp} {
     set ibias [dict get $sizing ibias]
     set vdd   [dict get $sizing vdd]
-    set rt    [expr {[dict get $kiltank::sizing::passive_corner $process rppd]*[rppd [dict get $sizing rt_w] [dict get $sizing rt_l]]}]
+    set rt    [rppd [dict get $sizing rt_w] [dict get $sizing rt_l] $process $temp]
 
     set mirror [device_at nmos $process $temp [dict get $sizing mr_l] 0.45 0 \
         id_w [expr {$ibias/[dict get $sizing mr_w]}]]
@@ -237,16 +344,14 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
 
     set rp   [dict get $sizing tank_rp]
     set f0   [kiltank::resonator::f0 [dict get $sizing tank_lp] [dict get $sizing tank_cp]]
-    set scale [dict get $kiltank::sizing::passive_corner $process]
-    set r_scale [dict get $scale rppd]
-    set c_scale [dict get $scale cmim]
-    set ree  [expr {$r_scale*[rppd [dict get $sizing ree_w] [dict get $sizing ree_l]]}]
-    set rb   [expr {$r_scale*[rppd [dict get $sizing rb_w] [dict get $sizing rb_l]]}]
-    set rg   [expr {$r_scale*[rppd [dict get $sizing rg_w] [dict get $sizing rg_l]]}]
+    set c_scale [dict get $kiltank::sizing::passive_corner $process cmim]
+    set ree  [effective $sizing ree $process $temp]
+    set rb   [effective $sizing rb $process $temp]
+    set rg   [rppd [dict get $sizing rg_w] [dict get $sizing rg_l] $process $temp]
     set c1   [expr {$c_scale*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]]}]
     set cc   [expr {$c_scale*[cmim [dict get $sizing cc_w] [dict get $sizing cc_l]]}]
 
-    set c_node [expr {2*$c1 + $cgg_p + [series_c $cc $cgg_n]}]
+    set c_node [expr {2*$c1 + $cgg_p + [series_c $cc $cgg_n] + 36e-15}]
     set fp [expr {1.0/(2*acos(-1)*$rb*$c_node)}]
     set divider [expr {$cc/($cc + $cgg_n)}]
 
@@ -275,7 +380,7 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
         set crossing [dict create f $f0 real 0.0 \
             g_ext [dict get $sample g_ext] g_load [dict get $sample g_load]]
     }
-    set ah0 [dict get $crossing real]
+    set ah0 [expr {[rule loop_factor]*[dict get $crossing real]}]
     set f_loop [dict get $crossing f]
     set x [expr {$f_loop/$fp}]
     set re_h [expr {1.0/(1 + $x*$x)}]
@@ -347,12 +452,14 @@ namespace eval kiltank::sizing {
         ah0_margin      1.02
         supply_max      1.0e-3
         supply_rise     1.07
-        fp_ratio        2.2
+        fp_ratio        2.6
+        loop_factor     0.945
         c1_rule         3.0
         cc_divider      0.92
         rg_ratio        25
         tail_headroom   0.30
         rppd_l_min      0.5
+        head_budget     0.025
         cd_side         25
         cd_units        8
     }
@@ -466,29 +573,36 @@ proc kiltank::sizing::derive {spec} {
     }
 
     # step 2, tail current: fingers per side from the swing up to the supply
-    # and the largest mirror ratio
+    # and the largest mirror ratio. Of the tails that keep AH0 inside the
+    # window with its margin, the one with the most margin at its worse end
+    # is taken, and the fewer fingers on a tie.
     set side_max [expr {min(([rule supply_max]/[rule supply_rise] - $ibias)/2.0, [rule mirror_max]*$ibias)}]
     set fingers [expr {max(2, 2*int(ceil($swing_min*acos(-1)/4/$rp/(2*$ibias)/2.0)))}]
-    set last {}
+    set best {}
+    set best_margin -1
+    set best_fingers 0
     while {$fingers*$ibias <= $side_max} {
         set candidate [size_for $sizing $spec $fingers]
-        set last $candidate
-        if {[dict get $candidate feasible]} {
-            set sizing [dict get $candidate sizing]
-            break
+        lassign [dict get $candidate spread] low - high
+        set margin [expr {min($low/[rule ah0_low], [rule ah0_high]/$high)}]
+        if {$margin > $best_margin + 1e-9} {
+            set best $candidate
+            set best_margin $margin
+            set best_fingers $fingers
         }
         incr fingers 2
     }
-    if {$last eq {}} {
+    if {$best eq {}} {
         error [format "swing %.0f mV from the phase noise needs more tail current than the supply limit allows" \
             [expr {$swing_min*1e3}]]
     }
-    if {![dict get $last feasible]} {
-        lassign [dict get $last spread] low where high highest
+    if {![dict get $best feasible]} {
+        lassign [dict get $best spread] low where high highest
         error [format "AH0 target unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f" \
-            $low $where $high $highest [expr {2e3*($fingers - 2)*$ibias}] \
+            $low $where $high $highest [expr {2e3*$best_fingers*$ibias}] \
             [expr {[rule ah0_low]*[rule ah0_margin]}] [expr {[rule ah0_high]/[rule ah0_margin]}]]
     }
+    set sizing [dict get $best sizing]
 
     # step 3, swing against the headroom
     set prediction [predict $sizing tt 27]
@@ -536,7 +650,7 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     set c1_side [cmim_side [expr {[rule c1_rule]*$load/2.0}]]
     set c_node [expr {2*[cmim $c1_side $c1_side] + $load}]
     set rb [expr {1.0/(2*acos(-1)*[rule fp_ratio]*$f0*$c_node)}]
-    lassign [rppd_bar $rb {2 4 6 8 10}] rb_w rb_l
+    lassign [access_bar $rb rb [rule head_budget]] rb_w rb_l
     foreach {key value} [list cc_w $cc_side cc_l $cc_side c1_w $c1_side c1_l $c1_side rb_w $rb_w rb_l $rb_l] {
         if {$key ni $given} { dict set sizing $key $value }
     }
@@ -565,7 +679,8 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     if {"ree_l" in $given} {
         set spread [ah0_spread $sizing $points]
     } else {
-        set lower 20.0
+        set shortest [expr {[rppd 10 [rule rppd_l_min]] + [access ree 10] + 0.5}]
+        set lower $shortest
         set upper 2000.0
         for {set pass 0} {$pass < 16} {incr pass} {
             set ree [expr {sqrt($lower*$upper)}]
@@ -576,8 +691,8 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
         set spread [ah0_spread $sizing $points]
         # the lowest corner takes precedence over centring
         if {[lindex $spread 0] < $low_bound} {
-            set upper [expr {max($ree, 20.0)}]
-            set lower 20.0
+            set upper [expr {max($ree, $shortest)}]
+            set lower $shortest
             set sizing [with_ree $sizing $lower]
             if {[lindex [ah0_spread $sizing $points] 0] >= $low_bound} {
                 for {set pass 0} {$pass < 16} {incr pass} {
@@ -596,7 +711,7 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
 
 # R_EE as the narrowest rppd bar that reaches it
 proc kiltank::sizing::with_ree {sizing resistance} {
-    lassign [rppd_bar $resistance {2 4 6 8 10}] width length
+    lassign [access_bar $resistance ree] width length
     return [dict replace $sizing ree_w $width ree_l $length]
 }
 

@@ -51,7 +51,7 @@ test size-1 {osc1 is sized and fills the template completely} -body {
     list [regexp {@[a-z_0-9]+@} $netlist] [regexp {\.subckt lcosc TP TN IBIAS VDD VSS} $netlist] \
         [regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8$} $netlist] \
         [regexp -line {^dict set sizing mt_ng +10 +;# step 2} $sizing] \
-        [regexp -line {^dict set sizing predicted_ah0 +[0-9.]+ +;# AH0} $sizing]
+        [regexp -line {^dict set sizing predicted_ah0 +[0-9.]+ +;# loop factor} $sizing]
 } -result {0 1 1 1 1}
 
 test size-2 {no m on any instance} -body {

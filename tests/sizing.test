@@ -18,21 +18,88 @@ test passive-1 {rppd within 1% of the kit model for the short bars} -body {
         [near [kiltank::sizing::rppd 10 0.92] 30.9 0.01]
 } -result {1 1 1}
 
+# A bar of a third shape against the kit model run here, at the corners
+# where body and heads move apart most.
+proc kit_rppd {w l res temp} {
+    global env root
+    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
+    set folder [scratch]
+    write_file [file join $folder run.sp] [join [list "rppd $w x $l at $res, $temp C" \
+        ".lib $kit/models/cornerRES.lib res_$res" ".temp $temp" \
+        "v1 a 0 1" "x1 a 0 0 rppd w=${w}u l=${l}u b=0" \
+        ".control" "op" "let r = -1/i(v1)" "print r" ".endc" ".end"] \n]
+    file copy [file join $kit .spiceinit] $folder
+    set here [pwd]
+    cd $folder
+    set saved [expr {[info exists env(PDK)] ? $env(PDK) : {}}]
+    set env(PDK) ihp-sg13g2
+    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    set env(PDK) $saved
+    cd $here
+    file delete -force $folder
+    if {$status || ![regexp -line {^r = (\S+)} $output -> value]} {
+        error "ngspice gave no resistance: [lindex [split [string trim $output] \n] end]"
+    }
+    return $value
+}
+
+test passive-3 {rppd of a 4 x 1.24 um bar within 1% of the kit model at ss 125 C and ff -40 C} -body {
+    list [near [kiltank::sizing::rppd 4 1.24 ss 125] [kit_rppd 4 1.24 wcs 125] 0.01] \
+        [near [kiltank::sizing::rppd 4 1.24 ff -40] [kit_rppd 4 1.24 bcs -40] 0.01]
+} -result {1 1}
+
+test passive-4 {a corner without rppd figures fails} -body {
+    kiltank::sizing::rppd 4 1.24 tt 125
+} -returnCodes error -result {no rppd figures at tt, 125 C}
+
+test passive-5 {a garbled rppd corner table fails} -body {
+    set folder [scratch]
+    write_file [file join $folder rppd_corners.csv] "# case\nprocess,temp,res,sheet_ohm_sq,head_ohm_um\nss,125,wcs,29x,62\n"
+    set saved $kiltank::devices::folder
+    set kiltank::devices::folder $folder
+    set kiltank::sizing::rppd_corners {}
+    set status [catch {kiltank::sizing::rppd 4 1.24 ss 125} message]
+    set kiltank::devices::folder $saved
+    set kiltank::sizing::rppd_corners {}
+    file delete -force $folder
+    list $status [string match {*garbled line: ss,125,wcs,29x,62} $message]
+} -result {1 1}
+
+# ---------------------------------------------------------------- access resistance
+# heads: 15 ohm a poly contact, 9 ohm a Via1 and a Via2 cut, one row each
+test access-1 {head resistance of a 10 um and a 2 um bar} -body {
+    list [format %.3f [kiltank::sizing::head_resistance 10]] [format %.3f [kiltank::sizing::head_resistance 2]]
+} -result {1.267 6.550}
+
+test access-2 {the narrowest bar whose heads fit the budget, the widest where none does} -body {
+    list [lindex [kiltank::sizing::access_bar 200 rb 0.025] 0] [lindex [kiltank::sizing::access_bar 90 rb 0.025] 0]
+} -result {6 10}
+
+test access-3 {a resistance below the shortest bar with its access fails} -body {
+    kiltank::sizing::access_bar 15 ree
+} -returnCodes error -match glob -result {R = 15.0 ohm is below the shortest rppd bar*}
+
+test access-4 {the effective R_B adds the access less the postsim share of the heads} -body {
+    set sizing [dict create rb_w 10 rb_l 3.09]
+    format %.3f [expr {[kiltank::sizing::effective $sizing rb tt 27] - [kiltank::sizing::rppd 10 3.09]}]
+} -result [format %.3f [expr {2*1.2671 + [dict get $kiltank::sizing::wiring rb] - 0.9}]]
+
 test passive-2 {cap_cmim within 1% of the kit model} -body {
     list [near [kiltank::sizing::cmim 8 8] 97.3e-15 0.01] [near [kiltank::sizing::cmim 20 20] 603e-15 0.01]
 } -result {1 1}
 
 # ---------------------------------------------------------------- prediction
-# The loop bench on the schematic of osc1 at tt reads 0.739 mA in the tail,
-# 297 mV at the tail and AH0 = 2.348.
+# The loop bench on the extracted osc1 at tt reads 0.742 mA in the tail,
+# 301 mV at the tail and AH0 = 2.399 (signoff sim signoff/lcosc.toml loop
+# --samples 0).
 test predict-1 {tail current and bias of osc1 at tt} -body {
     set prediction [kiltank::sizing::predict $osc1 tt 27]
-    list [near [dict get $prediction itail] 0.739e-3 0.03] \
-        [near [dict get $prediction v_tail] 0.297 0.05]
+    list [near [dict get $prediction itail] 0.742e-3 0.03] \
+        [near [dict get $prediction v_tail] 0.301 0.05]
 } -result {1 1}
 
-test predict-2 {AH0 of osc1 at tt within 10% of the loop bench} -body {
-    near [dict get [kiltank::sizing::predict $osc1 tt 27] ah0] 2.348 0.10
+test predict-2 {AH0 of osc1 at tt within 3% of the loop bench} -body {
+    near [dict get [kiltank::sizing::predict $osc1 tt 27] ah0] 2.399 0.03
 } -result 1
 
 test derive-1 {osc1 is sized inside the window with its margins} -body {
