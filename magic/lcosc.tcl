@@ -37,7 +37,9 @@ proc lcosc::vline {layer x y1 y2 width} {
 }
 
 # Vias are held back until every wire is painted, because metal painted
-# later across a contact can take the contact apart.
+# later across a contact can take the contact apart. Magic cuts each via
+# area into an array of the kit's cut size and pitch, so an area wider than
+# one cut gives parallel cuts.
 proc lcosc::via {x y low high {width 0.4} {height 0.4}} {
     variable vias
     lappend vias [list $x $y $low $high $width $height]
@@ -47,13 +49,18 @@ proc lcosc::paint_vias {} {
     variable vias
     foreach entry $vias {
         lassign $entry x y low high width height
-        if {$high == 6} {
-            rect m6 [- $x 0.92] [- $y 0.92] [+ $x 0.92] [+ $y 0.92]
-        }
+        set half_w [/ $width 2.0]
+        set half_h [/ $height 2.0]
         for {set level $low} {$level < $high} {incr level} {
-            set half_w [expr {$level == 5 ? 0.5 : $width / 2.0}]
-            set half_h [expr {$level == 5 ? 0.5 : $height / 2.0}]
-            rect via$level [- $x $half_w] [- $y $half_h] [+ $x $half_w] [+ $y $half_h]
+            if {$level == 5} {
+                # TopVia1 needs 0.42 um of TopMetal1 around the area
+                set top_w [max $half_w 0.5]
+                set top_h [max $half_h 0.5]
+                rect m6 [- $x $top_w 0.42] [- $y $top_h 0.42] [+ $x $top_w 0.42] [+ $y $top_h 0.42]
+                rect via5 [- $x $top_w] [- $y $top_h] [+ $x $top_w] [+ $y $top_h]
+            } else {
+                rect via$level [- $x $half_w] [- $y $half_h] [+ $x $half_w] [+ $y $half_h]
+            }
         }
     }
     set vias {}
@@ -252,7 +259,7 @@ proc lcosc::row {row y entries nets} {
 }
 
 proc lcosc::lane_vias {row net names kind} {
-    set height [min 0.4 [lane_width $row]]
+    set height [- [lane_width $row] 0.1]
     foreach name $names {
         foreach x [columns $name $kind] {
             via $x [lane $row $net] 2 3 0.2 $height
@@ -260,10 +267,12 @@ proc lcosc::lane_vias {row net names kind} {
     }
 }
 
-# Metal3 gate line over the top or bottom gate contacts of some devices.
-proc lcosc::gate_line {names side x1 x2} {
+# Metal3 gate line over the top or bottom gate contacts of some devices. A
+# line wider than 0.4 um grows away from the channel only, because the lanes
+# sit 0.3 um inside it.
+proc lcosc::gate_line {names side x1 x2 {width 0.4}} {
     set y [gate_y [lindex $names 0] $side]
-    hline m3 $x1 $x2 $y 0.4
+    rect m3 $x1 [- $y [* $side 0.2]] $x2 [+ $y [* $side [- $width 0.2]]]
     foreach name $names {
         foreach x [fingers $name] {
             via $x $y 2 3 0.3 0.2
@@ -367,8 +376,10 @@ proc lcosc::decoupling {bottom} {
 # ---------------------------------------------------------------- floorplan
 
 # Transistor rows stacked on the y axis (tail, nmos pair, pmos pair), the
-# coupling capacitors at either side, the bias resistors below and the
-# decoupling array on top.
+# filter row above the pmos pair, the bias resistors below and the
+# decoupling array on top. The filter row holds R_B1, C_C1, C_1, C_C2 and
+# R_B2 side by side, so that the gate nodes GA and GB are short and mirror
+# each other, and the pins TP and TN sit on TopMetal1 at the outer R_B ends.
 proc lcosc::floorplan {} {
     variable at
     set mt_gate  [+ [/ [finger_width [key mt_w] [key mt_ng]] 2.0] 0.22]
@@ -390,7 +401,10 @@ proc lcosc::floorplan {} {
     set pring_x      [snap [+ [max $tail_half $nmos_half] 0.95]]
     set pring_bottom [snap [- $tail_y $mt_gate 1.1]]
     set pring_top    [snap [+ $nmos_y $mn_gate 0.9]]
-    set nring_bottom [snap [+ $pring_top 0.15 0.6 0.39]]
+
+    # TopMetal1 straps of TP and TN run between the two guard rings
+    set strap_y      [snap [+ $pring_top 0.57 1.2]]
+    set nring_bottom [snap [+ $pring_top 1.14 2.4]]
     set pmos_y       [snap [+ $nring_bottom 0.6 $mp_gate 0.2]]
 
     set pmos_half [row pmos $pmos_y {
@@ -400,22 +414,45 @@ proc lcosc::floorplan {} {
     set nring_top [snap [+ $pmos_y $mp_gate 0.65]]
     set nwell_top [+ $nring_top 0.39]
 
-    # resistors and capacitors
-    set rb_x      [snap [/ [+ $pmos_half $nring_x] 2.0]]
-    set rb_head   [+ [/ [key rb_l] 2.0] 0.28]
-    set rd_x      [snap [- [+ $nring_x 1.29 [/ [key rd_w] 2.0] 0.18]]]
-    set rd_y      [snap [+ $pring_top 1.26 [/ [key rd_l] 2.0]]]
-    set rd_head   [+ [/ [key rd_l] 2.0] 0.28]
-    set c1_width  [+ [key c1_w] 1.2]
-    set c1_height [+ [key c1_l] 1.2]
-    set c1_left   [snap [+ $nring_x 1.09]]
-    set c1_bottom [snap [+ $pring_top 0.5]]
-    set cd_bottom [snap [max [+ $nwell_top 1.0] [+ $c1_bottom $c1_height 1.0]]]
-    set cc_width  [+ [key cc_w] 1.2]
-    set cc_height [+ [key cc_l] 1.2]
-    set cc_inner  [snap [max [+ $pring_x 4.05] [+ $c1_left $c1_width 4.6]]]
-    set cc_y      [snap [- $cd_bottom 1.0 [/ $cc_height 2.0]]]
-    set landing_x [snap [- $cc_inner 2.1]]
+    # Metal4 rails: SA and SB in the gaps between the inner and outer pair
+    # units, so that the source straps can pass the inner units, and TP
+    # and TN outside them
+    set ree_end [+ [/ [key ree_l] 2.0] 0.24]
+    lassign [span XMN1B] outer_left
+    lassign [span XMN2B] - inner_right
+    set sa_x    [snap [max [/ [+ $outer_left $inner_right] 2.0] [+ $ree_end 0.5]]]
+    set tp_x    [snap [+ $sa_x 1.4]]
+
+    # filter row
+    set cap_bottom [snap [+ $nwell_top 1.5]]
+    set c1_half    [/ [+ [key c1_w] 1.2] 2.0]
+    set cc_full    [+ [key cc_w] 1.2]
+    set c1_y       [snap [+ $cap_bottom $c1_half]]
+    set cc_y       [snap [+ $cap_bottom [/ $cc_full 2.0]]]
+    set cc_x       [snap [+ $c1_half 1.0 [/ $cc_full 2.0]]]
+    set rb_end     [+ [/ [key rb_l] 2.0] 0.24]
+    set rb_x       [snap [+ $c1_half 1.0 $cc_full 0.8 2.0 $rb_end]]
+    set rb_y       [snap [+ $cap_bottom [/ [key rb_w] 2.0] 0.5]]
+    set cap_top    [max [+ $cap_bottom $cc_full] [+ $cap_bottom [* 2 $c1_half]] \
+        [+ $rb_y [/ [key rb_w] 2.0] 1.0]]
+    set ga_x       [snap [- [+ $c1_half 0.5]]]
+    set gb_x       [snap [+ $c1_half 0.5]]
+    set landing_x  [snap [+ $pring_x 1.95]]
+
+    # The pin and gate-node pads on the two ends of an R_B are TopMetal1,
+    # which needs 1.64 um between them.
+    if {[key rb_l] < 2.1} {
+        error "R_B of [key rb_l] um is too short for the TopMetal1 pads at its ends"
+    }
+
+    # supply feed, decoupling and its damping resistor left of R_B1
+    set feed_y    [snap [+ $cap_top 1.5]]
+    set cd_bottom [snap [+ $feed_y 1.5]]
+    set rd_end    [+ [/ [key rd_l] 2.0] 0.24]
+    set rd_x      [snap [- [+ $rb_x $rb_end 3.85 [/ [key rd_w] 2.0] 0.18]]]
+    set rd_y      [snap [+ $cap_bottom $rd_end 1.0]]
+
+    # bias network
     set rt_half   [+ [/ [key rt_w] 2.0] 0.18]
     set rg_half   [+ [/ [key rg_w] 2.0] 0.18]
     set rt_y      [snap [- $pring_bottom 0.75 $rt_half]]
@@ -427,22 +464,23 @@ proc lcosc::floorplan {} {
     set rg_outer  [snap [+ $rg_x [/ [key rg_l] 2.0] 0.28]]
 
     place lcosc_ree XREE 0 $ree_y 90
-    place lcosc_rb  XRB1 -$rb_x [+ [lane nmos TN] $rb_head]
-    place lcosc_rb  XRB2 $rb_x [- [lane nmos TP] $rb_head]
+    place lcosc_rb  XRB1 -$rb_x $rb_y 90
+    place lcosc_rb  XRB2 $rb_x $rb_y 90
     place lcosc_rd  XRD  $rd_x $rd_y
     place lcosc_rt  XRT  0 $rt_y 90
     place lcosc_rg  XRG1 -$rg_x $rg_y 90
     place lcosc_rg  XRG2 $rg_x $rg_y 90
-    place lcosc_c1  XC1  [+ $c1_left [/ $c1_width 2.0]] [+ $c1_bottom [/ $c1_height 2.0]]
-    place lcosc_cc  XCC1 [- [+ $cc_inner [/ $cc_width 2.0]]] $cc_y
-    place lcosc_cc  XCC2 [+ $cc_inner [/ $cc_width 2.0]] $cc_y
-    set channel [decoupling $cd_bottom]
+    place lcosc_c1  XC1  0 $c1_y
+    place lcosc_cc  XCC1 -$cc_x $cc_y
+    place lcosc_cc  XCC2 $cc_x $cc_y
+    set vdd_channel [decoupling $cd_bottom]
 
     foreach name {
-        tail_y ree_y nmos_y pmos_y pring_x pring_bottom pring_top
-        nring_x nring_bottom nring_top nwell_top rb_x rb_head rd_x rd_y
-        rd_head c1_left c1_width c1_height c1_bottom cd_bottom cc_inner landing_x
-        rt_y ibias_y rg_y rt_head rg_inner rg_outer channel
+        tail_y ree_y nmos_y pmos_y pring_x pring_bottom pring_top strap_y
+        nring_x nring_bottom nring_top nwell_top ree_end sa_x tp_x
+        cap_bottom c1_half cc_full c1_y cc_y cc_x rb_end rb_x rb_y ga_x gb_x
+        landing_x feed_y cd_bottom rd_end rd_x rd_y
+        rt_y ibias_y rg_y rt_head rg_inner rg_outer vdd_channel
     } {
         dict set at $name [set $name]
     }
@@ -453,7 +491,6 @@ proc lcosc::floorplan {} {
 proc lcosc::wire_rows {} {
     variable at
     dict with at {}
-    set rail 3.0
 
     # tail and mirror
     set tail {XMT1A XMT2A XMR XMT2B XMT1B}
@@ -483,32 +520,43 @@ proc lcosc::wire_rows {} {
     # nmos pair
     lassign [span XMN1A] nmos_left
     lassign [span XMN1B] - nmos_right
-    hline m3 $nmos_left $rb_x [lane nmos TP] [lane_width nmos]
-    hline m3 -$rb_x $nmos_right [lane nmos TN] [lane_width nmos]
-    foreach net {SA SB} {
+    foreach net {TP TN SA SB} {
         hline m3 $nmos_left $nmos_right [lane nmos $net] [lane_width nmos]
     }
     lane_vias nmos TP {XMN1A XMN1B} drain
     lane_vias nmos TN {XMN2A XMN2B} drain
     lane_vias nmos SA {XMN1A XMN1B} source
     lane_vias nmos SB {XMN2A XMN2B} source
-    lassign [span XMN2A] ngb_left
-    gate_line {XMN1A XMN1B} -1 [- -$landing_x 0.2] $nmos_right
-    gate_line {XMN2A XMN2B} 1 $ngb_left [+ $landing_x 0.2]
 
-    # pmos pair
+    # Metal4 source straps over the SA and SB lanes. The SB strap stops
+    # short of the SA rail, which crosses its lane.
+    set source_left [- 0.75 $sa_x]
+    foreach {net left} [list SA $nmos_left SB $source_left] {
+        set y [lane nmos $net]
+        rect m4 $left [- $y 0.4] $nmos_right [+ $y 0.4]
+        via [/ [+ $left $nmos_right] 2.0] $y 3 4 [- $nmos_right $left 0.2] [- [lane_width nmos] 0.1]
+    }
+    lassign [span XMN2A] ngb_left
+    gate_line {XMN1A XMN1B} -1 [- -$landing_x 0.7] $nmos_right 0.8
+    gate_line {XMN2A XMN2B} 1 $ngb_left [+ $landing_x 0.7] 0.8
+
+    # pmos pair, gate lines widened for the filter
     lassign [span XMP1A] pmos_left
     lassign [span XMP1B] - pmos_right
     foreach net {TP TN} {
         hline m3 $pmos_left $pmos_right [lane pmos $net] [lane_width pmos]
     }
     hline m3 -$nring_x $nring_x [lane pmos VDD] [lane_width pmos]
+    set y [lane pmos VDD]
+    rect m4 -$nring_x [- $y 0.4] $nring_x [+ $y 0.4]
+    via 0 $y 3 4 [- [* 2 $nring_x] 0.2] [- [lane_width pmos] 0.1]
     lane_vias pmos TP {XMP1A XMP1B} drain
     lane_vias pmos TN {XMP2A XMP2B} drain
     lane_vias pmos VDD {XMP1A XMP2A XMP2B XMP1B} source
-    lassign [span XMP2A] gb_left
-    gate_line {XMP1A XMP1B} 1 [- -$landing_x 0.2] [- $c1_left 1.4]
-    gate_line {XMP2A XMP2B} -1 $gb_left [+ $c1_left 2.2]
+    gate_line {XMP1A XMP1B} 1 $pmos_left $pmos_right 0.8
+    gate_line {XMP2A XMP2B} -1 $pmos_left $pmos_right 0.8
+    dict set at pmos_left $pmos_left
+    dict set at pmos_right $pmos_right
 
     # dummies
     foreach {name ring y} [list DTL $pring_x $tail_y DTR $pring_x $tail_y \
@@ -517,24 +565,44 @@ proc lcosc::wire_rows {} {
         dummy $name $ring $y
     }
 
-    # drain and source rails between rows
-    set height [min 0.4 [lane_width tail] [lane_width nmos] [lane_width pmos]]
-    foreach {x upper lower} [list \
-            -$rail [lane pmos TN] [lane nmos TN] \
-            $rail  [lane pmos TP] [lane nmos TP] \
-            -$rail [lane nmos SA] [lane tail SA] \
-            $rail  [lane nmos SB] [lane tail SB]] {
-        vline m4 $x [- $lower 0.25] [+ $upper 0.25] 0.5
-        via $x $upper 3 4 0.4 $height
-        via $x $lower 3 4 0.4 $height
+    # drain rails between the pair rows, source rails down to the tail
+    foreach {x net upper lower} [list \
+            -$tp_x TN [lane pmos TN] [lane nmos TN] \
+            $tp_x  TP [lane pmos TP] [lane nmos TP] \
+            -$sa_x SA [lane nmos SA] [lane tail SA] \
+            $sa_x  SB [lane nmos SB] [lane tail SB]] {
+        vline m4 $x [- $lower 0.45] [+ $upper 0.45] 0.9
+        via $x $upper 3 4 0.7 [- [lane_width [expr {$net in {SA SB} ? "nmos" : "pmos"}]] 0.1]
+        via $x $lower 3 4 [expr {$net in {SA SB} ? 2.0 : 0.7}] \
+            [- [lane_width [expr {$net in {SA SB} ? "tail" : "nmos"}]] 0.1]
     }
 
-    # degeneration
-    set ree_head [+ [/ [key ree_l] 2.0] 0.28]
+    # degeneration heads under the source rails
+    set head [- [key ree_w] 0.24]
     foreach side {-1 1} {
-        hline m4 [* $side $rail] [* $side $ree_head] $ree_y 0.5
-        via [* $side $ree_head] $ree_y 2 4
+        set x [* $side $ree_end]
+        via $x $ree_y 2 3 0.27 $head
+        foreach layer {m3 m4} {
+            rect $layer [* $side [- $ree_end 0.185]] [- $ree_y [/ $head 2.0] 0.05] \
+                [* $side [+ $sa_x 0.45]] [+ $ree_y [/ $head 2.0] 0.05]
+        }
+        set near [+ $ree_end 0.25]
+        set far [+ $sa_x 0.35]
+        via [* $side [/ [+ $near $far] 2.0]] $ree_y 3 4 [- $far $near] [- $head 0.1]
     }
+}
+
+# Via stack of an R_B or R_D head: metal2 from the cell up to metal5 on a
+# pad that reaches out from the head by reach um (negative to the left).
+proc lcosc::head_stack {x y length reach} {
+    via $x $y 2 3 0.27 $length
+    set far [+ $x $reach]
+    set near [- $x [* [expr {$reach < 0 ? -1 : 1}] 0.3]]
+    foreach layer {m3 m4 m5} {
+        rect $layer $near [- $y [/ $length 2.0] 0.05] $far [+ $y [/ $length 2.0] 0.05]
+    }
+    set sense [expr {$reach < 0 ? -1 : 1}]
+    via [/ [- [+ $x $far] [* $sense 0.3]] 2.0] $y 3 5 [+ [abs $reach] 0.1] [- $length 0.2]
 }
 
 proc lcosc::wire_passives {} {
@@ -544,35 +612,61 @@ proc lcosc::wire_passives {} {
     set ngb_y [gate_y XMN2A 1]
     set ga_y  [gate_y XMP1A 1]
     set gb_y  [gate_y XMP2A -1]
+    set head  [- [key rb_w] 0.24]
 
-    # bond-wire filter
-    set rb1_top [+ [lane nmos TN] [* 2 $rb_head]]
-    via -$rb_x [lane nmos TN] 2 3
-    via -$rb_x $rb1_top 2 4
-    vline m4 -$rb_x [- $rb1_top 0.25] [+ $ga_y 0.25] 0.5
-    via -$rb_x $ga_y 3 4
-
-    set rb2_bottom [- [lane nmos TP] [* 2 $rb_head]]
-    via $rb_x [lane nmos TP] 2 3
-    via $rb_x $rb2_bottom 2 4
-    vline m4 $rb_x [- $rb2_bottom 0.25] [+ $gb_y 0.25] 0.5
-    via $rb_x $gb_y 3 4
-
-    # coupling capacitors
-    foreach {x y} [list -$landing_x $nga_y $landing_x $ngb_y] {
-        set side [expr {$x < 0 ? -1 : 1}]
-        hline m6 [* $side [+ $cc_inner 1.0]] $x $y 2.0
-        via $x $y 3 6
+    # R_B ends: gate node towards the capacitors, pin outwards on TopMetal1
+    foreach side {-1 1} {
+        set inner [* $side [- $rb_x $rb_end]]
+        set outer [* $side [+ $rb_x $rb_end]]
+        head_stack $inner $rb_y $head [* [- $side] 2.0]
+        head_stack $outer $rb_y $head [* $side 2.0]
+        via [- $outer [* [- $side] 0.7]] $rb_y 5 6 1.46 [- $head 0.4]
+        set pin_x [+ $outer [* $side 0.85]]
+        rect m6 [- $pin_x 1.0] [- $strap_y 1.0] [+ $pin_x 1.0] $rb_y
+        rect m6 [* $side [- $tp_x 1.0]] [- $strap_y 1.0] [+ $pin_x 1.0 ] [+ $strap_y 1.0]
+        via [* $side $tp_x] $strap_y 4 6 1.46 1.46
+        dict set at pin_x$side $pin_x
     }
-    rect m5 [- -$cc_inner 0.5] [- $ga_y 0.5] [+ -$landing_x 0.5] [+ $ga_y 0.5]
-    via -$landing_x $ga_y 3 5
 
-    set ga_landing [snap [- $c1_left 1.6]]
-    hline m6 [+ $c1_left 1.0] $ga_landing $ga_y 2.0
-    via $ga_landing $ga_y 3 6
-    via [+ $c1_left 2.0] $gb_y 3 5
-    set tab_y [snap [+ $c1_bottom [* 0.6 $c1_height]]]
-    rect m5 [+ $c1_left $c1_width -0.5] [- $tab_y 1.0] [+ $cc_inner 0.5] [+ $tab_y 1.0]
+    # GA: R_B1 to the top plates of C_C1 and C_1, all TopMetal1
+    set inner [- [- $rb_x $rb_end]]
+    via [+ $inner 0.7] $rb_y 5 6 1.46 [- $head 0.4]
+    rect m6 [- $inner 0.45] [- $rb_y [/ $head 2.0] 0.2] [- $cc_x] [+ $rb_y [/ $head 2.0] 0.2]
+    set plate_low  [+ $cap_bottom 1.3]
+    set plate_high [- [min [+ $c1_y [/ [key c1_w] 2.0]] [+ $cc_y [/ [key cc_w] 2.0]]] 0.7]
+    set bridge_left  [- [/ [key cc_w] 2.0] $cc_x 1.0]
+    set bridge_right [- 1.0 [/ [key c1_w] 2.0]]
+    rect m6 $bridge_left $plate_low $bridge_right $plate_high
+    rect m6 $bridge_left [- $ga_y 1.15] $bridge_right [+ $plate_low 1.0]
+    via $ga_x [+ $ga_y 0.5] 4 5 2.3 1.4
+    via $ga_x [+ $ga_y 0.5] 5 6 2.3 2.3
+    rect m4 $pmos_left [- $ga_y 0.2] $pmos_right [+ $ga_y 0.6]
+    via [/ [+ $pmos_left $pmos_right] 2.0] [+ $ga_y 0.2] 3 4 [- $pmos_right $pmos_left 0.2] 0.6
+
+    # GB: R_B2 to the bottom plates of C_C2 and C_1, all Metal5
+    set inner [- $rb_x $rb_end]
+    rect m5 [- $inner 1.0] [- $rb_y [/ $head 2.0] 0.05] [+ $cc_x [/ $cc_full 2.0] -0.5] \
+        [+ $rb_y [/ $head 2.0] 0.05]
+    rect m5 [- $c1_half 0.5] $cap_bottom [+ $c1_half 1.5] [+ $cap_bottom [* 2 $c1_half]]
+    rect m5 [- $gb_x 1.0] [- $gb_y 0.8] [+ $gb_x 1.0] [+ $cap_bottom 1.0]
+    rect m5 $pmos_left [- $gb_y 0.6] $gb_x [+ $gb_y 0.2]
+    via $gb_x [- $gb_y 0.2] 4 5 2.0 1.2
+    foreach {left right} [list $pmos_left [- -$tp_x 0.95] [- 0.95 $tp_x] [- $tp_x 0.95] \
+            [+ $tp_x 0.95] $pmos_right] {
+        rect m4 $left [- $gb_y 0.6] $right [+ $gb_y 0.2]
+        via [/ [+ $left $right] 2.0] [- $gb_y 0.2] 3 5 [- $right $left 0.2] 0.6
+    }
+
+    # NGA from the bottom plate of C_C1, NGB from the top plate of C_C2
+    rect m5 [- -$landing_x 1.0] [- $nga_y 0.7] [+ -$landing_x 1.0] [+ $cap_bottom 2.0]
+    set drop [- $cap_bottom 1.5]
+    rect m6 [- $landing_x 1.15] [- $drop 1.15] [+ $landing_x 1.15] [+ $cap_bottom 3.0]
+    via $landing_x $drop 5 6 1.46 1.46
+    rect m5 [- $landing_x 1.0] [- $ngb_y 0.7] [+ $landing_x 1.0] $drop
+    foreach {x y} [list -$landing_x $nga_y $landing_x $ngb_y] {
+        rect m3 [- $x 0.7] [- $y 0.7] [+ $x 0.7] [+ $y 0.7]
+        via $x $y 3 5 1.2 1.2
+    }
 
     # bias network
     set vm_y [gate_y XMT1A 1]
@@ -593,38 +687,46 @@ proc lcosc::wire_passives {} {
     vline m4 -$landing_x $rt_y $nga_y 0.5
     vline m4 $landing_x $rt_y $ngb_y 0.5
 
-    # supply decoupling
-    rect m1 [- $rd_x 2.0] $pring_top [+ $rd_x 2.0] [- $rd_y $rd_head]
-    via $rd_x [+ $rd_y $rd_head] 2 5
-    vline m5 $rd_x [+ $rd_y $rd_head] $cd_bottom 1.0
+    # supply feed from both ends of the pmos source lane
+    foreach side {-1 1} {
+        set x [* $side $nring_x]
+        rect m4 [- $x 0.75] [- [lane pmos VDD] 0.4] [+ $x 0.75] [+ $feed_y 0.75]
+        via $x $feed_y 4 5 1.4 1.4
+    }
+    rect m5 [- -$nring_x 0.75] [- $feed_y 0.75] [+ $nring_x 0.75] [+ $feed_y 0.75]
+    vline m5 0 $feed_y $vdd_channel 2.0
 
-    set feed_y [snap [/ [+ $nwell_top $cd_bottom] 2.0]]
-    vline m5 0 $feed_y $channel 2.0
-    via 0 $feed_y 4 5 0.6 0.6
-    vline m4 0 [- [lane pmos VDD] 0.2] $feed_y 0.8
-    via 0 [lane pmos VDD] 3 4 0.4 [min 0.4 [lane_width pmos]]
-    dict set at feed_y $feed_y
+    # damping resistor between the decoupling plates and the substrate ring
+    set rd_head [- [key rd_w] 0.24]
+    foreach y [list [- $rd_y $rd_end] [+ $rd_y $rd_end]] {
+        foreach layer {m3 m4 m5} {
+            rect $layer [- $rd_x [/ $rd_head 2.0] 0.05] [- $y 0.185] [+ $rd_x [/ $rd_head 2.0] 0.05] [+ $y 0.185]
+        }
+        via $rd_x $y 2 5 $rd_head 0.27
+    }
+    vline m5 $rd_x [+ $rd_y $rd_end -0.2] [+ $cd_bottom 1.0] 2.0
+    set tie_y [lane tail VSS]
+    vline m5 $rd_x [- $tie_y 0.5] [- $rd_y $rd_end -0.2] 2.0
+    hline m5 -$pring_x $rd_x $tie_y 1.0
+    via -$pring_x $tie_y 3 5 0.7 0.7
 }
 
 proc lcosc::labels {} {
     variable at
     dict with at {}
-    set rail    3.0
-    set middle  [/ [+ [lane pmos TP] [lane nmos TP]] 2.0]
-    set right   [+ [lindex [span XMP1B] 1] 0.5]
-    tag TP    m4 $rail $middle 1
-    tag TN    m4 -$rail $middle 2
+    tag TP    m6 [dict get $at pin_x1] $rb_y 1
+    tag TN    m6 [dict get $at pin_x-1] $rb_y 2
     tag IBIAS m4 [/ [- $rg_inner $rt_head] 2.0] $ibias_y 3
-    tag VDD   m5 0 [+ $feed_y 0.8] 4
+    tag VDD   m5 0 $feed_y 4
     tag VSS   m3 [- 0.4 $pring_x] [lane tail VSS] 5
-    tag SA    m4 -$rail [/ [+ $ree_y [lane nmos SA]] 2.0]
-    tag SB    m4 $rail [/ [+ $ree_y [lane nmos SB]] 2.0]
-    tag GA    m3 $right [gate_y XMP1A 1]
-    tag GB    m3 $right [gate_y XMP2A -1]
-    tag NGA   m3 [- [lindex [span XMN1A] 0] 0.5] [gate_y XMN1A -1]
-    tag NGB   m3 [+ [lindex [span XMN1B] 1] 0.5] [gate_y XMN2A 1]
+    tag SA    m4 -$sa_x [/ [+ $ree_y [lane nmos SA]] 2.0]
+    tag SB    m4 $sa_x [/ [+ $ree_y [lane nmos SB]] 2.0]
+    tag GA    m6 $ga_x [+ $cap_bottom 0.5]
+    tag GB    m5 $gb_x [- $cap_bottom 0.5]
+    tag NGA   m5 -$landing_x [+ [gate_y XMN1A -1] 1.5]
+    tag NGB   m5 $landing_x [+ [gate_y XMN2A 1] 1.5]
     tag VM    m3 [- [lindex [span XMT1B] 1] 0.5] [gate_y XMT1A 1]
-    tag DM    m5 $rd_x [- $cd_bottom 0.5]
+    tag DM    m5 $rd_x [+ $rd_y $rd_end 1.0]
 }
 
 # ---------------------------------------------------------------- main

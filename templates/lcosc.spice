@@ -41,7 +41,7 @@ XRB2  TP  GB  VSS rppd w=@rb_w@u l=@rb_l@u b=0
 XC1   GA  GB  cap_cmim w=@c1_w@u l=@c1_l@u
 
 * nmos gate coupling
-XCC1  NGA GA  cap_cmim w=@cc_w@u l=@cc_l@u
+XCC1  GA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
 XCC2  NGB GB  cap_cmim w=@cc_w@u l=@cc_l@u
 
 * damped supply decoupling, eight units because one cap_cmim stops at 30 um
