@@ -4,7 +4,7 @@
 SPEC    ?= specs/osc1.tcl
 CONFIG  ?= signoff/lcosc.toml
 
-.PHONY: all netlist test unit signoff bias tables agreement clean
+.PHONY: all netlist test unit signoff bias tables agreement access clean
 
 # netlist and layout of the chapter's oscillator
 all:
@@ -28,10 +28,15 @@ clean:
 bias: netlist
 	for corner in tt ss_hot ss_cold ff_cold ff_hot; do tclsh tools/bias_op.tcl $$corner || exit 1; done
 
-# gm/id tables of the low-voltage MOSFETs
+# gm/id tables of the low-voltage MOSFETs and rppd at the corners
 tables:
 	tclsh tools/tables.tcl
+	tclsh tools/rppd_corners.tcl
 
 # predicted AH0, tail current and swing against the last sign-off run
 agreement:
 	tclsh tools/agreement.tcl build/lcosc/sizing.tcl build/signoff/lcosc/spec/values.csv
+
+# extracted access resistance against the 5% budget and the sizing allowances
+access:
+	tclsh tools/access.tcl build/signoff/lcosc/netlists/lcosc.spice -sizing build/lcosc/sizing.tcl -limit 0.05
