@@ -84,7 +84,7 @@ proc kiltank::sizing::dump {spec {given {}}} {
     variable origins
     set lines [list "# sizing of [dict get $spec name], written by kiltank size" {}]
     foreach key [lsort [dict keys $spec]] {
-        set line [format {dict set sizing %-22s %-10s} $key [list [dict get $spec $key]]]
+        set line [format {dict set sizing %-24s %-10s} $key [list [dict get $spec $key]]]
         if {$key in $given || ![dict exists $origins $key]} {
             append line " ;# specification"
         } else {
@@ -112,7 +112,7 @@ namespace eval kiltank::sizing {
         ree_w   "step 6, narrowest for the shortest rppd bar"
         ree_l   "step 6, R_EE centres AH0 over the corners, less the access allowance"
         rb_w    "step 5, narrowest whose contact heads take half the 5% access budget or less"
-        rb_l    "step 5, R_B sets the gate-node pole at 2.2 f0, less the access allowance"
+        rb_l    "step 5, R_B sets the gate-node pole at 2.6 f0, less the access allowance"
         c1_w    "step 5, C_1 at least 3 times half the device load at the gate node"
         c1_l    "step 5, square"
         cc_w    "step 4, C_C to NMOS gate divider of 0.92"
@@ -125,15 +125,17 @@ namespace eval kiltank::sizing {
         rd_l    "step 7, R_D = sqrt(2 L_bond/C_D)"
         cd_w    "step 7, eight units"
         cd_l    "step 7, eight units"
-        predicted_pmin_uw      "step 1, equation 1.20 at 125 C"
-        predicted_ah0          "loop factor times Re(-Y_core/Y_ext) at the zero-phase crossing, tt"
-        predicted_itail_ma     "mirror, replica and pairs from the tables, tt"
-        predicted_swing_mv     "(4/pi) I_tail R_p' at the pins, passive loads only, tt"
-        predicted_fp_ghz       "1/(2 pi R_B C_node), tt"
-        predicted_rb_ohm       "R_B bar, tt"
-        predicted_ree_ohm      "R_EE bar, tt"
-        predicted_rb_path_ohm  "pin through R_B to C_1 less the bar: both heads and the wiring allowance"
-        predicted_ree_path_ohm "pair sources to R_EE on both sides: both heads and the wiring allowance"
+        predicted_pmin_uw        "step 1, equation 1.20 at 125 C"
+        predicted_ah0            "loop factor times Re(-Y_core/Y_ext) at the zero-phase crossing, tt"
+        predicted_itail_ma       "mirror, replica and pairs from the tables, tt"
+        predicted_swing_mv       "(4/pi) I_tail R_p' at the pins, passive loads only, tt"
+        predicted_fp_ghz         "1/(2 pi R_B C_node), tt"
+        predicted_rb_ohm         "R_B bar, tt"
+        predicted_ree_ohm        "R_EE bar, tt"
+        predicted_rb_path_ohm    "pin through R_B to C_1 less the bar: both heads and the wiring allowance"
+        predicted_ree_path_ohm   "pair sources to R_EE on both sides: both heads and the wiring allowance"
+        predicted_pin_wiring_ff  "layout wiring on each pin, allowance"
+        predicted_gate_wiring_ff "layout wiring on each gate node, allowance"
     }
 }
 
@@ -147,10 +149,13 @@ namespace eval kiltank::sizing {
     variable cmim_area    1.5e-15
     variable cmim_edge    0.04e-15
 
-    # reference fixture
-    variable bond_l       4e-9
-    variable bond_r       1.0
-    variable pin_c        211e-15
+    # reference fixture, and the layout's wiring on each pin and each gate
+    # node from the RC extraction (tools/access.tcl)
+    variable bond_l        4e-9
+    variable bond_r        1.0
+    variable pin_c         149e-15
+    variable pin_wiring_c  62e-15
+    variable gate_wiring_c 36e-15
 
     # cap_cmim at the ss (wcs) and ff (bcs) corners against tt
     variable passive_corner {
@@ -351,7 +356,7 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     set c1   [expr {$c_scale*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]]}]
     set cc   [expr {$c_scale*[cmim [dict get $sizing cc_w] [dict get $sizing cc_l]]}]
 
-    set c_node [expr {2*$c1 + $cgg_p + [series_c $cc $cgg_n] + 36e-15}]
+    set c_node [expr {2*$c1 + $cgg_p + [series_c $cc $cgg_n] + $kiltank::sizing::gate_wiring_c}]
     set fp [expr {1.0/(2*acos(-1)*$rb*$c_node)}]
     set divider [expr {$cc/($cc + $cgg_n)}]
 
@@ -405,6 +410,7 @@ proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
     variable bond_l
     variable bond_r
     variable pin_c
+    variable pin_wiring_c
     set omega [expr {2*acos(-1)*$f}]
     set rp [dict get $sizing tank_rp]
     set lp [dict get $sizing tank_lp]
@@ -418,7 +424,7 @@ proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
     set z_im [expr {-$tank_im/$magnitude + 2*$omega*$bond_l}]
     set magnitude [expr {$z_re**2 + $z_im**2}]
     set ext_re [expr {$z_re/$magnitude}]
-    set ext_im [expr {-$z_im/$magnitude + $omega*$pin_c/2.0}]
+    set ext_im [expr {-$z_im/$magnitude + $omega*($pin_c + $pin_wiring_c)/2.0}]
 
     # core: filter transfer, filter input, bias and output loads
     set x [expr {$f/$fp}]

@@ -209,16 +209,19 @@ test access-bad-11 {a value that is not a number fails} -body {
 } -result {1 {access: -rb needs a positive number, not abc}}
 
 # ---------------------------------------------------------------- sizing allowances
-# The core case measures 9 ohm from pin TP to C_1 (5 ohm from TN) and
-# 3.5 ohm from the pair sources to R_EE on both sides together.
-proc sizing_file {rb rb_path ree ree_path {extra {}}} {
+# The core case measures 9 ohm from pin TP to C_1 (5 ohm from TN), 3.5 ohm
+# from the pair sources to R_EE on both sides together, 10 fF of wiring on
+# each pin, 6 fF on ga and 7 fF on gb.
+proc sizing_file {rb rb_path ree ree_path {pin 10} {gate 6.5}} {
     global folder edits
     set path [file join $folder sizing[incr edits].tcl]
-    write_file $path [join [concat [list "# sizing of a case" \
-        "dict set sizing predicted_rb_ohm       $rb ;# R_B bar, tt" \
-        "dict set sizing predicted_ree_ohm      $ree" \
-        "dict set sizing predicted_rb_path_ohm  $rb_path" \
-        "dict set sizing predicted_ree_path_ohm $ree_path"] $extra] \n]
+    write_file $path [join [list "# sizing of a case" \
+        "dict set sizing predicted_rb_ohm         $rb ;# R_B bar, tt" \
+        "dict set sizing predicted_ree_ohm        $ree" \
+        "dict set sizing predicted_rb_path_ohm    $rb_path" \
+        "dict set sizing predicted_ree_path_ohm   $ree_path" \
+        "dict set sizing predicted_pin_wiring_ff  $pin" \
+        "dict set sizing predicted_gate_wiring_ff $gate"] \n]
     return $path
 }
 
@@ -227,8 +230,9 @@ proc last_line {result} {
 }
 
 test access-sizing-1 {paths equal to the allowances pass} -body {
-    last_line [access $core -sizing [sizing_file 180 9 100 3.5]]
-} -result {0 {ree_path = 3.500 ohm against the allowance 3.500 ohm}}
+    lassign [access $core -sizing [sizing_file 180 9 100 3.5]] status output
+    list $status [lsearch -inline [split $output \n] ree_path*] [lindex [split $output \n] end]
+} -result {0 {ree_path = 3.500 ohm against the allowance 3.500 ohm} {gb wiring = 7.00 fF against the allowance 6.50 fF}}
 
 test access-sizing-2 {R_B and R_EE come from the sizing file} -body {
     dict get [figures [lindex [access $core -sizing [sizing_file 180 9 100 3.5]] 1]] pin_rb_A
@@ -260,6 +264,26 @@ test access-sizing-8 {the limit takes R_B from the sizing file} -body {
     list [lindex [access $core -limit 0.05 -sizing [sizing_file 181 9 100 3.5]] 0] \
         [last_line [access $core -limit 0.05 -sizing [sizing_file 179 9 100 3.5]]]
 } -result {0 {1 {access: pin_to_c1_A = 9.000 ohm reaches 0.05 x R_B = 8.950 ohm}}}
+
+test access-sizing-12 {pin wiring 23% above its allowance passes} -body {
+    lindex [access $core -sizing [sizing_file 180 9 100 3.5 8.1]] 0
+} -result 0
+
+test access-sizing-13 {pin wiring 27% above its allowance fails on both pins} -body {
+    last_line [access $core -sizing [sizing_file 180 9 100 3.5 7.9]]
+} -result {1 {access: tp wiring, tn wiring beyond 25% of the sizing tool's allowance}}
+
+test access-sizing-14 {gate wiring is held on each node, gb above} -body {
+    last_line [access $core -sizing [sizing_file 180 9 100 3.5 10 5.55]]
+} -result {1 {access: gb wiring beyond 25% of the sizing tool's allowance}}
+
+test access-sizing-15 {gate wiring is held on each node, ga below} -body {
+    last_line [access $core -sizing [sizing_file 180 9 100 3.5 10 8.1]]
+} -result {1 {access: ga wiring beyond 25% of the sizing tool's allowance}}
+
+test access-sizing-16 {a garbled capacitor value fails} -body {
+    last_line [access [variant {Cw3 {Cw3 ga__g1 VDD 4f}}]]
+} -match glob -result {1 {access: *edit*.spice line * capacitor cw3 value '4f' is not a positive number}}
 
 test access-sizing-9 {a sizing file without an allowance fails} -body {
     set path [sizing_file 180 9 100 3.5]

@@ -60,7 +60,8 @@ if {[dict exists $options -sizing]} {
     }
     close $channel
     foreach {option key} {-rb predicted_rb_ohm -ree predicted_ree_ohm
-            rb predicted_rb_path_ohm ree predicted_ree_path_ohm} {
+            rb predicted_rb_path_ohm ree predicted_ree_path_ohm
+            pin predicted_pin_wiring_ff gate predicted_gate_wiring_ff} {
         if {![dict exists $sizing $key]} { fail "$path has no $key" }
         set number [positive [dict get $sizing $key]]
         if {$number eq {}} { fail "$path: $key is not a positive number: [dict get $sizing $key]" }
@@ -114,8 +115,9 @@ foreach line [split $text \n] {
 }
 
 # Node names are folded to lower case, as ngspice reads them.
-set nodes   [dict create]
-set devices {}
+set nodes    [dict create]
+set devices  {}
+set wiring_c [dict create]
 set inside  0
 foreach entry $lines {
     lassign $entry number line
@@ -143,7 +145,18 @@ foreach entry $lines {
             }
         }
         c* {
-            foreach node [lrange $words 1 2] { dict set nodes $node 1 }
+            lassign $words name a b value
+            set farad [positive $value]
+            if {$farad eq {}} {
+                fail "$netlist_path line $number: capacitor $name value '$value' is not a positive number"
+            }
+            foreach node [list $a $b] { dict set nodes $node 1 }
+            if {[net_of $a] ne [net_of $b]} {
+                foreach net [list [net_of $a] [net_of $b]] {
+                    set before [expr {[dict exists $wiring_c $net] ? [dict get $wiring_c $net] : 0.0}]
+                    dict set wiring_c $net [expr {$before + $farad}]
+                }
+            }
         }
         x* {
             set terminals {}
@@ -379,6 +392,10 @@ puts {}
 foreach {name value} $sums {
     puts [format "%s = %.3f" $name $value]
 }
+foreach net {tp tn ga gb} {
+    set farad [expr {[dict exists $wiring_c $net] ? [dict get $wiring_c $net] : 0.0}]
+    puts [format "%s_wiring_ff = %.2f" $net [expr {1e15*$farad}]]
+}
 foreach {prefix reference} {pin_to_c1 -rb pair_to_tail -ree} {
     if {![dict exists $options $reference]} continue
     foreach side {A B} {
@@ -409,10 +426,20 @@ if {[dict size $allowances]} {
         set allowed [dict get $allowances $name]
         puts [format "%s_path = %.3f ohm against the allowance %.3f ohm" $name $value $allowed]
         if {abs($value/$allowed - 1) > $allowance_tolerance} {
-            lappend missed $name
+            lappend missed "$name path"
+        }
+    }
+    foreach {kind names} {pin {tp tn} gate {ga gb}} {
+        set allowed [dict get $allowances $kind]
+        foreach net $names {
+            set value [expr {[dict exists $wiring_c $net] ? 1e15*[dict get $wiring_c $net] : 0.0}]
+            puts [format "%s wiring = %.2f fF against the allowance %.2f fF" $net $value $allowed]
+            if {abs($value/$allowed - 1) > $allowance_tolerance} {
+                lappend missed "$net wiring"
+            }
         }
     }
     if {[llength $missed]} {
-        fail "[join $missed { and }] path beyond [expr {round(100*$allowance_tolerance)}]% of the sizing tool's allowance"
+        fail "[join $missed {, }] beyond [expr {round(100*$allowance_tolerance)}]% of the sizing tool's allowance"
     }
 }

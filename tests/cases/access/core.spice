@@ -104,8 +104,12 @@ Rw42  VSS        VSS__t2    4
 Rw43  VSS        VSS__t3    2
 Rw44  VSS__t3    VSS__t4    2
 
-* wire capacitance and a floating node
-Cw0   TP__n1     VSS        1e-15
-Cw1   ga__n1     gb__m1     2e-16
+* wire capacitance, 10 fF on each pin, 6 fF on ga and 7 fF on gb, and a
+* floating node
+Cw0   TP__n1     VSS        10e-15
+Cw1   ga__n1     gb__m1     2e-15
+Cw2   TN__d1     VSS        10e-15
+Cw3   ga__g1     VDD        4e-15
+Cw4   gb__g2     VSS        5e-15
 Rfloat0 net_1    0          1e15
 .ends lcosc
