@@ -7,7 +7,8 @@ lcosc Design Review
 
 Every finding against the plan of the ``lcosc`` core is kept in the following
 table, R1 to R12 from the first review of the plan, S1 and S2 from the second,
-and N1 onwards from the schematic runs, with its fix and the test or run that covers it. A finding whose cover
+N1 onwards from the schematic runs and C1 onwards from the review of the built
+core, with its fix and the test or run that covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
 let a broken core pass or a good one fail, and minor otherwise.
 
@@ -63,9 +64,10 @@ let a broken core pass or a good one fail, and minor otherwise.
      - ah_bw as the largest Re T over a band reads the skirt of a resonance
        above the band.
      - serious
-     - ah_bw is taken only at zero-phase crossings with positive real part
-       from 2 to 30 GHz.
-     - tests/loop.test (bw-1, bw-2, edge-1, edge-2)
+     - ah_bw is taken only at zero-phase crossings with positive real part,
+       now from 0.1 to 30 GHz outside 0.8 to 1.25 times the wanted crossing
+       (see C2).
+     - tests/loop.test (bw-1 to bw-7, window-1 to window-6)
    * - R7
      - A fault that is written but not caught turns CI red, because the list
        held only kiltank:faults rows.
@@ -94,7 +96,7 @@ let a broken core pass or a good one fail, and minor otherwise.
      - A well-filtered core prints ah_bw of 0, which a lone maximum fails.
      - minor
      - ah_bw is listed in as_printed of the loop bench.
-     - signoff/lcosc.toml; tests/loop.test (loop-3, edge-1)
+     - signoff/lcosc.toml; tests/loop.test (loop-3, window-1)
    * - R12
      - A differential admittance driven with plus and minus 0.5 A overstated
        AH0 by a factor of 2.
@@ -193,3 +195,70 @@ let a broken core pass or a good one fail, and minor otherwise.
        because the tail current is steered whole. The prediction is now 9%
        low for the engine-sized core and 3% low for the first one.
      - ``make agreement`` in .ci/run (sizing notes, section 12)
+   * - C1
+     - The sign-off extracted capacitance only. With wire and via resistance
+       the core of section 12 of the sizing notes read AH0 of 1.38 at tt and
+       0.96 at ss_hot, where it did not start. Single via cuts and 2 um rppd
+       heads put 75 to 83 ohm between each pin and C_1 against R_B of
+       106 ohm, and 34 ohm between each pair source and R_EE.
+     - serious
+     - The locked file sets parasitics = "rc". The filter row sits between the
+       R_B ends with GA and GB on plate-wide TopMetal1 and Metal5, every via
+       on the signal and supply paths is an array, and the pins are TopMetal1
+       pads on the outer R_B ends. The engine adds head and wiring
+       allowances to R_B and R_EE and picks R_B wide enough for its heads.
+       The pin through R_B to C_1 is now 3.9 ohm, 4.5% of R_B.
+     - ``make access`` in .ci/run (5% limit, allowances within 25%);
+       tests/access.test; loop rows in ``signoff run`` (sizing notes,
+       section 13)
+   * - C2
+     - Crossings with positive real part at 1.35 to 1.97 GHz, with Re T up to
+       0.50, lay below the 2 GHz edge of ah_bw, so bondwire_gain read 0.
+     - serious
+     - ah_bw covers every positive-real crossing from 0.1 to 30 GHz outside
+       0.8 to 1.25 times the wanted crossing and prints its frequency. The
+       signed-off core reads 0.621 at 2.13 GHz at ff_cold.
+     - tests/loop.test (bw-3 at 1.9 GHz, bw-4 at 0.6 GHz, window-1 to
+       window-6); bondwire_gain in ``signoff run``
+   * - C3
+     - The engine scaled every rppd by one factor per process, while the kit
+       model moves the body and the heads apart (sheet +12% and heads -9.5%
+       at ss_hot). A 10 um bar moves by +10.8% at ss_hot where a 2 um bar
+       moves by +5.1%, so the wide bars that the access budget asks for
+       widened the AH0 spread over the corners to 1.65 against a window of
+       1.67.
+     - serious
+     - The engine takes sheet and heads per corner from
+       data/rppd_corners.csv. R_EE, which has no access limit, stays the
+       narrowest bar, and the gate-node pole moved to 2.6 f0. The spread of
+       the signed-off core is 1.54.
+     - tests/sizing.test (passive-3 against the kit model, passive-4,
+       passive-5); attempts table of the sizing notes, section 13.3
+   * - C4
+     - The engine's T = -Y_core/Y_ext ran 5 to 6% above the extracted loop
+       bench at every corner, so a core centred by the engine landed at
+       1.76 at ss_hot.
+     - serious
+     - A loop factor of 0.945, the mean share over two extracted cores,
+       scales the predicted AH0, and the engine takes the tail with the most
+       margin at its worse end. The signed-off core is predicted within
+       0.5% at every corner.
+     - tests/sizing.test (predict-2 within 3%); ``make agreement`` in
+       .ci/run; sizing notes, section 13.4
+   * - C5
+     - With the constant reference, AH0 over mismatch at every corner spreads
+       past the window: 8 of 30 samples below 1.8 at ss_hot and 1 of 30
+       above 3.0 at ff_cold.
+     - serious
+     - Recorded. mc_loop_gain_corners stays pending until the
+       temperature-tracking bias.
+     - mc_loop_gain_corners in ``signoff run``, pending
+       (lcosc:spec:mc_loop_gain_corners)
+   * - C6
+     - GA runs on TopMetal1 and GB on Metal5, because a cap_cmim has a top
+       and a bottom plate, so the two gate nodes differ by 0.9 ohm to the
+       pmos gates and by 6 fF of wiring.
+     - minor
+     - Recorded. Both stay far below the filter's resistance and
+       capacitance, and the paths from the pins to C_1 agree within 0.3%.
+     - ``make access`` table (sizing notes, section 13.2)

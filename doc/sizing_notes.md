@@ -9,8 +9,10 @@ bond-wire mode. Two cores of this topology have been signed off. The first
 was sized by hand, following sections 2 to 7, and specs/osc1_hand.tcl gives
 its sizes. Sections 1 to 10 record it, and every simulated figure there names
 its command, run from the repository's root after
-`bin/kiltank size specs/osc1_hand.tcl`. The core that CI signs off now is
-sized by `kiltank size` from specs/osc1.tcl and is recorded in section 12.
+`bin/kiltank size specs/osc1_hand.tcl`. Section 12 records the first
+engine-sized core, signed off with capacitance-only extraction. The core that
+CI signs off now is sized by `kiltank size` from specs/osc1.tcl, extracted
+with wire and via resistance, and recorded in section 13.
 
 ## 1 Devices
 
@@ -293,7 +295,7 @@ tail current is the tail_current row of the extracted run of section 10.
 | ff_cold | 2.839         | 2.716         | 1.045 | 0.727 mA               | 0.725 mA  |
 | ff_hot  | 2.290         | 2.212         | 1.035 | 0.772 mA               | 0.772 mA  |
 
-## 12 Engine-Sized Core
+## 12 Engine-Sized Core, Capacitance Only
 
 `kiltank size specs/osc1.tcl` sizes the core in the eight steps of the
 sizing tool, and build/lcosc/sizing.tcl names the step or rule behind every
@@ -369,3 +371,181 @@ envelope growth rate.
 The planted faults are caught on this core: halved_tail (the engine's tail
 drawn with half its fingers) by loop_gain, no_lowpass_cap_gain by
 bondwire_gain and shorted_degeneration by lvs.
+
+## 13 Core Signed Off with Wire Resistance
+
+The locked specification now extracts wire and via resistance with the
+capacitance (parasitics = "rc"). The core and layout of section 12 then read
+AH0 of 1.384 at tt, 0.959 at ss_hot, 1.338 at ss_cold, 1.807 at ff_cold and
+1.401 at ff_hot (`make`, then `signoff sim signoff/lcosc.toml loop
+--samples 0`), and the core did not start at ss_hot. `tclsh tools/access.tcl`
+on that extraction found 24 ohm from each pin to its R_B, 51 to 58 ohm from
+R_B to C_1 and 34 ohm from each pair source to R_EE, against R_B of 106 ohm
+and R_EE of 98 ohm. Almost all of it sat in single via cuts (9 ohm each) and
+in the contact heads of the 2 um and 4 um rppd bars.
+
+### 13.1 Layout
+
+The filter row lies above the pmos pair and holds R_B1, C_C1, C_1, C_C2 and
+R_B2 side by side. The pins TP and TN are TopMetal1 pads on the outer ends of
+R_B2 and R_B1, at the right and left edges of the core, and TopMetal1 straps
+carry the tank current from there to the drain rails between the pair rows.
+GA is TopMetal1 from R_B1 over the top plates of C_C1 and C_1, and GB is
+Metal5 from R_B2 over the bottom plates of C_C2 and C_1, so each gate node is
+one plate-wide conductor. C_C1 has its top plate on GA and C_C2 on NGB, and
+the template names the top plate first. Every via on the pin, gate-node,
+split-tail, R_EE and supply paths is an array of cuts. The pmos gate lines are
+0.8 um of Metal3 with a Metal4 strap along GA and a Metal5 strap along GB,
+Metal4 straps lie over the nmos source lanes, and the source rails run in the
+gaps between the inner and outer pair units. The core measures 12718 um2
+(core_area of `signoff run signoff/lcosc.toml`), up from 10370 um2.
+
+The floorplan is mirrored about the pair's axis except for the plates, since
+a cap_cmim has its own top and bottom. GA on TopMetal1 and GB on Metal5 differ
+by 0.9 ohm to the pmos gates and by 6 fF of wiring, as the next table shows.
+
+### 13.2 Access Resistance
+
+The following table is `make access` on the netlist of `signoff run
+signoff/lcosc.toml`. Each figure is the series resistance that equal loads at
+the path's ends see, and the share is taken of the R_B bar (87.34 ohm) or the
+R_EE bar (107.8 ohm) at tt. Side A is TP, GA, NGA and SA, side B is TN, GB,
+NGB and SB.
+
+| path                          | side A, ohm | side B, ohm | share, A / B  |
+|-------------------------------|-------------|-------------|---------------|
+| pin to R_B                    | 1.939       | 1.938       | 2.2% / 2.2%   |
+| R_B to C_1                    | 1.961       | 1.970       | 2.2% / 2.3%   |
+| R_B to C_C                    | 1.950       | 1.875       | 2.2% / 2.1%   |
+| R_B to the pmos gates         | 6.143       | 5.235       | 7.0% / 6.0%   |
+| C_C to the nmos gates         | 9.462       | 9.862       | 10.8% / 11.3% |
+| pin to the drains             | 4.167       | 4.113       |               |
+| R_EE to the pair sources      | 9.826       | 9.579       | 9.1% / 8.9%   |
+| R_EE to the tail drains       | 12.331      | 11.003      | 11.4% / 10.2% |
+| VDD to the pmos sources       | 3.717       | 3.431       |               |
+| VSS to the tail sources       | 4.627       | 6.033       |               |
+
+The path from a pin through R_B to C_1 is 3.910 ohm from TP and 3.899 ohm from
+TN, 4.5% of R_B, below the 5% limit. Of it, 2.5 ohm are the two contact
+heads of the 10 um bar, which the postsim model of rppd expects in part
+(4.5 ohm um/w a head). The gate and nmos-gate paths carry only the gate
+capacitance, whose time constant at 1 GHz is below 0.5%, so they do not
+count against the filter. The wiring capacitance is 63.1 fF on TP, 63.7 fF
+on TN, 34.5 fF on GA and 40.4 fF on GB.
+
+### 13.3 Sizing
+
+The engine now sizes R_B and R_EE for their extracted values. Each bar gets
+an access allowance of both contact heads (a row of poly contacts, a row of
+Via1 cuts and the generator's Via2 row, from the bar's width) and a wiring
+allowance taken from the extraction (1.4 ohm for R_B, 6.2 ohm for R_EE), less
+the 4.5 ohm um/w per head that the postsim model drops. R_B is the
+narrowest bar whose two heads take half of the 5% budget or less, or the
+widest where none does, and R_EE the narrowest bar of 0.5 um length or more.
+The pins carry 62 fF and the gate nodes 36 fF of wiring allowance. `make
+access` holds each allowance within 25% of the extraction, and fails the
+run beyond 5% on the pin through R_B to C_1.
+
+Widening R_B and R_EE widened the AH0 spread over the corners. The rppd body
+and its heads move apart over the corners, so a wide bar, almost all body,
+follows the sheet resistance, while a narrow one is held by its heads. The
+kit model gives the following sheet and head figures (data/rppd_corners.csv,
+`make tables`), and the engine now uses them in place of one factor of
+plus or minus 9%. A 2 um x 0.55 um bar moves by +5.1% at ss_hot and -5.2% at
+ff_cold, a 10 um x 3.74 um bar by +10.8% and -9.7%.
+
+| corner  | sheet, ohm/sq | heads, ohm um |
+|---------|---------------|---------------|
+| tt      | 259.9         | 69.3          |
+| ss_hot  | 291.7         | 62.8          |
+| ss_cold | 283.1         | 73.7          |
+| ff_cold | 231.7         | 73.9          |
+| ff_hot  | 238.7         | 62.9          |
+
+On two extracted cores the loop bench read a nearly constant share of the
+engine's T = -Y_core/Y_ext at tt, ss_hot and ff_cold: 0.941, 0.942 and 0.946
+for the core of attempt 2 below, 0.946, 0.948 and 0.949 for the core of
+attempt 3. The engine scales its AH0 by a loop factor of 0.945, the mean. With the constant reference the spread over the corners nearly fills
+the window, so the engine now takes, among the tails up to the supply limit,
+the one with the most AH0 margin at its worse end, where it took the
+fewest fingers that fit before. The gate-node pole moved from 2.2 f0 to
+2.6 f0, which lowers the filter's share of the spread and spends part of the
+bond-wire margin.
+
+Each attempt below was run with `signoff sim signoff/lcosc.toml loop
+--samples 0` on the extracted core that `make` drew from it.
+
+| attempt | change                                                   | tail a side | R_B, um      | R_EE, um    | AH0, ss_hot | AH0, ff_cold | ah_bw, highest            |
+|---------|----------------------------------------------------------|-------------|--------------|-------------|-------------|--------------|---------------------------|
+| 0       | core and layout of section 12                            | 20 fingers  | 2 x 0.55     | 4 x 1.24    | 0.959       | 1.807        |                           |
+| 1       | layout of section 13.1, both bars 10 um wide, pole 2.2 f0 | 20 fingers  | 10 x 3.74    | 10 x 3.40   | 1.626       | 2.709        | 0.487 (ff_cold, 1.94 GHz) |
+| 2       | rppd corners and head budget, R_EE narrowest             | 20 fingers  | 8 x 2.93     | 4 x 1.11    | 1.646       | 2.717        | 0.485 (ff_cold, 1.94 GHz) |
+| 3       | pole at 2.6 f0                                           | 18 fingers  | 8 x 2.46     | 4 x 0.64    | 1.757       | 2.705        | 0.575 (ff_cold, 2.10 GHz) |
+| 4       | loop factor, tail with the most margin (signed off)      | 20 fingers  | 10 x 3.09    | 2 x 0.56    | 1.858       | 2.859        | 0.621 (ff_cold, 2.13 GHz) |
+
+The layout of attempt 2 extracted with capacitance only, in a scratch copy
+whose limits file set parasitics = "c", read 1.733 at ss_hot and 2.813 at
+ff_cold, so the remaining wire resistance costs that core 5% of AH0.
+
+### 13.4 Figures after Extraction
+
+The loop bench on the extracted core gave the following figures
+(`signoff run signoff/lcosc.toml`, per corner from the bench logs).
+
+| corner  | vtail_mv | f0_ghz | ah0   | gneg_ms | gext_ms | ah_bw | f_bw_ghz | predicted ah0 |
+|---------|----------|--------|-------|---------|---------|-------|----------|---------------|
+| tt      | 300.9    | 0.9708 | 2.399 | 2.438   | 1.016   | 0.393 | 1.79     | 2.395         |
+| ss_hot  | 358.7    | 0.9608 | 1.858 | 1.800   | 0.968   | 0     |          | 1.854         |
+| ss_cold | 311.9    | 0.9685 | 2.463 | 2.473   | 1.004   | 0.322 | 1.66     | 2.458         |
+| ff_cold | 256.1    | 0.9771 | 2.859 | 3.000   | 1.049   | 0.621 | 2.13     | 2.847         |
+| ff_hot  | 312.6    | 0.9725 | 2.277 | 2.334   | 1.024   | 0.451 | 1.91     | 2.274         |
+
+loop_gain and bondwire_gain are met at every corner, with 3.2% above the
+lower limit at ss_hot and 11% below the bond-wire limit at ff_cold. The
+bond-wire crossing now lies at 1.66 to 2.13 GHz, inside the widened window.
+Over 30 mismatch samples at tt, f0_ghz lies between 0.9693 and 0.9717 GHz and
+ah0 between 2.241 and 2.511, so mc_freq and mc_loop_gain are met. The same 30
+samples at every corner (mc_loop_gain_corners) put 9 of 150 outside the
+window, as the following table shows. That row stays pending until the
+temperature-tracking bias narrows the spread.
+
+| corner  | ah0, lowest | ah0, highest | outside 1.8 to 3.0 |
+|---------|-------------|--------------|--------------------|
+| tt      | 2.241       | 2.511        | 0 of 30            |
+| ss_hot  | 1.755       | 1.932        | 8 of 30            |
+| ss_cold | 2.281       | 2.587        | 0 of 30            |
+| ff_cold | 2.650       | 3.010        | 1 of 30            |
+| ff_hot  | 2.159       | 2.364        | 0 of 30            |
+
+The swing bench of the same run gave the following figures.
+
+| corner  | swing_mv | tank_swing_mv | vtail_min_mv | pin_low_mv | pin_high_mv | idd_steady_ma |
+|---------|----------|---------------|--------------|------------|-------------|---------------|
+| tt      | 590      | 504           | 268          | 460        | 1071        | 0.786         |
+| ss_hot  | 503      | 417           | 329          | 472        | 993         | 0.795         |
+| ss_cold | 526      | 437           | 271          | 390        | 950         | 0.757         |
+| ff_cold | 633      | 567           | 230          | 479        | 1123        | 0.784         |
+| ff_hot  | 590      | 536           | 304          | 544        | 1135        | 0.817         |
+
+The supply current in steady oscillation stays at 0.82 mA or less. TP still
+falls to 390 mV at ss_cold, below the 0.4 V budget of the plan (N3 of the
+design review). The tail_current stretch row misses at ff_hot with 0.774 mA
+against 0.75 mA, as it did before.
+
+`make agreement` compares the prediction at tt with this run.
+
+| figure       | predicted | extracted, tt | ratio |
+|--------------|-----------|---------------|-------|
+| AH0          | 2.395     | 2.399         | 0.998 |
+| tail current | 0.737 mA  | 0.742 mA      | 0.994 |
+| swing        | 523 mV    | 590 mV        | 0.886 |
+
+The growth bench (`signoff sim signoff/lcosc.toml growth --samples 0`) reads
+ah0_growth of 3.03 at tt, 2.32 at ss_hot, 3.28 at ss_cold, 3.41 at ff_cold
+and 2.71 at ff_hot, 1.19 to 1.33 times the loop bench, in the same sense as
+in sections 9 and 12. At ff_cold its envelope reaches 228 mV in the window,
+above the small-signal range that the bench assumes.
+
+The planted faults are caught by `signoff run`: halved_tail by loop_gain
+(0.273 to 0.665 over the corners), no_lowpass_cap_gain by bondwire_gain (7.1
+to 13.7) and shorted_degeneration by lvs.
