@@ -207,14 +207,14 @@ proc kiltank::sizing::rppd {w l {process tt} {temp 27}} {
 # ---------------------------------------------------------------- access resistance
 # The RC extraction puts the contact heads of an rppd bar and the wiring to
 # it in series with the bar. A head is one row of poly contacts (0.16 um at
-# 0.34 um pitch, 15 ohm each), one row of Via1 cuts (0.19 um at 0.41 um
-# pitch, 9 ohm each) across the bar and the generator's Via2 row above it. The postsim model takes 4.5 ohm um/w
-# off each head in exchange. The wiring allowances are the rest of the
-# extracted path: pin to C_1 through R_B, and pair sources to R_EE on both
-# sides (tools/access.tcl).
+# 0.34 um pitch, 15 ohm each) and one row of Via1 cuts and one of Via2 cuts
+# (0.19 um at 0.41 um pitch, 9 ohm each) across the bar. The postsim model
+# takes 4.5 ohm um/w off each head in exchange. The wiring allowances are
+# the rest of the extracted path: pin to C_1 through R_B, and pair sources
+# to R_EE on both sides (tools/access.tcl).
 namespace eval kiltank::sizing {
     variable contact_r    15.0
-    variable via1_r       9.0
+    variable via_r        9.0
     variable postsim_head 4.5
     variable wiring {
         rb   1.4
@@ -224,11 +224,11 @@ namespace eval kiltank::sizing {
 
 proc kiltank::sizing::head_resistance {w} {
     variable contact_r
-    variable via1_r
+    variable via_r
     set contacts [expr {int(($w + 0.04)/0.34)}]
-    set cuts [expr {int(($w + 0.07)/0.41)}]
-    set stacked [expr {int(($w - 0.03)/0.41)}]
-    return [expr {$contact_r/$contacts + $via1_r/$cuts + $via1_r/$stacked}]
+    set via1 [expr {int(($w + 0.07)/0.41)}]
+    set via2 [expr {int(($w - 0.03)/0.41)}]
+    return [expr {$contact_r/$contacts + $via_r/$via1 + $via_r/$via2}]
 }
 
 # extracted series resistance of an rppd bar's heads and wiring, as
@@ -445,6 +445,10 @@ proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
 }
 
 # ---------------------------------------------------------------- sizing rules
+# loop_factor scales the predicted AH0 to the extracted loop bench, which read
+# 0.941 to 0.949 of the model's T on two engine-sized cores at tt, ss_hot and
+# ff_cold. head_budget is the share of R_B that both of its contact heads may
+# take, half of the 5% that the pin to C_1 path may take.
 namespace eval kiltank::sizing {
     variable rules {
         pair_l          0.13

@@ -592,16 +592,16 @@ proc lcosc::wire_rows {} {
     }
 }
 
-# Via stack of an R_B or R_D head: metal2 from the cell up to metal5 on a
-# pad that reaches out from the head by reach um (negative to the left).
+# Via stack of an R_B head: metal2 from the cell up to metal5 on a pad
+# that reaches out from the head by reach um (negative to the left).
 proc lcosc::head_stack {x y length reach} {
-    via $x $y 2 3 0.27 $length
+    set sense [expr {$reach < 0 ? -1 : 1}]
+    set near [- $x [* $sense 0.3]]
     set far [+ $x $reach]
-    set near [- $x [* [expr {$reach < 0 ? -1 : 1}] 0.3]]
+    via $x $y 2 3 0.27 $length
     foreach layer {m3 m4 m5} {
         rect $layer $near [- $y [/ $length 2.0] 0.05] $far [+ $y [/ $length 2.0] 0.05]
     }
-    set sense [expr {$reach < 0 ? -1 : 1}]
     via [/ [- [+ $x $far] [* $sense 0.3]] 2.0] $y 3 5 [+ [abs $reach] 0.1] [- $length 0.2]
 }
 
@@ -623,7 +623,7 @@ proc lcosc::wire_passives {} {
         via [- $outer [* [- $side] 0.7]] $rb_y 5 6 1.46 [- $head 0.4]
         set pin_x [+ $outer [* $side 0.85]]
         rect m6 [- $pin_x 1.0] [- $strap_y 1.0] [+ $pin_x 1.0] $rb_y
-        rect m6 [* $side [- $tp_x 1.0]] [- $strap_y 1.0] [+ $pin_x 1.0 ] [+ $strap_y 1.0]
+        rect m6 [* $side [- $tp_x 1.0]] [- $strap_y 1.0] [+ $pin_x 1.0] [+ $strap_y 1.0]
         via [* $side $tp_x] $strap_y 4 6 1.46 1.46
         dict set at pin_x$side $pin_x
     }
