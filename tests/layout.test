@@ -104,4 +104,19 @@ test generator-2 {Magic without a sizing file fails} -body {
     list $status $written
 } -result {1 {}}
 
+test generator-3 {an R_B too short for its TopMetal1 pads fails before anything is written} -body {
+    set build [scratch]
+    exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $build
+    set folder [file join $build lcosc]
+    set sizing [file join $folder sizing.tcl]
+    write_file $sizing [regsub -line {^dict set sizing rb_l +\S+} [read_file $sizing] {dict set sizing rb_l 2.0}]
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set env(KILTANK_BUILD) $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $root magic lcosc.tcl] < /dev/null 2>@1} output]
+    unset env(KILTANK_BUILD)
+    set written [glob -nocomplain -directory $folder *.gds *.mag]
+    file delete -force $build
+    list $status [string match {*R_B of 2.0 um is too short for the TopMetal1 pads*} $output] $written
+} -result {1 1 {}}
+
 cleanupTests
