@@ -253,13 +253,13 @@ proc kiltank::sizing::effective {sizing name process temp} {
 # Narrowest rppd bar, no shorter than the rule allows, whose two heads
 # stay below a share of the resistance that it gives with its access
 # resistance at tt; the widest where none does.
-proc kiltank::sizing::access_bar {resistance name {share 1.0}} {
+proc kiltank::sizing::access_bar {resistance name {share 1.0} {shortest {}}} {
     variable rppd_sheet
     variable rppd_head
     set chosen {}
     foreach w {2 4 6 8 10} {
         set l [expr {(($resistance - [access $name $w])*$w - $rppd_head)/$rppd_sheet}]
-        if {$l < [rule rppd_l_min]} {
+        if {$l < max([rule rppd_l_min], $shortest eq {} ? 0 : $shortest)} {
             continue
         }
         set chosen [list $w [grid $l]]
@@ -448,7 +448,8 @@ proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
 # loop_factor scales the predicted AH0 to the extracted loop bench, which read
 # 0.941 to 0.949 of the model's T on two engine-sized cores at tt, ss_hot and
 # ff_cold. head_budget is the share of R_B that both of its contact heads may
-# take, half of the 5% that the pin to C_1 path may take.
+# take, half of the 5% that the pin to C_1 path may take. rb_l_min keeps the
+# TopMetal1 pads on the two ends of R_B 1.64 um apart in the layout.
 namespace eval kiltank::sizing {
     variable rules {
         pair_l          0.13
@@ -469,6 +470,7 @@ namespace eval kiltank::sizing {
         rg_ratio        25
         tail_headroom   0.30
         rppd_l_min      0.5
+        rb_l_min        2.1
         head_budget     0.025
         cd_side         25
         cd_units        8
@@ -660,7 +662,7 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     set c1_side [cmim_side [expr {[rule c1_rule]*$load/2.0}]]
     set c_node [expr {2*[cmim $c1_side $c1_side] + $load}]
     set rb [expr {1.0/(2*acos(-1)*[rule fp_ratio]*$f0*$c_node)}]
-    lassign [access_bar $rb rb [rule head_budget]] rb_w rb_l
+    lassign [access_bar $rb rb [rule head_budget] [rule rb_l_min]] rb_w rb_l
     foreach {key value} [list cc_w $cc_side cc_l $cc_side c1_w $c1_side c1_l $c1_side rb_w $rb_w rb_l $rb_l] {
         if {$key ni $given} { dict set sizing $key $value }
     }

@@ -75,6 +75,11 @@ test access-2 {the narrowest bar whose heads fit the budget, the widest where no
     list [lindex [kiltank::sizing::access_bar 200 rb 0.025] 0] [lindex [kiltank::sizing::access_bar 90 rb 0.025] 0]
 } -result {6 10}
 
+test access-2b {R_B is refused where its TopMetal1 pads would not fit, not before} -body {
+    list [kiltank::sizing::access_bar 65 rb 0.025 2.1] [kiltank::sizing::access_bar 60 rb 0.025] \
+        [catch {kiltank::sizing::access_bar 60 rb 0.025 2.1} message] $message
+} -result {{10 2.11} {10 1.92} 1 {R = 60.0 ohm is below the shortest rppd bar with its access resistance}}
+
 test access-3 {a resistance below the shortest bar with its access fails} -body {
     kiltank::sizing::access_bar 15 ree
 } -returnCodes error -match glob -result {R = 15.0 ohm is below the shortest rppd bar*}
