@@ -566,15 +566,14 @@ proc lcosc::wire_rows {} {
     }
 
     # drain rails between the pair rows, source rails down to the tail
-    foreach {x net upper lower} [list \
-            -$tp_x TN [lane pmos TN] [lane nmos TN] \
-            $tp_x  TP [lane pmos TP] [lane nmos TP] \
-            -$sa_x SA [lane nmos SA] [lane tail SA] \
-            $sa_x  SB [lane nmos SB] [lane tail SB]] {
-        vline m4 $x [- $lower 0.45] [+ $upper 0.45] 0.9
-        via $x $upper 3 4 0.7 [- [lane_width [expr {$net in {SA SB} ? "nmos" : "pmos"}]] 0.1]
-        via $x $lower 3 4 [expr {$net in {SA SB} ? 2.0 : 0.7}] \
-            [- [lane_width [expr {$net in {SA SB} ? "tail" : "nmos"}]] 0.1]
+    foreach {x net upper lower landing} [list \
+            -$tp_x TN pmos nmos 0.7 \
+            $tp_x  TP pmos nmos 0.7 \
+            -$sa_x SA nmos tail 2.0 \
+            $sa_x  SB nmos tail 2.0] {
+        vline m4 $x [- [lane $lower $net] 0.45] [+ [lane $upper $net] 0.45] 0.9
+        via $x [lane $upper $net] 3 4 0.7 [- [lane_width $upper] 0.1]
+        via $x [lane $lower $net] 3 4 $landing [- [lane_width $lower] 0.1]
     }
 
     # degeneration heads under the source rails
