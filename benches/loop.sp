@@ -10,12 +10,13 @@ loop gain of lcosc, loop broken at the tank pins
 * the core's net negative conductance and the fixture's conductance, both
 * differential.
 *
-* f0_ghz and ah0 belong to the positive-real zero-phase crossing nearest
-* 1 GHz, the wanted mode. ah_bw is the largest Re T at any other such crossing
-* from 0.1 to 30 GHz outside 0.8 to 1.25 times f0_ghz, and 0 when there is
-* none. A nearest crossing outside 0.8 to 1.25 GHz does not count as the
-* wanted mode: it is still printed as f0_ghz and ah0, and ah_bw then takes
-* every crossing, that one included.
+* f0_ghz and ah0 belong to the positive-real zero-phase crossing nearest the
+* specified f0 (f0_hz from tank.sp), the wanted mode. ah_bw is the largest
+* Re T at any other such crossing from 0.1 to 30 GHz outside 0.8 to 1.25
+* times the wanted crossing, and 0 when there is none. A nearest crossing
+* outside 0.8 to 1.25 times f0_hz does not count as the wanted mode. It is
+* still printed as f0_ghz and ah0, and ah_bw then takes every crossing, that
+* one included.
 
 .include fixture.sp
 .param vdd=1.2
@@ -40,8 +41,8 @@ if tail_b < tail_a
 end
 print vtail_mv
 
-* the core's own supply current, less the fixture's 20 uA reference
-let itail_ma = -1000*i(vboard) - 0.020
+* the core's own supply current, less the fixture's reference
+let itail_ma = -1000*i(vboard) - 1000*ibias_a
 print itail_ma
 
 * voltage injection
@@ -86,14 +87,15 @@ while k < points
         let cross_freq[count] = fx
         let cross_real[count] = rx
         let count = count + 1
-        let away  = abs(fx-1e9)
+        let away  = abs(fx-f0_hz)
         if away < best
-          let best    = away
-          let f0_ghz  = fx/1e9
-          let ah0     = rx
-          let ah0_i   = rix
-          let gneg_ms = gnx
-          let gext_ms = gex
+          let best      = away
+          let wanted_hz = fx
+          let f0_ghz    = 1e-9*fx
+          let ah0       = rx
+          let ah0_i     = rix
+          let gneg_ms   = gnx
+          let gext_ms   = gex
         end
       end
     end
@@ -107,9 +109,9 @@ end
 let window_low  = 0
 let window_high = 0
 if best < 1e30
-  if f0_ghz >= 0.8 & f0_ghz <= 1.25
-    let window_low  = 0.8e9*f0_ghz
-    let window_high = 1.25e9*f0_ghz
+  if wanted_hz >= 0.8*f0_hz & wanted_hz <= 1.25*f0_hz
+    let window_low  = 0.8*wanted_hz
+    let window_high = 1.25*wanted_hz
   end
 end
 
@@ -121,7 +123,7 @@ while k < count
   if cross_freq[k] < window_low | cross_freq[k] > window_high
     if cross_real[k] > ah_bw
       let ah_bw    = cross_real[k]
-      let f_bw_ghz = cross_freq[k]/1e9
+      let f_bw_ghz = 1e-9*cross_freq[k]
     end
   end
   let k = k + 1

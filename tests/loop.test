@@ -29,7 +29,7 @@ proc run_loop {parameters {fixture fixture.sp}} {
     }
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b run.sp << {} 2>@1} output]
+    set status [catch {exec env OMP_NUM_THREADS=1 ngspice -b run.sp << {} 2>@1} output]
     cd $here
     file delete -force $folder
     if {$status} {
@@ -202,6 +202,55 @@ test window-6 {the same 1.4 GHz crossing counts next to a wanted mode at f1} -bo
     set figures [run_loop [tanks $wanted {1.4e9 400 2e-9} $shorted]]
     list [near [dict get $figures f_bw_ghz] 1.4 0.01] \
          [near [dict get $figures ah_bw] 1.0 0.03]
+} -result {1 1}
+
+# ---------------------------------------------------------------- specified f0
+# A 0.5 GHz wanted tank of 10 nH keeps Q near that of the 1 GHz one.
+set half [list 0.5e9 800 10e-9]
+
+test spec-1 {a crossing at the specified 0.5 GHz is the wanted mode} -body {
+    set figures [run_loop "[tanks $half {1e9 200 2e-9} $shorted] f0=0.5e9"]
+    list [near [dict get $figures f0_ghz] 0.5 0.002] \
+         [near [dict get $figures ah0] 2.0 0.01] \
+         [near [dict get $figures f_bw_ghz] 1.0 0.01] \
+         [near [dict get $figures ah_bw] 0.5 0.03]
+} -result {1 1 1 1}
+
+test spec-2 {the same network at a specified 1 GHz takes the 1 GHz crossing} -body {
+    set figures [run_loop [tanks $half {1e9 200 2e-9} $shorted]]
+    list [near [dict get $figures f0_ghz] 1.0 0.01] \
+         [near [dict get $figures f_bw_ghz] 0.5 0.002] \
+         [near [dict get $figures ah_bw] 2.0 0.01]
+} -result {1 1 1}
+
+# single wanted tank at ratio times a specified 0.5 GHz
+proc offset_tank {ratio} {
+    return "[tanks [list [expr {$ratio*0.5e9}] 800 10e-9] $::shorted $::shorted] f0=0.5e9"
+}
+
+test spec-3 {a wanted crossing at 1.24 f0 keeps its window} -body {
+    set figures [run_loop [offset_tank 1.24]]
+    list [near [dict get $figures f0_ghz] 0.62 0.002] \
+         [expr {[dict get $figures ah_bw] == 0}]
+} -result {1 1}
+
+test spec-4 {a wanted crossing at 1.26 f0 leaves the window empty} -body {
+    set figures [run_loop [offset_tank 1.26]]
+    list [near [dict get $figures f0_ghz] 0.63 0.002] \
+         [near [dict get $figures f_bw_ghz] 0.63 0.002] \
+         [expr {[dict get $figures ah_bw] == [dict get $figures ah0]}]
+} -result {1 1 1}
+
+test spec-5 {a wanted crossing at 0.81 f0 keeps its window} -body {
+    set figures [run_loop [offset_tank 0.81]]
+    list [near [dict get $figures f0_ghz] 0.405 0.002] \
+         [expr {[dict get $figures ah_bw] == 0}]
+} -result {1 1}
+
+test spec-6 {a wanted crossing at 0.79 f0 leaves the window empty} -body {
+    set figures [run_loop [offset_tank 0.79]]
+    list [near [dict get $figures f0_ghz] 0.395 0.002] \
+         [expr {[dict get $figures ah_bw] == [dict get $figures ah0]}]
 } -result {1 1}
 
 # ---------------------------------------------------------------- bad input

@@ -4,10 +4,19 @@
 * Three parallel tanks in series between the pins. Each resonates at its own
 * frequency with its own resistance, set by the test with .param lines. The
 * impedance at each resonance is close to that tank's resistance. The first
-* tank's l1 and c1 default to 5 nH and 5 pF. ngspice keeps the last .param of
-* a name, so a test that sets them puts its line after the include.
+* tank's l1 and c1 default to 5 nH and 5 pF, and the specified f0 to 1 GHz.
+* ngspice keeps the last .param of a name, so a test that sets them puts its
+* line after the include.
 
-.param l1=5n c1=5p
+.param l1=5n c1=5p f0=1e9
+
+* vectors of the control section, as in tank.sp
+* The stand-in has no reference current, so ibias_a is 0.
+.csparam f0_hz={f0}
+.csparam lp_h={l1}
+.csparam cp_f={c1}
+.csparam rp_ohm={r1}
+.csparam ibias_a=0
 
 .subckt fixture tp tn ibias vdd vss bvdd
 l1      tp     n1     {l1}
