@@ -221,6 +221,52 @@ let a broken core pass or a good one fail, and minor otherwise.
      - tests/loop.test (bw-3 at 1.9 GHz, bw-4 at 0.6 GHz, window-1 to
        window-6); bondwire_gain in ``signoff run``
    * - C3
+     - A specification key was written unquoted into sizing.tcl, which the
+       Magic generator sourced, so a key such as ``{[exec touch FILE]}`` ran
+       on the user's machine.
+     - serious
+     - Keys are checked against the known set (specification keys and
+       device sizes) and an unknown key is refused by name. Only checked
+       keys and values reach sizing.tcl, and the Magic generator and the
+       tools read it as data with ``kiltank::sizing::read_sizing``.
+     - tests/kiltank.test (exec-1 with and without the layout,
+       refused-exec_key, refused-typo_key); tests/layout.test (generator-4);
+       tests/sizing.test (file-1 to file-5)
+   * - C4
+     - Sizes below the kit's limits passed the checks, Magic failed after
+       the netlist and sizing file were written, and a good build was
+       overwritten by a run that exited 1. A given R_EE width was replaced
+       while the sizing file still called it the specification's. NaN, inf
+       and 1e400 gave errors that named no key, and an AH0 target of 0.5 was
+       ignored.
+     - serious
+     - Every given and derived size is checked against the kit's limits
+       (finger width 0.15 to 10 um, at most 100 fingers, the tables'
+       lengths, rppd from 0.5 um, cap_cmim 2 to 30 um, the 0.005 um grid)
+       and every specification value against its range before anything is
+       written. The build is written beside its folder and renamed into
+       place when complete, and Magic's own message is printed. A given
+       size is kept and its partner derived, and an AH0 target that the
+       corners can't centre on within 3% is refused.
+     - tests/kiltank.test (67 refused cases of tests/cases/spec/refused.tcl,
+       each leaving an earlier build byte for byte; given-1 to given-5;
+       layout-fail-1; build-1); tests/spec.test
+   * - C5
+     - The loop bench took the crossing nearest 1 GHz as the wanted mode, so
+       a 500 MHz tank read AH0 = 0.13 at 1.13 GHz instead of 2.30 at
+       0.49 GHz.
+     - serious
+     - ``kiltank size`` writes the specified f0, tank and reference current
+       to tank.sp, which the fixture and every bench read. The loop bench
+       takes the crossing nearest the specified f0, and growth and swing
+       scale their windows with the tank. The key table holds the tool to
+       tanks of 400 to 1500 ohm at 0.5 to 2 GHz. With the constant
+       reference the engine still refuses tanks above about 1.2 GHz, where
+       R_B falls below its shortest bar, and most 400 ohm tanks.
+     - tests/benches.test (500 and 750 MHz tanks on the schematic at tt
+       within 10% of the prediction); tests/loop.test; tests/fixture.test;
+       tools/tank_range.tcl (sizing notes, section 14)
+   * - C6
      - The engine scaled every rppd by one factor per process, while the kit
        model moves the body and the heads apart (sheet +12% and heads -9.5%
        at ss_hot). A 10 um bar moves by +10.8% at ss_hot where a 2 um bar
@@ -234,7 +280,7 @@ let a broken core pass or a good one fail, and minor otherwise.
        the signed-off core is 1.54.
      - tests/sizing.test (passive-3 against the kit model, passive-4,
        passive-5); attempts table of the sizing notes, section 13.3
-   * - C4
+   * - C7
      - The engine's T = -Y_core/Y_ext ran 5 to 6% above the extracted loop
        bench at every corner, so a core centred by the engine landed at
        1.76 at ss_hot.
@@ -245,7 +291,7 @@ let a broken core pass or a good one fail, and minor otherwise.
        0.5% at every corner.
      - tests/sizing.test (predict-2 within 3%); ``make agreement`` in
        .ci/run; sizing notes, section 13.4
-   * - C5
+   * - C8
      - With the constant reference, AH0 over mismatch at every corner spreads
        past the window: 8 of 30 samples below 1.8 at ss_hot and 1 of 30
        above 3.0 at ff_cold.
@@ -254,7 +300,7 @@ let a broken core pass or a good one fail, and minor otherwise.
        temperature-tracking bias.
      - mc_loop_gain_corners in ``signoff run``, pending
        (lcosc:spec:mc_loop_gain_corners)
-   * - C6
+   * - C9
      - GA runs on TopMetal1 and GB on Metal5, because a cap_cmim has a top
        and a bottom plate, so the two gate nodes differ by 0.9 ohm to the
        pmos gates and by 6 fF of wiring.

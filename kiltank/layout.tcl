@@ -3,6 +3,23 @@
 # ----------------------------------------------------------------------------
 namespace eval kiltank::layout {}
 
+# What Magic printed after it loaded the generator, on one line, without
+# the start-up banner and Tcl's note on the exit status.
+proc kiltank::layout::said {output} {
+    set lines [split [string trim $output] \n]
+    set start [lsearch -glob $lines {Loading "*" from command line.}]
+    set said {}
+    foreach line [lrange $lines [expr {$start + 1}] end] {
+        set line [string trim $line]
+        if {$line eq {} || $line eq "child process exited abnormally"} continue
+        lappend said $line
+    }
+    if {![llength $said]} {
+        return "no message, exit status [lindex $::errorCode end]"
+    }
+    return [join $said "; "]
+}
+
 proc kiltank::layout::generate {folder root} {
     if {![info exists ::env(PDK_ROOT)]} {
         error "PDK_ROOT is not set, so Magic can't find the kit"
@@ -11,7 +28,7 @@ proc kiltank::layout::generate {folder root} {
     set generator [file join $root magic lcosc.tcl]
     set ::env(KILTANK_BUILD) $folder
     if {[catch {exec magic -dnull -noconsole -rcfile $rcfile $generator </dev/null 2>@1} output]} {
-        error "magic failed: [lindex [split [string trim $output] \n] end]"
+        error "magic failed: [said $output]"
     }
     foreach suffix {mag gds} {
         if {![file isfile [file join $folder lcosc.$suffix]]} {

@@ -1,90 +1,20 @@
 # ----------------------------------------------------------------------------
-# sizing.tcl  specification reader and core sizing
+# sizing.tcl  core sizing from a specification
 # ----------------------------------------------------------------------------
-namespace eval kiltank::sizing {
-    variable kits {ihp-sg13g2}
-    variable words {name kit}
-    variable required {
-        name kit f0 offset pn_dbchz tank_lp tank_cp tank_rp vdd
-        ah0_target nf ibias
-    }
-}
-
-# ---------------------------------------------------------------- reading
-# A specification is one "key value" pair a line, with # comments. Errors are
-# one line and name the file and the key or line, so the caller can print them.
-proc kiltank::sizing::read_spec {path} {
-    if {![file isfile $path]} {
-        error "$path: no such specification file"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set spec [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq {}} {
-            continue
-        }
-        if {[catch {llength $line} count] || $count != 2} {
-            error "$path: line $number is not a key and one value: $line"
-        }
-        lassign $line key value
-        if {[dict exists $spec $key]} {
-            error "$path: key $key is given twice"
-        }
-        dict set spec $key $value
-    }
-    return $spec
-}
-
-# ---------------------------------------------------------------- checking
-proc kiltank::sizing::check {spec path wanted} {
-    variable kits
-    variable words
-    variable required
-
-    # specification keys must be there, device sizes may be
-    foreach key [lsort -unique [concat $required $wanted]] {
-        if {![dict exists $spec $key]} {
-            if {$key in $required} {
-                error "$path: key $key is missing"
-            }
-            continue
-        }
-        set value [dict get $spec $key]
-        if {$key ni $words && ![string is double -strict $value]} {
-            error "$path: key $key is not a number: $value"
-        }
-    }
-    if {[dict get $spec kit] ni $kits} {
-        error "$path: key kit names an unknown kit: [dict get $spec kit]"
-    }
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]*$} [dict get $spec name]]} {
-        error "$path: key name is not a cell name: [dict get $spec name]"
-    }
-    foreach key [lsort -unique [concat $required $wanted]] {
-        if {$key in $words || $key eq "pn_dbchz" || ![dict exists $spec $key]} continue
-        if {[dict get $spec $key] <= 0} {
-            error "$path: key $key must be positive: [dict get $spec $key]"
-        }
-    }
-    if {[dict get $spec pn_dbchz] >= 0} {
-        error "$path: key pn_dbchz must be negative: [dict get $spec pn_dbchz]"
-    }
-    return $spec
-}
+namespace eval kiltank::sizing {}
 
 # ---------------------------------------------------------------- writing
-# Each line names where its value came from.
+# Each line names where its value came from. Keys and values have passed
+# check, and the file is read back as data by read_sizing, never sourced.
 proc kiltank::sizing::dump {spec {given {}}} {
     variable origins
     set lines [list "# sizing of [dict get $spec name], written by kiltank size" {}]
     foreach key [lsort [dict keys $spec]] {
-        set line [format {dict set sizing %-24s %-10s} $key [list [dict get $spec $key]]]
+        set value [dict get $spec $key]
+        if {![regexp {^[a-z][a-z0-9_]*$} $key] || ![regexp {^[A-Za-z0-9_.+-]+$} $value]} {
+            error "key [list $key] with value [list $value] can't be written to the sizing file"
+        }
+        set line [format {dict set sizing %-24s %-10s} $key $value]
         if {$key in $given || ![dict exists $origins $key]} {
             append line " ;# specification"
         } else {
@@ -93,6 +23,36 @@ proc kiltank::sizing::dump {spec {given {}}} {
         lappend lines [string trimright $line]
     }
     return [join $lines \n]\n
+}
+
+# A sizing file as data: each line "dict set sizing KEY VALUE", with an
+# optional ";# origin", or a comment. Anything else fails, and nothing in
+# the file is evaluated.
+proc kiltank::sizing::read_sizing {path} {
+    if {![file isfile $path]} {
+        error "$path: no such sizing file"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set sizing [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} continue
+        if {![regexp {^dict set sizing ([a-z][a-z0-9_]*) +([A-Za-z0-9_.+-]+)( +;#.*)?$} $line -> key value]} {
+            error "$path: line $number is not a sizing line: $line"
+        }
+        if {[dict exists $sizing $key]} {
+            error "$path: key $key is given twice"
+        }
+        dict set sizing $key $value
+    }
+    if {[dict size $sizing] == 0} {
+        error "$path: no sizing lines"
+    }
+    return $sizing
 }
 
 namespace eval kiltank::sizing {
@@ -114,9 +74,9 @@ namespace eval kiltank::sizing {
         rb_w    "step 5, narrowest whose contact heads take half the 5% access budget or less"
         rb_l    "step 5, R_B sets the gate-node pole at 2.6 f0, less the access allowance"
         c1_w    "step 5, C_1 at least 3 times half the device load at the gate node"
-        c1_l    "step 5, square"
+        c1_l    "step 5, square, or the other side of a given c1_w"
         cc_w    "step 4, C_C to NMOS gate divider of 0.92"
-        cc_l    "step 4, square"
+        cc_l    "step 4, square, or the other side of a given cc_w"
         rt_w    "rule"
         rt_l    "step 4, R_T puts the tail at 0.30 V at ss and -40 C"
         rg_w    "rule"
@@ -130,6 +90,7 @@ namespace eval kiltank::sizing {
         predicted_itail_ma       "mirror, replica and pairs from the tables, tt"
         predicted_swing_mv       "(4/pi) I_tail R_p' at the pins, passive loads only, tt"
         predicted_fp_ghz         "1/(2 pi R_B C_node), tt"
+        predicted_f0_ghz         "zero-phase crossing of the loop gain, tt"
         predicted_rb_ohm         "R_B bar, tt"
         predicted_ree_ohm        "R_EE bar, tt"
         predicted_rb_path_ohm    "pin through R_B to C_1 less the bar: both heads and the wiring allowance"
@@ -253,13 +214,13 @@ proc kiltank::sizing::effective {sizing name process temp} {
 # Narrowest rppd bar, no shorter than the rule allows, whose two heads
 # stay below a share of the resistance that it gives with its access
 # resistance at tt; the widest where none does.
-proc kiltank::sizing::access_bar {resistance name {share 1.0} {shortest {}}} {
+proc kiltank::sizing::access_bar {resistance name {share 1.0} {shortest {}} {widths {2 4 6 8 10}}} {
     variable rppd_sheet
     variable rppd_head
     set chosen {}
-    foreach w {2 4 6 8 10} {
+    foreach w $widths {
         set l [expr {(($resistance - [access $name $w])*$w - $rppd_head)/$rppd_sheet}]
-        if {$l < max([rule rppd_l_min], $shortest eq {} ? 0 : $shortest)} {
+        if {$l < max([kiltank::spec::limit rppd_min], $shortest eq {} ? 0 : $shortest)} {
             continue
         }
         set chosen [list $w [grid $l]]
@@ -299,6 +260,14 @@ proc kiltank::sizing::device_at {type process temp l vds vsb key value} {
     return $result
 }
 
+# a device of the core at its operating point, or an error that names it
+proc kiltank::sizing::device_of {prefix args} {
+    if {[catch {device_at {*}$args} result]} {
+        error "the sizes of ${prefix}_w, ${prefix}_l and ${prefix}_ng leave the device tables: $result"
+    }
+    return $result
+}
+
 # Bias of the core at one corner, from the mirror through the replica to the
 # pair, iterated on the tail voltage.
 proc kiltank::sizing::bias {sizing process temp} {
@@ -306,10 +275,10 @@ proc kiltank::sizing::bias {sizing process temp} {
     set vdd   [dict get $sizing vdd]
     set rt    [rppd [dict get $sizing rt_w] [dict get $sizing rt_l] $process $temp]
 
-    set mirror [device_at nmos $process $temp [dict get $sizing mr_l] 0.45 0 \
+    set mirror [device_of mr nmos $process $temp [dict get $sizing mr_l] 0.45 0 \
         id_w [expr {$ibias/[dict get $sizing mr_w]}]]
     set vgs_mirror [dict get $mirror vgs]
-    set mirror [device_at nmos $process $temp [dict get $sizing mr_l] $vgs_mirror 0 \
+    set mirror [device_of mr nmos $process $temp [dict get $sizing mr_l] $vgs_mirror 0 \
         id_w [expr {$ibias/[dict get $sizing mr_w]}]]
     set vgs_mirror [dict get $mirror vgs]
     set v_bias [expr {$vgs_mirror + $ibias*$rt}]
@@ -319,16 +288,16 @@ proc kiltank::sizing::bias {sizing process temp} {
     set pair_p_w [expr {2.0*[dict get $sizing mp_w]}]
     set v_tail 0.3
     for {set pass 0} {$pass < 6} {incr pass} {
-        set tail [device_at nmos $process $temp [dict get $sizing mt_l] $v_tail 0 vgs $vgs_mirror]
+        set tail [device_of mt nmos $process $temp [dict get $sizing mt_l] $v_tail 0 vgs $vgs_mirror]
         set side [expr {[dict get $tail id_w]*$tail_w}]
-        set pmos [device_at pmos $process $temp [dict get $sizing mp_l] 0.5 0 \
+        set pmos [device_of mp pmos $process $temp [dict get $sizing mp_l] 0.5 0 \
             id_w [expr {$side/$pair_p_w}]]
         set v_pins [expr {$vdd - [dict get $pmos vgs]}]
-        set nmos [device_at nmos $process $temp [dict get $sizing mn_l] \
+        set nmos [device_of mn nmos $process $temp [dict get $sizing mn_l] \
             [expr {$v_pins - $v_tail}] 0.3 id_w [expr {$side/$pair_n_w}]]
         set v_tail [expr {$v_bias - [dict get $nmos vgs]}]
     }
-    set pmos [device_at pmos $process $temp [dict get $sizing mp_l] [expr {$vdd - $v_pins}] 0 \
+    set pmos [device_of mp pmos $process $temp [dict get $sizing mp_l] [expr {$vdd - $v_pins}] 0 \
         id_w [expr {$side/$pair_p_w}]]
 
     return [dict create itail [expr {2*$side}] v_tail $v_tail v_pins $v_pins v_bias $v_bias \
@@ -448,8 +417,8 @@ proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
 # loop_factor scales the predicted AH0 to the extracted loop bench, which read
 # 0.941 to 0.949 of the model's T on two engine-sized cores at tt, ss_hot and
 # ff_cold. head_budget is the share of R_B that both of its contact heads may
-# take, half of the 5% that the pin to C_1 path may take. rb_l_min keeps the
-# TopMetal1 pads on the two ends of R_B 1.64 um apart in the layout.
+# take, half of the 5% that the pin to C_1 path may take. ah0_honour is how far
+# the centre of AH0 over the corners may sit from the target.
 namespace eval kiltank::sizing {
     variable rules {
         pair_l          0.13
@@ -469,18 +438,12 @@ namespace eval kiltank::sizing {
         cc_divider      0.92
         rg_ratio        25
         tail_headroom   0.30
-        rppd_l_min      0.5
-        rb_l_min        2.1
+        ah0_honour      0.03
         head_budget     0.025
         cd_side         25
         cd_units        8
     }
     variable corners {tt 27 ss 125 ss -40 ff -40 ff 125}
-    variable device_keys {
-        mp_w mp_l mp_ng mn_w mn_l mn_ng mt_w mt_l mt_ng mr_w mr_l mr_ng
-        ree_w ree_l rb_w rb_l rt_w rt_l rg_w rg_l rd_w rd_l
-        c1_w c1_l cc_w cc_l cd_w cd_l
-    }
 }
 
 proc kiltank::sizing::rule {name} {
@@ -498,7 +461,7 @@ proc kiltank::sizing::rppd_bar {resistance widths} {
     variable rppd_head
     foreach w $widths {
         set l [expr {($resistance*$w - $rppd_head)/$rppd_sheet}]
-        if {$l >= [rule rppd_l_min]} {
+        if {$l >= [kiltank::spec::limit rppd_min]} {
             return [list $w [grid $l]]
         }
     }
@@ -506,12 +469,13 @@ proc kiltank::sizing::rppd_bar {resistance widths} {
 }
 
 # square cap_cmim side in um for at least a capacitance
-proc kiltank::sizing::cmim_side {capacitance} {
-    set side 2
+proc kiltank::sizing::cmim_side {capacitance {name C}} {
+    set side [kiltank::spec::limit cmim_min]
     while {[cmim $side $side] < $capacitance} {
         incr side
-        if {$side > 30} {
-            error "C = [format %.0f [expr {$capacitance*1e15}]] fF needs a cap_cmim above 30 um"
+        if {$side > [kiltank::spec::limit cmim_max]} {
+            error [format "%s of %.0f fF needs a cap_cmim side above the kit's %g um" \
+                $name [expr {$capacitance*1e15}] [kiltank::spec::limit cmim_max]]
         }
     }
     return $side
@@ -535,22 +499,24 @@ proc kiltank::sizing::ah0_spread {sizing {points {}}} {
 }
 
 # ---------------------------------------------------------------- sizing steps
-# Every device of the core from the specification. Sizes that the
-# specification gives itself are kept as given.
+# Every device of the core from the specification. A size that the
+# specification gives is kept, and its partner (fingers for a width, the
+# other side of a capacitor, the length of a resistor of given width) is
+# derived around it.
 proc kiltank::sizing::derive {spec} {
-    variable device_keys
     variable bond_l
     set sizing $spec
     set ibias [dict get $spec ibias]
     set rp    [dict get $spec tank_rp]
-    set f_tank [kiltank::resonator::f0 [dict get $spec tank_lp] [dict get $spec tank_cp]]
+    set f0    [dict get $spec f0]
+    set given [given_keys $spec]
     set q_tank [kiltank::resonator::q_parallel [dict get $spec tank_lp] [dict get $spec tank_cp] $rp]
 
-    # tank against the wanted frequency
-    set f0 [dict get $spec f0]
-    if {abs($f_tank - $f0) > 0.1*$f0} {
-        error [format "tank resonance %.4g GHz is more than 10%% from f0 %.4g GHz" \
-            [expr {$f_tank*1e-9}] [expr {$f0*1e-9}]]
+    # the sizing tool picks the width of R_B and R_EE before the length
+    foreach name {rb ree} {
+        if {"${name}_l" in $given && "${name}_w" ni $given} {
+            error "key ${name}_l is given without ${name}_w, and the width is chosen first: give both or ${name}_w alone"
+        }
     }
 
     # step 1, minimum resonator power and its swing at the hot corner
@@ -561,35 +527,46 @@ proc kiltank::sizing::derive {spec} {
     dict set sizing predicted_pmin_uw [format %.4g [expr {$power*1e6}]]
 
     # a specification with every size is only checked
-    if {[llength [given_keys $spec]] == [llength $device_keys]} {
+    if {[llength $given] == [llength [kiltank::spec::device_keys]]} {
+        honour $sizing [ah0_spread $sizing]
         return $sizing
     }
 
     # fixed devices
-    set fixed [dict create mr_w [rule tail_finger] mr_l [rule tail_l] mr_ng 1 \
-        rg_w 0.5 rt_w 0.5 rb_w 2 rd_w 10 \
+    set fixed [dict create mr_l [rule tail_l] rg_w 0.5 rt_w 0.5 rd_w 10 \
         cd_w [rule cd_side] cd_l [rule cd_side]]
-    set rg [expr {[rule rg_ratio]*$rp}]
-    dict set fixed rg_l [lindex [rppd_bar $rg 0.5] 1]
-    set cd [expr {[rule cd_units]*[cmim [rule cd_side] [rule cd_side]]}]
-    dict set fixed rd_l [lindex [rppd_bar [expr {sqrt(2*$bond_l/$cd)}] 10] 1]
     dict for {key value} $fixed {
-        if {![dict exists $spec $key]} { dict set sizing $key $value }
+        if {$key ni $given} { dict set sizing $key $value }
+    }
+    set sizing [fingers $sizing $given mr [rule tail_finger] [rule tail_finger]]
+    if {"rg_l" ni $given} {
+        set rg [expr {[rule rg_ratio]*$rp}]
+        dict set sizing rg_l [bar_length rg $rg [dict get $sizing rg_w]]
+    }
+    if {"rd_l" ni $given} {
+        set cd [expr {[rule cd_units]*[cmim [dict get $sizing cd_w] [dict get $sizing cd_l]]}]
+        dict set sizing rd_l [bar_length rd [expr {sqrt(2*$bond_l/$cd)}] [dict get $sizing rd_w]]
     }
 
     # no complementary core swings more than the supply across its pins
     set vdd [dict get $spec vdd]
     if {$swing_min > $vdd} {
-        error [format "swing %.0f mV from the phase noise exceeds the headroom of %.0f mV" \
-            [expr {$swing_min*1e3}] [expr {$vdd*1e3}]]
+        error [format "key pn_dbchz %g needs a swing of %.0f mV, above the headroom of %.0f mV" \
+            [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {$vdd*1e3}]]
     }
 
     # step 2, tail current: fingers per side from the swing up to the supply
     # and the largest mirror ratio. Of the tails that keep AH0 inside the
     # window with its margin, the one with the most margin at its worse end
-    # is taken, and the fewer fingers on a tie.
+    # is taken, and the fewer fingers on a tie. A given tail is the only one.
     set side_max [expr {min(([rule supply_max]/[rule supply_rise] - $ibias)/2.0, [rule mirror_max]*$ibias)}]
     set fingers [expr {max(2, 2*int(ceil($swing_min*acos(-1)/4/$rp/(2*$ibias)/2.0)))}]
+    set tail_given [expr {"mt_w" in $given || "mt_ng" in $given}]
+    if {$tail_given} {
+        set tail [fingers $sizing $given mt [rule tail_finger] [rule tail_finger]]
+        set fingers [expr {max(1, round(2.0*[dict get $tail mt_w]/[dict get $sizing mr_w]))}]
+        set side_max [expr {$fingers*$ibias}]
+    }
     set best {}
     set best_margin -1
     set best_fingers 0
@@ -605,24 +582,97 @@ proc kiltank::sizing::derive {spec} {
         incr fingers 2
     }
     if {$best eq {}} {
-        error [format "swing %.0f mV from the phase noise needs more tail current than the supply limit allows" \
-            [expr {$swing_min*1e3}]]
+        error [format "key pn_dbchz %g needs a swing of %.0f mV, which needs more tail current than the %g mA supply limit allows" \
+            [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {1e3*[rule supply_max]}]]
     }
     if {![dict get $best feasible]} {
         lassign [dict get $best spread] low where high highest
-        error [format "AH0 target unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f" \
-            $low $where $high $highest [expr {2e3*$best_fingers*$ibias}] \
+        error [format "key ah0_target %g is unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f" \
+            [dict get $spec ah0_target] $low $where $high $highest [expr {2e3*$best_fingers*$ibias}] \
             [expr {[rule ah0_low]*[rule ah0_margin]}] [expr {[rule ah0_high]/[rule ah0_margin]}]]
     }
     set sizing [dict get $best sizing]
+    honour $sizing [dict get $best spread]
 
     # step 3, swing against the headroom
     set prediction [predict $sizing tt 27]
     if {$swing_min > [dict get $prediction headroom]} {
-        error [format "swing %.0f mV from the phase noise exceeds the headroom of %.0f mV" \
-            [expr {$swing_min*1e3}] [expr {[dict get $prediction headroom]*1e3}]]
+        error [format "key pn_dbchz %g needs a swing of %.0f mV, above the headroom of %.0f mV" \
+            [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {[dict get $prediction headroom]*1e3}]]
     }
     return $sizing
+}
+
+# The AH0 target is met when the corners centre on it: a target that R_EE
+# can't reach, or that the lowest corner overrides, is refused.
+proc kiltank::sizing::honour {sizing spread} {
+    lassign $spread low where high highest
+    set target [dict get $sizing ah0_target]
+    set centre [expr {sqrt($low*$high)}]
+    if {abs($centre/$target - 1) > [rule ah0_honour]} {
+        error [format "key ah0_target %g can't be honoured: AH0 runs from %.2f at %s to %.2f at %s and centres on %.2f, more than %g%% away" \
+            $target $low $where $high $highest $centre [expr {100*[rule ah0_honour]}]]
+    }
+}
+
+# Width and fingers of one MOSFET unit from a wanted unit width: both kept
+# when given, the fingers of a given width at the wanted finger, the width
+# of given fingers at the wanted finger.
+proc kiltank::sizing::fingers {sizing given prefix width finger} {
+    set has_w  [expr {"${prefix}_w" in $given}]
+    set has_ng [expr {"${prefix}_ng" in $given}]
+    if {$has_w && !$has_ng} {
+        set w [dict get $sizing ${prefix}_w]
+        set count [expr {max(1, round($w/$finger))}]
+        set count [expr {min($count, int(floor($w/[kiltank::spec::limit mos_finger_min] + 1e-9)))}]
+        set count [expr {max($count, int(ceil($w/[kiltank::spec::limit mos_finger_max] - 1e-9)))}]
+        dict set sizing ${prefix}_ng $count
+    } elseif {$has_ng && !$has_w} {
+        dict set sizing ${prefix}_w [expr {[dict get $sizing ${prefix}_ng]*$finger}]
+    } elseif {!$has_w && !$has_ng} {
+        set count [expr {max(1, round($width/$finger))}]
+        dict set sizing ${prefix}_ng $count
+        dict set sizing ${prefix}_w [expr {$count*$finger}]
+    }
+    return $sizing
+}
+
+# cap_cmim of at least a capacitance: square, or the other side of a given
+# side in whole um
+proc kiltank::sizing::cap_sides {sizing given prefix capacitance} {
+    set has_w [expr {"${prefix}_w" in $given}]
+    set has_l [expr {"${prefix}_l" in $given}]
+    if {$has_w && $has_l} {
+        return $sizing
+    }
+    if {!$has_w && !$has_l} {
+        set side [cmim_side $capacitance "${prefix}_w and ${prefix}_l"]
+        return [dict replace $sizing ${prefix}_w $side ${prefix}_l $side]
+    }
+    set known [expr {$has_w ? "w" : "l"}]
+    set other [expr {$has_w ? "l" : "w"}]
+    set fixed [dict get $sizing ${prefix}_$known]
+    set side [kiltank::spec::limit cmim_min]
+    while {[cmim $fixed $side] < $capacitance} {
+        incr side
+        if {$side > [kiltank::spec::limit cmim_max]} {
+            error [format "key %s_%s of %g um needs %s_%s above the kit's %g um for %.0f fF" \
+                $prefix $known $fixed $prefix $other [kiltank::spec::limit cmim_max] [expr {$capacitance*1e15}]]
+        }
+    }
+    return [dict replace $sizing ${prefix}_$other $side]
+}
+
+# length of an rppd bar of a given width for a resistance
+proc kiltank::sizing::bar_length {name resistance w} {
+    variable rppd_sheet
+    variable rppd_head
+    set l [expr {($resistance*$w - $rppd_head)/$rppd_sheet}]
+    if {$l < [kiltank::spec::limit rppd_min]} {
+        error [format "%s_w of %g um gives %.1f ohm in a bar of %.2f um, below the kit's %g um" \
+            $name $w $resistance $l [kiltank::spec::limit rppd_min]]
+    }
+    return [grid $l]
 }
 
 # Pair, filter, bias and degeneration for a tail of a number of fingers a side.
@@ -632,49 +682,59 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     set f0    [dict get $spec f0]
     set side  [expr {$fingers*$ibias}]
     set given [given_keys $spec]
-    set pair_l [rule pair_l]
 
     # step 4, pairs at the chosen gm/id, two units a side
-    set chosen [dict create mt_ng [expr {$fingers/2}] mt_w [expr {$fingers/2*[rule tail_finger]}] \
-        mt_l [rule tail_l] mn_l $pair_l mp_l $pair_l]
-    foreach {prefix type vsb} {mn nmos 0.3 mp pmos 0} {
-        set width [kiltank::devices::width $type tt 27 $pair_l 0.4 $vsb [rule pair_gm_id] $side]
-        set count [expr {max(1, round($width/2.0/[rule pair_finger]))}]
-        dict set chosen ${prefix}_ng $count
-        dict set chosen ${prefix}_w [expr {$count*[rule pair_finger]}]
-    }
-    dict for {key value} $chosen {
+    foreach {key value} [list mt_l [rule tail_l] mn_l [rule pair_l] mp_l [rule pair_l]] {
         if {$key ni $given} { dict set sizing $key $value }
+    }
+    set sizing [fingers $sizing $given mt [expr {$fingers/2.0*[rule tail_finger]}] [rule tail_finger]]
+    foreach {prefix type vsb} {mn nmos 0.3 mp pmos 0} {
+        set width [kiltank::devices::width $type tt 27 [dict get $sizing ${prefix}_l] 0.4 $vsb \
+            [rule pair_gm_id] $side]
+        set sizing [fingers $sizing $given $prefix [expr {$width/2.0}] [rule pair_finger]]
     }
 
     # gate loads at tt
-    set nmos [kiltank::devices::small_signal nmos tt 27 $pair_l 0.4 0.3 \
+    set nmos [kiltank::devices::small_signal nmos tt 27 [dict get $sizing mn_l] 0.4 0.3 \
         [expr {2.0*[dict get $sizing mn_w]}] $side]
-    set pmos [kiltank::devices::small_signal pmos tt 27 $pair_l 0.4 0 \
+    set pmos [kiltank::devices::small_signal pmos tt 27 [dict get $sizing mp_l] 0.4 0 \
         [expr {2.0*[dict get $sizing mp_w]}] $side]
     set cgg_n [dict get $nmos cgg]
     set cgg_p [dict get $pmos cgg]
     set divider [rule cc_divider]
-    set cc_side [cmim_side [expr {$cgg_n*$divider/(1 - $divider)}]]
-    set load [expr {$cgg_p + [series_c [cmim $cc_side $cc_side] $cgg_n]}]
+    set sizing [cap_sides $sizing $given cc [expr {$cgg_n*$divider/(1 - $divider)}]]
+    set load [expr {$cgg_p + [series_c [cmim [dict get $sizing cc_w] [dict get $sizing cc_l]] $cgg_n]}]
 
     # step 5, filter: C_1 over the device load, R_B for the pole
-    set c1_side [cmim_side [expr {[rule c1_rule]*$load/2.0}]]
-    set c_node [expr {2*[cmim $c1_side $c1_side] + $load}]
+    set sizing [cap_sides $sizing $given c1 [expr {[rule c1_rule]*$load/2.0}]]
+    set c_node [expr {2*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]] + $load}]
     set rb [expr {1.0/(2*acos(-1)*[rule fp_ratio]*$f0*$c_node)}]
-    lassign [access_bar $rb rb [rule head_budget] [rule rb_l_min]] rb_w rb_l
-    foreach {key value} [list cc_w $cc_side cc_l $cc_side c1_w $c1_side c1_l $c1_side rb_w $rb_w rb_l $rb_l] {
-        if {$key ni $given} { dict set sizing $key $value }
+    if {"rb_w" ni $given} {
+        if {[catch {access_bar $rb rb [rule head_budget] [kiltank::spec::limit rb_l_min]} bar]} {
+            error [format "key f0 %g needs R_B of %.1f ohm for the gate-node pole at %g f0, below the shortest R_B bar that its TopMetal1 pads allow" \
+                $f0 $rb [rule fp_ratio]]
+        }
+        lassign $bar rb_w rb_l
+        set sizing [dict replace $sizing rb_w $rb_w rb_l $rb_l]
+    } elseif {"rb_l" ni $given} {
+        set w [dict get $sizing rb_w]
+        set l [lindex [access_bar $rb rb 1.0 0 [list $w]] 1]
+        if {$l < [kiltank::spec::limit rb_l_min]} {
+            error [format "key rb_w of %g um puts R_B of %.1f ohm in a bar of %.2f um, below the %g um that its TopMetal1 pads need" \
+                $w $rb $l [kiltank::spec::limit rb_l_min]]
+        }
+        dict set sizing rb_l $l
     }
 
     # tail headroom at ss and -40 C through R_T
     if {"rt_l" ni $given} {
+        set rt_w [dict get $sizing rt_w]
         dict set sizing rt_l 40
         for {set pass 0} {$pass < 4} {incr pass} {
             set point [bias $sizing ss -40]
-            set rt [expr {[rppd 0.5 [dict get $sizing rt_l]] + \
+            set rt [expr {[rppd $rt_w [dict get $sizing rt_l]] + \
                 ([rule tail_headroom] - [dict get $point v_tail])/$ibias}]
-            dict set sizing rt_l [lindex [rppd_bar $rt 0.5] 1]
+            dict set sizing rt_l [bar_length rt $rt $rt_w]
         }
     }
 
@@ -688,15 +748,20 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     set low_bound [expr {[rule ah0_low]*[rule ah0_margin]}]
     set high_bound [expr {[rule ah0_high]/[rule ah0_margin]}]
     set target [dict get $spec ah0_target]
+    set widths {2 4 6 8 10}
+    if {"ree_w" in $given} {
+        set widths [list [dict get $sizing ree_w]]
+    }
     if {"ree_l" in $given} {
         set spread [ah0_spread $sizing $points]
     } else {
-        set shortest [expr {[rppd 10 [rule rppd_l_min]] + [access ree 10] + 0.5}]
+        set w_short [lindex $widths end]
+        set shortest [expr {[rppd $w_short [kiltank::spec::limit rppd_min]] + [access ree $w_short] + 0.5}]
         set lower $shortest
         set upper 2000.0
         for {set pass 0} {$pass < 16} {incr pass} {
             set ree [expr {sqrt($lower*$upper)}]
-            set sizing [with_ree $sizing $ree]
+            set sizing [with_ree $sizing $ree $widths]
             lassign [ah0_spread $sizing $points] low where high
             if {sqrt($low*$high) > $target} { set lower $ree } else { set upper $ree }
         }
@@ -705,14 +770,14 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
         if {[lindex $spread 0] < $low_bound} {
             set upper [expr {max($ree, $shortest)}]
             set lower $shortest
-            set sizing [with_ree $sizing $lower]
+            set sizing [with_ree $sizing $lower $widths]
             if {[lindex [ah0_spread $sizing $points] 0] >= $low_bound} {
                 for {set pass 0} {$pass < 16} {incr pass} {
                     set ree [expr {sqrt($lower*$upper)}]
-                    set sizing [with_ree $sizing $ree]
+                    set sizing [with_ree $sizing $ree $widths]
                     if {[lindex [ah0_spread $sizing $points] 0] >= $low_bound} { set lower $ree } else { set upper $ree }
                 }
-                set sizing [with_ree $sizing $lower]
+                set sizing [with_ree $sizing $lower $widths]
             }
             set spread [ah0_spread $sizing $points]
         }
@@ -721,16 +786,15 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     return [dict create feasible $feasible sizing $sizing spread $spread]
 }
 
-# R_EE as the narrowest rppd bar that reaches it
-proc kiltank::sizing::with_ree {sizing resistance} {
-    lassign [access_bar $resistance ree] width length
+# R_EE as the narrowest rppd bar of the widths that reaches it
+proc kiltank::sizing::with_ree {sizing resistance {widths {2 4 6 8 10}}} {
+    lassign [access_bar $resistance ree 1.0 {} $widths] width length
     return [dict replace $sizing ree_w $width ree_l $length]
 }
 
 proc kiltank::sizing::given_keys {spec} {
-    variable device_keys
     set given {}
-    foreach key $device_keys {
+    foreach key [kiltank::spec::device_keys] {
         if {[dict exists $spec $key]} { lappend given $key }
     }
     return $given

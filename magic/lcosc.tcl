@@ -9,12 +9,16 @@ namespace eval lcosc {
     variable lanes  [dict create]
     variable at     [dict create]
     variable vias   {}
+    variable root   [file dirname [file dirname [file normalize [info script]]]]
 }
 
 # ---------------------------------------------------------------- drawing
 
 proc lcosc::key {name} {
     variable size
+    if {![dict exists $size $name]} {
+        error "the sizing file has no key $name"
+    }
     return [dict get $size $name]
 }
 
@@ -733,10 +737,13 @@ proc lcosc::labels {} {
 proc lcosc::main {} {
     variable size
     variable cells
+    variable root
     set build $::env(KILTANK_BUILD)
-    set sizing [dict create]
-    source [file join $build sizing.tcl]
-    set size $sizing
+
+    # the sizing is read as data, never sourced
+    lappend ::auto_path [file join $root kiltank]
+    package require kiltank
+    set size [kiltank::sizing::read_sizing [file join $build sizing.tcl]]
     cd $build
     file delete -force lcosc.mag lcosc.gds
 

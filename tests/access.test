@@ -297,7 +297,7 @@ test access-sizing-10 {a garbled allowance fails} -body {
 
 test access-sizing-11 {a missing sizing file fails} -body {
     last_line [access $core -sizing [file join $folder none.tcl]]
-} -match glob -result {1 {access: no sizing file */none.tcl}}
+} -match glob -result {1 {access: */none.tcl: no such sizing file}}
 
 # ---------------------------------------------------------------- ngspice
 test access-ngspice-1 {the gate mesh agrees with ngspice} -body {

@@ -16,6 +16,10 @@ proc predictions {folder ah0 itail swing} {
     return $path
 }
 
+# one scratch folder for the whole file
+set work [scratch]
+set serial 0
+
 proc agreement {sizing values} {
     global tool
     set status [catch {exec tclsh $tool $sizing $values 2>@1} output]
@@ -25,57 +29,61 @@ proc agreement {sizing values} {
 
 # ---------------------------------------------------------------- limits
 test agreement-1 {equal figures pass} -body {
-    agreement [predictions [scratch] 2.0 0.70 600] $values
+    agreement [predictions $work 2.0 0.70 600] $values
 } -result {0 {agreement: every figure within 20%}}
 
 test agreement-2 {AH0 19% high passes} -body {
-    lindex [agreement [predictions [scratch] 2.38 0.70 600] $values] 0
+    lindex [agreement [predictions $work 2.38 0.70 600] $values] 0
 } -result 0
 
 test agreement-3 {AH0 21% high fails} -body {
-    agreement [predictions [scratch] 2.42 0.70 600] $values
+    agreement [predictions $work 2.42 0.70 600] $values
 } -result {1 {agreement: 1 of 3 figures beyond 20%}}
 
 test agreement-4 {AH0 21% low fails} -body {
-    lindex [agreement [predictions [scratch] 1.58 0.70 600] $values] 0
+    lindex [agreement [predictions $work 1.58 0.70 600] $values] 0
 } -result 1
 
 test agreement-5 {tail current 21% high fails} -body {
-    lindex [agreement [predictions [scratch] 2.0 0.847 600] $values] 0
+    lindex [agreement [predictions $work 2.0 0.847 600] $values] 0
 } -result 1
 
 test agreement-6 {swing 21% low fails} -body {
-    lindex [agreement [predictions [scratch] 2.0 0.70 474] $values] 0
+    lindex [agreement [predictions $work 2.0 0.70 474] $values] 0
 } -result 1
 
 test agreement-7 {only the typical corner is compared} -body {
-    lindex [agreement [predictions [scratch] 2.0 0.70 600] $values] 0
+    lindex [agreement [predictions $work 2.0 0.70 600] $values] 0
 } -result 0
 
 # ---------------------------------------------------------------- bad input
 test agreement-bad-1 {a missing report fails} -body {
-    agreement [predictions [scratch] 2.0 0.70 600] [file join [scratch] values.csv]
+    agreement [predictions $work 2.0 0.70 600] [file join $work none values.csv]
 } -match glob -result {1 {agreement: no file *values.csv}}
 
 test agreement-bad-2 {a report without the figure fails} -body {
-    set folder [scratch]
+    set folder [file join $work [incr serial]]
+    file mkdir $folder
     set partial [file join $folder values.csv]
     write_file $partial "row,where,value,unit,netlist\nloop_gain,tt,2.0,,layout\ntail_current,tt,0.7,mA,layout\n"
     agreement [predictions $folder 2.0 0.70 600] $partial
 } -match glob -result {1 {agreement: *has no swing at tt}}
 
 test agreement-bad-3 {a garbled value fails} -body {
-    set folder [scratch]
+    set folder [file join $work [incr serial]]
+    file mkdir $folder
     set garbled [file join $folder values.csv]
     write_file $garbled "row,where,value,unit,netlist\nloop_gain,tt,2.O,,layout\ntail_current,tt,0.7,mA,layout\nswing,tt,600,mV,layout\n"
     agreement [predictions $folder 2.0 0.70 600] $garbled
 } -result {1 {agreement: loop_gain is not a positive number: 2.O}}
 
 test agreement-bad-4 {a sizing file without a prediction fails} -body {
-    set folder [scratch]
+    set folder [file join $work [incr serial]]
+    file mkdir $folder
     set path [file join $folder sizing.tcl]
     write_file $path "dict set sizing predicted_ah0 2.0\n"
     agreement $path $values
 } -match glob -result {1 {agreement: *has no predicted_itail_ma}}
 
+file delete -force $work
 cleanupTests

@@ -1,53 +1,100 @@
 # ----------------------------------------------------------------------------
-# kiltank.test  command line and template filling
+# kiltank.test  command line, refused specifications and the build folder
 # ----------------------------------------------------------------------------
 source [file join [file dirname [file normalize [info script]]] common.tcl]
 
+set tool [file join $root bin kiltank]
+set osc1 [file join $root specs osc1.tcl]
+
+# Runs kiltank size in a scratch working folder and returns the exit code,
+# the output and whether a file called FILE appeared there.
 proc kiltank {args} {
-    global root
-    set build [scratch]
+    global tool
+    set here [pwd]
+    set work [scratch]
+    cd $work
     set code 0
-    if {[catch {exec tclsh [file join $root bin kiltank] size {*}$args --no-layout --build $build 2>@1} output]} {
+    if {[catch {exec tclsh $tool size {*}$args 2>@1} output]} {
         set code [expr {[lindex $::errorCode 0] eq "CHILDSTATUS" ? [lindex $::errorCode 2] : -1}]
         set output [regsub {\nchild process exited abnormally$} $output {}]
     }
-    set written [glob -nocomplain -directory $build *]
-    file delete -force $build
-    return [list $code [string trim $output] [llength $written]]
+    cd $here
+    set planted [file exists [file join $work FILE]]
+    file delete -force $work
+    return [list $code [string trim $output] $planted]
 }
 
-# osc1 with one line changed or deleted, written to a scratch folder
-set edits [dict create]
-foreach line [split [read_file [file join $cases spec_edits.tcl]] \n] {
-    if {[string trim $line] eq {} || [string index $line 0] eq "#"} continue
-    dict set edits [lindex $line 0] [lrange $line 1 end]
-}
-set variants [scratch]
-
-proc variant {name} {
-    global root edits variants
-    set edit [dict get $edits $name]
-    set key [lindex $edit 0]
-    set lines {}
-    foreach line [split [read_file [file join $root specs osc1.tcl]] \n] {
-        if {[lindex $line 0] eq $key && [string index $line 0] ne "#"} {
-            if {[llength $edit] == 1} continue
-            set line [format "%-11s %s" $key [lindex $edit 1]]
+# every file below a folder with its bytes
+proc snapshot {folder} {
+    set found [dict create]
+    foreach path [glob -nocomplain -directory $folder * .*] {
+        set name [file tail $path]
+        if {$name in {. ..}} continue
+        if {[file isdirectory $path]} {
+            dict for {inner bytes} [snapshot $path] {
+                dict set found $name/$inner $bytes
+            }
+            continue
         }
-        lappend lines $line
+        set channel [open $path rb]
+        dict set found $name [read $channel]
+        close $channel
     }
-    set path [file join $variants $name.tcl]
-    write_file $path [join $lines \n]
+    return $found
+}
+
+# osc1 with edits: {set KEY VALUE}, {drop KEY} or {line TEXT}
+proc variant {folder name edits} {
+    global osc1
+    set lines [split [read_file $osc1] \n]
+    foreach edit $edits {
+        lassign $edit action key value
+        switch -- $action {
+            set - drop {
+                set kept {}
+                set found 0
+                foreach line $lines {
+                    if {[string index $line 0] ne "#" && ![catch {lindex $line 0} first] && $first eq $key} {
+                        set found 1
+                        if {$action eq "set"} { lappend kept [format "%-11s %s" $key $value] }
+                        continue
+                    }
+                    lappend kept $line
+                }
+                if {$action eq "set" && !$found} { lappend kept [format "%-11s %s" $key $value] }
+                set lines $kept
+            }
+            line    { lappend lines $key }
+            default { error "unknown edit $action" }
+        }
+    }
+    set path [file join $folder $name.tcl]
+    write_file $path [join $lines \n]\n
     return $path
 }
 
+proc cases {path} {
+    set found {}
+    foreach line [split [read_file $path] \n] {
+        if {[string trim $line] eq {} || [string index $line 0] eq "#"} continue
+        if {[llength $line] != 3} {
+            error "$path: garbled case: $line"
+        }
+        lappend found {*}$line
+    }
+    return $found
+}
+
+# an earlier good build that every refused run must leave as it is
+set earlier [scratch]
+exec tclsh $tool size $osc1 --no-layout --build $earlier
+set before [snapshot $earlier]
+set variants [scratch]
+
 # ---------------------------------------------------------------- good input
 test size-1 {osc1 is sized and fills the template completely} -body {
-    set build [scratch]
-    exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $build
-    set netlist [read_file [file join $build lcosc lcosc.spice]]
-    set sizing [read_file [file join $build lcosc sizing.tcl]]
-    file delete -force $build
+    set sizing [read_file [file join $earlier lcosc sizing.tcl]]
+    set netlist [read_file [file join $earlier lcosc lcosc.spice]]
     list [regexp {@[a-z_0-9]+@} $netlist] [regexp {\.subckt lcosc TP TN IBIAS VDD VSS} $netlist] \
         [regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8$} $netlist] \
         [regexp -line {^dict set sizing mt_ng +10 +;# step 2} $sizing] \
@@ -58,70 +105,167 @@ test size-2 {no m on any instance} -body {
     regexp -nocase -line {^x.*\sm=} [read_file [file join $root templates lcosc.spice]]
 } -result 0
 
-test size-3 {a size given in the specification is kept} -body {
-    set folder [scratch]
-    set path [file join $folder given.tcl]
-    write_file $path "[read_file [file join $root specs osc1.tcl]]\nc1_w        12\nc1_l        12\n"
+test size-3 {the build holds the netlist, the sizing and the bench parameters, and nothing else} -body {
+    lsort [dict keys $before]
+} -result {lcosc/lcosc.spice lcosc/sizing.tcl lcosc/tank.sp}
+
+# ---------------------------------------------------------------- given sizes
+# a size given is kept and its partner derived around it
+proc sized {name edits} {
+    global variants
     set build [scratch]
-    exec tclsh [file join $root bin kiltank] size $path --no-layout --build $build
+    exec tclsh $::tool size [variant $variants $name $edits] --no-layout --build $build
+    set sizing [kiltank_sizing [file join $build lcosc sizing.tcl]]
     set netlist [read_file [file join $build lcosc lcosc.spice]]
-    file delete -force $build $folder
+    file delete -force $build
+    return [list $sizing $netlist]
+}
+
+proc kiltank_sizing {path} {
+    set found [dict create]
+    foreach line [split [read_file $path] \n] {
+        if {[regexp {^dict set sizing (\S+) +(\S+) +;# (.*)$} $line -> key value origin]} {
+            dict set found $key [list $value $origin]
+        }
+    }
+    return $found
+}
+
+test given-1 {given C_1 sides are kept} -body {
+    lassign [sized c1 {{set c1_w 12} {set c1_l 12}}] sizing netlist
     regexp -line {^XC1   GA  GB  cap_cmim w=12u l=12u$} $netlist
 } -result 1
 
-# ---------------------------------------------------------------- bad input
-test bad-1 {missing specification file} -body {
-    kiltank [file join $cases no_such_spec.tcl]
-} -match glob -result {1 {kiltank: *no_such_spec.tcl: no such specification file} 0}
+test given-2 {a given R_EE width is kept and called the specification's} -body {
+    lassign [sized ree {{set ree_w 4}}] sizing
+    list [dict get $sizing ree_w] [lindex [dict get $sizing ree_l] 1]
+} -result {{4 specification} {step 6, R_EE centres AH0 over the corners, less the access allowance}}
 
-test bad-2 {specification without a key} -body {
-    kiltank [variant missing_key]
-} -match glob -result {1 {kiltank: *missing_key.tcl: key tank_rp is missing} 0}
+test given-3 {one given side of C_1 keeps it and derives the other} -body {
+    lassign [sized c1_side {{set c1_w 10}}] sizing
+    list [lindex [dict get $sizing c1_w] 0] [lindex [dict get $sizing c1_l] 0]
+} -result {10 17}
 
-test bad-3 {specification without the supply} -body {
-    kiltank [variant missing_supply]
-} -match glob -result {1 {kiltank: *missing_supply.tcl: key vdd is missing} 0}
+test given-4 {a given pair width gets fingers near 5 um} -body {
+    lassign [sized pair {{set mn_w 25}}] sizing
+    list [lindex [dict get $sizing mn_w] 0] [lindex [dict get $sizing mn_ng] 0]
+} -result {25 5}
 
-test bad-4 {value with a unit glued on} -body {
-    kiltank [variant non_numeric]
-} -match glob -result {1 {kiltank: *non_numeric.tcl: key nf is not a number: 4x} 0}
+test given-5 {a given R_B width is kept with a length of its own} -body {
+    lassign [sized rb {{set rb_w 10}}] sizing
+    list [dict get $sizing rb_w] [lindex [dict get $sizing rb_l] 0]
+} -result {{10 specification} 3.09}
 
-test bad-5 {unknown kit} -body {
-    kiltank [variant nokit]
-} -match glob -result {1 {kiltank: *nokit.tcl: key kit names an unknown kit: nokit} 0}
+# ---------------------------------------------------------------- just inside the limits
+test inside-1 {a noise factor of 1 and an offset just below f0/10 are sized} -body {
+    lassign [sized inside {{set nf 1} {set offset 9.9e7}}] sizing
+    lindex [dict get $sizing nf] 0
+} -result 1
 
-test bad-6 {line of three words} -body {
-    kiltank [variant garbled]
-} -match glob -result {1 {kiltank: *garbled.tcl: line * is not a key and one value: tank_rp     800 ohm} 0}
+# ---------------------------------------------------------------- refused specifications
+# Each case must fail with one line that names the file and holds its
+# phrase, plant no file and leave the earlier build byte for byte.
+foreach {name edits phrase} [cases [file join $cases spec refused.tcl]] {
+    test refused-$name "refused: $name" -body {
+        set path [variant $variants $name $edits]
+        lassign [kiltank $path --no-layout --build $earlier] code output planted
+        set problems {}
+        if {$code != 1} { lappend problems "exit $code" }
+        if {[llength [split $output \n]] != 1} { lappend problems "more than one line" }
+        if {![string match "kiltank: $path: *" $output]} { lappend problems "file not named" }
+        if {[string first $phrase $output] < 0} { lappend problems "phrase missing" }
+        if {$planted} { lappend problems "FILE created" }
+        if {[snapshot $earlier] ne $before} { lappend problems "earlier build changed" }
+        if {[llength $problems]} {
+            lappend problems $output
+        }
+        set problems
+    } -result {}
+}
 
-test bad-7 {negative tank capacitance} -body {
-    kiltank [variant negative]
-} -match glob -result {1 {kiltank: *negative.tcl: key tank_cp must be positive: -5e-12} 0}
+test refused-count {the case table holds the cases of the review and more} -body {
+    expr {[llength [cases [file join $cases spec refused.tcl]]]/3 >= 40}
+} -result 1
 
-test bad-9 {zero offset, just past the positive limit} -body {
-    kiltank [variant zero]
-} -match glob -result {1 {kiltank: *zero.tcl: key offset must be positive: 0} 0}
+# ---------------------------------------------------------------- code in a specification
+# Key and value both hold a command, with and without the layout.
+test exec-1 {a command in a key or value never runs, with or without the layout} -body {
+    set folder [scratch]
+    set target [file join $folder FILE]
+    set path [file join $folder exec.tcl]
+    write_file $path "[read_file $osc1]\n[list "\[exec touch $target\]" "\[exec touch $target\]"]\n"
+    set results {}
+    foreach layout {--no-layout {}} {
+        lassign [kiltank $path {*}$layout --build $earlier] code output
+        lappend results $code [string match "*is not a specification key*" $output] [file exists $target]
+    }
+    file delete -force $folder
+    set results
+} -result {1 1 0 1 1 0}
 
-test bad-10 {phase noise of 0 dBc/Hz, just past the negative limit} -body {
-    kiltank [variant positive_noise]
-} -match glob -result {1 {kiltank: *positive_noise.tcl: key pn_dbchz must be negative: 0} 0}
+# ---------------------------------------------------------------- command line
+test line-1 {missing specification file} -body {
+    lassign [kiltank [file join $cases no_such_spec.tcl] --no-layout --build $earlier] code output
+    list $code [string match {kiltank: *no_such_spec.tcl: no such specification file} $output]
+} -result {1 1}
 
-# ---------------------------------------------------------------- specifications the algebra cannot size
-test unsized-1 {a tank 17% below f0} -body {
-    kiltank [variant off_frequency]
-} -match glob -result {1 {kiltank: *off_frequency.tcl: tank resonance 1.007 GHz is more than 10% from f0 1.2 GHz} 0}
+test line-2 {a folder as the specification} -body {
+    lassign [kiltank $cases --no-layout --build $earlier] code output
+    list $code [string match {kiltank: *cases is a folder, not a specification file} $output]
+} -result {1 1}
 
-test unsized-2 {AH0 unreachable under the supply current} -body {
-    kiltank [variant unreachable]
-} -match glob -result {1 {kiltank: *unreachable.tcl: AH0 target unreachable: AH0 runs from * outside 1.84 to 2.94} 0}
+test line-3 {--build without a folder} -body {
+    lassign [kiltank $osc1 --no-layout --build] code output
+    list $code [string match {usage: kiltank size SPEC*} $output]
+} -result {2 1}
 
-test unsized-3 {a phase noise whose swing exceeds the headroom} -body {
-    kiltank [variant no_headroom]
-} -match glob -result {1 {kiltank: *no_headroom.tcl: swing * mV from the phase noise exceeds the headroom of * mV} 0}
+test line-4 {--build followed by an option} -body {
+    lassign [kiltank $osc1 --build --no-layout] code output
+    list $code [string match {usage: kiltank size SPEC*} $output]
+} -result {2 1}
 
-test bad-8 {no specification named} -body {
-    kiltank
-} -match glob -result {2 {usage: kiltank size SPEC*} 0}
+test line-5 {an unknown option} -body {
+    lassign [kiltank $osc1 --no-layuot --build $earlier] code output
+    list $code [string match {usage: kiltank size SPEC*} $output]
+} -result {2 1}
 
-file delete -force $variants
+test line-6 {no specification named} -body {
+    lindex [kiltank] 0
+} -result 2
+
+test line-7 {a build folder that is a file} -body {
+    set folder [scratch]
+    write_file [file join $folder plain] {}
+    lassign [kiltank $osc1 --no-layout --build [file join $folder plain]] code output
+    file delete -force $folder
+    list $code [string match {kiltank: *plain is not a folder} $output]
+} -result {1 1}
+
+# ---------------------------------------------------------------- failing layout
+# A stand-in for Magic that fails: its message reaches the user, and the
+# earlier build and its folder are left as they were.
+test layout-fail-1 {a Magic failure prints its message and leaves the earlier build} -body {
+    set bin [scratch]
+    write_file [file join $bin magic] "#!/bin/sh\necho 'Loading \"lcosc.tcl\" from command line.'\necho 'Error: stand-in Magic refuses'\nexit 1\n"
+    file attributes [file join $bin magic] -permissions 0755
+    set saved $env(PATH)
+    set env(PATH) $bin:$saved
+    lassign [kiltank $osc1 --build $earlier] code output
+    set env(PATH) $saved
+    file delete -force $bin
+    list $code $output [expr {[snapshot $earlier] eq $before}] [glob -nocomplain -directory $earlier .lcosc*]
+} -result {1 {kiltank: magic failed: Error: stand-in Magic refuses} 1 {}}
+
+test build-1 {a good run replaces the earlier build whole and leaves no work folder} -body {
+    set build [scratch]
+    exec tclsh $tool size $osc1 --no-layout --build $build
+    write_file [file join $build lcosc stale.txt] {}
+    exec tclsh $tool size $osc1 --no-layout --build $build
+    set left [lsort [glob -nocomplain -directory $build -tails * .*]]
+    set files [lsort [glob -nocomplain -directory [file join $build lcosc] -tails *]]
+    file delete -force $build
+    list $left $files
+} -result {{. .. lcosc} {lcosc.spice sizing.tcl tank.sp}}
+
+file delete -force $earlier $variants
 cleanupTests

@@ -74,6 +74,13 @@ test extblock-4 {a missing GDS fails} -body {
 } -returnCodes error -match glob -result {*}
 
 # ---------------------------------------------------------------- generator
+proc kiltank_layout {folder} {
+    global root
+    lappend ::auto_path [file join $root kiltank]
+    package require kiltank
+    kiltank::layout::generate $folder $root
+}
+
 test generator-1 {osc1 gives a GDS with every net labelled and seven EXTBlocks} -body {
     set build [scratch]
     exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --build $build
@@ -118,5 +125,19 @@ test generator-3 {an R_B too short for its TopMetal1 pads fails before anything 
     file delete -force $build
     list $status [string match {*R_B of 2.0 um is too short for the TopMetal1 pads*} $output] $written
 } -result {1 1 {}}
+
+test generator-4 {the generator reads the sizing as data: a command in it never runs and its message is printed} -body {
+    set build [scratch]
+    exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $build
+    set folder [file join $build lcosc]
+    set sizing [file join $folder sizing.tcl]
+    set target [file join $build FILE]
+    write_file $sizing "[read_file $sizing]dict set sizing \[exec touch $target\] \[exec touch $target\]\n"
+    set status [catch {kiltank_layout $folder} message]
+    set written [glob -nocomplain -directory $folder *.gds *.mag]
+    set planted [file exists $target]
+    file delete -force $build
+    list $status [string match {magic failed: lcosc: *sizing.tcl: line * is not a sizing line: dict set sizing*} $message] $written $planted
+} -result {1 1 {} 0}
 
 cleanupTests

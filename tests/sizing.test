@@ -9,7 +9,7 @@ proc near {value expected tolerance} {
     expr {abs($value - $expected) <= $tolerance*abs($expected)}
 }
 
-set osc1 [kiltank::sizing::derive [kiltank::sizing::read_spec [file join $root specs osc1.tcl]]]
+set osc1 [kiltank::sizing::derive [kiltank::spec::read [file join $root specs osc1.tcl]]]
 
 # ---------------------------------------------------------------- passives
 # kit model values at tt: 134.5, 223.7 and 30.9 ohm, 97.3 and 603 fF
@@ -136,5 +136,63 @@ test predict-4 {a larger C_1 lowers the filter pole} -body {
 test predict-5 {a reference current beyond the tables fails} -body {
     kiltank::sizing::predict [dict replace $osc1 ibias 5e-3] tt 27
 } -returnCodes error -match glob -result {*outside the table range*}
+
+# ---------------------------------------------------------------- sizing file
+# The file is data: a line that is not "dict set sizing KEY VALUE" fails, and
+# a command in it never runs.
+proc sizing_file {lines} {
+    set folder [scratch]
+    write_file [file join $folder sizing.tcl] [join $lines \n]\n
+    return $folder
+}
+
+test file-1 {a written sizing reads back equal} -body {
+    set folder [scratch]
+    set sizing [dict create name lcosc kit ihp-sg13g2 mn_w 20 mn_ng 4 ree_l 0.77]
+    write_file [file join $folder sizing.tcl] [kiltank::sizing::dump $sizing {mn_w}]
+    set back [kiltank::sizing::read_sizing [file join $folder sizing.tcl]]
+    file delete -force $folder
+    expr {[lsort -stride 2 $back] eq [lsort -stride 2 $sizing]}
+} -result 1
+
+test file-2 {a command in a value is refused and never runs} -body {
+    set folder [sizing_file [list "dict set sizing mn_w \[exec touch [file join [pwd] FILE]\]"]]
+    set status [catch {kiltank::sizing::read_sizing [file join $folder sizing.tcl]} message]
+    set planted [file exists [file join [pwd] FILE]]
+    file delete -force $folder
+    list $status [string match {*line 1 is not a sizing line*} $message] $planted
+} -result {1 1 0}
+
+test file-3 {a line of another form fails} -body {
+    set folder [sizing_file {{dict set sizing mn_w 20} {set mn_ng 4}}]
+    set status [catch {kiltank::sizing::read_sizing [file join $folder sizing.tcl]} message]
+    file delete -force $folder
+    list $status [string match {*line 2 is not a sizing line: set mn_ng 4} $message]
+} -result {1 1}
+
+test file-4 {a key twice, an empty file and a missing file fail} -body {
+    set twice [sizing_file {{dict set sizing mn_w 20} {dict set sizing mn_w 25}}]
+    set empty [sizing_file {{# nothing}}]
+    set results {}
+    foreach path [list [file join $twice sizing.tcl] [file join $empty sizing.tcl] [file join $empty none.tcl]] {
+        catch {kiltank::sizing::read_sizing $path} message
+        lappend results [lrange [split $message :] 1 end]
+    }
+    file delete -force $twice $empty
+    set results
+} -result {{{ key mn_w is given twice}} {{ no sizing lines}} {{ no such sizing file}}}
+
+test file-5 {dump refuses a value that would not read back as data} -body {
+    kiltank::sizing::dump [dict create name lcosc mn_w {[exec ls]}]
+} -returnCodes error -result {key mn_w with value {[exec ls]} can't be written to the sizing file}
+
+# ---------------------------------------------------------------- numbers of a specification
+test number-1 {plain decimals pass, and NaN, inf, hexadecimal and overflow fail by key} -body {
+    set results {}
+    foreach value {800 -98 1e-9 .5 5. NaN inf 0x10 1e400 08 {} {1 2}} {
+        lappend results [catch {kiltank::spec::number tank_rp $value}]
+    }
+    set results
+} -result {0 0 0 0 0 1 1 1 1 1 1 1}
 
 cleanupTests

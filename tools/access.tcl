@@ -50,15 +50,9 @@ foreach {option value} [lrange $argv 1 end] {
 set allowances [dict create]
 if {[dict exists $options -sizing]} {
     set path [dict get $options -sizing]
-    if {![file isfile $path]} { fail "no sizing file $path" }
-    set channel [open $path r]
-    set sizing [dict create]
-    foreach line [split [read $channel] \n] {
-        if {[regexp {^dict set sizing (\S+)\s+(\S+)} $line -> key value]} {
-            dict set sizing $key $value
-        }
-    }
-    close $channel
+    lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] kiltank]
+    package require kiltank
+    if {[catch {kiltank::sizing::read_sizing $path} sizing]} { fail $sizing }
     foreach {option key} {-rb predicted_rb_ohm -ree predicted_ree_ohm
             rb predicted_rb_path_ohm ree predicted_ree_path_ohm
             pin predicted_pin_wiring_ff gate predicted_gate_wiring_ff} {

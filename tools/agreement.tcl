@@ -30,13 +30,10 @@ proc slurp {path} {
 if {[llength $argv] != 2} { fail "usage: tclsh tools/agreement.tcl SIZING VALUES" }
 lassign $argv sizing_path values_path
 
-# predictions
-set sizing [dict create]
-foreach line [split [slurp $sizing_path] \n] {
-    if {[regexp {^dict set sizing (\S+)\s+(\S+)(\s+;#.*)?$} [string trim $line] -> key value]} {
-        dict set sizing $key $value
-    }
-}
+# predictions, read as data
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] kiltank]
+package require kiltank
+if {[catch {kiltank::sizing::read_sizing $sizing_path} sizing]} { fail $sizing }
 
 # typical figures
 set measured [dict create]

@@ -15,14 +15,12 @@ The project has two commands, run from the repository's root.
 | `make`      | sizes specs/osc1.tcl and writes build/lcosc/lcosc.spice, lcosc.mag and lcosc.gds     |
 | `make test` | unit tests, every view from source, then `signoff run signoff/lcosc.toml`          |
 
-`bin/kiltank size SPEC` is the tool itself. It reads a specification of the
-wanted oscillator (f0, offset, phase noise, AH0 target, noise factor, tank,
-supply and reference current), sizes every device of the core from it, and
-keeps any device size that the specification gives itself. It checks the whole
-specification before it writes anything. A missing file, missing key,
-non-numeric value, unknown kit, or a specification that cannot be sized ends
-it with a one-line error that names the key or the limiting quantity, and
-exit status 1. Sizing takes about 1 s.
+`bin/kiltank size SPEC [--no-layout] [--build FOLDER]` is the tool itself.
+It reads a specification of the wanted oscillator, sizes every device of the
+core from it and writes FOLDER/NAME (build/lcosc by default). The folder holds
+the netlist, the layout, sizing.tcl, which gives every size and prediction
+with its origin, and tank.sp, the specified f0, tank and reference current
+that the fixture and every bench read. Sizing takes about 1 s.
 
 The following targets serve the design work and are not part of `make test`.
 
@@ -32,6 +30,7 @@ The following targets serve the design work and are not part of `make test`.
 | `make bias`      | schematic operating points of the core at the five corners              |
 | `make agreement` | predicted AH0, tail current and swing against the last sign-off at tt    |
 | `make access`    | wire and via resistance of the core's paths in the last sign-off's netlist |
+| `tclsh tools/tank_range.tcl` | which tanks the tool sizes, over f0, R_p and L_p (25 s) |
 
 `.ci/run` also runs `make agreement` and `make access` after `make test`. A
 miss of the agreement is allowed only while signoff/pending lists
@@ -39,14 +38,68 @@ kiltank:tool:agreement. `make access` fails when the path from a pin through
 R_B to C_1 reaches 5% of R_B, or when a path or the wiring capacitance of a
 pin or gate node lies more than 25% from the sizing tool's allowance.
 
-## 2 Sign-off
+## 2 Specification
+
+A specification is a text file of one key and one value a line, with `#`
+comments (specs/osc1.tcl is the reference). Every key of the following table
+is required, and values are plain decimal numbers in SI units.
+
+| key        | unit   | accepted range               | meaning                                      |
+|------------|--------|------------------------------|----------------------------------------------|
+| name       | -      | -                            | cell name of up to 32 letters, digits or _, starting with a letter |
+| kit        | -      | -                            | the kit, ihp-sg13g2                          |
+| f0         | Hz     | 0.5e9 to 2e9                 | wanted oscillation frequency                 |
+| offset     | Hz     | above 0 and below f0/10      | offset of the phase-noise figure             |
+| pn_dbchz   | dBc/Hz | at least -200 and below 0    | phase noise at the offset                    |
+| ah0_target | 1      | 1.8 to 3.0                   | AH0 at the centre of the corners             |
+| nf         | 1      | 1 to 20                      | noise factor of the active part              |
+| tank_lp    | H      | 0.2e-9 to 100e-9             | tank inductance                              |
+| tank_cp    | F      | 0.2e-12 to 100e-12           | tank capacitance                             |
+| tank_rp    | ohm    | 400 to 1500                  | tank parallel resistance                     |
+| vdd        | V      | 1.08 to 1.32                 | supply of the 1.2 V devices, 10% either way  |
+| ibias      | A      | 10e-6 to 40e-6               | reference current into IBIAS                 |
+
+The tank must resonate within 10% of f0, and its Q, tank_rp/(2 pi f0
+tank_lp), must lie between 5 and 200. AH0 over the five corners must centre
+on ah0_target within 3%, inside the specification's window of 1.8 to 3.0
+with a 2% margin at each end. A target that the degeneration cannot centre,
+or that the slowest corner overrides, is refused.
+
+A specification may also give any device size, in um, and a given size is
+kept. Its partner is derived around it: the fingers of a given width, the
+other side of a capacitor, the length of a resistor of given width. The
+widths of R_B and R_EE are chosen before their lengths, so rb_l and ree_l
+need rb_w and ree_w. The device keys and their limits are listed in the
+following table. The limits come from the kit's Magic device generator and
+device parameters, except the MOSFET lengths, which are those of the sizing
+tool's tables, and the length of R_B, which its TopMetal1 pads set.
+
+| keys                                   | device       | limits                                          |
+|----------------------------------------|--------------|-------------------------------------------------|
+| mp_w, mp_l, mp_ng                      | sg13_lv_pmos | finger w/ng 0.15 to 10, at most 100 fingers, l of 0.13, 0.5 or 1 |
+| mn_w, mn_l, mn_ng, mt_w, mt_l, mt_ng, mr_w, mr_l, mr_ng | sg13_lv_nmos | as sg13_lv_pmos                 |
+| ree_w, ree_l, rb_w, rb_l, rt_w, rt_l, rg_w, rg_l, rd_w, rd_l | rppd | w and l 0.5 to 1000, rb_l at least 2.1 |
+| c1_w, c1_l, cc_w, cc_l, cd_w, cd_l     | cap_cmim     | w and l 2 to 30                                 |
+
+Every size, given or derived, must also lie on the kit's 0.005 um grid, and
+finger counts must be whole numbers. The tool checks the whole specification
+and every derived size before it writes anything. An unknown key, a missing
+key, a value that is not a plain number (NaN, inf, 1e400, 0x10), a value
+outside its range, or a specification that can't be sized ends it with a
+one-line error that names the key and the limit, and exit status 1. The
+build is written beside its folder and moved into place only when complete,
+so a failing run leaves an earlier build as it was. When Magic fails, its own
+message is printed. tests/cases/spec/refused.tcl holds the refused cases,
+each with the phrase that its error must contain.
+
+## 3 Sign-off
 
 The design is judged by the `signoff` command, which the project needs but does
 not contain. Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failing item is on the open-item list, signoff/pending,
 which CI prints after each run. No release is made while that list holds a row.
 
-## 3 Tools
+## 4 Tools
 
 The following tools must be on the path. `.ci/run` installs each one that is
 missing from the distribution or from PyPI, except `signoff`.
@@ -62,23 +115,23 @@ missing from the distribution or from PyPI, except `signoff`.
 
 The IHP SG13G2 kit must lie in $PDK_ROOT/ihp-sg13g2.
 
-## 4 Layout of the repository
+## 5 Layout of the repository
 
 | folder      | contents                                                     |
 |-------------|--------------------------------------------------------------|
 | bin/        | the `kiltank` command                                        |
-| kiltank/    | the Tcl package (resonator algebra, device tables, sizing, netlist, layout) |
+| kiltank/    | the Tcl package (resonator algebra, device tables, specification, sizing, netlist, layout) |
 | templates/  | hand-written SPICE template of the core                      |
 | magic/      | the Magic Tcl layout generator                               |
-| benches/    | the reference fixture and the ngspice testbenches            |
+| benches/    | the reference fixture and the ngspice testbenches, which read the built tank.sp |
 | specs/      | specifications of the cores                                  |
 | data/       | g_m/I_D tables, generated by tools/tables.tcl                |
 | signoff/    | sign-off configuration, locked limits and open items         |
 | tests/      | tcltest files, inputs in tests/cases, fault patches in tests/faults |
-| tools/      | table generators, sympy derivation, EXTBlock marking, agreement and access checks, schematic bias points |
+| tools/      | table generators, sympy derivation, EXTBlock marking, agreement and access checks, schematic bias points, tank range |
 | doc/        | sizing notes and design review                               |
 
-## 5 Resonator Algebra
+## 6 Resonator Algebra
 
 The package `kiltank::resonator` holds the resonator algebra of "Practical
 Harmonic Oscillator Design", sections 1.2 to 1.4. Every procedure takes and

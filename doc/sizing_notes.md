@@ -9,7 +9,9 @@ bond-wire mode. Two cores of this topology have been signed off. The first
 was sized by hand, following sections 2 to 7, and specs/osc1_hand.tcl gives
 its sizes. Sections 1 to 10 record it, and every simulated figure there names
 its command, run from the repository's root after
-`bin/kiltank size specs/osc1_hand.tcl`. Section 12 records the first
+`bin/kiltank size specs/osc1_hand.tcl` with the tool of that time. The tool
+now refuses that file, because its R_B of 1.46 um is shorter than the 2.1 um
+that the TopMetal1 pads of the present layout need. Section 12 records the first
 engine-sized core, signed off with capacitance-only extraction. The core that
 CI signs off now is sized by `kiltank size` from specs/osc1.tcl, extracted
 with wire and via resistance, and recorded in section 13.
@@ -549,3 +551,40 @@ above the small-signal range that the bench assumes.
 The planted faults are caught by `signoff run`: halved_tail by loop_gain
 (0.273 to 0.665 over the corners), no_lowpass_cap_gain by bondwire_gain (7.1
 to 13.7) and shorted_degeneration by lvs.
+
+## 14 Tanks Other Than the Reference
+
+The benches now read the specified f0 and tank from the tank.sp that
+`kiltank size` writes, so a core sized for another tank is measured at its
+own frequency. Two cores were sized with every other key of osc1 and run in
+the loop bench on the schematic at tt (tests/benches.test). The prediction
+includes the loop factor and the wiring allowances of the extracted core, so
+the schematic reads about 6% above it.
+
+| tank                          | f0_ghz, predicted | f0_ghz, bench | AH0, predicted | AH0, bench |
+|-------------------------------|-------------------|---------------|----------------|------------|
+| 10 nH, 10 pF, 1000 ohm        | 0.4943            | 0.4948        | 2.391          | 2.542      |
+| 5 nH, 9.006 pF, 800 ohm       | 0.7353            | 0.7358        | 2.393          | 2.546      |
+
+With the constant reference the tool sizes only part of the accepted range
+of tanks. `tclsh tools/tank_range.tcl` sizes osc1 with f0 from 0.5 to 2 GHz,
+R_p of 400, 800 and 1500 ohm and L_p of 2, 5 and 10 nH, and gives the
+following outcome. The table condenses its output, which names the key and
+limit of each refusal.
+
+| f0 (GHz)   | R_p 400 ohm                          | R_p 800 ohm                     | R_p 1500 ohm                          |
+|------------|--------------------------------------|---------------------------------|---------------------------------------|
+| 0.5        | AH0 1.18 to 1.71 at 0.88 mA, refused | sized, AH0 1.91 to 2.78         | sized at 5 and 10 nH; Q of 239 at 2 nH refused |
+| 0.75       | AH0 1.20 to 1.77 at 0.88 mA, refused | sized, AH0 1.87 to 2.82         | sized, AH0 1.84 to 2.90               |
+| 1.0        | AH0 up to 1.85, or no swing, refused | sized, AH0 1.85 to 2.87         | AH0 up to 3.00 at ff_cold, refused    |
+| 1.25 to 2  | refused                              | refused, R_B below 65 ohm       | refused, R_B below 65 ohm             |
+
+Three limits bind. At 400 ohm the tail current that the supply allows leaves
+AH0 below the window at ss_hot. At 1500 ohm and 1 GHz the spread of the
+constant reference, 1.63 from ss_hot to ff_cold, no longer fits the window
+with its margins. From 1.25 GHz the gate-node pole at 2.6 f0 asks for R_B
+below the 65 ohm of the shortest bar that its TopMetal1 pads allow. The
+first two wait for the temperature-tracking bias, the third for a filter
+sized per frequency. The AH0 target itself has little room for osc1. The
+corners span 1.84 at ss_hot to 2.94 at ff_cold at best, so only targets of
+about 2.28 to 2.33 centre within 3%, and the tool refuses the others.
