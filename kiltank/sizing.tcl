@@ -29,30 +29,14 @@ proc kiltank::sizing::dump {spec {given {}}} {
 # optional ";# origin", or a comment. Anything else fails, and nothing in
 # the file is evaluated.
 proc kiltank::sizing::read_sizing {path} {
-    if {![file isfile $path]} {
-        error "$path: no such sizing file"
+    return [kiltank::spec::pairs $path sizing kiltank::sizing::split_line]
+}
+
+proc kiltank::sizing::split_line {line} {
+    if {![regexp {^dict set sizing ([a-z][a-z0-9_]*) +([A-Za-z0-9_.+-]+)( +;#.*)?$} $line -> key value]} {
+        error "is not a sizing line"
     }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set sizing [dict create]
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        set line [string trim $line]
-        if {$line eq {} || [string index $line 0] eq "#"} continue
-        if {![regexp {^dict set sizing ([a-z][a-z0-9_]*) +([A-Za-z0-9_.+-]+)( +;#.*)?$} $line -> key value]} {
-            error "$path: line $number is not a sizing line: $line"
-        }
-        if {[dict exists $sizing $key]} {
-            error "$path: key $key is given twice"
-        }
-        dict set sizing $key $value
-    }
-    if {[dict size $sizing] == 0} {
-        error "$path: no sizing lines"
-    }
-    return $sizing
+    return [list $key $value]
 }
 
 namespace eval kiltank::sizing {

@@ -86,40 +86,52 @@ proc kiltank::spec::device_keys {} {
 }
 
 # ---------------------------------------------------------------- reading
-# One "key value" pair a line, with # comments. The text is split as a Tcl
-# list and nothing in it is evaluated.
-proc kiltank::spec::read {path} {
+# A file of key and value pairs, one a line, with # comments. Each line is
+# split by a command that returns {key value} or fails with the reason.
+# Nothing in the file is evaluated.
+proc kiltank::spec::pairs {path kind split} {
     if {[file isdirectory $path]} {
-        error "$path is a folder, not a specification file"
+        error "$path is a folder, not a $kind file"
     }
     if {![file isfile $path]} {
-        error "$path: no such specification file"
+        error "$path: no such $kind file"
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
 
-    set spec [dict create]
+    set found [dict create]
     set number 0
     foreach line [split $text \n] {
         incr number
-        set line [string trim [regsub {#.*$} $line {}]]
-        if {$line eq {}} {
-            continue
+        set line [string trim $line]
+        if {$line eq {} || [string index $line 0] eq "#"} continue
+        if {[catch {{*}$split $line} pair]} {
+            error "$path: line $number $pair: $line"
         }
-        if {[catch {llength $line} count] || $count != 2} {
-            error "$path: line $number is not a key and one value: $line"
-        }
-        lassign $line key value
-        if {[dict exists $spec $key]} {
+        lassign $pair key value
+        if {[dict exists $found $key]} {
             error "$path: key $key is given twice"
         }
-        dict set spec $key $value
+        dict set found $key $value
     }
-    if {[dict size $spec] == 0} {
+    if {[dict size $found] == 0} {
         error "$path: no keys"
     }
-    return $spec
+    return $found
+}
+
+# a specification line: key and value as a Tcl list
+proc kiltank::spec::split_line {line} {
+    set line [string trim [regsub {#.*$} $line {}]]
+    if {[catch {llength $line} count] || $count != 2} {
+        error "is not a key and one value"
+    }
+    return $line
+}
+
+proc kiltank::spec::read {path} {
+    return [pairs $path specification kiltank::spec::split_line]
 }
 
 # ---------------------------------------------------------------- numbers

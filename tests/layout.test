@@ -70,7 +70,9 @@ test extblock-3 {silicided poly is no rppd body} -body {
 } -result 0
 
 test extblock-4 {a missing GDS fails} -body {
-    exec $python $extblock [file join [scratch] none.gds]
+    set folder [scratch]
+    file delete -force $folder
+    exec $python $extblock [file join $folder none.gds]
 } -returnCodes error -match glob -result {*}
 
 # ---------------------------------------------------------------- generator

@@ -180,7 +180,7 @@ test file-4 {a key twice, an empty file and a missing file fail} -body {
     }
     file delete -force $twice $empty
     set results
-} -result {{{ key mn_w is given twice}} {{ no sizing lines}} {{ no such sizing file}}}
+} -result {{{ key mn_w is given twice}} {{ no keys}} {{ no such sizing file}}}
 
 test file-5 {dump refuses a value that would not read back as data} -body {
     kiltank::sizing::dump [dict create name lcosc mn_w {[exec ls]}]
