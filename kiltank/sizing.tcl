@@ -439,19 +439,6 @@ proc kiltank::sizing::grid {value {step 0.01}} {
     return [format %.2f [expr {round($value/$step)*$step}]]
 }
 
-# rppd of width w for a resistance, widened until the bar is long enough
-proc kiltank::sizing::rppd_bar {resistance widths} {
-    variable rppd_sheet
-    variable rppd_head
-    foreach w $widths {
-        set l [expr {($resistance*$w - $rppd_head)/$rppd_sheet}]
-        if {$l >= [kiltank::spec::limit rppd_min]} {
-            return [list $w [grid $l]]
-        }
-    }
-    error "R = [format %.1f $resistance] ohm is below the shortest rppd bar"
-}
-
 # square cap_cmim side in um for at least a capacitance
 proc kiltank::sizing::cmim_side {capacitance {name C}} {
     set side [kiltank::spec::limit cmim_min]

@@ -156,6 +156,22 @@ test given-5 {a given R_B width is kept with a length of its own} -body {
     list [dict get $sizing rb_w] [lindex [dict get $sizing rb_l] 0]
 } -result {{10 specification} 3.09}
 
+# With every size given the tool only checks, and the target must still be
+# met by the sizes.
+test given-6 {every size given: kept, and a target they don't centre on is refused} -body {
+    set sizes {}
+    foreach key {mp_w mp_l mp_ng mn_w mn_l mn_ng mt_w mt_l mt_ng mr_w mr_l mr_ng
+            ree_w ree_l rb_w rb_l rt_w rt_l rg_w rg_l rd_w rd_l c1_w c1_l cc_w cc_l cd_w cd_l} {
+        regexp -line "^dict set sizing $key +(\\S+)" [read_file [file join $earlier lcosc sizing.tcl]] -> value
+        lappend sizes [list set $key $value]
+    }
+    lassign [sized every $sizes] sizing netlist
+    set kept [expr {[regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8$} $netlist]
+        && [lindex [dict get $sizing ree_l] 1] eq "specification"}]
+    lassign [kiltank [variant $variants every_high [concat $sizes {{set ah0_target 2.6}}]] --no-layout --build $earlier] code output
+    list $kept $code [string match {*key ah0_target 2.6 can't be honoured*} $output]
+} -result {1 1 1}
+
 # ---------------------------------------------------------------- just inside the limits
 test inside-1 {a noise factor of 1 and an offset just below f0/10 are sized} -body {
     lassign [sized inside {{set nf 1} {set offset 9.9e7}}] sizing
