@@ -248,7 +248,7 @@ let a broken core pass or a good one fail, and minor otherwise.
        place when complete, and Magic's own message is printed. A given
        size is kept and its partner derived, and an AH0 target that the
        corners can't centre on within 3% is refused.
-     - tests/kiltank.test (67 refused cases of tests/cases/spec/refused.tcl,
+     - tests/kiltank.test (68 refused cases of tests/cases/spec/refused.tcl,
        each leaving an earlier build byte for byte; given-1 to given-5;
        layout-fail-1; build-1); tests/spec.test
    * - C5

@@ -5,12 +5,13 @@
 # bin/kiltank can print them as they are.
 
 namespace eval kiltank::spec {
-    variable kits {ihp-sg13g2}
+    variable kits  {ihp-sg13g2}
+    variable cells {lcosc}
 
     # Specification keys: unit, lowest and highest accepted value. A bound in
     # parentheses is excluded. Every one of them is required.
     variable keys {
-        name        {{}      {}       {}      "cell name of up to 32 letters, digits or _, starting with a letter"}
+        name        {{}      {}       {}      "cell name, lcosc, the one cell that the template and the generator draw"}
         kit         {{}      {}       {}      "the kit, ihp-sg13g2"}
         f0          {Hz      0.5e9    2e9     "wanted oscillation frequency"}
         offset      {Hz      (0       (f0/10  "offset of the phase-noise figure"}
@@ -199,9 +200,9 @@ proc kiltank::spec::check {spec} {
     }
 
     # words
-    set name [dict get $spec name]
-    if {![regexp {^[A-Za-z][A-Za-z0-9_]{0,31}$} $name]} {
-        error "key name is not a cell name of up to 32 letters, digits and _: $name"
+    variable cells
+    if {[dict get $spec name] ni $cells} {
+        error "key name names a cell that the tool can't draw: [dict get $spec name] (known: [join $cells {, }])"
     }
     if {[dict get $spec kit] ni $kits} {
         error "key kit names an unknown kit: [dict get $spec kit] (known: [join $kits {, }])"

@@ -18,7 +18,8 @@ garbled            {{set tank_rp {800 ohm}}}                 {is not a key and o
 lone_key           {{line nf_extra}}                         {is not a key and one value: nf_extra}
 
 # words
-exec_name          {{set name {{[exec touch FILE]}}}}        {key name is not a cell name}
+exec_name          {{set name {{[exec touch FILE]}}}}        {key name names a cell that the tool can't draw: [exec touch FILE]}
+other_cell         {{set name osc2}}                         {key name names a cell that the tool can't draw: osc2 (known: lcosc)}
 exec_kit           {{set kit {{[exec touch FILE]}}}}         {key kit names an unknown kit: [exec touch FILE]}
 nokit              {{set kit nokit}}                         {key kit names an unknown kit: nokit}
 

@@ -46,7 +46,7 @@ is required, and values are plain decimal numbers in SI units.
 
 | key        | unit   | accepted range               | meaning                                      |
 |------------|--------|------------------------------|----------------------------------------------|
-| name       | -      | -                            | cell name of up to 32 letters, digits or _, starting with a letter |
+| name       | -      | -                            | cell name, lcosc, the one cell that the template and the generator draw |
 | kit        | -      | -                            | the kit, ihp-sg13g2                          |
 | f0         | Hz     | 0.5e9 to 2e9                 | wanted oscillation frequency                 |
 | offset     | Hz     | above 0 and below f0/10      | offset of the phase-noise figure             |
