@@ -12,7 +12,7 @@ The project has two commands, run from the repository's root.
 
 | command     | result                                                                              |
 |-------------|-------------------------------------------------------------------------------------|
-| `make`      | sizes specs/osc1.tcl and writes build/lcosc/lcosc.spice, lcosc.mag and lcosc.gds     |
+| `make`      | sizes specs/osc1.tcl and writes build/lcosc (netlist, layout, sizing.tcl, tank.sp)  |
 | `make test` | unit tests, every view from source, then `signoff run signoff/lcosc.toml`          |
 
 `bin/kiltank size SPEC [--no-layout] [--build FOLDER]` is the tool itself.
