@@ -7,7 +7,9 @@ envelope growth of lcosc after the start seed
 * sigma = (AH0 - 1)/(2 Rp C), where C is the total tank capacitance at the
 * running frequency, 1/(w^2 L). The two peak windows lie 1.875 to 3.125 and
 * 4.375 to 5.625 times tau = 2 Rp Cp after the seed, with Cp the specified
-* tank capacitance, while the core is still linear.
+* tank capacitance. Note that at the fast corners the late window can reach
+* about 0.2 V, where the core is no longer small-signal, so ah0_growth reads
+* high there.
 
 .include fixture.sp
 .param vdd=1.2
