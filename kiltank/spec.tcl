@@ -255,21 +255,18 @@ proc kiltank::spec::check {spec} {
 # through the same check.
 proc kiltank::spec::check_sizes {sizing given} {
     variable devices
-    set grid [limit grid]
     dict for {prefix device} $devices {
         set sizes [dict create]
+        set how [dict create]
         foreach suffix {w l ng} {
             set key ${prefix}_$suffix
+            dict set how $suffix [expr {$key in $given ? "key" : "derived size"}]
             if {![dict exists $sizing $key]} continue
             set value [number $key [dict get $sizing $key]]
             if {$value <= 0} {
-                error "key $key must be positive: [dict get $sizing $key]"
+                error "[dict get $how $suffix] $key must be positive: [dict get $sizing $key]"
             }
             dict set sizes $suffix $value
-        }
-        set how [dict create]
-        foreach suffix {w l ng} {
-            dict set how $suffix [expr {"${prefix}_$suffix" in $given ? "key" : "derived size"}]
         }
         switch -- $device {
             sg13_lv_nmos - sg13_lv_pmos { mos_sizes $prefix $device $sizes $how }

@@ -445,7 +445,7 @@ proc lcosc::floorplan {} {
 
     # The pin and gate-node pads on the two ends of an R_B are TopMetal1,
     # which needs 1.64 um between them.
-    if {[key rb_l] < 2.1} {
+    if {[key rb_l] < [kiltank::spec::limit rb_l_min]} {
         error "R_B of [key rb_l] um is too short for the TopMetal1 pads at its ends"
     }
 
