@@ -7,8 +7,9 @@ lcosc Design Review
 
 Every finding against the plan of the ``lcosc`` core is kept in the following
 table, R1 to R12 from the first review of the plan, S1 and S2 from the second,
-N1 onwards from the schematic runs and C1 onwards from the review of the built
-core, with its fix and the test or run that covers it. A finding whose cover
+N1 onwards from the schematic runs, C1 onwards from the review of the built
+core and T1 onwards from the transient osc bench, with its fix and the test or
+run that covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
 let a broken core pass or a good one fail, and minor otherwise.
 
@@ -42,8 +43,8 @@ let a broken core pass or a good one fail, and minor otherwise.
      - serious
      - The fixture injects 145 aC into TP at 40 ns at every corner and sample.
        The osc bench must fail its run below 100 mV of steady swing.
-     - tests/fixture.test (seed-1, seed-2); the dead-swing failure comes with
-       the osc bench, pending (lcosc:spec:startup)
+     - tests/fixture.test (seed-1, seed-2); tests/osc_post.test (osc-13,
+       osc-14); osc bench in ``signoff run``
    * - R4
      - AH0 = R_p/R_N leaves out the filter's loading and loss and the output
        conductance, 27% off.
@@ -58,8 +59,7 @@ let a broken core pass or a good one fail, and minor otherwise.
      - 4 nH and 1.0 ohm on each pin. Without C_1 the schematic core has
        ah_bw of 1.36 to 1.85 at 3.8 to 4.2 GHz.
      - tests/fixture.test (bond-1), C_1-removed run (sizing notes, section 5),
-       fault no_lowpass_cap_gain in ``signoff run``; its spur_pins entry is
-       pending (kiltank:faults:no_lowpass_cap)
+       faults no_lowpass_cap_gain and no_lowpass_cap_spur in ``signoff run``
    * - R6
      - ah_bw as the largest Re T over a band reads the skirt of a resonance
        above the band.
@@ -119,10 +119,11 @@ let a broken core pass or a good one fail, and minor otherwise.
        takes the carrier from zero crossings calls the spur the carrier and
        spur_pin_dbc passes.
      - serious
-     - The osc post script must take the carrier and harmonic grid from the
-       strongest line between 0.8 and 1.2 GHz, and report a failing value
-       when a line above 2 GHz exceeds it.
-     - osc bench, pending (lcosc:spec:spur_pins, lcosc:faults:no_lowpass_cap_spur)
+     - benches/osc_post.tcl takes the carrier and the harmonic grid from the
+       strongest line between 0.8 and 1.2 f0, and a line above 2 f0 that
+       exceeds it gives a positive figure.
+     - tests/osc_post.test (osc-2, osc-5 to osc-10); fault
+       no_lowpass_cap_spur in ``signoff run`` (sizing notes, section 15.5)
    * - N1
      - The PSP models report the gate overlaps apart from cgg, so cgg alone is
        a quarter to a third of the gate capacitance (13.8 against 46.8 fF for
@@ -308,3 +309,45 @@ let a broken core pass or a good one fail, and minor otherwise.
      - Recorded. Both stay far below the filter's resistance and
        capacitance, and the paths from the pins to C_1 agree within 0.3%.
      - ``make access`` table (sizing notes, section 13.2)
+   * - T1
+     - The growth bench took its peaks between 55 and 85 ns and the interval
+       from the window starts. At ff_cold the tank reached 167 mV there, the
+       peaks lay 19.2 ns apart instead of 20 ns, and compression lowered
+       ah0_growth.
+     - minor
+     - The peaks are taken within 1.5 periods of the first times the tank
+       reaches 2 mV and 20 mV, at their own times. The later peak is 26 to
+       35 mV at every corner, and ah0_growth at ff_cold rose from 3.41 to
+       3.62.
+     - growth bench (sizing notes, section 15.2)
+   * - T2
+     - The seed is a 1 ns current pulse into TP alone. Half its charge is
+       common mode, and a 1 ns pulse has a spectral null at 1 GHz, so it
+       places about 1 uV in the wanted mode instead of the 29 uV of the
+       fixture's table. The supply ramp's own kick through the extracted
+       asymmetry reaches 8 uV at the pins, and at ff_cold the core starts
+       before the seed.
+     - minor
+     - Recorded. The fixture's values are the specification's and no bench
+       may change them. The start-up stays seeded on a symmetric schematic,
+       and a weaker seed lengthens start-up by about ln(30)/sigma, 16 ns at
+       tt, against a limit of 1000 ns.
+     - growth bench level crossings and osc bench envelope (sizing notes,
+       section 15.4)
+   * - T3
+     - During the supply ramp the ideal reference drives IBIAS to 1.31 V,
+       above VDD, and C_C lifts NGA to 1.45 V. The nmos pair then sits in
+       triode until the gate bias recovers through R_G and R_T, so at
+       ss_cold the envelope does not grow for 35 ns after the seed.
+     - minor
+     - Recorded. startup_ns is 173 ns at worst against 1000 ns. The IBIAS
+       compliance of the temperature-tracking bias bounds the node.
+     - startup in ``signoff run``; probe run at ss_cold (sizing notes,
+       section 15.4)
+   * - T4
+     - The third harmonic across the tank reads -40.8 dBc at ff_hot against
+       the spur limit of -40 dBc, so spur has 0.8 dB of margin.
+     - minor
+     - Recorded. The row holds at every corner, and a 10 ps step moves the
+       figure by 0.2 dB.
+     - spur in ``signoff run`` (sizing notes, sections 15.1 and 15.3)

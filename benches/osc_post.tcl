@@ -1,0 +1,470 @@
+#!/usr/bin/env tclsh
+# ----------------------------------------------------------------------------
+# osc_post.tcl  figures of the osc bench from its waveforms
+# ----------------------------------------------------------------------------
+# usage: tclsh benches/osc_post.tcl ?-dir RUN_FOLDER? ?-tank TANK_SP?
+#
+# signoff starts the script in the project's root with SIGNOFF_DIR set to the
+# run folder. The waveforms start at the supply ramp, at time zero.
+
+namespace eval osc_post {
+    variable window     200e-9
+    variable points     8192
+    variable band       {0.8 1.2}
+    variable clearance  0.03
+    variable swing_min  0.1
+    variable ripple_max 0.05
+    variable settled    0.9
+    variable lobe       2
+}
+
+proc osc_post::fail {message} {
+    puts stderr "osc_post: $message"
+    exit 1
+}
+
+# ---------------------------------------------------------------- inputs
+# The specified wanted frequency, from the .csparam line of tank.sp.
+proc osc_post::specified_f0 {path} {
+    if {![file readable $path]} {
+        error "no tank file $path"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    if {![regexp -line {^\.csparam\s+f0_hz\s*=\s*(\S+)\s*$} $text -> value]
+            || ![string is double -strict $value] || $value <= 0} {
+        error "$path holds no positive .csparam f0_hz"
+    }
+    return $value
+}
+
+# Columns time, pins, tank and idd, as wrdata writes them with wr_vecnames
+# and wr_singlescale.
+proc osc_post::read_waves {path} {
+    if {![file exists $path]} {
+        error "no waveform file $path"
+    }
+    set channel [open $path r]
+    set number 0
+    set times {}
+    set pins {}
+    set tank {}
+    set idd {}
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {$number == 1} {
+            if {[regexp -all -inline {\S+} $line] ne {time pins tank idd}} {
+                close $channel
+                error "$path line 1: expected the header 'time pins tank idd'"
+            }
+            continue
+        }
+        set fields [regexp -all -inline {\S+} $line]
+        if {[llength $fields] != 4} {
+            close $channel
+            error "$path line $number: cannot parse '$line'"
+        }
+        foreach field $fields {
+            if {![string is double -strict $field]} {
+                close $channel
+                error "$path line $number: cannot parse '$line'"
+            }
+        }
+        lassign $fields time pin across current
+        if {[llength $times] > 0 && $time <= [lindex $times end]} {
+            close $channel
+            error "$path line $number: time $time does not rise"
+        }
+        lappend times $time
+        lappend pins $pin
+        lappend tank $across
+        lappend idd $current
+    }
+    close $channel
+    if {[llength $times] == 0} {
+        error "$path holds no waveform"
+    }
+    if {[lindex $times 0] != 0} {
+        error "$path starts at [lindex $times 0] s, not at the supply ramp"
+    }
+    return [dict create time $times pins $pins tank $tank idd $idd]
+}
+
+# ---------------------------------------------------------------- spectrum
+# Radix-2 transform of the real list x, returned as interleaved re im.
+proc osc_post::fft {x} {
+    set n [llength $x]
+    set bits 0
+    while {(1 << $bits) < $n} {
+        incr bits
+    }
+    set order {}
+    for {set i 0} {$i < $n} {incr i} {
+        set reversed 0
+        for {set b 0} {$b < $bits} {incr b} {
+            if {$i & (1 << $b)} {
+                set reversed [expr {$reversed | (1 << ($bits - 1 - $b))}]
+            }
+        }
+        lappend order $reversed
+    }
+    set re [lrepeat $n 0.0]
+    set im [lrepeat $n 0.0]
+    for {set i 0} {$i < $n} {incr i} {
+        lset re [lindex $order $i] [lindex $x $i]
+    }
+    set pi [expr {acos(-1)}]
+    for {set size 2} {$size <= $n} {set size [expr {$size * 2}]} {
+        set half [expr {$size / 2}]
+        for {set k 0} {$k < $half} {incr k} {
+            set angle [expr {-2.0 * $pi * $k / $size}]
+            set wr [expr {cos($angle)}]
+            set wi [expr {sin($angle)}]
+            for {set start $k} {$start < $n} {incr start $size} {
+                set j [expr {$start + $half}]
+                set ar [lindex $re $start]
+                set ai [lindex $im $start]
+                set br [lindex $re $j]
+                set bi [lindex $im $j]
+                set tr [expr {$wr * $br - $wi * $bi}]
+                set ti [expr {$wr * $bi + $wi * $br}]
+                lset re $start [expr {$ar + $tr}]
+                lset im $start [expr {$ai + $ti}]
+                lset re $j [expr {$ar - $tr}]
+                lset im $j [expr {$ai - $ti}]
+            }
+        }
+    }
+    return [list $re $im]
+}
+
+# Cubic interpolation of (times, values) through the four nearest points,
+# onto count points from start, spaced by step. Linear interpolation of the
+# simulator's 10 ps points would leave error tones near -65 dBc.
+proc osc_post::resample {times values start step count} {
+    set result {}
+    set index 1
+    set last [expr {[llength $times] - 1}]
+    for {set k 0} {$k < $count} {incr k} {
+        set t [expr {$start + $k * $step}]
+        while {$index < $last - 2 && [lindex $times [expr {$index + 1}]] <= $t} {
+            incr index
+        }
+        set sum 0.0
+        for {set i [expr {$index - 1}]} {$i <= $index + 2} {incr i} {
+            set weight 1.0
+            set ti [lindex $times $i]
+            for {set j [expr {$index - 1}]} {$j <= $index + 2} {incr j} {
+                if {$j != $i} {
+                    set tj [lindex $times $j]
+                    set weight [expr {$weight * ($t - $tj) / ($ti - $tj)}]
+                }
+            }
+            set sum [expr {$sum + $weight * [lindex $values $i]}]
+        }
+        lappend result $sum
+    }
+    return $result
+}
+
+# Power of each bin from 0 to half the rate, of a Hann-windowed record.
+proc osc_post::power {samples} {
+    set n [llength $samples]
+    set pi [expr {acos(-1)}]
+    set windowed {}
+    set k 0
+    foreach value $samples {
+        lappend windowed [expr {$value * 0.5 * (1.0 - cos(2.0 * $pi * $k / $n))}]
+        incr k
+    }
+    lassign [fft $windowed] re im
+    set result {}
+    for {set k 0} {$k <= $n / 2} {incr k} {
+        lappend result [expr {[lindex $re $k]**2 + [lindex $im $k]**2}]
+    }
+    return $result
+}
+
+# A line's power is the sum over the Hann main lobe, which holds a tone's
+# power within 0.1 dB wherever it falls between two bins.
+proc osc_post::line {power k} {
+    variable lobe
+    set sum 0.0
+    set top [expr {[llength $power] - 1}]
+    for {set i [expr {$k - $lobe}]} {$i <= $k + $lobe} {incr i} {
+        if {$i >= 0 && $i <= $top} {
+            set sum [expr {$sum + [lindex $power $i]}]
+        }
+    }
+    return $sum
+}
+
+# The strongest line among the peaks (bins above both neighbours) for which
+# the command prefix eligible returns true, as {bin line_power}. A Hann
+# tone's skirt falls away from its peak, so a line left out by eligible
+# cannot come back through its own skirt.
+proc osc_post::strongest {power eligible} {
+    set best -1
+    set best_power -1.0
+    set last [expr {[llength $power] - 2}]
+    for {set k 1} {$k <= $last} {incr k} {
+        set p [lindex $power $k]
+        if {$p < [lindex $power [expr {$k - 1}]] || $p < [lindex $power [expr {$k + 1}]]} {
+            continue
+        }
+        if {![{*}$eligible $k]} {
+            continue
+        }
+        set sum [line $power $k]
+        if {$sum > $best_power} {
+            set best $k
+            set best_power $sum
+        }
+    }
+    return [list $best $best_power]
+}
+
+# Frequency of a tone in bins, from the ratio of the peak bin and its larger
+# neighbour, which is exact for a Hann window.
+proc osc_post::refine {power k} {
+    set peak [expr {sqrt([lindex $power $k])}]
+    set below [expr {sqrt([lindex $power [expr {$k - 1}]])}]
+    set above [expr {sqrt([lindex $power [expr {$k + 1}]])}]
+    if {$above >= $below} {
+        return [expr {$k + (2.0 * $above - $peak) / ($peak + $above)}]
+    }
+    return [expr {$k - (2.0 * $below - $peak) / ($peak + $below)}]
+}
+
+proc osc_post::in_band {low high resolution k} {
+    set f [expr {$k * $resolution}]
+    return [expr {$f >= $low && $f <= $high}]
+}
+
+proc osc_post::above {floor resolution k} {
+    return [expr {$k * $resolution > $floor}]
+}
+
+proc osc_post::off_harmonics {floor resolution carrier k} {
+    variable clearance
+    set f [expr {$k * $resolution}]
+    if {$f <= $floor} {
+        return 0
+    }
+    set order [expr {max(1, round($f / $carrier))}]
+    foreach n [list [expr {$order - 1}] $order [expr {$order + 1}]] {
+        if {$n >= 1 && abs($f - $n * $carrier) <= $clearance * $n * $carrier} {
+            return 0
+        }
+    }
+    return 1
+}
+
+# ---------------------------------------------------------------- envelope
+# The peak of |v| in each half cycle between zero crossings, as a list of
+# {time peak}. A parabola through the largest sample and its neighbours
+# places the crest between the simulator's points.
+proc osc_post::envelope {times values} {
+    set result {}
+    set sign 0
+    set peak -1
+    set count [llength $values]
+    for {set k 0} {$k < $count} {incr k} {
+        set v [lindex $values $k]
+        set s [expr {$v > 0 ? 1 : ($v < 0 ? -1 : 0)}]
+        if {$s != 0 && $s != $sign} {
+            if {$sign != 0} {
+                lappend result [crest $times $values $peak]
+            }
+            set sign $s
+            set peak $k
+        }
+        if {$peak < 0 || abs($v) > abs([lindex $values $peak])} {
+            set peak $k
+        }
+    }
+    return $result
+}
+
+proc osc_post::crest {times values k} {
+    set t1 [lindex $times $k]
+    set v1 [expr {abs([lindex $values $k])}]
+    if {$k == 0 || $k == [llength $values] - 1} {
+        return [list $t1 $v1]
+    }
+    set t0 [lindex $times [expr {$k - 1}]]
+    set t2 [lindex $times [expr {$k + 1}]]
+    set v0 [expr {abs([lindex $values [expr {$k - 1}]])}]
+    set v2 [expr {abs([lindex $values [expr {$k + 1}]])}]
+    set slope0 [expr {($v1 - $v0) / ($t1 - $t0)}]
+    set slope1 [expr {($v2 - $v1) / ($t2 - $t1)}]
+    set curvature [expr {($slope1 - $slope0) / ($t2 - $t0)}]
+    if {$curvature >= 0} {
+        return [list $t1 $v1]
+    }
+    # vertex of v0 + slope0 (t - t0) + curvature (t - t0) (t - t1)
+    set t [expr {0.5 * ($t0 + $t1 - $slope0 / $curvature)}]
+    set v [expr {$v0 + $slope0 * ($t - $t0) + $curvature * ($t - $t0) * ($t - $t1)}]
+    return [list $t [expr {max($v, $v1)}]]
+}
+
+# The first time the envelope reaches level, between two peaks.
+proc osc_post::reach {peaks level} {
+    set previous {}
+    foreach pair $peaks {
+        lassign $pair t v
+        if {$v >= $level} {
+            if {$previous eq ""} {
+                return $t
+            }
+            lassign $previous t0 v0
+            return [expr {$t0 + ($t - $t0) * ($level - $v0) / ($v - $v0)}]
+        }
+        set previous $pair
+    }
+    error "the envelope never reaches [format %.1f [expr {1e3 * $level}]] mV"
+}
+
+# Mean of values over times from start by the trapezoidal rule.
+proc osc_post::mean {times values start} {
+    set area 0.0
+    set t0 {}
+    foreach t $times v $values {
+        if {$t < $start} {
+            continue
+        }
+        if {$t0 ne ""} {
+            set area [expr {$area + 0.5 * ($v + $v0) * ($t - $t0)}]
+        }
+        set t0 $t
+        set v0 $v
+    }
+    return [expr {$area / ([lindex $times end] - $start)}]
+}
+
+# ---------------------------------------------------------------- figures
+# Figures as a dict, and in problems the reasons why the run must fail.
+proc osc_post::figures {waves f0} {
+    variable window
+    variable points
+    variable band
+    variable swing_min
+    variable ripple_max
+    variable settled
+
+    set times [dict get $waves time]
+    set stop [lindex $times end]
+    set start [expr {$stop - $window}]
+    if {$start <= 0} {
+        error "the waveforms end at [format %.1f [expr {1e9 * $stop}]] ns, within the [expr {round(1e9 * $window)}] ns window"
+    }
+    set held 0
+    foreach t $times {
+        if {$t >= $start} {
+            incr held
+        }
+    }
+    if {$held < $points} {
+        error "the last [expr {round(1e9 * $window)}] ns hold $held points, and the spectrum needs $points"
+    }
+
+    # spectra of the pins and of the tank
+    set step [expr {$window / $points}]
+    set resolution [expr {1.0 / $window}]
+    set pins [power [resample $times [dict get $waves pins] $start $step $points]]
+    set tank [power [resample $times [dict get $waves tank] $start $step $points]]
+    set low [expr {[lindex $band 0] * $f0}]
+    set high [expr {[lindex $band 1] * $f0}]
+    set floor [expr {2.0 * $f0}]
+    if {$floor >= 0.5 / $step - 2 * $resolution} {
+        error "the spectrum ends below [expr {$floor / 1e9}] GHz"
+    }
+
+    # carrier
+    lassign [strongest $pins [list osc_post::in_band $low $high $resolution]] bin carrier
+    if {$bin < 0 || $carrier <= 0} {
+        error "no line between [expr {$low / 1e9}] and [expr {$high / 1e9}] GHz"
+    }
+    set fc [expr {[refine $pins $bin] * $resolution}]
+    lassign [strongest $tank [list osc_post::in_band $low $high $resolution]] -> tank_carrier
+
+    # tones above twice the wanted frequency
+    # Twice the specified f0 is the 2 GHz of the spur rows for the reference
+    # tank, and follows the tank for other specifications.
+    lassign [strongest $tank [list osc_post::above $floor $resolution]] spur_bin spur
+    lassign [strongest $pins [list osc_post::off_harmonics $floor $resolution $fc]] pin_bin pin_spur
+    if {$spur_bin < 0 || $pin_bin < 0 || $tank_carrier <= 0} {
+        error "no line above [expr {$floor / 1e9}] GHz"
+    }
+
+    # envelope, swing and start-up
+    set peaks [envelope $times [dict get $waves pins]]
+    set steady {}
+    foreach pair $peaks {
+        if {[lindex $pair 0] >= $start} {
+            lappend steady [lindex $pair 1]
+        }
+    }
+    if {[llength $steady] < 2} {
+        error "fewer than two half cycles in the last [expr {round(1e9 * $window)}] ns"
+    }
+    set swing [expr {[tcl::mathop::+ {*}$steady] / [llength $steady]}]
+    set ripple [expr {([tcl::mathfunc::max {*}$steady] - [tcl::mathfunc::min {*}$steady]) / max($swing, 1e-30)}]
+    set startup [reach $peaks [expr {$settled * $swing}]]
+
+    set problems {}
+    if {$swing < $swing_min} {
+        lappend problems "the steady swing is [format %.1f [expr {1e3 * $swing}]] mV, below [format %g [expr {1e3 * $swing_min}]] mV (a dead core)"
+    } elseif {$ripple > $ripple_max} {
+        lappend problems "the envelope varies by [format %.1f [expr {100 * $ripple}]]% over the last [expr {round(1e9 * $window)}] ns, more than [format %g [expr {100 * $ripple_max}]]% (squegging)"
+    }
+
+    set figures [dict create \
+        f0_ghz        [expr {$fc / 1e9}] \
+        idd_ma        [expr {1e3 * [mean $times [dict get $waves idd] $start]}] \
+        swing_mv      [expr {1e3 * $swing}] \
+        ripple_pct    [expr {100 * $ripple}] \
+        startup_ns    [expr {1e9 * $startup}] \
+        spur_dbc      [expr {10 * log10($spur / $tank_carrier)}] \
+        spur_ghz      [expr {[refine $tank $spur_bin] * $resolution / 1e9}] \
+        spur_pin_dbc  [expr {10 * log10($pin_spur / $carrier)}] \
+        spur_pin_ghz  [expr {[refine $pins $pin_bin] * $resolution / 1e9}]]
+    return [list $figures $problems]
+}
+
+# ---------------------------------------------------------------- main
+proc osc_post::main {arguments} {
+    set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set tank [file join build lcosc tank.sp]
+    foreach {option value} $arguments {
+        switch -- $option {
+            -dir    { set dir $value }
+            -tank   { set tank $value }
+            default { fail "usage: osc_post.tcl ?-dir RUN_FOLDER? ?-tank TANK_SP?" }
+        }
+    }
+    if {[llength $arguments] % 2 != 0} {
+        fail "usage: osc_post.tcl ?-dir RUN_FOLDER? ?-tank TANK_SP?"
+    }
+    if {$dir eq ""} {
+        fail "no run folder: SIGNOFF_DIR is not set and -dir is not given"
+    }
+    if {[catch {
+        set f0 [specified_f0 $tank]
+        set waves [read_waves [file join $dir osc.dat]]
+        lassign [figures $waves $f0] figures problems
+    } message]} {
+        fail $message
+    }
+    dict for {name value} $figures {
+        puts [format "%-13s = %.6g" $name $value]
+    }
+    if {[llength $problems] > 0} {
+        fail [join $problems "; "]
+    }
+}
+
+if {[info exists argv0] && [file normalize [info script]] eq [file normalize $argv0]} {
+    osc_post::main $argv
+}

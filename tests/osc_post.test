@@ -1,0 +1,265 @@
+# ----------------------------------------------------------------------------
+# osc_post.test  osc bench figures from synthetic waveforms
+# ----------------------------------------------------------------------------
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set post [file join $root benches osc_post.tcl]
+set tank [file join $cases osc_post tank.sp]
+source $post
+
+# Waveforms of 300 ns at 20 ps, which give the 200 ns window 10000 points.
+# Each tone is {frequency amplitude}, on the pins and across the tank alike
+# unless pins_only is given. envelope is a command prefix that returns the
+# carrier's amplitude at a time.
+proc waves {args} {
+    set options [dict merge {
+        carrier  {0.97e9 0.6}
+        tones    {}
+        pins     {}
+        envelope {}
+        idd      {}
+        stop     300e-9
+        step     20e-12
+    } $args]
+    dict with options {}
+    lassign $carrier fc amplitude
+    set pi [expr {acos(-1)}]
+    set count [expr {round($stop / $step)}]
+    set times {}
+    set pin_values {}
+    set tank_values {}
+    set currents {}
+    for {set k 0} {$k <= $count} {incr k} {
+        set t [expr {$k * $step}]
+        set a [expr {$envelope eq "" ? $amplitude : [{*}$envelope $t]}]
+        set v [expr {$a * sin(2 * $pi * $fc * $t)}]
+        foreach tone $tones {
+            lassign $tone f level
+            set v [expr {$v + $level * sin(2 * $pi * $f * $t + 0.3)}]
+        }
+        set extra 0.0
+        foreach tone $pins {
+            lassign $tone f level
+            set extra [expr {$extra + $level * sin(2 * $pi * $f * $t + 0.7)}]
+        }
+        lappend times $t
+        lappend pin_values [expr {$v + $extra}]
+        lappend tank_values $v
+        lappend currents [expr {$idd eq "" ? 0.8e-3 : [{*}$idd $t]}]
+    }
+    return [dict create time $times pins $pin_values tank $tank_values idd $currents]
+}
+
+proc write_waves {path waves} {
+    set channel [open $path w]
+    puts $channel " time              pins              tank              idd"
+    foreach t [dict get $waves time] p [dict get $waves pins] v [dict get $waves tank] i [dict get $waves idd] {
+        puts $channel [format " %.10e %.10e %.10e %.10e" $t $p $v $i]
+    }
+    close $channel
+}
+
+# the figures, or the problems when there are any
+proc judge {waves} {
+    lassign [osc_post::figures $waves 1e9] figures problems
+    if {[llength $problems] > 0} {
+        return $problems
+    }
+    return $figures
+}
+
+proc figure {waves name {digits %.1f}} {
+    lassign [osc_post::figures $waves 1e9] figures
+    return [format $digits [dict get $figures $name]]
+}
+
+# tone of level dBc below a carrier of 0.6 V
+proc dbc {level} {
+    return [expr {0.6 * 10 ** ($level / 20.0)}]
+}
+
+# ---------------------------------------------------------------- carrier
+test osc-1 {the carrier is the strongest line near f0, found between bins} -body {
+    set waves [waves carrier {0.9731e9 0.6}]
+    list [figure $waves f0_ghz %.4f] [figure $waves swing_mv %.0f] [figure $waves idd_ma %.2f]
+} -result {0.9731 600 0.80}
+
+test osc-2 {a bond-wire tone stronger than the carrier reads positive} -body {
+    set waves [waves tones [list [list 2.2e9 [dbc 3]]]]
+    lassign [osc_post::figures $waves 1e9] figures problems
+    list [format %.4f [dict get $figures f0_ghz]] [format %.1f [dict get $figures spur_dbc]] \
+        [format %.1f [dict get $figures spur_pin_dbc]] [llength $problems]
+} -result {0.9700 3.0 3.0 1}
+
+# ---------------------------------------------------------------- tones
+test osc-3 {a tone at -39.5 dBc reads above the -40 dBc limit} -body {
+    set waves [waves tones [list [list 2.5123e9 [dbc -39.5]]]]
+    list [figure $waves spur_dbc] [figure $waves spur_pin_dbc]
+} -result {-39.5 -39.5}
+
+test osc-4 {a tone at -40.5 dBc reads below the -40 dBc limit} -body {
+    set waves [waves tones [list [list 2.5123e9 [dbc -40.5]]]]
+    list [figure $waves spur_dbc] [figure $waves spur_pin_dbc]
+} -result {-40.5 -40.5}
+
+test osc-5 {of two tones the stronger is reported, high one stronger} -body {
+    set waves [waves tones [list [list 2.31e9 [dbc -45]] [list 3.7e9 [dbc -42]]]]
+    list [figure $waves spur_pin_dbc] [figure $waves spur_pin_ghz %.2f]
+} -result {-42.0 3.70}
+
+test osc-6 {of two tones the stronger is reported, low one stronger} -body {
+    set waves [waves tones [list [list 2.31e9 [dbc -42]] [list 3.7e9 [dbc -45]]]]
+    list [figure $waves spur_pin_dbc] [figure $waves spur_pin_ghz %.2f]
+} -result {-42.0 2.31}
+
+test osc-7 {a third harmonic counts across the tank and not at the pins} -body {
+    set waves [waves tones [list [list 2.91e9 [dbc -20]]] pins [list [list 4.4e9 [dbc -60]]]]
+    list [figure $waves spur_dbc] [figure $waves spur_pin_dbc] [figure $waves spur_pin_ghz %.2f]
+} -result {-20.0 -60.0 4.40}
+
+test osc-8 {a tone just outside the 3% clearance of a harmonic counts} -body {
+    set waves [waves tones [list [list [expr {3 * 0.97e9 * 1.032}] [dbc -30]]]]
+    figure $waves spur_pin_dbc
+} -result {-30.0}
+
+test osc-9 {a tone just inside the 3% clearance of a harmonic is left out} -body {
+    set waves [waves tones [list [list [expr {3 * 0.97e9 * 1.028}] [dbc -30]]]]
+    expr {[figure $waves spur_pin_dbc] < -100}
+} -result 1
+
+test osc-10 {a tone just above twice f0 counts, one just below does not} -body {
+    set above [waves carrier {0.93e9 0.6} tones [list [list 2.02e9 [dbc -30]]]]
+    set below [waves carrier {0.93e9 0.6} tones [list [list 1.98e9 [dbc -30]]]]
+    list [figure $above spur_dbc] [expr {[figure $below spur_dbc] < -100}]
+} -result {-30.0 1}
+
+# ---------------------------------------------------------------- envelope
+proc ramp {from to level t} {
+    return [expr {$t <= $from ? 0.0 : ($t >= $to ? $level : $level * ($t - $from) / ($to - $from))}]
+}
+
+proc wobble {depth t} {
+    return [expr {0.6 * (1 + $depth * sin(2 * acos(-1) * 20e6 * $t))}]
+}
+
+test osc-11 {start-up is the first time the envelope reaches 90%} -body {
+    set waves [waves envelope {ramp 20e-9 100e-9 0.6}]
+    figure $waves startup_ns %.1f
+} -result 92.0
+
+test osc-12 {the supply current is the mean over the last 200 ns} -body {
+    set waves [waves idd {ramp 0 99e-9 0.8e-3}]
+    figure $waves idd_ma %.4f
+} -result {0.8000}
+
+test osc-13 {a swing of 99 mV fails as a dead core} -body {
+    judge [waves carrier {0.97e9 0.099}]
+} -match glob -result {*99.0 mV, below 100 mV (a dead core)*}
+
+test osc-14 {a swing of 101 mV passes} -body {
+    figure [waves carrier {0.97e9 0.101}] swing_mv
+} -result {101.0}
+
+test osc-15 {an envelope that varies by 5.2% fails as squegging} -body {
+    judge [waves envelope {wobble 0.026}]
+} -match glob -result {*varies by 5.2%*(squegging)*}
+
+test osc-16 {an envelope that varies by 4.8% passes} -body {
+    figure [waves envelope {wobble 0.024}] ripple_pct
+} -result {4.8}
+
+# ---------------------------------------------------------------- inputs
+proc run_post {folder} {
+    catch {exec tclsh $::post -dir $folder -tank $::tank 2>@1} output
+    return $output
+}
+
+test osc-17 {the script prints the figures of a good run} -setup {
+    set folder [scratch]
+    write_waves [file join $folder osc.dat] [waves]
+} -body {
+    set output [run_post $folder]
+    list [regexp -line {^f0_ghz\s+= 0\.97$} $output] [regexp -line {^spur_pin_dbc\s+= -} $output]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1}
+
+test osc-18 {a missing waveform file fails} -setup {
+    set folder [scratch]
+} -body {
+    exec tclsh $post -dir $folder -tank $tank
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*no waveform file*osc.dat*}
+
+test osc-19 {an empty waveform file fails} -setup {
+    set folder [scratch]
+    write_file [file join $folder osc.dat] ""
+} -body {
+    exec tclsh $post -dir $folder -tank $tank
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*holds no waveform*}
+
+test osc-20 {a header alone fails} -setup {
+    set folder [scratch]
+    write_file [file join $folder osc.dat] " time pins tank idd\n"
+} -body {
+    exec tclsh $post -dir $folder -tank $tank
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*holds no waveform*}
+
+test osc-21 {a garbled line fails} -setup {
+    set folder [scratch]
+    write_waves [file join $folder osc.dat] [waves]
+    set channel [open [file join $folder osc.dat] a]
+    puts $channel " 3.1e-07 0.1 nan_value 8e-4"
+    close $channel
+} -body {
+    exec tclsh $post -dir $folder -tank $tank
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*line 15003: cannot parse*}
+
+test osc-22 {a line with a column missing fails} -setup {
+    set folder [scratch]
+    write_file [file join $folder osc.dat] " time pins tank idd\n 0 0 0 0\n 1e-12 0 0\n"
+} -body {
+    exec tclsh $post -dir $folder -tank $tank
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*line 3: cannot parse*}
+
+test osc-23 {another deck's columns fail} -setup {
+    set folder [scratch]
+    write_file [file join $folder osc.dat] " time pins idd tank\n 0 0 0 0\n"
+} -body {
+    exec tclsh $post -dir $folder -tank $tank
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*expected the header*}
+
+test osc-24 {too few points for the spectrum fail} -body {
+    osc_post::figures [waves step 40e-12] 1e9
+} -returnCodes error -result {the last 200 ns hold 5001 points, and the spectrum needs 8192}
+
+test osc-25 {a run shorter than the window fails} -body {
+    osc_post::figures [waves stop 150e-9 step 10e-12] 1e9
+} -returnCodes error -match glob -result {*within the 200 ns window*}
+
+test osc-26 {a tank file without f0 fails} -setup {
+    set folder [scratch]
+    write_waves [file join $folder osc.dat] [waves]
+    write_file [file join $folder tank.sp] ".param tank_lp=5e-09\n"
+} -body {
+    exec tclsh $post -dir $folder -tank [file join $folder tank.sp]
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*holds no positive .csparam f0_hz*}
+
+test osc-27 {no run folder fails} -body {
+    exec env -u SIGNOFF_DIR tclsh $post -tank $tank
+} -returnCodes error -match glob -result {*no run folder*}
+
+cleanupTests

@@ -156,3 +156,39 @@ procedures are listed in the following table.
 tests/resonator.test recomputes the chapter's worked figures, and
 tests/derivation.test compares the package with tools/derive.py, which derives
 the same expressions in sympy from the circuit equations.
+
+## 7 Benches
+
+Every bench places the core in benches/fixture.sp, the reference fixture of
+the specification, and `signoff` runs it at the five corners on the extracted
+core. The benches are listed in the following table.
+
+| bench  | deck                                   | analyses                                            | figures                                   |
+|--------|----------------------------------------|-----------------------------------------------------|-------------------------------------------|
+| loop   | benches/loop.sp                        | op, then ac from 0.1 to 30 GHz with the loop broken at the pins | f0_ghz, ah0, ah_bw, itail_ma, vtail_mv |
+| growth | benches/growth.sp                      | transient from the operating point, seed only       | ah0_growth, f_growth_ghz                  |
+| swing  | benches/swing.sp                       | transient from the operating point, seed only       | swing_mv, vtail_min_mv, idd_steady_ma     |
+| osc    | benches/osc.sp, benches/osc_post.tcl   | 1.5 us transient from the 20 ns supply ramp, seed at 40 ns | f0_ghz, idd_ma, swing_mv, startup_ns, spur_dbc, spur_pin_dbc |
+
+The osc deck writes the pin and tank voltages and the board's supply current
+to osc.dat in its run folder, and `tclsh benches/osc_post.tcl` takes the
+figures from that file. The spectra are Hann-windowed 8192-point transforms
+of the last 200 ns, and a line's level is the power of its main lobe. The
+figures are defined as follows, with f0 the specified frequency from tank.sp,
+so that 2 f0 is the 2 GHz of the specification's spur rows for lcosc.
+
+| figure       | definition                                                                                  |
+|--------------|---------------------------------------------------------------------------------------------|
+| f0_ghz       | the carrier, the strongest line of V(TP) - V(TN) between 0.8 and 1.2 f0                      |
+| idd_ma       | mean supply current from the board over the last 200 ns, reference included                 |
+| swing_mv     | mean half-cycle peak of V(TP) - V(TN) over the last 200 ns                                   |
+| startup_ns   | from the start of the supply ramp to the first time the half-cycle peaks reach 90% of swing_mv |
+| spur_dbc     | the strongest line above 2 f0 across the tank, harmonics included, against the tank's carrier |
+| spur_pin_dbc | the strongest line above 2 f0 of V(TP) - V(TN) more than 3% from every harmonic of the carrier, against the carrier |
+
+A line above 2 f0 that is stronger than the carrier gives a positive figure,
+so a bond-wire mode that takes over fails the spur rows. The script exits
+non-zero, and the run fails, when the steady swing is below 100 mV, when the
+half-cycle peaks of the last 200 ns vary by more than 5% of their mean
+(squegging), or when osc.dat is missing, empty, garbled or too short for the
+spectrum. tests/osc_post.test holds it to synthetic waveforms.

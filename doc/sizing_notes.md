@@ -230,6 +230,9 @@ all of it. As the swing limits, the frequency rises again (0.96 GHz at
 110 ns), so the transient osc bench, not f0_ghz of the loop bench, is the
 figure for osc_freq.
 
+The windows of this section were later replaced by level crossings (section
+15.2), and the figures above come from the bench as it then was.
+
 ## 10 After Extraction
 
 The core as drawn by magic/lcosc.tcl measures 112.8 um by 84.9 um
@@ -546,7 +549,8 @@ The growth bench (`signoff sim signoff/lcosc.toml growth --samples 0`) reads
 ah0_growth of 3.03 at tt, 2.32 at ss_hot, 3.28 at ss_cold, 3.41 at ff_cold
 and 2.71 at ff_hot, 1.19 to 1.33 times the loop bench, in the same sense as
 in sections 9 and 12. At ff_cold its envelope reaches 228 mV in the window,
-above the small-signal range that the bench assumes.
+above the small-signal range that the bench assumes. Section 15.2 gives the
+figures of the level-triggered windows that replaced it.
 
 The planted faults are caught by `signoff run`: halved_tail by loop_gain
 (0.273 to 0.665 over the corners), no_lowpass_cap_gain by bondwire_gain (7.1
@@ -588,3 +592,149 @@ first two wait for the temperature-tracking bias, the third for a filter
 sized per frequency. The AH0 target itself has little room for osc1. The
 corners span 1.84 at ss_hot to 2.94 at ff_cold at best, so only targets of
 about 2.28 to 2.33 centre within 3%, and the tool refuses the others.
+
+## 15 Oscillation from the Supply Ramp
+
+The osc bench (benches/osc.sp) ramps the board supply from 0 V to 1.2 V in
+20 ns, lets the fixture's seed kick TP at 40 ns and runs 1.5 us of
+transient. benches/osc_post.tcl takes the carrier, the supply current, the
+swing, the start-up time and the two tone figures from the written
+waveforms, as README section 7 defines them.
+
+### 15.1 Step
+
+A run with at most 10 ps a step (a hundred points a period) took about
+430 s on the extracted core at tt, against 9 s at schematic level, so the
+step was measured before it was fixed. The following table compares the two
+steps at tt, both from `signoff sim signoff/lcosc.toml osc --corner tt` with
+the step changed in the run folder.
+
+| step  | run time | f0_ghz | idd_ma | swing_mv | startup_ns | spur_dbc | spur_pin_dbc |
+|-------|----------|--------|--------|----------|------------|----------|--------------|
+| 10 ps | 437 s    | 0.9427 | 0.7853 | 589.8    | 92.9       | -44.08   | -110.9       |
+| 20 ps | 214 s    | 0.9418 | 0.7845 | 590.4    | 92.8       | -44.25   | -100.8       |
+
+The longer step lowers f0 by 0.09% and moves spur_dbc by 0.2 dB, far inside
+every margin but that of spur (section 15.3), and it halves the run. The
+bench takes 1/(50 f0), 20 ps for the reference tank, which still gives the
+200 ns window 10000 points for its 8192-point spectrum. spur_pin_dbc lies
+at the floor of the resampled spectrum in both runs.
+
+### 15.2 Growth Bench Window
+
+The growth bench of section 9 took its peaks between 55 and 85 ns and the
+interval from the window starts. At ff_cold the tank reached 167 mV there,
+where the core already compresses, and the two peaks lay 19.2 ns apart
+rather than 20 ns. The bench now takes each peak within 1.5 periods of the
+first time the tank voltage reaches 2 mV and 20 mV, at the peak's own time.
+Level crossings from 0.1 to 51 mV on the schematic at tt lie 2.85 ns apart
+on average for every doubling, so the envelope is a clean exponential over
+that range.
+The extracted core gave the following figures
+(`signoff sim signoff/lcosc.toml growth`).
+
+| corner  | early peak | late peak | interval | growth, 1/us | running frequency | C       | ah0_growth | ah0, loop bench | ratio |
+|---------|------------|-----------|----------|--------------|-------------------|---------|------------|-----------------|-------|
+| tt      | 2.68 mV    | 27.7 mV   | 10.73 ns | 217.4        | 0.9319 GHz        | 5.83 pF | 3.03       | 2.40            | 1.26  |
+| ss_hot  | 2.53 mV    | 26.6 mV   | 17.24 ns | 136.5        | 0.9279 GHz        | 5.88 pF | 2.28       | 1.86            | 1.23  |
+| ss_cold | 2.68 mV    | 26.1 mV   | 9.74 ns  | 234.0        | 0.9247 GHz        | 5.92 pF | 3.22       | 2.46            | 1.31  |
+| ff_cold | 3.11 mV    | 35.1 mV   | 8.54 ns  | 284.1        | 0.9375 GHz        | 5.76 pF | 3.62       | 2.86            | 1.27  |
+| ff_hot  | 2.73 mV    | 26.4 mV   | 11.72 ns | 193.6        | 0.9388 GHz        | 5.75 pF | 2.78       | 2.28            | 1.22  |
+
+Every late peak now lies below 50 mV. Against the windows of section 13.4,
+ah0_growth is unchanged within 0.06 at tt and the slow corners and rises at
+ff_cold from 3.41 to 3.62 and at ff_hot from 2.71 to 2.78, where the old late
+window had compressed. The ratio to the loop bench, 1.22 to 1.31, keeps the
+sense and order of sections 9 and 12.
+
+### 15.3 Figures at the Corners
+
+The osc bench on the extracted core gave the following figures
+(`signoff run signoff/lcosc.toml`, spec/values.csv).
+
+| corner  | f0_ghz | idd_ma | startup_ns | spur_dbc | spur_pin_dbc |
+|---------|--------|--------|------------|----------|--------------|
+| tt      | 0.9418 | 0.784  | 92.8       | -44.2    | -100.7       |
+| ss_hot  | 0.9359 | 0.790  | 173.1      | -46.1    | -101.5       |
+| ss_cold | 0.9375 | 0.755  | 128.1      | -44.0    | -101.7       |
+| ff_cold | 0.9463 | 0.784  | 59.6       | -42.6    | -97.1        |
+| ff_hot  | 0.9433 | 0.817  | 74.8       | -40.8    | -100.3       |
+
+osc_freq, supply_current, spur, spur_pins and startup are met at every
+corner. The frequency lies 3.6% above the lower limit at ss_hot, and the
+supply current 18% below its limit at ff_hot. The strongest tone across the
+tank is the third harmonic at every corner (spur_ghz equals 3 f0_ghz within
+0.01%), and at ff_hot it leaves 0.8 dB to the spur limit. At the pins every
+line off the harmonic grid lies near -100 dBc.
+
+The swing that the post script reads (swing_mv) agrees with the swing bench
+within 0.4% at every corner, for example 590.4 against 590.3 mV at tt, and
+the envelope of the last 200 ns varies by 0.08 to 0.13%.
+
+### 15.4 Second Methods
+
+Each osc figure was compared once with a figure of another bench, as the
+following table shows for tt.
+
+| figure     | osc bench | other bench                                                   | ratio |
+|------------|-----------|---------------------------------------------------------------|-------|
+| f0_ghz     | 0.9418    | 0.9708, zero-phase crossing of the loop bench                 | 0.970 |
+| f0_ghz     | 0.9418    | 0.9319, small-signal envelope of the growth bench             | 1.011 |
+| idd_ma     | 0.7844    | 0.7616, operating point of the loop bench (0.7416 + 0.020)     | 1.030 |
+| idd_ma     | 0.7844    | 0.7865, steady oscillation of the swing bench                 | 0.997 |
+| startup_ns | 92.8      | 105.5, growth at the loop bench's AH0 from 29 uV at 40 ns     | 0.88  |
+
+The oscillation runs 3% below the loop bench's zero-phase crossing, for the
+reason that section 9 gives, and 1.1% above the small-signal envelope, as the
+limiting swing raises the frequency. The supply current in oscillation is 3%
+above the operating point, as the pairs rectify, and equals the swing
+bench's within 0.3%.
+
+The predicted start-up takes sigma = (AH0 - 1)/(2 R_p C) with the loop
+bench's AH0 and the growth bench's C, and the time to grow from 29 uV to
+90% of the final swing. The following table gives it at every corner.
+
+| corner  | ah0, loop bench | sigma, 1/us | predicted | startup_ns | ratio |
+|---------|-----------------|-------------|-----------|------------|-------|
+| tt      | 2.40            | 149.9       | 105.5 ns  | 92.8       | 0.88  |
+| ss_hot  | 1.86            | 91.2        | 145.9 ns  | 173.1      | 1.19  |
+| ss_cold | 2.46            | 154.3       | 102.9 ns  | 128.1      | 1.25  |
+| ff_cold | 2.86            | 201.6       | 89.1 ns   | 59.6       | 0.67  |
+| ff_hot  | 2.28            | 138.9       | 110.7 ns  | 74.8       | 0.68  |
+
+Three effects, each seen in the runs, spread the ratio. The seed is a 1 ns
+pulse into TP alone, so half its charge is common mode, and a 1 ns pulse has
+a spectral null at 1 GHz. It places about 1 uV in the wanted mode, not
+29 uV. The extrapolation of the growth bench's 2 mV crossing back to 40 ns
+gives 1.2 uV on the extracted core and 0.9 uV on the schematic, and
+145 aC/(2 x 5.83 pF) times the pulse's spectrum at 0.93 GHz (0.072) gives
+0.9 uV. Second, the supply ramp kicks the tank through the extracted
+asymmetry (8 uV at the pins at 21 ns at tt), and at ff_cold the envelope has
+reached 0.47 mV before the seed arrives. Third, the core is not in its final
+bias during start-up. During the ramp the ideal reference drives IBIAS to
+1.31 V, above VDD, and C_C lifts NGA to 1.45 V (a probe run of 200 ns at
+ss_cold with v(xdut.nga) and v(ibias) written). The nmos pair then sits in
+triode until the gate bias recovers through R_G and R_T, and at ss_cold the
+envelope stays between 10 and 14 uV from 41 to 77 ns. The raised IBIAS also
+lifts the mirror gate VM (0.585 V at 20 ns against 0.552 V at 80 ns), so at
+40 ns the supply current is 1.22 to 1.43 mA against its final 0.76 to
+0.82 mA, and between 0.2 and 20 mV the envelope grows at 1.15 to 1.6 times
+the growth bench's rate. startup_ns is 173 ns at worst, 17% of its limit.
+
+### 15.5 Planted Fault
+
+The fault no_lowpass_cap_spur removes C_1 from schematic and layout (the
+patch of no_lowpass_cap_gain). Without C_1 the core oscillates at the
+bond-wire mode, 3.25 to 3.29 GHz across the tank, at every corner
+(`signoff sim signoff/lcosc.toml osc` on a patched copy). Against the carrier
+found between 0.8 and 1.2 f0, spur_pin_dbc reads -23.4 dBc at ff_cold to
++108.3 dBc at ff_hot in `signoff run`, so spur_pins fails at every corner and
+the fault is caught. spur_dbc reads +64 to +91 dBc in the patched copy.
+
+### 15.6 Run Time
+
+The five corners of the osc bench run side by side in about 250 s of wall
+time. The fault's run took 769 s in `signoff run`, where its corners ran two
+at a time. The whole `signoff run` took 19 min 43 s on this machine,
+against about 6 min before the osc bench, and a whole `.ci/run` on a clean
+clone TIME_CI, within its limit of 60 minutes.
