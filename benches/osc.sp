@@ -17,8 +17,8 @@ xfix    tp    tn    ibias vdd vss bvdd fixture
 .control
 * time scale of the wanted mode
 * Fifty points a period keep f0 within 0.1% and the tones within 0.2 dB of a
-* run at a hundred, in half the time, and give the 200 ns window of the post
-* script more points than its 8192-point spectrum.
+* run at a hundred, in half the time, and give the post script's spectrum of
+* the last 200 ns a span of at least 10 f0.
 let step = 1/(50*f0_hz)
 let stop = 1.5u
 

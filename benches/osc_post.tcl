@@ -9,7 +9,7 @@
 
 namespace eval osc_post {
     variable window     200e-9
-    variable points     8192
+    variable span       10
     variable band       {0.8 1.2}
     variable clearance  0.03
     variable swing_min  0.1
@@ -347,7 +347,7 @@ proc osc_post::mean {times values start} {
 # Figures as a dict, and in problems the reasons why the run must fail.
 proc osc_post::figures {waves f0} {
     variable window
-    variable points
+    variable span
     variable band
     variable swing_min
     variable ripple_max
@@ -365,8 +365,19 @@ proc osc_post::figures {waves f0} {
             incr held
         }
     }
-    if {$held < $points} {
-        error "the last [expr {round(1e9 * $window)}] ns hold $held points, and the spectrum needs $points"
+
+    # The transform takes the largest power of two that the window holds,
+    # and its span must reach ten times f0.
+    set needed 1
+    while {$needed < 2 * $span * $f0 * $window} {
+        set needed [expr {2 * $needed}]
+    }
+    if {$held < $needed} {
+        error "the last [expr {round(1e9 * $window)}] ns hold $held points, and a spectrum to $span f0 needs $needed"
+    }
+    set points $needed
+    while {2 * $points <= $held} {
+        set points [expr {2 * $points}]
     }
 
     # spectra of the pins and of the tank
@@ -377,9 +388,6 @@ proc osc_post::figures {waves f0} {
     set low [expr {[lindex $band 0] * $f0}]
     set high [expr {[lindex $band 1] * $f0}]
     set floor [expr {2.0 * $f0}]
-    if {$floor >= 0.5 / $step - 2 * $resolution} {
-        error "the spectrum ends below [expr {$floor / 1e9}] GHz"
-    }
 
     # carrier
     lassign [strongest $pins [list osc_post::in_band $low $high $resolution]] bin carrier

@@ -16,17 +16,17 @@ proc size_core {spec folder} {
     return [kiltank::sizing::read_sizing [file join $folder build lcosc sizing.tcl]]
 }
 
-# runs benches/loop.sp on the schematic in folder/build at tt
+# runs benches/DECK.sp on the schematic in folder/build at tt
 # The deck is placed in folder/run, so that the fixture's include of
 # ../build/lcosc/tank.sp finds the sized tank.
-proc run_bench {folder} {
+proc run_bench {folder {deck loop}} {
     global root env
     if {![info exists env(PDK_ROOT)]} {
         error "PDK_ROOT is not set"
     }
     set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
     set models [file join $kit models]
-    set bench [split [read_file [file join $root benches loop.sp]] \n]
+    set bench [split [read_file [file join $root benches $deck.sp]] \n]
 
     # deck in the order of a sign-off run
     set header [list [lindex $bench 0] \
@@ -69,6 +69,24 @@ proc run_bench {folder} {
             if {![string is double -strict $value]} {
                 error "figure $name is not a number: $value"
             }
+            dict set figures $name $value
+        }
+    }
+    return $figures
+}
+
+# the osc bench and its post script on the schematic in folder/build at tt
+proc run_osc {folder} {
+    global root
+    run_bench $folder osc
+    set post [file join $root benches osc_post.tcl]
+    set tank [file join $folder build lcosc tank.sp]
+    if {[catch {exec tclsh $post -dir [file join $folder run] -tank $tank 2>@1} output]} {
+        error "osc_post failed: $output"
+    }
+    set figures [dict create]
+    foreach line [split $output \n] {
+        if {[regexp {^(\w+)\s+= (\S+)$} $line -> name value]} {
             dict set figures $name $value
         }
     }
@@ -119,6 +137,18 @@ test tank500-2 {the wanted crossing lies near 500 MHz} -body {
     set f0 [dict get [lindex [core osc500] 1] f0_ghz]
     expr {$f0 >= 0.45 && $f0 <= 0.55}
 } -result 1
+
+test tank500-3 {the osc bench runs the 500 MHz core near its loop crossing} -setup {
+    set folder [scratch]
+} -body {
+    size_core [file join $specs osc500.tcl] $folder
+    set osc [run_osc $folder]
+    set loop [dict get [lindex [core osc500] 1] f0_ghz]
+    list [expr {abs([dict get $osc f0_ghz] / $loop - 1) < 0.05}] \
+        [expr {[dict get $osc swing_mv] > 100}] [expr {[dict get $osc spur_pin_dbc] < -40}]
+} -cleanup {
+    file delete -force $folder
+} -result {1 1 1}
 
 # ---------------------------------------------------------------- 750 MHz tank
 test tank750-1 {the loop bench agrees with the sizing at 750 MHz} -body {

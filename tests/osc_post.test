@@ -91,6 +91,14 @@ test osc-2 {a bond-wire tone stronger than the carrier reads positive} -body {
         [format %.1f [dict get $figures spur_pin_dbc]] [llength $problems]
 } -result {0.9700 3.0 3.0 1}
 
+test osc-1b {a stronger line just outside 1.2 f0 leaves the carrier} -body {
+    figure [waves tones [list [list 1.21e9 [dbc 6]]]] f0_ghz %.4f
+} -result {0.9700}
+
+test osc-1c {a stronger line just inside 1.2 f0 becomes the carrier} -body {
+    figure [waves tones [list [list 1.19e9 [dbc 6]]]] f0_ghz %.4f
+} -result {1.1900}
+
 # ---------------------------------------------------------------- tones
 test osc-3 {a tone at -39.5 dBc reads above the -40 dBc limit} -body {
     set waves [waves tones [list [list 2.5123e9 [dbc -39.5]]]]
@@ -241,12 +249,33 @@ test osc-23 {another deck's columns fail} -setup {
 } -returnCodes error -match glob -result {*expected the header*}
 
 test osc-24 {too few points for the spectrum fail} -body {
-    osc_post::figures [waves step 40e-12] 1e9
-} -returnCodes error -result {the last 200 ns hold 5001 points, and the spectrum needs 8192}
+    osc_post::figures [waves step 100e-12] 1e9
+} -returnCodes error -result {the last 200 ns hold 2001 points, and a spectrum to 10 f0 needs 4096}
+
+test osc-24b {4095 points in the window fail and 4097 pass} -body {
+    set short [catch {osc_post::figures [waves step [expr {200e-9 / 4094}]] 1e9} message]
+    set long [catch {osc_post::figures [waves step [expr {200e-9 / 4096}]] 1e9}]
+    list $short [string match {*hold 409? points, and a spectrum to 10 f0 needs 4096} $message] $long
+} -result {1 1 0}
+
+test osc-24c {a tank at half the frequency needs half the points} -body {
+    set waves [waves carrier {0.485e9 0.6} step [expr {200e-9 / 4096}]]
+    lassign [osc_post::figures $waves 0.5e9] figures
+    format %.4f [dict get $figures f0_ghz]
+} -result {0.4850}
 
 test osc-25 {a run shorter than the window fails} -body {
     osc_post::figures [waves stop 150e-9 step 10e-12] 1e9
 } -returnCodes error -match glob -result {*within the 200 ns window*}
+
+test osc-25b {waveforms that do not start at the supply ramp fail} -setup {
+    set folder [scratch]
+    write_file [file join $folder osc.dat] " time pins tank idd\n 1e-09 0 0 0\n 2e-09 0 0 0\n"
+} -body {
+    exec tclsh $post -dir $folder -tank $tank
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*starts at 1e-09 s, not at the supply ramp*}
 
 test osc-26 {a tank file without f0 fails} -setup {
     set folder [scratch]

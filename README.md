@@ -172,8 +172,10 @@ core. The benches are listed in the following table.
 
 The osc deck writes the pin and tank voltages and the board's supply current
 to osc.dat in its run folder, and `tclsh benches/osc_post.tcl` takes the
-figures from that file. The spectra are Hann-windowed 8192-point transforms
-of the last 200 ns, and a line's level is the power of its main lobe. The
+figures from that file. The spectra are Hann-windowed transforms of the last
+200 ns, of the largest power of two points that the run holds there, and
+must reach 10 f0 (8192 points to 20 GHz for lcosc). A line's level is the
+power of its main lobe. The
 figures are defined as follows, with f0 the specified frequency from tank.sp,
 so that 2 f0 is the 2 GHz of the specification's spur rows for lcosc.
 

@@ -671,6 +671,12 @@ The swing that the post script reads (swing_mv) agrees with the swing bench
 within 0.4% at every corner, for example 590.4 against 590.3 mV at tt, and
 the envelope of the last 200 ns varies by 0.08 to 0.13%.
 
+The bench and its post script follow the specified f0. On the schematic at
+tt, the 500 MHz core of section 14 runs at 0.4897 GHz, 1.0% below its loop
+crossing, with 622 mV of swing, a start-up of 176 ns, a third harmonic of
+-49.9 dBc across the tank and -93.1 dBc off the harmonic grid at the pins
+(tests/benches.test, tank500-3).
+
 ### 15.4 Second Methods
 
 Each osc figure was compared once with a figure of another bench, as the
