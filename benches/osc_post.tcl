@@ -92,7 +92,8 @@ proc osc_post::read_waves {path} {
 }
 
 # ---------------------------------------------------------------- spectrum
-# Radix-2 transform of the real list x, returned as interleaved re im.
+# Radix-2 transform of the real list x, whose length is a power of two, as
+# the two lists {re im}.
 proc osc_post::fft {x} {
     set n [llength $x]
     set bits 0

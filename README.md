@@ -189,7 +189,9 @@ so that 2 f0 is the 2 GHz of the specification's spur rows for lcosc.
 | spur_pin_dbc | the strongest line above 2 f0 of V(TP) - V(TN) more than 3% from every harmonic of the carrier, against the carrier |
 
 A line above 2 f0 that is stronger than the carrier gives a positive figure,
-so a bond-wire mode that takes over fails the spur rows. The script exits
+so a bond-wire mode that takes over fails the spur rows. Above about 16.5
+times the carrier the 3% clearances of neighbouring harmonics overlap, so
+spur_pin_dbc counts no line there, while spur_dbc still does. The script exits
 non-zero, and the run fails, when the steady swing is below 100 mV, when the
 half-cycle peaks of the last 200 ns vary by more than 5% of their mean
 (squegging), or when osc.dat is missing, empty, garbled or too short for the

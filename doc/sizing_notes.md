@@ -743,4 +743,4 @@ The five corners of the osc bench run side by side in about 250 s of wall
 time. The fault's run took 769 s in `signoff run`, where its corners ran two
 at a time. The whole `signoff run` took 19 min 43 s on this machine,
 against about 6 min before the osc bench, and a whole `.ci/run` on a clean
-clone TIME_CI, within its limit of 60 minutes.
+clone took 22 min 3 s, within its limit of 60 minutes.
