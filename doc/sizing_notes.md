@@ -603,15 +603,15 @@ waveforms, as README section 7 defines them.
 
 ### 15.1 Step
 
-A run with at most 10 ps a step (a hundred points a period) took about
-430 s on the extracted core at tt, against 9 s at schematic level, so the
-step was measured before it was fixed. The following table compares the two
-steps at tt, both from `signoff sim signoff/lcosc.toml osc --corner tt` with
-the step changed in the run folder.
+A run with at most 10 ps a step (a hundred points a period) took 436 s on
+the extracted core at tt, against 9 s at schematic level, so the step was
+measured before it was fixed. The following table compares the two steps at
+tt. The 10 ps run is `signoff sim signoff/lcosc.toml osc --corner tt`, and
+the 20 ps run is ngspice on a copy of its run folder with the step changed.
 
 | step  | run time | f0_ghz | idd_ma | swing_mv | startup_ns | spur_dbc | spur_pin_dbc |
 |-------|----------|--------|--------|----------|------------|----------|--------------|
-| 10 ps | 437 s    | 0.9427 | 0.7853 | 589.8    | 92.9       | -44.08   | -110.9       |
+| 10 ps | 436 s    | 0.9427 | 0.7853 | 589.8    | 92.9       | -44.08   | -110.9       |
 | 20 ps | 214 s    | 0.9418 | 0.7845 | 590.4    | 92.8       | -44.25   | -100.8       |
 
 The longer step lowers f0 by 0.09% and moves spur_dbc by 0.2 dB, far inside
