@@ -48,11 +48,31 @@ namespace eval kiltank::sizing {
         mn_ng   "step 4, 5 um fingers, two units a side"
         mn_l    "step 4, rule"
         mt_w    "step 2, tail fingers a side, most AH0 margin over the corners"
-        mt_ng   "step 2, 2 um fingers, two units a side"
-        mt_l    "step 2, rule"
-        mr_w    "rule, one 2 um finger"
+        mt_ng   "step 2, 8 um fingers, two units a side"
+        mt_l    "step 2, rule, 1 um for tail matching"
+        mr_w    "rule, two 8 um fingers, 16 um2 of gate for a tail sigma of 2% or less"
         mr_l    "rule"
         mr_ng   "rule"
+        mb_w    "step 8, rule, one 5 um finger"
+        mb_l    "step 8, rule"
+        mb_ng   "step 8, rule"
+        mk_w    "step 8, rule, K = 8 in two halves around the diode"
+        mk_l    "step 8, rule"
+        mk_ng   "step 8, rule"
+        rs_w    "step 8, rule"
+        rs_l    "step 8, R_S = n (kT/q) ln(K)/I_branch for the slope share at tt"
+        mq_w    "step 8, rule, pmos mirror unit, two copies into IBIAS"
+        mq_l    "step 8, rule"
+        mq_ng   "step 8, rule"
+        mu_w    "step 8, rule, start-up pull-up, below 0.5 uA"
+        mu_l    "step 8, rule"
+        mu_ng   "step 8, rule"
+        mv_w    "step 8, rule, start-up sense, holds SX below VN"
+        mv_l    "step 8, rule"
+        mv_ng   "step 8, rule"
+        mx_w    "step 8, rule, start-up device"
+        mx_l    "step 8, rule"
+        mx_ng   "step 8, rule"
         ree_w   "step 6, narrowest for the shortest rppd bar"
         ree_l   "step 6, R_EE centres AH0 over the corners, less the access allowance"
         rb_w    "step 5, narrowest whose contact heads take half the 5% access budget or less"
@@ -62,7 +82,7 @@ namespace eval kiltank::sizing {
         cc_w    "step 4, C_C to NMOS gate divider of 0.92"
         cc_l    "step 4, square, or the other side of a given cc_w"
         rt_w    "rule"
-        rt_l    "step 4, R_T puts the tail at 0.30 V at ss and -40 C"
+        rt_l    "step 4, R_T puts the tail at 0.22 V at ss and -40 C with the summed reference"
         rg_w    "rule"
         rg_l    "rule, R_G = 25 R_p"
         rd_w    "rule"
@@ -72,6 +92,9 @@ namespace eval kiltank::sizing {
         predicted_pmin_uw        "step 1, equation 1.20 at 125 C"
         predicted_ah0            "loop factor times Re(-Y_core/Y_ext) at the zero-phase crossing, tt"
         predicted_itail_ma       "mirror, replica and pairs from the tables, tt"
+        predicted_idd_op_ma      "tail, summed reference and slope branches at the operating point, tt"
+        predicted_iref_ua        "IBIAS plus the slope copy into the mirror, tt"
+        predicted_slope_ua       "slope copy n (kT/q) ln(K)/R_S times two, tt"
         predicted_swing_mv       "(4/pi) I_tail R_p' at the pins, passive loads only, tt"
         predicted_fp_ghz         "1/(2 pi R_B C_node), tt"
         predicted_f0_ghz         "zero-phase crossing of the loop gain, tt"
@@ -86,10 +109,12 @@ namespace eval kiltank::sizing {
 
 # ---------------------------------------------------------------- passive devices
 namespace eval kiltank::sizing {
-    # rppd body and contact heads at tt, cap_cmim area and edge, from the
-    # kit models; rppd at the other corners comes from data/rppd_corners.csv
+    # rppd body, contact heads and the width that a drawn bar gains at tt,
+    # cap_cmim area and edge, from the kit models; rppd at the other corners
+    # comes from data/rppd_corners.csv
     variable rppd_sheet   260.0
     variable rppd_head    70.0
+    variable rppd_dw      0.0117
     variable rppd_corners {}
     variable cmim_area    1.5e-15
     variable cmim_edge    0.04e-15
@@ -125,11 +150,11 @@ proc kiltank::sizing::rppd_corners {} {
     close $channel
     set table [dict create]
     foreach line [lrange $lines 2 end] {
-        lassign [split $line ,] process temp res sheet head
-        if {![string is double -strict $sheet] || ![string is double -strict $head]} {
+        lassign [split $line ,] process temp res sheet head dw
+        if {![string is double -strict $sheet] || ![string is double -strict $head] || ![string is double -strict $dw]} {
             error "$path: garbled line: $line"
         }
-        dict set table "$process $temp" [list $sheet $head]
+        dict set table "$process $temp" [list $sheet $head $dw]
     }
     set rppd_corners $table
     return $table
@@ -138,15 +163,16 @@ proc kiltank::sizing::rppd_corners {} {
 proc kiltank::sizing::rppd {w l {process tt} {temp 27}} {
     variable rppd_sheet
     variable rppd_head
+    variable rppd_dw
     if {$process eq "tt" && $temp == 27} {
-        return [expr {$rppd_sheet*$l/$w + $rppd_head/$w}]
+        return [expr {($rppd_sheet*$l + $rppd_head)/($w + $rppd_dw)}]
     }
     set table [rppd_corners]
     if {![dict exists $table "$process $temp"]} {
         error "no rppd figures at $process, $temp C"
     }
-    lassign [dict get $table "$process $temp"] sheet head
-    return [expr {$sheet*$l/$w + $head/$w}]
+    lassign [dict get $table "$process $temp"] sheet head dw
+    return [expr {($sheet*$l + $head)/($w + $dw)}]
 }
 
 # ---------------------------------------------------------------- access resistance
@@ -201,9 +227,10 @@ proc kiltank::sizing::effective {sizing name process temp} {
 proc kiltank::sizing::access_bar {resistance name {share 1.0} {shortest {}} {widths {2 4 6 8 10}}} {
     variable rppd_sheet
     variable rppd_head
+    variable rppd_dw
     set chosen {}
     foreach w $widths {
-        set l [expr {(($resistance - [access $name $w])*$w - $rppd_head)/$rppd_sheet}]
+        set l [expr {(($resistance - [access $name $w])*($w + $rppd_dw) - $rppd_head)/$rppd_sheet}]
         if {$l < max([kiltank::spec::limit rppd_min], $shortest eq {} ? 0 : $shortest)} {
             continue
         }
@@ -252,20 +279,36 @@ proc kiltank::sizing::device_of {prefix args} {
     return $result
 }
 
+# ---------------------------------------------------------------- temperature slope
+# The beta multiplier's branch carries n (kT/q) ln(K)/R_S, and its copies
+# join IBIAS, so the mirror sees the sum. kT/q at the corner's temperature.
+proc kiltank::sizing::slope {sizing process temp} {
+    set ut [expr {1.380649e-23*($temp + 273.15)/1.602176634e-19}]
+    set rs [rppd [dict get $sizing rs_w] [dict get $sizing rs_l] $process $temp]
+    set branch [expr {[rule slope_n]*$ut*log([rule slope_k])/$rs}]
+    return [dict create branch $branch copy [expr {[rule slope_copies]*$branch}]]
+}
+
+# summed reference into the mirror at a corner
+proc kiltank::sizing::reference {sizing process temp} {
+    return [expr {[dict get $sizing ibias] + [dict get [slope $sizing $process $temp] copy]}]
+}
+
 # Bias of the core at one corner, from the mirror through the replica to the
 # pair, iterated on the tail voltage.
 proc kiltank::sizing::bias {sizing process temp} {
-    set ibias [dict get $sizing ibias]
+    set iref  [reference $sizing $process $temp]
     set vdd   [dict get $sizing vdd]
     set rt    [rppd [dict get $sizing rt_w] [dict get $sizing rt_l] $process $temp]
 
     set mirror [device_of mr nmos $process $temp [dict get $sizing mr_l] 0.45 0 \
-        id_w [expr {$ibias/[dict get $sizing mr_w]}]]
+        id_w [expr {$iref/[dict get $sizing mr_w]}]]
     set vgs_mirror [dict get $mirror vgs]
     set mirror [device_of mr nmos $process $temp [dict get $sizing mr_l] $vgs_mirror 0 \
-        id_w [expr {$ibias/[dict get $sizing mr_w]}]]
+        id_w [expr {$iref/[dict get $sizing mr_w]}]]
     set vgs_mirror [dict get $mirror vgs]
-    set v_bias [expr {$vgs_mirror + $ibias*$rt}]
+    set v_bias [expr {$vgs_mirror + $iref*$rt}]
+    set overhead [expr {$iref + [dict get [slope $sizing $process $temp] branch]*2}]
 
     set tail_w [expr {2.0*[dict get $sizing mt_w]}]
     set pair_n_w [expr {2.0*[dict get $sizing mn_w]}]
@@ -284,7 +327,8 @@ proc kiltank::sizing::bias {sizing process temp} {
     set pmos [device_of mp pmos $process $temp [dict get $sizing mp_l] [expr {$vdd - $v_pins}] 0 \
         id_w [expr {$side/$pair_p_w}]]
 
-    return [dict create itail [expr {2*$side}] v_tail $v_tail v_pins $v_pins v_bias $v_bias \
+    return [dict create itail [expr {2*$side}] iref $iref overhead $overhead \
+        idd [expr {2*$side + $overhead}] v_tail $v_tail v_pins $v_pins v_bias $v_bias \
         gm_n [expr {[dict get $nmos gm_id]*$side}] gds_n [expr {[dict get $nmos gds_id]*$side}] \
         cgg_n [expr {[dict get $nmos cgg_w]*$pair_n_w}] \
         gm_p [expr {[dict get $pmos gm_id]*$side}] gds_p [expr {[dict get $pmos gds_id]*$side}] \
@@ -398,6 +442,12 @@ proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
 }
 
 # ---------------------------------------------------------------- sizing rules
+# The slope rules set the temperature-tracking bias of step 8: the share of
+# the summed reference that the slope copy carries at 27 C, the beta
+# multiplier's device ratio K, its slope factor n (3.20 uA of branch current
+# in 27.1 kohm at tt on the schematic) and the copies into IBIAS.
+# supply_max is the target of osc.idd_ma in steady oscillation, ibias_room
+# how far below VDD the IBIAS node must stay.
 # loop_factor scales the predicted AH0 to the extracted loop bench, which read
 # 0.941 to 0.949 of the model's T on two engine-sized cores at tt, ss_hot and
 # ff_cold. head_budget is the share of R_B that both of its contact heads may
@@ -408,24 +458,40 @@ namespace eval kiltank::sizing {
         pair_l          0.13
         pair_finger     5
         pair_gm_id      13
-        tail_l          0.5
-        tail_finger     2
+        tail_l          1.0
+        tail_finger     8
+        mirror_ng       2
         mirror_max      25
         ah0_low         1.8
         ah0_high        3.0
         ah0_margin      1.02
-        supply_max      1.0e-3
+        supply_max      0.97e-3
         supply_rise     1.07
         fp_ratio        2.6
         loop_factor     0.945
         c1_rule         3.0
         cc_divider      0.92
         rg_ratio        25
-        tail_headroom   0.30
+        tail_headroom   0.22
+        ibias_room      0.30
         ah0_honour      0.03
         head_budget     0.025
         cd_side         25
         cd_units        8
+        slope_share     0.25
+        margin_step     0.005
+        slope_k         8
+        slope_n         1.62
+        slope_copies    2
+    }
+    # bias devices of step 8: width, length and fingers
+    variable bias_devices {
+        mb {5   1   1}
+        mk {20  1   4}
+        mq {8   1   1}
+        mu {0.15 10 1}
+        mv {2   0.5 1}
+        mx {1   1   1}
     }
     variable corners {tt 27 ss 125 ss -40 ff -40 ff 125}
 }
@@ -497,6 +563,23 @@ proc kiltank::sizing::derive {spec} {
     set swing_min [expr {sqrt(2*$power*$rp)}]
     dict set sizing predicted_pmin_uw [format %.4g [expr {$power*1e6}]]
 
+    # step 8, temperature slope: R_S gives the slope copy its share of the
+    # summed reference at 27 C
+    variable bias_devices
+    dict for {prefix size} $bias_devices {
+        lassign $size w l ng
+        dict set sizing ${prefix}_w $w
+        dict set sizing ${prefix}_l $l
+        dict set sizing ${prefix}_ng $ng
+    }
+    dict set sizing rs_w 0.5
+    set copy [expr {[rule slope_share]/(1.0 - [rule slope_share])*$ibias}]
+    set ut [expr {1.380649e-23*300.15/1.602176634e-19}]
+    set rs [expr {[rule slope_n]*$ut*log([rule slope_k])*[rule slope_copies]/$copy}]
+    dict set sizing rs_l [bar_length rs $rs [dict get $sizing rs_w]]
+    set iref [reference $sizing tt 27]
+    set unit [expr {$iref/[rule mirror_ng]}]
+
     # a specification with every size is only checked
     if {[llength $given] == [llength [kiltank::spec::device_keys]]} {
         honour $sizing [ah0_spread $sizing]
@@ -509,7 +592,7 @@ proc kiltank::sizing::derive {spec} {
     dict for {key value} $fixed {
         if {$key ni $given} { dict set sizing $key $value }
     }
-    set sizing [fingers $sizing $given mr [rule tail_finger] [rule tail_finger]]
+    set sizing [fingers $sizing $given mr [expr {[rule mirror_ng]*[rule tail_finger]}] [rule tail_finger]]
     if {"rg_l" ni $given} {
         set rg [expr {[rule rg_ratio]*$rp}]
         dict set sizing rg_l [bar_length rg $rg [dict get $sizing rg_w]]
@@ -529,41 +612,71 @@ proc kiltank::sizing::derive {spec} {
     # step 2, tail current: fingers per side from the swing up to the supply
     # and the largest mirror ratio. Of the tails that keep AH0 inside the
     # window with its margin, the one with the most margin at its worse end
-    # is taken, and the fewer fingers on a tie. A given tail is the only one.
-    set side_max [expr {min(([rule supply_max]/[rule supply_rise] - $ibias)/2.0, [rule mirror_max]*$ibias)}]
-    set fingers [expr {max(2, 2*int(ceil($swing_min*acos(-1)/4/$rp/(2*$ibias)/2.0)))}]
+    # is taken. More fingers must add half a percent of margin, because the
+    # extra current raises the supply and the third harmonic at ff_hot. A
+    # given tail is the only one.
+    set side_max [expr {min(([rule supply_max]/[rule supply_rise] - $iref)/2.0, [rule mirror_max]*$iref)}]
+    set fingers [expr {max(2, 2*int(ceil($swing_min*acos(-1)/4/$rp/(2*$unit)/2.0)))}]
     set tail_given [expr {"mt_w" in $given || "mt_ng" in $given}]
     if {$tail_given} {
         set tail [fingers $sizing $given mt [rule tail_finger] [rule tail_finger]]
-        set fingers [expr {max(1, round(2.0*[dict get $tail mt_w]/[dict get $sizing mr_w]))}]
-        set side_max [expr {$fingers*$ibias}]
+        set fingers [expr {max(1, round(2.0*[dict get $tail mt_w]/[rule tail_finger]))}]
+        set side_max [expr {$fingers*$unit}]
     }
     set best {}
     set best_margin -1
     set best_fingers 0
-    while {$fingers*$ibias <= $side_max} {
+    set supply_hit {}
+    while {$fingers*$unit <= $side_max} {
         set candidate [size_for $sizing $spec $fingers]
+        # the supply target holds at the hottest, fastest corner
+        lassign [dict get $candidate supply] idd idd_where
+        if {$idd*[rule supply_rise] > [rule supply_max] && !$tail_given} {
+            set supply_hit [list $idd $idd_where $fingers]
+            break
+        }
         lassign [dict get $candidate spread] low - high
         set margin [expr {min($low/[rule ah0_low], [rule ah0_high]/$high)}]
-        if {$margin > $best_margin + 1e-9} {
+        if {$margin > $best_margin*(1 + [rule margin_step])} {
             set best $candidate
             set best_margin $margin
             set best_fingers $fingers
         }
         incr fingers 2
     }
+    if {$best eq {} && $supply_hit ne {}} {
+        lassign $supply_hit idd where count
+        error [format "the supply target of %g mA in oscillation is reached at %s: %d tail fingers a side, the fewest that the swing needs, draw %.3f mA at the operating point, %.3f mA with the %g rise in oscillation" \
+            [expr {1e3*[rule supply_max]}] $where $count [expr {1e3*$idd}] [expr {1e3*$idd*[rule supply_rise]}] [rule supply_rise]]
+    }
     if {$best eq {}} {
-        error [format "key pn_dbchz %g needs a swing of %.0f mV, which needs more tail current than the %g mA supply limit allows" \
+        error [format "key pn_dbchz %g needs a swing of %.0f mV, which needs more tail current than the %g mA supply target allows" \
             [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {1e3*[rule supply_max]}]]
     }
     if {![dict get $best feasible]} {
         lassign [dict get $best spread] low where high highest
-        error [format "key ah0_target %g is unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f" \
-            [dict get $spec ah0_target] $low $where $high $highest [expr {2e3*$best_fingers*$ibias}] \
+        set message [format "key ah0_target %g is unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f" \
+            [dict get $spec ah0_target] $low $where $high $highest [expr {2e3*$best_fingers*$unit}] \
             [expr {[rule ah0_low]*[rule ah0_margin]}] [expr {[rule ah0_high]/[rule ah0_margin]}]]
+        # a low corner that more tail would lift is held back by the supply
+        if {$supply_hit ne {} && $low < [rule ah0_low]*[rule ah0_margin]} {
+            lassign $supply_hit idd idd_where count
+            append message [format ", and %d tail fingers a side would draw %.3f mA with the rise at %s, above the supply target of %g mA" \
+                $count [expr {1e3*$idd*[rule supply_rise]}] $idd_where [expr {1e3*[rule supply_max]}]]
+        }
+        error $message
     }
     set sizing [dict get $best sizing]
     honour $sizing [dict get $best spread]
+
+    # IBIAS compliance: the node stays far enough below VDD at every corner
+    foreach {process temp} $kiltank::sizing::corners {
+        set v_bias [dict get [bias $sizing $process $temp] v_bias]
+        if {$v_bias > $vdd - [rule ibias_room]} {
+            error [format "the IBIAS node reaches %.3f V at %s %g C, less than %.2f V below VDD" \
+                $v_bias $process $temp [rule ibias_room]]
+        }
+    }
 
     # step 3, swing against the headroom
     set prediction [predict $sizing tt 27]
@@ -638,7 +751,8 @@ proc kiltank::sizing::cap_sides {sizing given prefix capacitance} {
 proc kiltank::sizing::bar_length {name resistance w} {
     variable rppd_sheet
     variable rppd_head
-    set l [expr {($resistance*$w - $rppd_head)/$rppd_sheet}]
+    variable rppd_dw
+    set l [expr {($resistance*($w + $rppd_dw) - $rppd_head)/$rppd_sheet}]
     if {$l < [kiltank::spec::limit rppd_min]} {
         error [format "%s_w of %g um gives %.1f ohm in a bar of %.2f um, below the kit's %g um" \
             $name $w $resistance $l [kiltank::spec::limit rppd_min]]
@@ -648,10 +762,9 @@ proc kiltank::sizing::bar_length {name resistance w} {
 
 # Pair, filter, bias and degeneration for a tail of a number of fingers a side.
 proc kiltank::sizing::size_for {sizing spec fingers} {
-    set ibias [dict get $spec ibias]
     set rp    [dict get $spec tank_rp]
     set f0    [dict get $spec f0]
-    set side  [expr {$fingers*$ibias}]
+    set side  [expr {$fingers*[reference $sizing tt 27]/[rule mirror_ng]}]
     set given [given_keys $spec]
 
     # step 4, pairs at the chosen gm/id, two units a side
@@ -704,15 +817,20 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
         for {set pass 0} {$pass < 4} {incr pass} {
             set point [bias $sizing ss -40]
             set rt [expr {[rppd $rt_w [dict get $sizing rt_l]] + \
-                ([rule tail_headroom] - [dict get $point v_tail])/$ibias}]
+                ([rule tail_headroom] - [dict get $point v_tail])/[dict get $point iref]}]
             dict set sizing rt_l [bar_length rt $rt $rt_w]
         }
     }
 
     # bias does not depend on R_EE, so it is found once a corner
     set points [dict create]
+    set supply {0 {}}
     foreach {process temp} $kiltank::sizing::corners {
-        dict set points "$process $temp" [bias $sizing $process $temp]
+        set point [bias $sizing $process $temp]
+        dict set points "$process $temp" $point
+        if {[dict get $point idd] > [lindex $supply 0]} {
+            set supply [list [dict get $point idd] "$process $temp"]
+        }
     }
 
     # step 6, R_EE centres AH0 on the target over the corners
@@ -754,7 +872,7 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
         }
     }
     set feasible [expr {[lindex $spread 0] >= $low_bound && [lindex $spread 2] <= $high_bound}]
-    return [dict create feasible $feasible sizing $sizing spread $spread]
+    return [dict create feasible $feasible sizing $sizing spread $spread supply $supply]
 }
 
 # R_EE as the narrowest rppd bar of the widths that reaches it

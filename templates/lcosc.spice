@@ -30,10 +30,28 @@ XMT2A SB  VM  VSS VSS sg13_lv_nmos w=@mt_w@u l=@mt_l@u ng=@mt_ng@
 XMT2B SB  VM  VSS VSS sg13_lv_nmos w=@mt_w@u l=@mt_l@u ng=@mt_ng@
 XMR   VM  VM  VSS VSS sg13_lv_nmos w=@mr_w@u l=@mr_l@u ng=@mr_ng@
 
-* gate bias replica: IBIAS sits one tail headroom above the mirror gate
+* gate bias replica: IBIAS, where the slope current joins the reference,
+* sits one tail headroom above the mirror gate
 XRT   IBIAS VM VSS rppd w=@rt_w@u l=@rt_l@u b=0
 XRG1  IBIAS NGA VSS rppd w=@rg_w@u l=@rg_l@u b=0
 XRG2  IBIAS NGB VSS rppd w=@rg_w@u l=@rg_l@u b=0
+
+* temperature slope: a beta multiplier in weak inversion, whose branch
+* current n (kT/q) ln(K)/R_S rises as T/R, copied twice into IBIAS
+XMB1  VN  VN  VSS VSS sg13_lv_nmos w=@mb_w@u l=@mb_l@u ng=@mb_ng@
+XMB2A VP  VN  RS  VSS sg13_lv_nmos w=@mk_w@u l=@mb_l@u ng=@mk_ng@
+XMB2B VP  VN  RS  VSS sg13_lv_nmos w=@mk_w@u l=@mb_l@u ng=@mk_ng@
+XRS   RS  VSS VSS rppd w=@rs_w@u l=@rs_l@u b=0
+XMB3  VN  VP  VDD VDD sg13_lv_pmos w=@mq_w@u l=@mq_l@u ng=@mq_ng@
+XMB4  VP  VP  VDD VDD sg13_lv_pmos w=@mq_w@u l=@mq_l@u ng=@mq_ng@
+XMB5A IBIAS VP VDD VDD sg13_lv_pmos w=@mq_w@u l=@mq_l@u ng=@mq_ng@
+XMB5B IBIAS VP VDD VDD sg13_lv_pmos w=@mq_w@u l=@mq_l@u ng=@mq_ng@
+
+* start-up: while VN is low, XMS1 lifts SX and XMS3 draws current from VP
+* into VN; once the branch runs, XMS2 holds SX below VN and XMS3 is off
+XMS1  SX  VSS VDD VDD sg13_lv_pmos w=@mu_w@u l=@mu_l@u ng=@mu_ng@
+XMS2  SX  VN  VSS VSS sg13_lv_nmos w=@mv_w@u l=@mv_l@u ng=@mv_ng@
+XMS3  VP  SX  VN  VSS sg13_lv_nmos w=@mx_w@u l=@mx_l@u ng=@mx_ng@
 
 * bond-wire mode low-pass
 XRB1  TN  GA  VSS rppd w=@rb_w@u l=@rb_l@u b=0

@@ -92,14 +92,19 @@ set before [snapshot $earlier]
 set variants [scratch]
 
 # ---------------------------------------------------------------- good input
+# R_S by hand: 1.62 x 25.87 mV x ln 8 x 2 copies over the 6.667 uA copy,
+# a quarter of the summed reference, is 26.13 kohm, or a 0.5 um bar that
+# gains 0.0117 um of width, (26.13 kohm x 0.5117 um - 70 ohm um)/260 ohm =
+# 51.17 um.
 test size-1 {osc1 is sized and fills the template completely} -body {
     set sizing [read_file [file join $earlier lcosc sizing.tcl]]
     set netlist [read_file [file join $earlier lcosc lcosc.spice]]
     list [regexp {@[a-z_0-9]+@} $netlist] [regexp {\.subckt lcosc TP TN IBIAS VDD VSS} $netlist] \
-        [regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8$} $netlist] \
-        [regexp -line {^dict set sizing mt_ng +10 +;# step 2} $sizing] \
-        [regexp -line {^dict set sizing predicted_ah0 +[0-9.]+ +;# loop factor} $sizing]
-} -result {0 1 1 1 1}
+        [regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=35u l=0.13u ng=7$} $netlist] \
+        [regexp -line {^dict set sizing mt_ng +13 +;# step 2} $sizing] \
+        [regexp -line {^dict set sizing predicted_ah0 +[0-9.]+ +;# loop factor} $sizing] \
+        [regexp -line {^XRS   RS  VSS VSS rppd w=0.5u l=51.17u b=0$} $netlist]
+} -result {0 1 1 1 1 1}
 
 test size-2 {no m on any instance} -body {
     regexp -nocase -line {^x.*\sm=} [read_file [file join $root templates lcosc.spice]]
@@ -136,25 +141,37 @@ test given-1 {given C_1 sides are kept} -body {
     regexp -line {^XC1   GA  GB  cap_cmim w=12u l=12u$} $netlist
 } -result 1
 
+# osc1 takes the shortest bar of the widest R_EE, so a narrower bar only
+# centres on a lower target.
 test given-2 {a given R_EE width is kept and called the specification's} -body {
-    lassign [sized ree {{set ree_w 4}}] sizing
+    lassign [sized ree {{set ree_w 4} {set ah0_target 2.2}}] sizing
     list [dict get $sizing ree_w] [lindex [dict get $sizing ree_l] 1]
 } -result {{4 specification} {step 6, R_EE centres AH0 over the corners, less the access allowance}}
 
+# C_1 needs 228.5 fF here: 10 x 15 um holds 227.0 fF, 10 x 16 um 242.1 fF.
 test given-3 {one given side of C_1 keeps it and derives the other} -body {
     lassign [sized c1_side {{set c1_w 10}}] sizing
     list [lindex [dict get $sizing c1_w] 0] [lindex [dict get $sizing c1_l] 0]
-} -result {10 17}
+} -result {10 16}
 
 test given-4 {a given pair width gets fingers near 5 um} -body {
     lassign [sized pair {{set mn_w 25}}] sizing
     list [lindex [dict get $sizing mn_w] 0] [lindex [dict get $sizing mn_ng] 0]
 } -result {25 5}
 
+# R_B by hand: the pole at 2.6 f0 on 2 x 255.6 fF of C_1 and 152.3 fF of
+# device load wants 92.26 ohm. Less the access of 3.03 ohm at 10 um and
+# 3.47 ohm at 8 um, and with the 0.0117 um that a bar gains in width, the
+# bars are 3.17 um and 2.47 um long.
 test given-5 {a given R_B width is kept with a length of its own} -body {
     lassign [sized rb {{set rb_w 10}}] sizing
     list [dict get $sizing rb_w] [lindex [dict get $sizing rb_l] 0]
-} -result {{10 specification} 3.09}
+} -result {{10 specification} 3.17}
+
+test given-7 {a given R_B width other than the tool's own gets a length of its own} -body {
+    lassign [sized rb_narrow {{set rb_w 8}}] sizing
+    list [dict get $sizing rb_w] [lindex [dict get $sizing rb_l] 0]
+} -result {{8 specification} 2.47}
 
 # With every size given the tool only checks, and the target must still be
 # met by the sizes.
@@ -166,7 +183,7 @@ test given-6 {every size given: kept, and a target they don't centre on is refus
         lappend sizes [list set $key $value]
     }
     lassign [sized every $sizes] sizing netlist
-    set kept [expr {[regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=40u l=0.13u ng=8$} $netlist]
+    set kept [expr {[regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=35u l=0.13u ng=7$} $netlist]
         && [lindex [dict get $sizing ree_l] 1] eq "specification"}]
     lassign [kiltank [variant $variants every_high [concat $sizes {{set ah0_target 2.6}}]] --no-layout --build $earlier] code output
     list $kept $code [string match {*key ah0_target 2.6 can't be honoured*} $output]
@@ -177,6 +194,14 @@ test inside-1 {a noise factor of 1 and an offset just below f0/10 are sized} -bo
     lassign [sized inside {{set nf 1} {set offset 9.9e7}}] sizing
     lindex [dict get $sizing nf] 0
 } -result 1
+
+# With the rise at ff 125, 28 tail fingers a side draw 0.950 mA and 30 draw
+# 1.014 mA. The swing for -109.5 dBc/Hz needs 27.6 fingers, and
+# supply_just_over's -109.7 dBc/Hz needs 28.3.
+test inside-2 {a swing that needs the most tail the supply target allows is sized} -body {
+    lassign [sized most_tail {{set pn_dbchz -109.5}}] sizing
+    lindex [dict get $sizing mt_ng] 0
+} -result 14
 
 # ---------------------------------------------------------------- refused specifications
 # Each case must fail with one line that names the file and holds its
@@ -259,8 +284,11 @@ test line-7 {a build folder that is a file} -body {
 
 # ---------------------------------------------------------------- failing layout
 # A stand-in for Magic that fails: its message reaches the user, and the
-# earlier build and its folder are left as they were.
+# earlier build and its folder are left as they were. The build is read
+# again just before the run, so that a refused case sized by mistake fails
+# on its own and not here as well.
 test layout-fail-1 {a Magic failure prints its message and leaves the earlier build} -body {
+    set kept [snapshot $earlier]
     set bin [scratch]
     write_file [file join $bin magic] "#!/bin/sh\necho 'Loading \"lcosc.tcl\" from command line.'\necho 'Error: stand-in Magic refuses'\nexit 1\n"
     file attributes [file join $bin magic] -permissions 0755
@@ -269,7 +297,7 @@ test layout-fail-1 {a Magic failure prints its message and leaves the earlier bu
     lassign [kiltank $osc1 --build $earlier] code output
     set env(PATH) $saved
     file delete -force $bin
-    list $code $output [expr {[snapshot $earlier] eq $before}] [glob -nocomplain -directory $earlier .lcosc*]
+    list $code $output [expr {[snapshot $earlier] eq $kept}] [glob -nocomplain -directory $earlier .lcosc*]
 } -result {1 {kiltank: magic failed: Error: stand-in Magic refuses} 1 {}}
 
 test build-1 {a good run replaces the earlier build whole and leaves no work folder} -body {

@@ -78,7 +78,7 @@ test access-2 {the narrowest bar whose heads fit the budget, the widest where no
 test access-2b {R_B is refused where its TopMetal1 pads would not fit, not before} -body {
     list [kiltank::sizing::access_bar 65 rb 0.025 2.1] [kiltank::sizing::access_bar 60 rb 0.025] \
         [catch {kiltank::sizing::access_bar 60 rb 0.025 2.1} message] $message
-} -result {{10 2.11} {10 1.92} 1 {R = 60.0 ohm is below the shortest rppd bar with its access resistance}}
+} -result {{10 2.12} {10 1.92} 1 {R = 60.0 ohm is below the shortest rppd bar with its access resistance}}
 
 test access-3 {a resistance below the shortest bar with its access fails} -body {
     kiltank::sizing::access_bar 15 ree
@@ -94,17 +94,39 @@ test passive-2 {cap_cmim within 1% of the kit model} -body {
 } -result {1 1}
 
 # ---------------------------------------------------------------- prediction
-# The loop bench on the extracted osc1 at tt reads 0.742 mA in the tail,
-# 301 mV at the tail and AH0 = 2.399 (signoff sim signoff/lcosc.toml loop
-# --samples 0).
+# The loop bench on the osc1 schematic reads, at tt, 0.6565 mA through the
+# four tail devices, 228.1 mV at the tail, 0.6906 mA from the board supply
+# and AH0 = 2.5276 at 0.975 GHz; AH0 = 2.105 at ss 125 C and 2.888 at
+# ff -40 C. The supply adds up by hand: the tail, 20 uA of IBIAS, the
+# 6.68 uA slope copy and the beta multiplier's two branches of 3.339 uA make
+# 0.690 mA.
+# The predicted AH0 carries the loop factor down to the extracted bench, so
+# it is divided out before the schematic comparison.
+proc schematic_ah0 {sizing process temp} {
+    expr {[dict get [kiltank::sizing::predict $sizing $process $temp] ah0]/[kiltank::sizing::rule loop_factor]}
+}
+
 test predict-1 {tail current and bias of osc1 at tt} -body {
     set prediction [kiltank::sizing::predict $osc1 tt 27]
-    list [near [dict get $prediction itail] 0.742e-3 0.03] \
-        [near [dict get $prediction v_tail] 0.301 0.05]
+    list [near [dict get $prediction itail] 0.6565e-3 0.03] \
+        [near [dict get $prediction v_tail] 0.2281 0.05]
 } -result {1 1}
 
 test predict-2 {AH0 of osc1 at tt within 3% of the loop bench} -body {
-    near [dict get [kiltank::sizing::predict $osc1 tt 27] ah0] 2.399 0.03
+    near [schematic_ah0 $osc1 tt 27] 2.5276 0.03
+} -result 1
+
+test predict-6 {supply current and loop crossing of osc1 at tt} -body {
+    list [near [dict get [kiltank::sizing::bias $osc1 tt 27] idd] 0.6906e-3 0.03] \
+        [near [dict get [kiltank::sizing::predict $osc1 tt 27] f_loop] 0.975e9 0.01]
+} -result {1 1}
+
+test predict-7 {AH0 of osc1 at ff -40 C within 3% of the loop bench} -body {
+    near [schematic_ah0 $osc1 ff -40] 2.888 0.03
+} -result 1
+
+miss predict-7b {AH0 of osc1 at ss 125 C within 3% of the loop bench} -body {
+    near [schematic_ah0 $osc1 ss 125] 2.105 0.03
 } -result 1
 
 test derive-1 {osc1 is sized inside the window with its margins} -body {

@@ -80,13 +80,20 @@ test kit-4 {a derived size is named as derived} -body {
     set message
 } -result {derived size mn_ng is 400, above the kit's 100 fingers of sg13_lv_nmos}
 
+# The bias devices are written by the sizing tool alone: their keys have an
+# origin there, and a specification may not give them.
 test known-1 {every template placeholder is a known key or a derived one} -body {
     set template [kiltank::netlist::read_template [file join $root templates lcosc.spice]]
+    set derived [dict keys $kiltank::sizing::origins]
     set unknown {}
     foreach key [kiltank::netlist::keys $template] {
-        if {$key ni [kiltank::spec::known]} { lappend unknown $key }
+        if {$key ni [kiltank::spec::known] && $key ni $derived} { lappend unknown $key }
     }
     set unknown
 } -result {}
+
+test known-2 {a size of the bias devices is refused from a specification} -body {
+    list [check_with mb_w 5] [check_with rs_l 51.17]
+} -result {{key mb_w is not a specification key} {key rs_l is not a specification key}}
 
 cleanupTests

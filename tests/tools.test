@@ -49,15 +49,27 @@ test bias-3 {a missing deck fails and leaves nothing} -setup {
 source [file join $root tools rppd_corners.tcl]
 
 # bars of 260 ohm/sq with 70 ohm um of heads: 2 x 0.55 um and 10 x 3.74 um
-test rppd-1 {sheet and heads come apart from two bars} -body {
-    lassign [rppd_corners::split_bars 106.5 104.24] sheet head
-    list [format %.2f $sheet] [format %.2f $head]
-} -result {260.00 70.00}
+# three bars of a known sheet, head and width gain
+proc bars {sheet head dw} {
+    list [expr {($sheet*0.55 + $head)/(2 + $dw)}] [expr {($sheet*3.74 + $head)/(10 + $dw)}] \
+        [expr {($sheet*32.25 + $head)/(0.5 + $dw)}]
+}
+
+test rppd-1 {sheet, heads and width gain come apart from three bars} -body {
+    lassign [rppd_corners::split_bars {*}[bars 260 70 0.0117]] sheet head dw
+    list [format %.2f $sheet] [format %.2f $head] [format %.4f $dw]
+} -result {260.00 70.00 0.0117}
 
 test rppd-2 {heads that fall while the body rises are read as such} -body {
-    lassign [rppd_corners::split_bars [expr {(290*0.55 + 63)/2}] [expr {(290*3.74 + 63)/10}]] sheet head
-    list [format %.2f $sheet] [format %.2f $head]
-} -result {290.00 63.00}
+    lassign [rppd_corners::split_bars {*}[bars 290 63 0.0117]] sheet head dw
+    list [format %.2f $sheet] [format %.2f $head] [format %.4f $dw]
+} -result {290.00 63.00 0.0117}
+
+test rppd-2b {bars without a width gain read 0, and a narrower one reads negative} -body {
+    set plain [lindex [rppd_corners::split_bars {*}[bars 260 70 0]] 2]
+    set narrower [lindex [rppd_corners::split_bars {*}[bars 260 70 -0.01]] 2]
+    list [format %.4f $plain] [format %.4f $narrower]
+} -result {0.0000 -0.0100}
 
 test rppd-3 {the deck takes the resistor corner and temperature} -body {
     set deck [rppd_corners::deck /kit wcs 125]
@@ -73,7 +85,7 @@ set tank_range [file join $root tools tank_range.tcl]
 
 test range-1 {the reference tank is sized and a 400 ohm one refused, in the order given} -body {
     set rows [lrange [split [exec tclsh $tank_range -f0 1.0 -rp {800 400} -lp 5] \n] 2 end]
-    list [llength $rows] [string match {| 1.0 | 800 | 5 | sized: AH0 1.86 to 2.85, 0.74 mA |} [lindex $rows 0]] \
+    list [llength $rows] [string match {| 1.0 | 800 | 5 | sized: AH0 1.93 to 2.73, 0.65 mA |} [lindex $rows 0]] \
         [string match {| 1.0 | 400 | 5 | refused: key ah0_target 2.3 is unreachable:*} [lindex $rows 1]]
 } -result {2 1 1}
 

@@ -80,8 +80,18 @@ narrow_c1          {{set c1_w 2}}                            {key c1_w of 2 um n
 
 # specifications that the sizing tool can't honour
 fast_tank          {{set f0 1.5e9} {set tank_cp 2.2508e-12}} {key f0 1.5e+09 needs R_B of}
-unreachable        {{set ibias 10e-6}}                       {key ah0_target 2.3 is unreachable: AH0 runs from}
-high_target_unmet  {{set ah0_target 2.6}}                    {key ah0_target 2.6 is unreachable: AH0 runs from}
+unreachable        {{set ibias 10e-6} {set tank_rp 650}}     {key ah0_target 2.3 is unreachable: AH0 runs from}
+high_target_unmet  {{set tank_rp 1400} {set ah0_target 2.6}} {key ah0_target 2.6 is unreachable: AH0 runs from}
+high_target_capped {{set ah0_target 2.6}}                    {key ah0_target 2.6 can't be honoured}
 low_target_unmet   {{set ah0_target 2.0}}                    {key ah0_target 2 can't be honoured}
 no_headroom        {{set pn_dbchz -125}}                     {key pn_dbchz -125 needs a swing of}
-no_supply          {{set pn_dbchz -112}}                     {key pn_dbchz -112 needs a swing of}
+no_supply          {{set pn_dbchz -112}}                     {key pn_dbchz -112 needs a swing of 1001 mV, which needs more tail current}
+
+# supply target at the hot fast corner
+supply_target      {{set pn_dbchz -110}}                     {the supply target of 0.97 mA in oscillation is reached at ff 125}
+supply_just_over   {{set pn_dbchz -109.7}}                   {the supply target of 0.97 mA in oscillation is reached at ff 125: 30 tail fingers a side}
+
+# At 670 ohm the low corner needs 30 tail fingers a side, one step past the
+# supply target. From 685 ohm 28 fingers reach it but centre too low, which
+# is refused as not honoured instead.
+supply_caps_ah0    {{set tank_rp 670}}                       {would draw 1.014 mA with the rise at ff 125, above the supply target of 0.97 mA}
