@@ -102,13 +102,27 @@ proc lcosc::finger_width {total count} {
 }
 
 # Magic's transistor generator takes the width of one finger, while the
-# schematic gives the total width of all fingers.
+# schematic gives the total width of all fingers. The halves of XMB2 take
+# the length of XMB1, as the schematic does. On the narrow, long start-up
+# pull-up the generator runs its gate contacts to within 0.13 um of the
+# columns (M1.b), so they cover 80% of the gate there.
 proc lcosc::devices {} {
     variable cells
-    foreach {kind model} {mp sg13_lv_pmos mn sg13_lv_nmos mt sg13_lv_nmos mr sg13_lv_nmos} {
+    foreach {kind model length_key dummy extra} {
+        mp  sg13_lv_pmos  mp_l  1  {}
+        mn  sg13_lv_nmos  mn_l  1  {}
+        mt  sg13_lv_nmos  mt_l  1  {}
+        mr  sg13_lv_nmos  mr_l  0  {}
+        mb  sg13_lv_nmos  mb_l  1  {}
+        mk  sg13_lv_nmos  mb_l  0  {}
+        mq  sg13_lv_pmos  mq_l  0  {}
+        mu  sg13_lv_pmos  mu_l  0  {polycov 80 viagate 80}
+        mv  sg13_lv_nmos  mv_l  0  {}
+        mx  sg13_lv_nmos  mx_l  0  {}
+    } {
         set width  [finger_width [key ${kind}_w] [key ${kind}_ng]]
-        set length [key ${kind}_l]
-        set common [list guard 0 doports 0 w $width l $length]
+        set length [key $length_key]
+        set common [concat [list guard 0 doports 0 w $width l $length] $extra]
 
         # The generator's metal2 gate strip lands 0.15 um from the columns
         # once l reaches 0.42 um (M2.b), so long devices keep one gate pad
@@ -117,13 +131,13 @@ proc lcosc::devices {} {
         make_cell lcosc_$kind $model [dict merge $common \
             [list nf [key ${kind}_ng] conn_gates $joined]]
         dict set cells lcosc_$kind mos [list [key ${kind}_ng] $width $length]
-        if {$kind ne "mr"} {
+        if {$dummy} {
             make_cell lcosc_${kind}_dummy $model [dict merge $common {nf 1}]
             dict set cells lcosc_${kind}_dummy mos [list 1 $width $length]
         }
     }
 
-    foreach name {ree rt rg rb rd} {
+    foreach name {ree rt rg rs rb rd} {
         make_cell lcosc_$name rppd [list w [key ${name}_w] l [key ${name}_l] \
             guard 0 bar 0 snake 0 doports 0]
     }
@@ -229,12 +243,21 @@ proc lcosc::lane_width {row} {
 
 # ---------------------------------------------------------------- rows
 
-# Place a row of transistors centred on x = 0 with equal gaps between their
-# diffusions, give it metal3 lanes for the nets listed, and return its half
-# width.
-proc lcosc::row {row y entries nets} {
+# Place a transistor and note its geometry for the wiring.
+proc lcosc::transistor {cell name x y} {
     variable cells
     variable mos
+    lassign [dict get $cells $cell mos] count width length
+    place $cell $name $x $y
+    dict set mos $name [dict create x $x y $y nf $count \
+        pitch [+ $length 0.38] w $width l $length]
+}
+
+# Place a row of transistors centred on x = centre with equal gaps between
+# their diffusions, give it metal3 lanes for the nets listed, and return
+# its half width.
+proc lcosc::row {row y entries nets {centre 0}} {
+    variable cells
     variable lanes
     set gap 0.8
 
@@ -244,16 +267,14 @@ proc lcosc::row {row y entries nets} {
         set half($name) [+ [* $count [+ $length 0.38] 0.5] 0.15]
         set total [+ $total [* 2 $half($name)]]
     }
-    set x [- [/ $total 2.0]]
+    set x [- $centre [/ $total 2.0]]
     foreach {cell name} $entries {
-        lassign [dict get $cells $cell mos] count width length
         set x [snap [+ $x $half($name)]]
-        place $cell $name $x $y
-        dict set mos $name [dict create x $x y $y nf $count \
-            pitch [+ $length 0.38] w $width l $length]
+        transistor $cell $name $x $y
         set x [+ $x $half($name) $gap]
     }
 
+    lassign [dict get $cells [lindex $entries end-1] mos] - width
     lassign [lane_offsets $width [llength $nets]] lane offsets
     dict set lanes $row width $lane
     foreach net $nets offset $offsets {
@@ -285,14 +306,18 @@ proc lcosc::gate_line {names side x1 x2 {width 0.4}} {
     return $y
 }
 
+proc lcosc::pad_half {name} {
+    set length [mos_get $name l]
+    return [max 0.1 [/ [- $length [expr {$length >= 0.42 ? 0.22 : 0.14}]] 2.0]]
+}
+
 # Separate gate pads are too small for M2.d, so each one is lengthened away
 # from the channel.
 proc lcosc::gate_pads {name} {
-    set length [mos_get $name l]
-    if {$length < 0.42 && [mos_get $name nf] > 1} {
+    if {[mos_get $name l] < 0.42 && [mos_get $name nf] > 1} {
         return
     }
-    set half [max 0.1 [/ [- $length [expr {$length >= 0.42 ? 0.22 : 0.14}]] 2.0]]
+    set half [pad_half $name]
     set height [max 0.52 [/ 0.15 [* 2 $half]]]
     foreach side {-1 1} {
         set y [- [gate_y $name $side] [* $side 0.145]]
@@ -302,11 +327,46 @@ proc lcosc::gate_pads {name} {
     }
 }
 
+# Diode connection in metal2: each drain column runs on to the gate contacts
+# and is bridged to the pad of its nearest finger. The bridge fills the gap
+# between column and pad, which alone would be below M2.b.
+proc lcosc::diode {name side} {
+    set y [gate_y $name $side]
+    set start [+ [mos_get $name y] [* $side [- [column_half $name] 0.05]]]
+    foreach x [columns $name drain] {
+        set near {}
+        foreach finger [fingers $name] {
+            if {$near eq {} || abs($finger - $x) < abs($near - $x)} {
+                set near $finger
+            }
+        }
+        set outer [expr {$near > $x ? $x - 0.1 : $x + 0.1}]
+        rect m2 [- $x 0.1] $start [+ $x 0.1] [+ $y [* $side 0.145]]
+        rect m2 $outer [- $y 0.145] $near [+ $y 0.145]
+    }
+}
+
+# Via from a column of a narrow device, no taller than its metal2. A stub
+# that climbs past metal3 gets a metal3 pad for M3.d.
+proc lcosc::column_via {name kind y high} {
+    set height [min 0.7 [- [* 2 [column_half $name]] 0.5]]
+    foreach x [columns $name $kind] {
+        via $x $y 2 $high 0.2 [max 0.2 $height]
+        if {$high > 3} {
+            rect m3 [- $x 0.15] [- $y 0.25] [+ $x 0.15] [+ $y 0.25]
+        }
+    }
+}
+
+proc lcosc::short {name} {
+    lassign [span $name] x1 x2
+    rect m2 $x1 [- [gate_y $name -1] 0.145] $x2 [+ [gate_y $name 1] 0.145]
+}
+
 # Short every terminal of a dummy in metal2 and run a metal1 tie from its
 # outer column to the guard ring.
 proc lcosc::dummy {name ring y} {
-    lassign [span $name] x1 x2
-    rect m2 $x1 [- [gate_y $name -1] 0.145] $x2 [+ [gate_y $name 1] 0.145]
+    short $name
     if {[mos_get $name x] < 0} {
         hline m1 -$ring [lindex [columns $name drain] 0] $y 0.3
     } else {
@@ -316,8 +376,8 @@ proc lcosc::dummy {name ring y} {
 
 # ---------------------------------------------------------------- guard rings
 
-# Closed substrate ring around the nmos rows and an n-well ring around the
-# pmos row, each tied to its supply lane.
+# Closed substrate ring around the nmos rows and n-well rings around the
+# pmos row and the bias pmos, each tied to its supply lanes.
 proc lcosc::guard_rings {} {
     variable at
     dict with at {
@@ -325,10 +385,15 @@ proc lcosc::guard_rings {} {
         sg13g2::subconn_guard_draw
         box values -${nring_x}um ${nring_bottom}um ${nring_x}um ${nring_top}um
         sg13g2::nwell_draw
+        box values [snap [- $well_x $well_half]]um ${well_bottom}um \
+            [snap [+ $well_x $well_half]]um ${well_top}um
+        sg13g2::nwell_draw
     }
     foreach side {-1 1} {
         via [* $side [dict get $at pring_x]] [lane tail VSS] 1 3
+        via [* $side [dict get $at pring_x]] [lane bias VSS] 1 3 0.8 0.7
         via [* $side [dict get $at nring_x]] [lane pmos VDD] 1 3
+        via [+ [dict get $at well_x] [* $side [dict get $at well_half]]] [lane quad VDD] 1 3 0.8 0.7
     }
 }
 
@@ -339,6 +404,7 @@ proc lcosc::guard_rings {} {
 # The VDD feed leaves through the gap in the middle of the lower row, so
 # that gap carries no strap. Returns the bottom of the channel.
 proc lcosc::decoupling {bottom} {
+    variable at
     set width   [+ [key cd_w] 1.2]
     set height  [+ [key cd_l] 1.2]
     set gap     2.0
@@ -350,6 +416,7 @@ proc lcosc::decoupling {bottom} {
     set lower   [+ $bottom [/ $height 2.0]]
     set upper   [+ $lower $height $channel]
     set channel_y [+ $bottom $height [/ $channel 2.0]]
+    dict set at cd_edge $edge
 
     set unit 0
     foreach y [list $lower $upper] {
@@ -379,17 +446,28 @@ proc lcosc::decoupling {bottom} {
 
 # ---------------------------------------------------------------- floorplan
 
-# Transistor rows stacked on the y axis (tail, nmos pair, pmos pair), the
-# filter row above the pmos pair, the bias resistors below and the
-# decoupling array on top. The filter row holds R_B1, C_C1, C_1, C_C2 and
-# R_B2 side by side, so that the gate nodes GA and GB are short and mirror
-# each other, and the pins TP and TN sit on TopMetal1 at the outer R_B ends.
+# Transistor rows stacked on the y axis (beta multiplier, tail, nmos pair,
+# pmos pair), the filter row above the pmos pair, the bias resistors below
+# and the decoupling array on top. The filter row holds R_B1, C_C1, C_1,
+# C_C2 and R_B2 side by side, so that the gate nodes GA and GB are short
+# and mirror each other, and the pins TP and TN sit on TopMetal1 at the
+# outer R_B ends. The pmos of the beta multiplier and the start-up pull-up
+# have a well of their own right of the substrate ring.
 proc lcosc::floorplan {} {
     variable at
     set mt_gate  [+ [/ [finger_width [key mt_w] [key mt_ng]] 2.0] 0.22]
     set mn_gate  [+ [/ [finger_width [key mn_w] [key mn_ng]] 2.0] 0.22]
     set mp_gate  [+ [/ [finger_width [key mp_w] [key mp_ng]] 2.0] 0.22]
+    set mb_gate  [+ [/ [finger_width [key mb_w] [key mb_ng]] 2.0] 0.22]
+    set mq_gate  [+ [/ [finger_width [key mq_w] [key mq_ng]] 2.0] 0.22]
+    set mu_gate  [+ [/ [finger_width [key mu_w] [key mu_ng]] 2.0] 0.22]
     set ree_half [+ [/ [key ree_w] 2.0] 0.18]
+
+    # The tail row shares its lanes and gate line with XMR
+    if {[finger_width [key mt_w] [key mt_ng]] != [finger_width [key mr_w] [key mr_ng]]} {
+        error "the tail fingers of [finger_width [key mt_w] [key mt_ng]] um differ from\
+            the mirror's of [finger_width [key mr_w] [key mr_ng]] um"
+    }
 
     # transistor rows
     set tail_y 0.0
@@ -402,8 +480,23 @@ proc lcosc::floorplan {} {
         lcosc_mn_dummy DNL  lcosc_mn XMN1A  lcosc_mn XMN2A
         lcosc_mn XMN2B  lcosc_mn XMN1B  lcosc_mn_dummy DNR} {TP TN SA SB}]
 
-    set pring_x      [snap [+ [max $tail_half $nmos_half] 0.95]]
-    set pring_bottom [snap [- $tail_y $mt_gate 1.1]]
+    # Beta multiplier row under the tail: XMB1 between the halves of XMB2,
+    # the start-up nmos on the left
+    set bias_y    [snap [- $tail_y $mt_gate 1.6 $mb_gate]]
+    set bias_half [row bias $bias_y {
+        lcosc_mb_dummy DBL  lcosc_mv XMS2  lcosc_mx XMS3  lcosc_mk XMB2A
+        lcosc_mb XMB1  lcosc_mk XMB2B  lcosc_mb_dummy DBR} {VSS VP RS}]
+
+    # The ring spans R_G, so that the NGA and NGB rails pass outside its
+    # taps and R_S finds the ring between the taps of R_G and R_T
+    set rt_head  [snap [+ [/ [key rt_l] 2.0] 0.28]]
+    set rg_x     [snap [+ 1.43 [/ [key rg_l] 2.0]]]
+    set rg_inner [snap [- $rg_x [/ [key rg_l] 2.0] 0.28]]
+    set rg_outer [snap [+ $rg_x [/ [key rg_l] 2.0] 0.28]]
+
+    set pring_x      [snap [max [+ [max $tail_half $nmos_half $bias_half] 0.95] \
+        [+ $rg_outer 1.0]]]
+    set pring_bottom [snap [- $bias_y $mb_gate 1.1]]
     set pring_top    [snap [+ $nmos_y $mn_gate 0.9]]
 
     # TopMetal1 straps of TP and TN run between the two guard rings
@@ -441,7 +534,9 @@ proc lcosc::floorplan {} {
         [+ $rb_y [/ [key rb_w] 2.0] 1.0]]
     set ga_x       [snap [- [+ $c1_half 0.5]]]
     set gb_x       [snap [+ $c1_half 0.5]]
-    set landing_x  [snap [+ $pring_x 1.95]]
+
+    # The NGB column of TopMetal1 keeps 1.64 um from the pin pad of R_B2
+    set landing_x  [snap [max [+ $pring_x 1.95] [+ $rb_x $rb_end 4.65]]]
 
     # The pin and gate-node pads on the two ends of an R_B are TopMetal1,
     # which needs 1.64 um between them.
@@ -449,11 +544,13 @@ proc lcosc::floorplan {} {
         error "R_B of [key rb_l] um is too short for the TopMetal1 pads at its ends"
     }
 
-    # supply feed, decoupling and its damping resistor left of R_B1
+    # Supply feed, decoupling and its damping resistor left of R_B1. The
+    # Metal5 tie of R_D to the ring keeps clear of the NGA landing.
     set feed_y    [snap [+ $cap_top 1.5]]
     set cd_bottom [snap [+ $feed_y 1.5]]
     set rd_end    [+ [/ [key rd_l] 2.0] 0.24]
-    set rd_x      [snap [- [+ $rb_x $rb_end 3.85 [/ [key rd_w] 2.0] 0.18]]]
+    set rd_x      [snap [- [max [+ $rb_x $rb_end 3.85 [/ [key rd_w] 2.0] 0.18] \
+        [+ $landing_x 2.5]]]]
     set rd_y      [snap [+ $cap_bottom $rd_end 1.0]]
 
     # bias network
@@ -462,10 +559,35 @@ proc lcosc::floorplan {} {
     set rt_y      [snap [- $pring_bottom 0.75 $rt_half]]
     set ibias_y   [snap [- $rt_y $rt_half 0.85]]
     set rg_y      [snap [- $ibias_y 0.85 $rg_half]]
-    set rt_head   [snap [+ [/ [key rt_l] 2.0] 0.28]]
-    set rg_x      [snap [+ 1.43 [/ [key rg_l] 2.0]]]
-    set rg_inner  [snap [- $rg_x [/ [key rg_l] 2.0] 0.28]]
-    set rg_outer  [snap [+ $rg_x [/ [key rg_l] 2.0] 0.28]]
+
+    # R_S below R_G, its RS end under XMB2B where the length allows. The far
+    # end climbs to the ring between the taps of R_G and R_T, so a bar that
+    # must shift for it reaches the tap by a Metal4 jog.
+    set rs_half   [+ [/ [key rs_w] 2.0] 0.18]
+    set rs_y      [snap [- $rg_y $rg_half 0.8 $rs_half]]
+    set rs_head   [snap [+ [/ [key rs_l] 2.0] 0.28]]
+    set rs_tap    [mos_get XMB2B x]
+    set far_low   [- 1.0 $rg_outer]
+    set far_high  [- -1.0 $rt_head]
+    if {$far_low > $far_high} {
+        error "R_G and R_T leave no room for the ring tie of R_S"
+    }
+    set rs_far    [snap [min $far_high [max $far_low [- $rs_tap [* 2 $rs_head]]]]]
+    set rs_x      [snap [+ $rs_far $rs_head]]
+
+    # Bias pmos well. Its quad row puts the VP gate line at the height of
+    # the VP lane of the beta multiplier row and XMS1 sits under the quad
+    # at the height of the SX line. The well stays clear of the NGB rail.
+    set well_x    [snap [+ $landing_x 6.6]]
+    set quad_y    [snap [+ $bias_y $mq_gate]]
+    set pullup_y  [snap [- $bias_y 1.7]]
+    set quad_half [row quad $quad_y {
+        lcosc_mq XMB5A  lcosc_mq XMB3  lcosc_mq XMB4  lcosc_mq XMB5B} {VDD IBIAS} $well_x]
+    transistor lcosc_mu XMS1 $well_x $pullup_y
+    set pullup_half [+ [* [key mu_ng] [+ [key mu_l] 0.38] 0.5] 0.15]
+    set well_half   [snap [+ [max $quad_half $pullup_half] 0.95]]
+    set well_top    [snap [+ $quad_y $mq_gate 0.65]]
+    set well_bottom [snap [- $pullup_y $mu_gate 0.65]]
 
     place lcosc_ree XREE 0 $ree_y 90
     place lcosc_rb  XRB1 -$rb_x $rb_y 90
@@ -474,6 +596,7 @@ proc lcosc::floorplan {} {
     place lcosc_rt  XRT  0 $rt_y 90
     place lcosc_rg  XRG1 -$rg_x $rg_y 90
     place lcosc_rg  XRG2 $rg_x $rg_y 90
+    place lcosc_rs  XRS  $rs_x $rs_y 90
     place lcosc_c1  XC1  0 $c1_y
     place lcosc_cc  XCC1 -$cc_x $cc_y
     place lcosc_cc  XCC2 $cc_x $cc_y
@@ -485,6 +608,8 @@ proc lcosc::floorplan {} {
         cap_bottom c1_half cc_full c1_y cc_y cc_x rb_end rb_x rb_y ga_x gb_x
         landing_x feed_y cd_bottom rd_end rd_x rd_y
         rt_y ibias_y rg_y rt_head rg_inner rg_outer vdd_channel
+        bias_y rs_y rs_head rs_tap rs_x well_x quad_y pullup_y well_half
+        well_top well_bottom
     } {
         dict set at $name [set $name]
     }
@@ -512,14 +637,7 @@ proc lcosc::wire_rows {} {
         gate_pads $name
     }
 
-    # diode connection of the mirror reference
-    set gate_top [+ $vm_y 0.145]
-    foreach x [columns XMR drain] {
-        rect m2 [- $x 0.1] [- [+ $tail_y [column_half XMR]] 0.05] [+ $x 0.1] $gate_top
-        if {[mos_get XMR nf] == 1} {
-            rect m2 [- $x 0.1] [- $vm_y 0.145] [mos_get XMR x] $gate_top
-        }
-    }
+    diode XMR 1
 
     # nmos pair
     lassign [span XMN1A] nmos_left
@@ -595,6 +713,141 @@ proc lcosc::wire_rows {} {
     }
 }
 
+# ---------------------------------------------------------------- bias
+
+# Beta multiplier, start-up devices, R_S and the bias pmos well. The bias
+# row carries, top first, the VSS, VP and RS lanes under the VN gate line.
+# XMS2 and XMS3 are too narrow to reach the outer lanes, so their columns
+# meet short metal3 and metal4 stubs at the middle of the row.
+proc lcosc::wire_bias {} {
+    variable at
+    dict with at {}
+    set matched {XMB2A XMB1 XMB2B}
+    set quad    {XMB5A XMB3 XMB4 XMB5B}
+    lassign [span XMB2A] matched_left
+    lassign [span XMB2B] - matched_right
+    lassign [span DBR] - row_right
+    lassign [span XMB5A] quad_left
+    lassign [span XMB5B] - quad_right
+    set sink    [mos_get XMS2 x]
+    set starter [mos_get XMS3 x]
+
+    # bias row lanes
+    hline m3 -$pring_x $pring_x [lane bias VSS] [lane_width bias]
+    set vp_column [lindex [columns XMS3 source] 0]
+    hline m3 [- $vp_column 0.1] $row_right [lane bias VP] [lane_width bias]
+    hline m3 $matched_left $matched_right [lane bias RS] [lane_width bias]
+    lane_vias bias VP {XMB2A XMB2B} drain
+    lane_vias bias RS {XMB2A XMB2B} source
+    lane_vias bias VSS XMB1 source
+    foreach name [concat $matched XMS2 $quad XMS1] {
+        gate_pads $name
+    }
+
+    # VN gate line from XMS2 to XMB3 in the well
+    set vn_tap [lindex [columns XMB3 drain] 0]
+    set vn_y [gate_line $matched 1 [- $sink 0.3] [+ $vn_tap 0.2]]
+    diode XMB1 1
+    set half [pad_half XMS2]
+    rect m2 [- $sink $half] [gate_y XMS2 1] [+ $sink $half] [+ $vn_y 0.2]
+    via $sink $vn_y 2 3 0.3 0.2
+    via $vn_tap $vn_y 2 3 0.2 0.3
+
+    # dummies on the VSS lane, the source of XMS2 through DBL
+    foreach name {DBL DBR} {
+        short $name
+        via [mos_get $name x] [lane bias VSS] 2 3 0.2 0.7
+    }
+    via [mos_get DBL x] $bias_y 2 3 0.2 0.4
+    column_via XMS2 drain $bias_y 3
+    hline m3 [mos_get DBL x] [lindex [columns XMS2 drain] 0] $bias_y 0.3
+
+    # SX from XMS2 to below XMS3, then in metal5 to XMS1
+    set sx_column [lindex [columns XMS2 source] 0]
+    column_via XMS2 source $bias_y 4
+    vline m4 $sx_column [- $pullup_y 0.2] [+ $bias_y 0.2] 0.3
+    hline m4 $sx_column $starter $pullup_y 0.4
+    via $starter $pullup_y 4 5
+
+    # The columns of XMS1 are short of M1.d, so their metal1 runs outwards
+    set edge [+ [/ [mos_get XMS1 l] 2.0] 0.15]
+    set sx_x [snap [- $well_x $edge 0.65]]
+    rect m1 [- $well_x $edge] [- $pullup_y 0.105] [- $well_x $edge 0.4] [+ $pullup_y 0.105]
+    rect m2 [- $well_x $edge] [- $pullup_y 0.145] [- $sx_x 0.25] [+ $pullup_y 0.145]
+    via $sx_x $pullup_y 2 5
+    hline m5 $starter $sx_x $pullup_y 0.4
+    dict set at sx_x $sx_x
+
+    # XMS1 source to the well ring, gate down and across to the substrate ring
+    rect m1 [+ $well_x $edge] [- $pullup_y 0.105] [+ $well_x $well_half] [+ $pullup_y 0.105]
+    rect m2 [+ $well_x $edge] [- $pullup_y 0.145] [+ $well_x $well_half] [+ $pullup_y 0.145]
+    via [+ $well_x $well_half] $pullup_y 1 2 0.4 0.8
+    set half [pad_half XMS1]
+    set low [- $pullup_y 1.3]
+    rect m2 [- $well_x $half] [- [gate_y XMS1 -1] 0.1] [- $well_x $half -0.8] [- $low 0.15]
+    hline m2 $pring_x [- $well_x $half -0.8] $low 0.3
+    via $pring_x $low 1 2 0.4 0.8
+
+    # RS from the XMB2 sources down to R_S, whose far end meets the ring
+    set rs_near [+ $rs_x $rs_head]
+    via $rs_tap [lane bias RS] 3 4 0.4 0.7
+    vline m4 $rs_tap $rs_y [lane bias RS] 0.5
+    rect m4 [- [min $rs_tap $rs_near] 0.25] [- $rs_y 0.25] \
+        [+ [max $rs_tap $rs_near] 0.25] [+ $rs_y 0.25]
+    via $rs_near $rs_y 2 4
+    set rs_low [- $rs_x $rs_head]
+    via $rs_low $rs_y 2 4
+    vline m4 $rs_low $rs_y $pring_bottom 0.5
+    via $rs_low $pring_bottom 1 4 0.8 0.4
+
+    # quad row: VDD and IBIAS lanes, VP gate line, XMB4 as diode
+    hline m3 [- $well_x $well_half] [+ $well_x $well_half] [lane quad VDD] [lane_width quad]
+    set ibias_x [snap [+ $well_x $well_half -0.7]]
+    hline m3 $quad_left [+ $ibias_x 0.3] [lane quad IBIAS] [lane_width quad]
+    lane_vias quad VDD $quad source
+    lane_vias quad IBIAS {XMB5A XMB5B} drain
+    hline m3 $row_right $quad_left $bias_y 0.4
+    gate_line $quad -1 $quad_left $quad_right
+    diode XMB4 -1
+
+    # IBIAS down the right of the well and back under the ring in metal5
+    via $ibias_x [lane quad IBIAS] 3 4
+    vline m4 $ibias_x $ibias_y [lane quad IBIAS] 0.5
+    via $ibias_x $ibias_y 4 5
+    hline m5 0.6 $ibias_x $ibias_y 0.5
+    via 0.6 $ibias_y 4 5
+
+    # VDD of the well from the supply feed line
+    set feed_x [snap [+ $well_x 2.0]]
+    vline m5 $feed_x [lane quad VDD] $feed_y 2.0
+    via $feed_x [lane quad VDD] 3 5 1.8 0.7
+    rect m5 $nring_x [- $feed_y 0.75] [+ $feed_x 1.0] [+ $feed_y 0.75]
+}
+
+# ---------------------------------------------------------------- start-up
+
+# XMS3 between the VP lane, the VN gate line and the SX line below it
+proc lcosc::wire_starter {} {
+    variable at
+    set starter  [mos_get XMS3 x]
+    set bias_y   [dict get $at bias_y]
+    set pullup_y [dict get $at pullup_y]
+    gate_pads XMS3
+    column_via XMS3 source [lane bias VP] 3
+
+    # up to the VN gate line
+    set vn_y      [gate_y XMB2A 1]
+    set vn_column [lindex [columns XMS3 drain] 0]
+    column_via XMS3 drain $bias_y 4
+    vline m4 $vn_column [- $bias_y 0.2] $vn_y 0.3
+    via $vn_column $vn_y 3 4 0.3 0.2
+
+    # gate down to the SX line
+    set half [pad_half XMS3]
+    rect m2 [- $starter $half] [gate_y XMS3 -1] [+ $starter $half] [- $pullup_y 0.3]
+    via $starter $pullup_y 2 4
+}
+
 # Via stack of an R_B head: metal2 from the cell up to metal5 on a pad
 # that reaches out from the head by reach um (negative to the left).
 proc lcosc::head_stack {x y length reach} {
@@ -660,10 +913,18 @@ proc lcosc::wire_passives {} {
         via [/ [+ $left $right] 2.0] [- $gb_y 0.2] 3 5 [- $right $left 0.2] 0.6
     }
 
-    # NGA from the bottom plate of C_C1, NGB from the top plate of C_C2
-    rect m5 [- -$landing_x 1.0] [- $nga_y 0.7] [+ -$landing_x 1.0] [+ $cap_bottom 2.0]
+    # NGA from the bottom plate of C_C1, NGB from the top plate of C_C2.
+    # A wide tail puts the landings outside the capacitors, so each takes a
+    # strap to its plate: NGA in Metal5 under the heads of R_B1 and R_D,
+    # NGB in TopMetal1 above the pin pad of R_B2.
+    set plate_x   [- [+ $cc_x [/ [key cc_w] 2.0]] 2.0]
+    set nga_top   [- $rb_y [/ $head 2.0] 0.26]
+    set ngb_strap [+ $rb_y [/ $head 2.0] 0.22 1.64 0.2]
+    rect m5 [- -$landing_x 1.0] [- $nga_y 0.7] [+ -$landing_x 1.0] $nga_top
+    rect m5 [- -$landing_x 1.0] [- $nga_top 1.4] -$plate_x $nga_top
     set drop [- $cap_bottom 1.5]
-    rect m6 [- $landing_x 1.15] [- $drop 1.15] [+ $landing_x 1.15] [+ $cap_bottom 3.0]
+    rect m6 [- $landing_x 1.15] [- $drop 1.15] [+ $landing_x 1.15] [+ $ngb_strap 2.0]
+    rect m6 $plate_x $ngb_strap [+ $landing_x 1.15] [+ $ngb_strap 2.0]
     via $landing_x $drop 5 6 1.46 1.46
     rect m5 [- $landing_x 1.0] [- $ngb_y 0.7] [+ $landing_x 1.0] $drop
     foreach {x y} [list -$landing_x $nga_y $landing_x $ngb_y] {
@@ -708,6 +969,10 @@ proc lcosc::wire_passives {} {
         via $rd_x $y 2 5 $rd_head 0.27
     }
     vline m5 $rd_x [+ $rd_y $rd_end -0.2] [+ $cd_bottom 1.0] 2.0
+    if {$rd_x < 1.0 - $cd_edge} {
+        # a wide ring puts R_D left of the array
+        rect m5 $rd_x $cd_bottom [- 1.0 $cd_edge] [+ $cd_bottom 2.0]
+    }
     set tie_y [lane tail VSS]
     vline m5 $rd_x [- $tie_y 0.5] [- $rd_y $rd_end -0.2] 2.0
     hline m5 -$pring_x $rd_x $tie_y 1.0
@@ -730,6 +995,10 @@ proc lcosc::labels {} {
     tag NGB   m5 $landing_x [+ [gate_y XMN2A 1] 1.5]
     tag VM    m3 [- [lindex [span XMT1B] 1] 0.5] [gate_y XMT1A 1]
     tag DM    m5 $rd_x [+ $rd_y $rd_end 1.0]
+    tag VN    m3 [mos_get XMB1 x] [gate_y XMB1 1]
+    tag VP    m3 [/ [+ [lindex [span DBR] 1] [lindex [span XMB5A] 0]] 2.0] $bias_y
+    tag SX    m5 [/ [+ [mos_get XMS3 x] $sx_x] 2.0] $pullup_y
+    tag RS    m3 [mos_get XMB1 x] [lane bias RS]
 }
 
 # ---------------------------------------------------------------- main
@@ -755,6 +1024,8 @@ proc lcosc::main {} {
     guard_rings
     wire_rows
     wire_passives
+    wire_bias
+    wire_starter
     paint_vias
     labels
 

@@ -13,7 +13,7 @@ test faults-1 {every patch says it is a deliberate test bug} -body {
         }
     }
     list [llength $patches] $unmarked
-} -result {3 {}}
+} -result {4 {}}
 
 # Without fuzz, because a patch applied with fuzz can land on a lookalike
 # line somewhere else and plant a different fault.

@@ -83,7 +83,7 @@ proc kiltank_layout {folder} {
     kiltank::layout::generate $folder $root
 }
 
-test generator-1 {osc1 gives a GDS with every net labelled and seven EXTBlocks} -body {
+test generator-1 {osc1 gives a GDS with every net labelled and eight EXTBlocks, R_S's among them} -body {
     set build [scratch]
     exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --build $build
     set gds [file join $build lcosc lcosc.gds]
@@ -100,7 +100,7 @@ print(top.name, ' '.join(sorted(names)))"]
     set blocks [lindex [extblocks $gds] 0]
     file delete -force $build
     list $labels $blocks
-} -result {{lcosc DM GA GB IBIAS NGA NGB SA SB TN TP VDD VM VSS} 7}
+} -result {{lcosc DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 8}
 
 test generator-2 {Magic without a sizing file fails} -body {
     set build [scratch]
@@ -141,5 +141,44 @@ test generator-4 {the generator reads the sizing as data: a command in it never 
     file delete -force $build
     list $status [string match {magic failed: lcosc: *sizing.tcl: line * is not a sizing line: dict set sizing*} $message] $written $planted
 } -result {1 1 {} 0}
+
+# Nets of the flat Magic extraction of folder/lcosc.mag. A short leaves a
+# label out, and a wire that misses its tap adds a net without one.
+proc extracted_nets {folder} {
+    global env
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set script [file join $folder extract.tcl]
+    write_file $script [join [list "drc off" "cd $folder" "load lcosc" \
+        "extract do aliases" "extract all" "ext2spice lvs" "ext2spice hierarchy off" \
+        "ext2spice -o flat.spice" "quit -noprompt"] \n]
+    exec magic -dnull -noconsole -rcfile $rcfile $script < /dev/null
+    set nets {}
+    foreach line [split [read_file [file join $folder flat.spice]] \n] {
+        if {![string match X* $line]} continue
+        foreach field [lrange $line 1 end] {
+            if {![string match *=* $field] && ![regexp {^(sg13_|rppd$|cap_cmim$)} $field]} {
+                lappend nets $field
+            }
+        }
+    }
+    return [lsort -unique $nets]
+}
+
+test generator-5 {narrow and wide tails keep every labelled net apart and leave none unlabelled} -body {
+    set result {}
+    foreach fingers {6 26} {
+        set build [scratch]
+        exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $build
+        set folder [file join $build lcosc]
+        set sizing [file join $folder sizing.tcl]
+        set text [regsub -line {^dict set sizing mt_ng +\S+} [read_file $sizing] "dict set sizing mt_ng $fingers"]
+        set text [regsub -line {^dict set sizing mt_w +\S+} $text "dict set sizing mt_w [expr {$fingers * 8}]"]
+        write_file $sizing $text
+        kiltank_layout $folder
+        lappend result $fingers [extracted_nets $folder]
+        file delete -force $build
+    }
+    set result
+} -result {6 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 26 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
 
 cleanupTests
