@@ -41,9 +41,10 @@ if tail_b < tail_a
 end
 print vtail_mv
 
-* the core's own supply current, less the fixture's reference
-let itail_ma = -1000*i(vboard) - 1000*ibias_a
-print itail_ma
+* supply current at the operating point: tail, bias branches and the
+* reference, all drawn from the board supply
+let idd_op_ma = -1000*i(vboard)
+print idd_op_ma
 
 * voltage injection
 ac dec 1000 0.1G 30G

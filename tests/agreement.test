@@ -7,11 +7,11 @@ set tool [file join $root tools agreement.tcl]
 set values [file join $cases agreement values.csv]
 
 # a sizing file with the three predictions
-proc predictions {folder ah0 itail swing} {
+proc predictions {folder ah0 idd swing} {
     set path [file join $folder sizing.tcl]
     write_file $path [join [list "# sizing of a case" \
         "dict set sizing predicted_ah0      $ah0    ;# AH0 at tt" \
-        "dict set sizing predicted_itail_ma $itail" \
+        "dict set sizing predicted_idd_op_ma $idd" \
         "dict set sizing predicted_swing_mv $swing"] \n]
     return $path
 }
@@ -44,7 +44,7 @@ test agreement-4 {AH0 21% low fails} -body {
     lindex [agreement [predictions $work 1.58 0.70 600] $values] 0
 } -result 1
 
-test agreement-5 {tail current 21% high fails} -body {
+test agreement-5 {supply current 21% high fails} -body {
     lindex [agreement [predictions $work 2.0 0.847 600] $values] 0
 } -result 1
 
@@ -65,7 +65,7 @@ test agreement-bad-2 {a report without the figure fails} -body {
     set folder [file join $work [incr serial]]
     file mkdir $folder
     set partial [file join $folder values.csv]
-    write_file $partial "row,where,value,unit,netlist\nloop_gain,tt,2.0,,layout\ntail_current,tt,0.7,mA,layout\n"
+    write_file $partial "row,where,value,unit,netlist\nloop_gain,tt,2.0,,layout\nsupply_op,tt,0.7,mA,layout\n"
     agreement [predictions $folder 2.0 0.70 600] $partial
 } -match glob -result {1 {agreement: *has no swing at tt}}
 
@@ -73,7 +73,7 @@ test agreement-bad-3 {a garbled value fails} -body {
     set folder [file join $work [incr serial]]
     file mkdir $folder
     set garbled [file join $folder values.csv]
-    write_file $garbled "row,where,value,unit,netlist\nloop_gain,tt,2.O,,layout\ntail_current,tt,0.7,mA,layout\nswing,tt,600,mV,layout\n"
+    write_file $garbled "row,where,value,unit,netlist\nloop_gain,tt,2.O,,layout\nsupply_op,tt,0.7,mA,layout\nswing,tt,600,mV,layout\n"
     agreement [predictions $folder 2.0 0.70 600] $garbled
 } -result {1 {agreement: loop_gain is not a positive number: 2.O}}
 
@@ -83,7 +83,7 @@ test agreement-bad-4 {a sizing file without a prediction fails} -body {
     set path [file join $folder sizing.tcl]
     write_file $path "dict set sizing predicted_ah0 2.0\n"
     agreement $path $values
-} -match glob -result {1 {agreement: *has no predicted_itail_ma}}
+} -match glob -result {1 {agreement: *has no predicted_idd_op_ma}}
 
 file delete -force $work
 cleanupTests

@@ -9,10 +9,11 @@ configure -testdir [file dirname [file normalize [info script]]] -singleproc 1 -
 # the last call of the hook carries the totals of every file
 set passed 0
 set failed 0
+set listed_missed 0
 proc tcltest::cleanupTestsHook {} {
     set ::passed $tcltest::numTests(Passed)
     set ::failed $tcltest::numTests(Failed)
 }
 runAllTests
-puts "$passed passed, $failed failed"
+puts "$passed passed, $failed failed, $listed_missed listed misses (tests/misses)"
 exit [expr {$failed > 0}]

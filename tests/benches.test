@@ -7,74 +7,6 @@ package require kiltank
 
 set specs [file join $cases benches]
 
-# sizes a specification into folder/build, as kiltank size writes it
-proc size_core {spec folder} {
-    global root
-    if {[catch {exec tclsh [file join $root bin kiltank] size $spec --no-layout --build [file join $folder build] 2>@1} output]} {
-        error "kiltank size failed: $output"
-    }
-    return [kiltank::sizing::read_sizing [file join $folder build lcosc sizing.tcl]]
-}
-
-# runs benches/DECK.sp on the schematic in folder/build at tt
-# The deck is placed in folder/run, so that the fixture's include of
-# ../build/lcosc/tank.sp finds the sized tank.
-proc run_bench {folder {deck loop}} {
-    global root env
-    if {![info exists env(PDK_ROOT)]} {
-        error "PDK_ROOT is not set"
-    }
-    set kit [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice]
-    set models [file join $kit models]
-    set bench [split [read_file [file join $root benches $deck.sp]] \n]
-
-    # deck in the order of a sign-off run
-    set header [list [lindex $bench 0] \
-        ".lib $models/cornerMOSlv.lib mos_tt" \
-        ".lib $models/cornerMOShv.lib mos_tt" \
-        ".lib $models/cornerRES.lib res_typ" \
-        ".lib $models/cornerCAP.lib cap_typ" \
-        ".lib $models/cornerHBT.lib hbt_typ" \
-        ".lib $models/cornerDIO.lib dio_tt" \
-        ".include $models/sg13g2_bondpad.lib" \
-        ".include $models/sg13g2_esd.lib" \
-        ".option seed=1 itl1=1000" \
-        ".temp 27" \
-        ".param vdd=1.2"]
-    set body [lsearch -all -inline -not -exact [lrange $bench 1 end] ".include fixture.sp"]
-    set run [file join $folder run]
-    file mkdir $run
-    write_file [file join $run run.sp] [join [concat $header \
-        [list [read_file [file join $folder build lcosc lcosc.spice]]] \
-        [list [read_file [file join $root benches fixture.sp]]] $body] \n]
-    file copy -force [file join $kit .spiceinit] $run
-
-    # The shell's PDK names another kit, and .spiceinit loads the OSDI
-    # models through it.
-    set here [pwd]
-    cd $run
-    set status [catch {exec env PDK=ihp-sg13g2 OMP_NUM_THREADS=1 ngspice -b run.sp << {} 2>@1} output]
-    cd $here
-    if {$status} {
-        set reason [lsearch -inline -regexp [split $output \n] {^Error}]
-        if {$reason eq {}} {
-            set reason [lindex [split [string trim $output] \n] end]
-        }
-        error "ngspice failed: $reason"
-    }
-
-    set figures [dict create]
-    foreach line [split $output \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            if {![string is double -strict $value]} {
-                error "figure $name is not a number: $value"
-            }
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
 # the osc bench and its post script on the schematic in folder/build at tt
 proc run_osc {folder} {
     global root

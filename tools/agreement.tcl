@@ -1,6 +1,6 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# agreement.tcl  predicted AH0, tail current and swing against ngspice
+# agreement.tcl  predicted AH0, supply current and swing against ngspice
 # ----------------------------------------------------------------------------
 # usage: tclsh tools/agreement.tcl SIZING VALUES
 # SIZING is build/NAME/sizing.tcl, VALUES the values.csv of a signoff run
@@ -10,7 +10,7 @@ set limit 0.20
 set corner tt
 set pairs {
     predicted_ah0       loop_gain
-    predicted_itail_ma  tail_current
+    predicted_idd_op_ma supply_op
     predicted_swing_mv  swing
 }
 
