@@ -8,8 +8,9 @@ lcosc Design Review
 Every finding against the plan of the ``lcosc`` core is kept in the following
 table, R1 to R12 from the first review of the plan, S1 and S2 from the second,
 N1 onwards from the schematic runs, C1 onwards from the review of the built
-core and T1 onwards from the transient osc bench and its fixture, with its
-fix and the test or run that covers it. A finding whose cover
+core, T1 onwards from the transient osc bench and its fixture, and B1 to B7,
+E5 and E7 from the review of the temperature-tracking bias, with its fix
+and the test or run that covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
 let a broken core pass or a good one fail, and minor otherwise.
 
@@ -383,3 +384,93 @@ let a broken core pass or a good one fail, and minor otherwise.
        on the same waveforms.
      - tests/osc_post.test (osc-16b to osc-16d); tests/benches.test
        (tank500-3)
+   * - B1
+     - Every reference that sets its current with an absolute rppd value
+       moves the wrong way at the locked corners, which pair ss with wcs and
+       ff with bcs resistors: low at ss_hot, where AH0 is weakest, and high
+       at ff_hot, where the supply binds. A g_m-holding current gave AH0 of
+       1.40 to 1.58 at ss_cold and 1.07 mA at ff_hot.
+     - serious
+     - IBIAS stays a constant reference, and the die adds a T/R slope of
+       0.25 of the sum at 27 C. Its resistor dependence is carried in the
+       sizing tool, which takes the mirror's current as the sum at each
+       corner. The mirror and R_EE, R_B and C_1 were re-sized for AH0 per
+       milliampere.
+     - loop bench and mc_loop_gain_corners in ``signoff run``; tests/sizing.test
+       (predict-6, predict-7) (sizing notes, sections 16.2 to 16.6)
+   * - B2
+     - An operating point is one solution and can't show that the
+       zero-current state is absent, and the 20 ns ramp can start a
+       self-biased loop through its own capacitance even with a dead
+       start-up device.
+     - serious
+     - Fixed by the biasstart bench: the bias is held off by .ic in an
+       operating point at 1.2 V, released, and the core's supply current
+       after 1 us is compared with an operating point forced onto the
+       running state (row bias_startup). The fault no_startup removes the
+       start-up device and fails the row.
+     - tests/biasstart.test (biasstart-1 to biasstart-7); bias_startup and
+       the fault no_startup in ``signoff run`` (sizing notes, section 16.7)
+   * - B3
+     - A target of 0.95 mA at the operating point becomes about 1.01 mA in
+       oscillation with the 7% rise, over the 1.0 mA row.
+     - minor
+     - The sizing tool now holds 0.97 mA in oscillation at every corner,
+       taking the supply at the operating point times 1.07, and refuses a
+       tail that exceeds it at the hottest fast corner with the figure named.
+     - supply_current in ``signoff run``; tests/kiltank.test (refused:
+       supply_target, supply_just_over, supply_caps_ah0)
+   * - B4
+     - Headroom was required only at ss_cold, while a current that rises
+       with temperature and falls with R leaves little at ff_hot and lifts
+       the pins there.
+     - minor
+     - Headroom, pin range and IBIAS compliance are tabulated at the five
+       corners and at the crossings. The sizing tool refuses an IBIAS node
+       within 0.30 V of VDD. The crossing of ss devices with bcs resistors
+       keeps 39 to 47 mV of headroom and stays with the open cross-corner
+       study.
+     - swing bench in ``signoff run``; ``make bias`` (sizing notes, sections
+       16.3 and 16.6)
+   * - B5
+     - The loop bench took the tail current as the supply current less
+       20 uA, which is wrong once the bias draws its own branches.
+     - minor
+     - The loop bench prints idd_op_ma, the whole supply current at the
+       operating point, and the agreement check compares it with the tool's
+       predicted supply current. No figure subtracts a fixed reference.
+     - tests/agreement.test; supply_op in ``signoff run``; ``make agreement``
+   * - B6
+     - The stretch rows of tail current (0.6 to 0.75 mA) and swing (0.5 to
+       0.65 V) can't hold with a current that rises with temperature.
+     - minor
+     - The tail row is replaced by supply_op, the supply current at the
+       operating point against 0.9 mA, and the swing row is restated as 0.4
+       to 0.7 V, the spread of the new core over the corners.
+     - supply_op and swing in ``signoff run`` (sizing notes, section 16.6)
+   * - B7
+     - The reference's noise reaches both tail halves as common mode,
+       multiplied by the mirror ratio, and does not show in NF.
+     - minor
+     - The transient phase-noise bench is to include the bias's own noise.
+     - later step: the trnoise bench (kiltank:benches:trnoise, pending)
+   * - E5
+     - A DC sweep of the supply can't fail without the start-up device,
+       because a beta multiplier in PSP's weak inversion has no zero-current
+       solution.
+     - serious
+     - The locked row is bias_startup on the biasstart bench. The DC sweep
+       is kept as a study outside CI, run once on the core and once on the
+       patched copy.
+     - supply_sweep bench with ``signoff sim`` (sizing notes, section 16.8)
+   * - E7
+     - A constant plus a T/R current can't reach a T^0.6 to T^0.8 law with
+       little resistor dependence; the share that it needs moves the total
+       by 6 to 9% with the rppd corners.
+     - serious
+     - The slope carries 0.25 of the sum at 27 C. The larger shares tried
+       raised the third harmonic across the tank at ff_hot above the spur
+       row, and the AH0 window is held by the filter, degeneration and
+       mirror instead.
+     - loop and osc benches in ``signoff run`` (sizing notes, sections 16.2
+       and 16.6)

@@ -826,3 +826,359 @@ the end of the ramp. No device sees more than the 1.32 V of the
 specification's highest supply or the 1.5 V device limit of the plan. The
 kit's process specification, which would give the thin-oxide limit itself,
 could not be read on this machine, so those two figures stand in for it.
+
+## 16 Temperature-Tracking Bias
+
+With the constant 20 uA reference the extracted core of section 13 spanned
+AH0 of 1.858 at ss_hot to 2.859 at ff_cold, and mismatch put 9 of 150
+samples outside the window. The core now adds a current that rises with
+temperature to IBIAS on the die, its tail mirror is drawn for matching, and
+the filter and degeneration take the AH0 per milliampere that the slope
+frees at the cold corners.
+
+### 16.1 Circuit
+
+A beta multiplier in weak inversion (XMB1 against the eight fingers of
+XMB2A and XMB2B, with R_S in their source) carries n (kT/q) ln 8 / R_S in
+each branch, a current that rises as T/R. Two PMOS copies (XMB5A and
+XMB5B) inject twice the branch current into IBIAS, where it joins the
+board's 20 uA. The sum flows through R_T into the mirror diode XMR, so the
+IBIAS node still sits one tail headroom above the mirror gate and still
+biases the NMOS gates through R_G. The start-up has three devices. XMS1, a
+0.15 um by 10 um PMOS, lifts SX while VN is low, and XMS3 then draws
+current from VP into VN until the branch runs. XMS2 then holds SX below VN,
+so XMS3 is off and XMS1's 0.2 to 0.4 uA is the only cost. The devices are
+listed in the following table (`bin/kiltank size specs/osc1.tcl`).
+
+| device                 | instances                 | size                          |
+|------------------------|---------------------------|-------------------------------|
+| tail                   | XMT1A/B, XMT2A/B          | 104 um / 1 um, 13 fingers each |
+| mirror                 | XMR                       | 16 um / 1 um, 2 fingers       |
+| beta multiplier, 1x    | XMB1                      | 5 um / 1 um                   |
+| beta multiplier, 8x    | XMB2A, XMB2B              | 20 um / 1 um, 4 fingers each  |
+| R_S                    | XRS                       | rppd 0.5 um x 51.17 um        |
+| PMOS mirror and copies | XMB3, XMB4, XMB5A, XMB5B  | 8 um / 1 um each              |
+| start-up               | XMS1, XMS2, XMS3          | 0.15/10, 2/0.5 and 1/1 um     |
+| R_T                    | XRT                       | rppd 0.5 um x 33.01 um        |
+
+The tail and mirror moved from L = 0.5 um to 1 um and from 2 um to 8 um
+fingers, so that the mirror diode has 16 um2 of gate. With the 2 um by
+0.5 um diode of section 13 the tail current had a mismatch sigma of 5%.
+
+The sizing tool writes these devices in step 8. R_S is sized for a slope
+copy of 0.25/0.75 of IBIAS at 27 C, with a slope factor n of 1.62 taken from
+the schematic (3.20 uA of branch current in 27.1 kohm at tt). The tool
+predicts a copy of 6.67 uA at tt, and `make bias` reads 6.68 uA. The tool
+takes the mirror current as the sum at each corner, and it refuses a core
+whose IBIAS node rises to within 0.30 V of VDD or whose supply current at
+the hottest fast corner, times the 1.07 rise in oscillation, exceeds 0.97
+mA. Among the tails that keep AH0 in its window, more fingers must add half
+a percent of margin, because 14 fingers instead of 13 gained 0.15% of
+margin at the cost of 8% more current at ff_hot.
+
+The bias resistors are 0.5 um bars, for which the kit's rppd reads 2.3%
+below the tool's former model of sheet and heads (16.52 against 16.91 kohm
+for R_T). A drawn bar gains 0.0117 um of width, which a third bar of 0.5 um
+in tools/rppd_corners.tcl now fits at each corner (data/rppd_corners.csv),
+and the tool divides by w + 0.0117 um. The 2 and 10 um bars move by 0.6%
+or less. With the former model the tool put the tail node 6.7% above the
+schematic at tt, and now 1.7% (232.0 against 228.1 mV).
+
+### 16.2 Choices
+
+Each choice below was made on the schematic in the reference fixture at the
+five locked corners (`signoff sim signoff/lcosc.toml loop --schematic
+--samples 0`, the swing bench and, for the spur, the osc bench at ff_hot),
+and the rejected variants are recorded with the figure that ruled them out.
+
+| variant                                                          | outcome                                                        |
+|------------------------------------------------------------------|----------------------------------------------------------------|
+| IBIAS on the mirror diode, slope copy alone through R_T           | ss_cold tail node at 127 mV, tail in triode, 0.46 mA           |
+| IBIAS and slope summed at the top of R_T (built)                  | tail node 210 mV at ss_cold, IBIAS node 0.37 V below VDD or more |
+| mirror at L = 0.5 um, 8 um of diode                              | tail current sigma 2.7% at tt and 3.5% at ss_cold              |
+| mirror at L = 1 um, 16 um of diode (built)                       | sigma 1.9% at tt and 2.4% at ss_cold (section 16.4)            |
+| mirror with 24 um of diode, or PMOS copies of 16 um              | sigma 1.9% and 2.0% at ss_cold over 100 samples, against 2.0%  |
+| slope share 0.37 (four copies of a 3 uA branch)                  | AH0 ratio ff_cold to ss_hot 1.355, supply 0.917 mA at ff_hot at rest |
+| slope share 0.28 from a 1.9 uA branch with four copies           | slope flattened at ss_cold (0.83 of tt), AH0 ratio 1.44        |
+| slope share 0.30, pole at 2.65 f0                                | ss_hot 2.080, ff_cold 2.782, spur_dbc -38.5 dBc at ff_hot      |
+| slope share 0.30, pole at 2.65 f0, extracted (signed-off run)    | spur_dbc -39.46 dBc at ff_hot, the spur row missed             |
+| slope share 0.25, pole at 2.65 f0                                | spur_dbc -39.6 dBc at ff_hot                                   |
+| slope share 0.20, pole at 2.6 f0                                 | ss_hot 2.057, ff_cold 2.914, spur_dbc -40.4 dBc at ff_hot      |
+| slope share 0.25, pole at 2.6 f0 (built)                         | ss_hot 2.086, ff_cold 2.863, spur_dbc -39.8 dBc at ff_hot      |
+
+The third harmonic across the tank sets the spur row at ff_hot, where the
+slope raises the tail to 0.80 mA and the pins swing from 0.49 to 1.15 V,
+close to both rails. Over ten mismatch samples at ff_hot on the schematic,
+spur_dbc moved by 0.85 dB for 26 mV of swing, so the harmonic comes from
+clipping, and the pair sizes, the PMOS width and the common mode left it
+unchanged within 0.1 dB. Only less current at ff_hot or more filtering of
+the gate drive lowers it. A smaller slope share buys spur margin at the
+cost of the AH0 spread, and a pole at 2.6 f0 instead of 2.65 f0 buys 0.2 dB.
+The start-up device's pull-up first was 0.3 um by 10 um, which left 1.2 uA
+flowing through XMS3 at tt and 2.4 uA at ss_cold and distorted the slope,
+and it is now 0.15 um wide with a 2 um sense device.
+
+### 16.3 Budget on the Schematic
+
+The following table holds the budget at the five locked corners and at the
+crossings of the cross-corner study, on the schematic of the core that
+`bin/kiltank size specs/osc1.tcl` draws. AH0 and ah_bw are from the loop
+bench, the supply current and the lowest tail node in the cycle from the
+swing bench, and V_DSsat of the tail, the IBIAS node and the bias overhead
+(supply current less the four tail devices) from `make bias`. The headroom
+is the lowest tail node in the cycle less V_DSsat at rest. The crossings were
+run from a scratch copy whose limits file listed them as corners.
+
+| corner          | AH0   | ah_bw | supply in oscillation, mA | tail headroom, mV | pins, V        | IBIAS below VDD, V | overhead, uA |
+|-----------------|-------|-------|---------------------------|-------------------|----------------|--------------------|--------------|
+| tt              | 2.528 | 0.453 | 0.731                     | 79                | 0.455 to 1.073 | 0.438              | 34.1         |
+| ss_hot          | 2.105 | 0.260 | 0.778                     | 89                | 0.446 to 1.018 | 0.363              | 36.3         |
+| ss_cold         | 2.446 | 0.353 | 0.644                     | 97                | 0.404 to 0.932 | 0.363              | 30.4         |
+| ff_cold         | 2.888 | 0.654 | 0.709                     | 73                | 0.484 to 1.121 | 0.508              | 33.1         |
+| ff_hot          | 2.691 | 0.598 | 0.895                     | 105               | 0.484 to 1.146 | 0.493              | 41.8         |
+| sf, 125 C       | 2.370 | 0.411 | 0.823                     | 94                | 0.508 to 1.116 | 0.407              |              |
+| sf, -40 C       | 2.633 | 0.479 | 0.663                     | 78                | 0.479 to 1.065 | 0.413              |              |
+| fs, 125 C       | 2.403 | 0.419 | 0.840                     | 88                | 0.445 to 1.090 | 0.451              |              |
+| fs, -40 C       | 2.665 | 0.487 | 0.678                     | 76                | 0.412 to 1.026 | 0.461              |              |
+| ss, bcs, 125 C  | 2.575 | 0.576 | 0.823                     | 47                | 0.406 to 1.098 | 0.420              |              |
+| ss, bcs, -40 C  | 2.816 | 0.647 | 0.646                     | 39                | 0.380 to 1.033 | 0.433              |              |
+| ff, wcs, 125 C  | 2.192 | 0.275 | 0.844                     | 137               | 0.552 to 1.110 | 0.436              |              |
+| ff, wcs, -40 C  | 2.477 | 0.351 | 0.697                     | 119               | 0.509 to 1.058 | 0.442              |              |
+
+Against the targets of the plan (AH0 1.9 to 2.85, supply 0.97 mA, tail
+headroom 50 mV, pins 0.4 to 1.15 V, IBIAS 0.3 V below VDD, overhead 40 uA),
+the five locked corners meet supply, headroom, pin range and IBIAS
+compliance. AH0 at ff_cold reads 2.888 on the schematic, 1.3% over the
+target, and the extraction lowers it by about 5% (section 16.6). The
+overhead is 41.8 uA at ff_hot, because the slope branch and its copies rise
+as T/R. At the crossing of ss devices with bcs resistors R_T is short, so
+the tail keeps only 47 and 39 mV of headroom in the cycle and TP falls to
+380 mV at -40 C. The crossings stay with the cross-corner study, which is
+still open.
+
+### 16.4 Mismatch on the Schematic
+
+The tail current (the four tail devices) and AH0 over 30 mismatch samples
+(`signoff sim signoff/lcosc.toml loop --schematic --samples 30 --corner
+CORNER`, with the devices' currents read in a scratch copy of the loop
+deck) are given in the following table.
+
+| corner  | tail, mean | tail sigma | AH0, lowest | AH0, highest | AH0 sigma | ah_bw, highest |
+|---------|------------|------------|-------------|--------------|-----------|----------------|
+| tt      | 0.654 mA   | 1.90%      | 2.457       | 2.594        | 1.42%     | 0.468          |
+| ss_hot  | 0.713 mA   | 1.45%      | 2.052       | 2.146        | 1.14%     | 0.272          |
+| ss_cold | 0.572 mA   | 2.41%      | 2.367       | 2.524        | 1.72%     | 0.368          |
+| ff_cold | 0.621 mA   | 2.27%      | 2.812       | 2.980        | 1.58%     | 0.678          |
+| ff_hot  | 0.812 mA   | 1.48%      | 2.633       | 2.747        | 1.08%     | 0.611          |
+
+The tail sigma misses the 2% target at the cold corners by 0.3 to 0.4
+points. With the slope copy replaced by an ideal 28.6 uA source it is still
+1.82% at ss_cold over 100 samples, so the mirror itself holds most of it,
+and neither a 24 um2 diode nor larger PMOS copies moved it beyond the
+sampling spread. AH0 itself spreads by 1.1 to 1.7%, half of section 13's 2.2
+to 3.4%.
+
+### 16.5 Layout
+
+The bias NMOS row lies inside the substrate ring below the tail row, in the
+order XMS2, XMS3, XMB2A, XMB1, XMB2B between two dummies, so that XMB1 sits
+on the centroid of XMB2. R_S runs under R_G, and its VSS end rises to the
+ring. The bias PMOS (XMB5A, XMB3, XMB4, XMB5B in one row, XMB3 and XMB4 in
+the middle, and XMS1 below them) sit in their own n-well with an n+ ring,
+right of the substrate ring, fed from the supply feed by a Metal5 line with
+via arrays. VN, VP, SX, RS and VM are labelled in the top cell, which the
+biasstart deck needs for its .ic and nodesets on the extracted netlist. The
+bias breaks the floorplan's mirror symmetry below the tail row and on the
+right, while the pairs, filter and R_EE keep it. The core measures 114.68 by
+135.25 um (15533 um2), up from 12718 um2.
+
+The generator now keeps the substrate ring at least as wide as R_G, because
+a tail of six fingers, as the halved_tail fault draws it, let the NMOS gate
+rails and the bias well land on R_G and the R_B pins and shorted TP to VDD.
+tests/layout.test (generator-5) lays out tails of 6 and 26 fingers,
+extracts them in Magic and checks that exactly the labelled nets come out.
+
+### 16.6 Figures after Extraction
+
+The loop bench on the extracted core gave the following figures
+(`signoff run signoff/lcosc.toml`, per corner from the bench logs).
+
+| corner  | vtail_mv | idd_op_ma | f0_ghz | ah0   | gneg_ms | gext_ms | ah_bw | f_bw_ghz |
+|---------|----------|-----------|--------|-------|---------|---------|-------|----------|
+| tt      | 230.5    | 0.6945    | 0.9708 | 2.348 | 2.384   | 1.015   | 0.374 | 1.77     |
+| ss_hot  | 286.8    | 0.7544    | 0.9622 | 1.913 | 1.864   | 0.974   | 0     |          |
+| ss_cold | 221.2    | 0.6074    | 0.9670 | 2.258 | 2.251   | 0.996   | 0.258 | 1.58     |
+| ff_cold | 190.0    | 0.6609    | 0.9767 | 2.725 | 2.854   | 1.046   | 0.575 | 2.09     |
+| ff_hot  | 275.2    | 0.8601    | 0.9749 | 2.517 | 2.610   | 1.037   | 0.511 | 2.01     |
+
+AH0 spans 1.913 to 2.725, a ratio of 1.42 against 1.54 with the constant
+reference of section 13.4, and the ss_hot corner gained 3%. Over 30
+mismatch samples at each corner AH0 and ah_bw stay in the following ranges,
+so mc_loop_gain_corners and mc_bondwire_gain are met.
+
+| corner  | ah0, lowest | ah0, highest | ah0 sigma | ah_bw, highest | idd_op_ma sigma |
+|---------|-------------|--------------|-----------|----------------|-----------------|
+| tt      | 2.284       | 2.384        | 1.05%     | 0.385          | 1.32%           |
+| ss_hot  | 1.872       | 1.939        | 0.85%     | 0              | 1.02%           |
+| ss_cold | 2.156       | 2.328        | 1.94%     | 0.280          | 2.53%           |
+| ff_cold | 2.639       | 2.775        | 1.27%     | 0.589          | 1.65%           |
+| ff_hot  | 2.471       | 2.551        | 0.81%     | 0.521          | 1.04%           |
+
+The supply current at the operating point, in which IBIAS is constant and
+the tail carries 94% or more, spreads by 1.0 to 2.5% over the samples, in
+line with the tail sigma of the schematic (section 16.4).
+
+AH0 stays inside the specification's window of 1.8 to 3.0 with 4% to spare
+at the low end and 7.5% at the high end, and its mismatch sigma fell from
+2.2 to 3.4% to 0.8 to 1.9%. The plan's tighter target of 1.9 is missed at
+ss_hot, where the lowest sample reads 1.872 and the nominal core 1.913
+(section 16.9).
+
+The osc and swing benches of the same run gave the following figures.
+
+| corner  | f0_ghz | idd_ma | swing_mv | tank_swing_mv | startup_ns | spur_dbc | spur_pin_dbc | lowest tail, mV | pins, V        |
+|---------|--------|--------|----------|---------------|------------|----------|--------------|-----------------|----------------|
+| tt      | 0.9442 | 0.729  | 584.5    | 487.1         | 103.0      | -47.7    | -102.6       | 233.0           | 0.460 to 1.050 |
+| ss_hot  | 0.9379 | 0.775  | 523.7    | 430.1         | 135.8      | -48.2    | -103.3       | 285.7           | 0.457 to 0.987 |
+| ss_cold | 0.9402 | 0.636  | 478.2    | 386.1         | 118.2      | -45.5    | -105.8       | 219.8           | 0.413 to 0.901 |
+| ff_cold | 0.9489 | 0.708  | 620.4    | 533.5         | 74.8       | -48.6    | -100.8       | 198.7           | 0.481 to 1.104 |
+| ff_hot  | 0.9444 | 0.893  | 645.6    | 592.8         | 76.4       | -40.7    | -99.4        | 298.7           | 0.487 to 1.134 |
+
+The supply current in oscillation stays at 0.893 mA or less, below the
+0.97 mA target. The pins stay inside 0.4 to 1.15 V at every corner, and TP's
+lowest point at ss_cold rose from 390 to 413 mV. Against the schematic's
+V_DSsat the tail keeps 84 to 108 mV through the cycle. The third harmonic
+across the tank at ff_hot reads -40.7 dBc, 0.7 dB inside the spur row (0.8
+dB with the constant reference), and section 16.8 gives it over mismatch.
+The start-up time grew at ss_hot from 134 to 136 ns and fell at the fast
+corners to 75 ns.
+
+### 16.7 Start-up of the Bias
+
+The biasstart bench holds the bias off in an operating point at 1.2 V (.ic
+with VN, SX and VM at VSS and VP at VDD), releases it and averages the
+core's own supply current at its VDD pin over 0.9 to 1 us. The ratio to an
+operating point forced onto the running state by nodesets on VN and VP is
+start_ratio. The extracted core gave the following figures (`signoff run
+signoff/lcosc.toml`), and below them the same bench on the copy that
+tests/faults/no_startup.patch makes, without the start-up device XMS3 (the
+fault run of the same sign-off).
+
+| corner  | start_ratio | VN after 1 us, mV | VN forced, mV | start_ratio without XMS3 | VN after 1 us without XMS3, mV |
+|---------|-------------|-------------------|---------------|--------------------------|--------------------------------|
+| tt      | 1.050       | 274.0             | 274.0         | 0.713                    | -5.2                           |
+| ss_hot  | 1.027       | 264.2             | 264.2         | 1.027                    | 264.2                          |
+| ss_cold | 1.046       | 345.8             | 345.8         | 0.785                    | 18.3                           |
+| ff_cold | 1.071       | 268.0             | 268.0         | 0.746                    | 12.6                           |
+| ff_hot  | 1.037       | 199.2             | 199.1         | 1.037                    | 199.2                          |
+
+The core's own current settles above the forced value, by 3 to 7%, because
+the seed starts the oscillation within the microsecond and the supply
+current rises in oscillation. bias_startup is met at every corner. Without
+XMS3 the slope branch stays off at tt and at the cold corners, where IBIAS
+alone keeps 71 to 79% of the current, so the fault fails the row there for
+its own reason, a dead branch. At 125 C the leakage of the branch's devices
+starts it within the microsecond, and the ratio reads as with XMS3. The
+forced operating point is the loop bench's: on the schematic at tt both give
+a board supply current of 0.6906 mA (tests/biasstart.test, biasstart-1).
+
+### 16.8 Studies outside CI
+
+The DC sweep of the board supply from 0 V in 10 mV steps, each from the
+last solution (`signoff sim signoff/lcosc.toml supply_sweep --samples 0`,
+extracted), ends in the running state at every corner, with and without the
+start-up device, as the following table shows. It therefore can't tell a
+dead start-up device from a good one, and the locked row rests on the
+biasstart bench.
+
+| corner  | sweep_ratio | VN at 1.2 V, mV | sweep_ratio without XMS3 | VN at 1.2 V without XMS3, mV |
+|---------|-------------|-----------------|--------------------------|------------------------------|
+| tt      | 1.000       | 274.0           | 1.000                    | 274.0                        |
+| ss_hot  | 1.000       | 264.2           | 1.000                    | 264.2                        |
+| ss_cold | 1.000       | 345.8           | 1.000                    | 341.0                        |
+| ff_cold | 1.000       | 268.0           | 1.000                    | 268.0                        |
+| ff_hot  | 1.000       | 199.1           | 1.000                    | 199.1                        |
+
+The osc bench on the copy without XMS3 (`signoff sim signoff/lcosc.toml osc
+--samples 0` in a copy patched with tests/faults/no_startup.patch) still
+oscillates at every corner, so the 20 ns supply ramp starts the slope
+branch through its capacitances. At tt, ss_hot and the fast corners the
+supply current, swing and start-up time equal the good core's within 0.1%
+and 1.5 ns. At ss_cold the supply current is 0.622 against 0.636 mA, the
+swing 464.7 against 478.2 mV and the start-up 140.6 against 118.2 ns, so
+the branch comes up late there. A fast ramp alone would have passed the
+fault.
+
+Fresh draws of 300 mismatch samples of the extracted core (`signoff sim
+signoff/lcosc.toml loop --corner ss_hot --samples 300`, and the same at
+ff_cold) gave the following figures, against 38 of 300 below 1.8 at ss_hot
+and 14 of 300 above 3.0 at ff_cold with the constant reference.
+
+| corner  | ah0, lowest | ah0, highest | ah0 sigma | below 1.8 | below 1.9 | above 2.85 | ah_bw, highest | idd_op_ma sigma |
+|---------|-------------|--------------|-----------|-----------|-----------|------------|----------------|-----------------|
+| ss_hot  | 1.851       | 1.962        | 1.03%     | 0         | 92        | 0          | 0              | 1.22%           |
+| ff_cold | 2.608       | 2.832        | 1.48%     | 0         | 0         | 0          | 0.601          | 1.94%           |
+
+ah_bw stays at 0.601 or less at ff_cold, where the constant reference had
+reached 0.693 against the limit of 0.7.
+
+A 100 us ramp of the board supply (benches/osc_slow.sp, `signoff sim
+signoff/lcosc.toml osc_slow --schematic --samples 0 --corner CORNER`, run
+on the schematic of the core before the resistor width correction of
+section 16.1, whose bias resistors are 2% shorter) gave the following
+figures. A 101.5 us transient of the extracted core would take about four
+hours a corner.
+
+| corner  | VN reaches 0.1 V at | pins reach 0.1 V at | swing at 101 us, mV | supply current, mA | VN at the end, mV |
+|---------|---------------------|---------------------|---------------------|--------------------|-------------------|
+| ss_cold | 35.3 us (0.42 V)    | 59.6 us (0.72 V)    | 503                 | 0.630              | 344.5             |
+| ff_hot  | 23.3 us (0.28 V)    | 43.5 us (0.52 V)    | 661                 | 0.882              | 195.5             |
+
+The slope branch starts while the supply passes 0.3 to 0.4 V, and the core
+oscillates from 0.5 to 0.7 V of supply. Both corners end with the bias
+running and the core oscillating. The supply current matches the extracted
+osc bench within 1.3% (0.636 and 0.893 mA), and the swing, here the largest
+pin difference over the last 0.5 us rather than the mean half-cycle peak,
+reads 503 and 661 mV against the osc bench's 478 and 646 mV.
+
+`make agreement` compares the tool's prediction at tt with this run.
+
+| figure                          | predicted | extracted, tt | ratio |
+|---------------------------------|-----------|---------------|-------|
+| AH0                             | 2.340     | 2.348         | 0.997 |
+| supply current at the operating point | 0.684 mA | 0.695 mA  | 0.985 |
+| swing at the pins               | 465.7 mV  | 584.5 mV      | 0.797 |
+
+The swing misses the 20% by 0.3 points and is listed in signoff/pending
+(kiltank:tool:agreement). The tool takes the swing as (4/pi) I_tail R_p',
+with R_p' the fixture's resistance at the pins in parallel with the core's
+small-signal loads, 562 ohm at tt. A Fourier analysis of the schematic's
+swing bench at tt puts the fundamental at the pins at 608 mV for 0.657 mA
+of tail, which needs 727 ohm. With the fixture's 1.03 mS at the pins, that leaves
+0.35 mS for the core's loads in the steady cycle, against the 0.79 mS of
+the small-signal model, most of it the filter's. The pins also clip, so their peak of
+520.7 mV on the schematic lies below that fundamental. The tool's swing
+model waits for the prediction work of the sizing tool's next step.
+
+### 16.9 Targets Missed
+
+Three targets of the plan for the bias are missed after three recorded
+attempts each, and one waits for the cross-corner study. None of them is a
+row of the specification, and every row that they bear on is met.
+
+| target                                   | best figure                          | attempts (section 16.2)                                              |
+|------------------------------------------|--------------------------------------|----------------------------------------------------------------------|
+| AH0 of 1.9 or more over mismatch         | 1.872 at ss_hot over 30 samples, 1.851 over 300 (1.913 nominal) | slope share 0.30 with the pole at 2.65 f0 (1.863, spur row missed), share 0.25 at 2.65 f0, share 0.25 at 2.6 f0 |
+| bias overhead of 40 uA or less           | 41.8 uA at ff_hot on the schematic   | share 0.30 (48.2 uA), share 0.28 from a halved branch (slope lost at ss_cold), share 0.25 |
+| tail current sigma of 2% or less         | 2.41% at ss_cold, 2.27% at ff_cold   | mirror of 16 um2 at L = 1 um, 24 um2 diode, PMOS copies of 16 um     |
+| tail headroom and pins at ss with bcs resistors | 39 mV, TP at 380 mV at -40 C   | left to the cross-corner study (kiltank:study:cross_corners)          |
+
+AH0 at ss_hot can only rise with more current at the hot corners or a
+faster filter pole. The first raises the third harmonic across the tank at
+ff_hot, which now has 0.7 dB of margin to the spur row, and the second
+spends the bond-wire margin at ff_cold. A two-section filter, which the plan
+gives about 5% of AH0 at the same ah_bw, is the next lever and is not built.
+The overhead miss is the slope itself: at 125 C its branch and copies carry
+T/R times their 27 C current. The tail sigma is held by the mirror diode:
+with the slope copy replaced by an ideal source it is still 1.82% at
+ss_cold over 100 samples.
