@@ -9,7 +9,7 @@ start-up of the lcosc bias from its held-off state
 *
 * The core's own supply current is read at its VDD pin, so IBIAS, which keeps
 * part of the tail running even with a dead slope branch, is not counted.
-* The tail carries all of it but the slope branches' 18 uA. The core may
+* The tail carries all of it but the slope's 14 uA. The core may
 * oscillate from the seed within the microsecond, so the current is averaged
 * over the last 100 ns.
 

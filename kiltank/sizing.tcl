@@ -280,12 +280,16 @@ proc kiltank::sizing::device_of {prefix args} {
 }
 
 # ---------------------------------------------------------------- temperature slope
+# kT/q at a temperature in C
+proc kiltank::sizing::thermal_voltage {temp} {
+    return [expr {1.380649e-23*($temp + 273.15)/1.602176634e-19}]
+}
+
 # The beta multiplier's branch carries n (kT/q) ln(K)/R_S, and its copies
-# join IBIAS, so the mirror sees the sum. kT/q at the corner's temperature.
+# join IBIAS, so the mirror sees the sum.
 proc kiltank::sizing::slope {sizing process temp} {
-    set ut [expr {1.380649e-23*($temp + 273.15)/1.602176634e-19}]
     set rs [rppd [dict get $sizing rs_w] [dict get $sizing rs_l] $process $temp]
-    set branch [expr {[rule slope_n]*$ut*log([rule slope_k])/$rs}]
+    set branch [expr {[rule slope_n]*[thermal_voltage $temp]*log([rule slope_k])/$rs}]
     return [dict create branch $branch copy [expr {[rule slope_copies]*$branch}]]
 }
 
@@ -574,8 +578,7 @@ proc kiltank::sizing::derive {spec} {
     }
     dict set sizing rs_w 0.5
     set copy [expr {[rule slope_share]/(1.0 - [rule slope_share])*$ibias}]
-    set ut [expr {1.380649e-23*300.15/1.602176634e-19}]
-    set rs [expr {[rule slope_n]*$ut*log([rule slope_k])*[rule slope_copies]/$copy}]
+    set rs [expr {[rule slope_n]*[thermal_voltage 27]*log([rule slope_k])*[rule slope_copies]/$copy}]
     dict set sizing rs_l [bar_length rs $rs [dict get $sizing rs_w]]
     set iref [reference $sizing tt 27]
     set unit [expr {$iref/[rule mirror_ng]}]
