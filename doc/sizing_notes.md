@@ -895,13 +895,13 @@ and the rejected variants are recorded with the figure that ruled them out.
 |------------------------------------------------------------------|----------------------------------------------------------------|
 | IBIAS on the mirror diode, slope copy alone through R_T           | ss_cold tail node at 127 mV, tail in triode, 0.46 mA           |
 | IBIAS and slope summed at the top of R_T (built)                  | tail node 210 mV at ss_cold, IBIAS node 0.37 V below VDD or more |
-| mirror at L = 0.5 um, 8 um of diode                              | tail current sigma 2.7% at tt and 3.5% at ss_cold              |
-| mirror at L = 1 um, 16 um of diode (built)                       | sigma 1.9% at tt and 2.4% at ss_cold (section 16.4)            |
-| mirror with 24 um of diode, or PMOS copies of 16 um              | sigma 1.9% and 2.0% at ss_cold over 100 samples, against 2.0%  |
+| mirror at L = 0.5 um, 4 um2 of diode                             | tail current sigma 2.7% at tt and 3.5% at ss_cold              |
+| mirror at L = 1 um, 16 um2 of diode (built)                      | sigma 1.9% at tt and 2.4% at ss_cold (section 16.4)            |
+| mirror with 24 um2 of diode, or PMOS copies of 16 um             | sigma 1.9% and 2.0% at ss_cold over 100 samples, against 2.0%  |
 | slope share 0.37 (four copies of a 3 uA branch)                  | AH0 ratio ff_cold to ss_hot 1.355, supply 0.917 mA at ff_hot at rest |
 | slope share 0.28 from a 1.9 uA branch with four copies           | slope flattened at ss_cold (0.83 of tt), AH0 ratio 1.44        |
 | slope share 0.30, pole at 2.65 f0                                | ss_hot 2.080, ff_cold 2.782, spur_dbc -38.5 dBc at ff_hot      |
-| slope share 0.30, pole at 2.65 f0, extracted (signed-off run)    | spur_dbc -39.46 dBc at ff_hot, the spur row missed             |
+| slope share 0.30, pole at 2.65 f0, extracted (`signoff run`)    | spur_dbc -39.46 dBc at ff_hot, the spur row missed             |
 | slope share 0.25, pole at 2.65 f0                                | spur_dbc -39.6 dBc at ff_hot                                   |
 | slope share 0.20, pole at 2.6 f0                                 | ss_hot 2.057, ff_cold 2.914, spur_dbc -40.4 dBc at ff_hot      |
 | slope share 0.25, pole at 2.6 f0 (built)                         | ss_hot 2.086, ff_cold 2.863, spur_dbc -39.8 dBc at ff_hot      |
