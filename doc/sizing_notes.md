@@ -1122,6 +1122,12 @@ and 14 of 300 above 3.0 at ff_cold with the constant reference.
 ah_bw stays at 0.601 or less at ff_cold, where the constant reference had
 reached 0.693 against the limit of 0.7.
 
+The third harmonic across the tank at ff_hot over 10 mismatch samples
+(`signoff sim signoff/lcosc.toml osc --corner ff_hot --samples 10`,
+extracted) reads -40.41 to -41.08 dBc, so the spur row holds over mismatch
+with 0.41 dB to spare. The worst samples are those with the most current
+(0.906 mA and 651 mV of swing).
+
 A 100 us ramp of the board supply (benches/osc_slow.sp, `signoff sim
 signoff/lcosc.toml osc_slow --schematic --samples 0 --corner CORNER`, run
 on the schematic of the core before the resistor width correction of
@@ -1182,3 +1188,18 @@ The overhead miss is the slope itself: at 125 C its branch and copies carry
 T/R times their 27 C current. The tail sigma is held by the mirror diode:
 with the slope copy replaced by an ideal source it is still 1.82% at
 ss_cold over 100 samples.
+
+### 16.10 Run Time
+
+The extracted core with its bias simulates about 3.4 times slower than the
+core of section 13. The osc bench at tt took 862 s of wall time against
+about 250 s, and the spec part of `signoff run` took 1414 s. The sequential
+fault runs would have ended the CI run after its 60 minutes. With KLU as
+ngspice's solver ([spice] options of signoff/lcosc.toml) the first 150 ns
+of the extracted osc deck at tt ran in 20 s instead of 55 s. The loop bench
+at the five corners and the osc bench at ff_hot give the same figures with
+either solver, to the printed digits (ah0 2.3479 against 2.3478 at tt,
+spur_dbc -40.6795 against -40.6793 dBc at ff_hot). With KLU a whole
+`.ci/run` on a clean clone took 35 min 46 s, of which the spec part of the
+sign-off took 516 s and the faults 1477 s, most of it no_lowpass_cap_spur,
+whose five osc runs at 3.3 GHz go one after another.
