@@ -8,9 +8,10 @@ lcosc Design Review
 Every finding against the plan of the ``lcosc`` core is kept in the following
 table, R1 to R12 from the first review of the plan, S1 and S2 from the second,
 N1 onwards from the schematic runs, C1 onwards from the review of the built
-core, T1 onwards from the transient osc bench and its fixture, and B1 to B7,
-E5 and E7 from the review of the temperature-tracking bias, with its fix
-and the test or run that covers it. A finding whose cover
+core, T1 onwards from the transient osc bench and its fixture, B1 to B7,
+E5 and E7 from the review of the temperature-tracking bias, and G1 to G6
+from the review of the sizing for any tank, with its fix and the test or
+run that covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
 let a broken core pass or a good one fail, and minor otherwise.
 
@@ -392,7 +393,7 @@ let a broken core pass or a good one fail, and minor otherwise.
        1.40 to 1.58 at ss_cold and 1.07 mA at ff_hot.
      - serious
      - IBIAS stays a constant reference, and the die adds a T/R slope of
-       0.25 of the sum at 27 C. Its resistor dependence is carried in the
+       0.25 of the sum at 27 C (0.20 since G1). Its resistor dependence is carried in the
        sizing tool, which takes the mirror's current as the sum at each
        corner. The mirror and R_EE, R_B and C_1 were re-sized for AH0 per
        milliampere.
@@ -468,9 +469,57 @@ let a broken core pass or a good one fail, and minor otherwise.
        little resistor dependence; the share that it needs moves the total
        by 6 to 9% with the rppd corners.
      - serious
-     - The slope carries 0.25 of the sum at 27 C. The larger shares tried
+     - The slope carries 0.25 of the sum at 27 C (0.20 since G1). The larger shares tried
        raised the third harmonic across the tank at ff_hot above the spur
        row, and the AH0 window is held by the filter, degeneration and
        mirror instead.
      - loop and osc benches in ``signoff run`` (sizing notes, sections 16.2
        and 16.6)
+   * - G1
+     - A fixed slope share and fixed bias devices can't follow another
+       reference current or tank, and the share of 0.25 was kept for osc1
+       although 0.20 gives the same AH0 margin with 18 uA less at ff_hot.
+     - minor
+     - Step 8 tries shares of 0.10 to 0.25 and keeps the most margin, or
+       the least supply among shares within 0.5% of it. Branch devices and
+       mirror fingers follow the current.
+     - sizing.test bias-1 and bias-2, ``signoff run`` on the resized osc1
+       (sizing notes, sections 17.2 and 17.6)
+   * - G2
+     - The swing model loaded the pins with the filter's small-signal loss
+       and put the extracted swing 20% low at tt.
+     - serious
+     - The current limit without the filter's loss is blended with the
+       pins' headroom, and every corner is reported.
+     - ``make agreement`` in ``.ci/run`` (sizing notes, section 17.4)
+   * - G3
+     - From 1.25 GHz the pole at 2.6 f0 asks for an R_B shorter than a
+       10 um bar between its TopMetal1 pads, so every such tank was refused.
+     - serious
+     - R_B widens to 12 to 30 um where the narrow bars are too short.
+     - sizing.test ends-2, DRC and LVS of the 2 GHz core (sizing notes,
+       section 17.5)
+   * - G4
+     - A tank that the budget stops was refused as "can't be honoured"
+       without the budget, and the budget clause was added even where more
+       tail would not lift the low corner into the window.
+     - minor
+     - Both refusals carry the clause with the next tail's AH0 and current
+       against idd_max, and only where that tail keeps the high corner in
+       the window.
+     - refused cases supply_caps_ah0, supply_caps_centre and small_budget,
+       sizing.test budget-2 and ends-3
+   * - G5
+     - A listed miss ran its body inside a procedure, so predict-7b could
+       not read the test file's variables and failed on a missing variable,
+       not on its figure.
+     - serious
+     - The listed case runs at the test file's level.
+     - misses.test misses-6
+   * - G6
+     - A given R_B width that is too narrow for a larger tail ended the
+       whole sizing with the R_B error, even where a smaller tail fits.
+     - minor
+     - The tail search stops at the first tail that fails and names the
+       cause in the refusal.
+     - kiltank.test given-7 and given-8

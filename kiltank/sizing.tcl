@@ -14,7 +14,7 @@ proc kiltank::sizing::dump {spec {given {}}} {
         if {![regexp {^[a-z][a-z0-9_]*$} $key] || ![regexp {^[A-Za-z0-9_.+-]+$} $value]} {
             error "key [list $key] with value [list $value] can't be written to the sizing file"
         }
-        set line [format {dict set sizing %-24s %-10s} $key $value]
+        set line [format {dict set sizing %-28s %-10s} $key $value]
         if {$key in $given || ![dict exists $origins $key]} {
             append line " ;# specification"
         } else {
@@ -50,20 +50,21 @@ namespace eval kiltank::sizing {
         mt_w    "step 2, tail fingers a side, most AH0 margin over the corners"
         mt_ng   "step 2, 8 um fingers, two units a side"
         mt_l    "step 2, rule, 1 um for tail matching"
-        mr_w    "rule, two 8 um fingers, 16 um2 of gate for a tail sigma of 2% or less"
+        mr_w    "step 8, 8 um fingers, at least two (16 um2 of gate), 15 uA or less each"
         mr_l    "rule"
-        mr_ng   "rule"
-        mb_w    "step 8, rule, one 5 um finger"
+        mr_ng   "step 8, the summed reference over 15 uA, at least two"
+        mb_w    "step 8, 5 um fingers, one for a branch of 3.34 uA or less, more in proportion"
         mb_l    "step 8, rule"
-        mb_ng   "step 8, rule"
-        mk_w    "step 8, rule, K = 8 in two halves around the diode"
+        mb_ng   "step 8, rule, in proportion to a branch above 3.34 uA"
+        mk_w    "step 8, K = 8 in two halves around the diode, 5 um fingers"
         mk_l    "step 8, rule"
-        mk_ng   "step 8, rule"
+        mk_ng   "step 8, rule, in proportion to a branch above 3.34 uA"
+        slope_share "step 8, the share of the rule with the most AH0 margin, least supply among equals"
         rs_w    "step 8, rule"
         rs_l    "step 8, R_S = n (kT/q) ln(K)/I_branch for the slope share at tt"
-        mq_w    "step 8, rule, pmos mirror unit, two copies into IBIAS"
+        mq_w    "step 8, pmos mirror unit, 8 um fingers, one for a branch of 3.34 uA or less, two copies into IBIAS"
         mq_l    "step 8, rule"
-        mq_ng   "step 8, rule"
+        mq_ng   "step 8, rule, in proportion to a branch above 3.34 uA"
         mu_w    "step 8, rule, start-up pull-up, below 0.5 uA"
         mu_l    "step 8, rule"
         mu_ng   "step 8, rule"
@@ -90,12 +91,9 @@ namespace eval kiltank::sizing {
         cd_w    "step 7, eight units"
         cd_l    "step 7, eight units"
         predicted_pmin_uw        "step 1, equation 1.20 at 125 C"
-        predicted_ah0            "loop factor times Re(-Y_core/Y_ext) at the zero-phase crossing, tt"
         predicted_itail_ma       "mirror, replica and pairs from the tables, tt"
-        predicted_idd_op_ma      "tail, summed reference and slope branches at the operating point, tt"
         predicted_iref_ua        "IBIAS plus the slope copy into the mirror, tt"
         predicted_slope_ua       "slope copy n (kT/q) ln(K)/R_S times two, tt"
-        predicted_swing_mv       "(4/pi) I_tail R_p' at the pins, passive loads only, tt"
         predicted_fp_ghz         "1/(2 pi R_B C_node), tt"
         predicted_f0_ghz         "zero-phase crossing of the loop gain, tt"
         predicted_rb_ohm         "R_B bar, tt"
@@ -105,6 +103,16 @@ namespace eval kiltank::sizing {
         predicted_pin_wiring_ff  "layout wiring on each pin, allowance"
         predicted_gate_wiring_ff "layout wiring on each gate node, allowance"
     }
+}
+
+namespace eval kiltank::sizing {
+    foreach corner {tt ss_hot ss_cold ff_cold ff_hot} {
+        dict set origins predicted_ah0_$corner       "loop factor times Re(-Y_core/Y_ext) at the zero-phase crossing, $corner"
+        dict set origins predicted_idd_op_ma_$corner "tail, summed reference and slope branches at the operating point, $corner"
+        dict set origins predicted_idd_ma_$corner    "the operating point's supply current times the rise of 1.07 in oscillation, $corner"
+        dict set origins predicted_swing_mv_$corner  "(4/pi) I_tail in the fixture at the pins, blended with the pins' headroom, $corner"
+    }
+    unset corner
 }
 
 # ---------------------------------------------------------------- passive devices
@@ -392,14 +400,16 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     set re_h [expr {1.0/(1 + $x*$x)}]
     set g_load [dict get $crossing g_load]
 
-    # In the steady cycle the tail current is steered whole, so the pairs'
-    # output conductance does not load the swing. Of the variants tried on
-    # both signed-off cores, this one came within 10% of the extracted swing.
-    set rp_loaded [expr {1.0/([dict get $crossing g_ext] + $g_load - $g_out/2.0)}]
+    # The steady swing sits between the current limit, the tail's
+    # fundamental (4/pi) I_tail in the fixture's resistance at the pins, and
+    # the headroom of the pins, blended as 1/V^2 = 1/V_I^2 + 1/V_H^2. The
+    # filter's small-signal loss is left out of the current limit: with it,
+    # the reference core's extracted swing was 20% above the model at tt.
     set headroom [expr {2*min([dict get $sizing vdd] - $v_pins, $v_pins - $v_tail)}]
-    set swing [expr {min(4/acos(-1)*$itail*$rp_loaded, $headroom)}]
+    set v_current [expr {4/acos(-1)*$itail/[dict get $crossing g_ext]}]
+    set swing [expr {($v_current**-2 + $headroom**-2)**-0.5}]
 
-    return [dict create ah0 $ah0 itail $itail swing $swing fp $fp re_h $re_h c_node $c_node \
+    return [dict create ah0 $ah0 itail $itail swing $swing v_current $v_current fp $fp re_h $re_h c_node $c_node \
         g_m $g_m g_load $g_load g_ext [dict get $crossing g_ext] f_loop $f_loop \
         v_tail $v_tail v_pins $v_pins headroom $headroom]
 }
@@ -445,13 +455,51 @@ proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
     return [dict create f $f real $t_re imaginary $t_im g_ext $ext_re g_load $load_re]
 }
 
+# ---------------------------------------------------------------- predictions
+# Figures that kiltank size writes into sizing.tcl: AH0, supply current and
+# swing at every corner of the specification, the rest at tt.
+proc kiltank::sizing::predictions {sizing} {
+    variable corner_names
+    set figures [dict create]
+    foreach {process temp} $kiltank::sizing::corners name $corner_names {
+        set point [bias $sizing $process $temp]
+        set prediction [predict $sizing $process $temp $point]
+        dict set figures predicted_ah0_$name       [format %.4g [dict get $prediction ah0]]
+        dict set figures predicted_idd_op_ma_$name [format %.4g [expr {1e3*[dict get $point idd]}]]
+        dict set figures predicted_idd_ma_$name    [format %.4g [expr {1e3*[rule supply_rise]*[dict get $point idd]}]]
+        dict set figures predicted_swing_mv_$name  [format %.4g [expr {1e3*[dict get $prediction swing]}]]
+    }
+
+    set prediction [predict $sizing tt 27]
+    set point [bias $sizing tt 27]
+    dict set figures predicted_itail_ma [format %.4g [expr {1e3*[dict get $prediction itail]}]]
+    dict set figures predicted_iref_ua  [format %.4g [expr {1e6*[dict get $point iref]}]]
+    dict set figures predicted_slope_ua [format %.4g [expr {1e6*[dict get [slope $sizing tt 27] copy]}]]
+    dict set figures predicted_fp_ghz   [format %.4g [expr {1e-9*[dict get $prediction fp]}]]
+    dict set figures predicted_f0_ghz   [format %.4g [expr {1e-9*[dict get $prediction f_loop]}]]
+    foreach resistor {rb ree} {
+        set w [dict get $sizing ${resistor}_w]
+        dict set figures predicted_${resistor}_ohm [format %.4g [rppd $w [dict get $sizing ${resistor}_l]]]
+        dict set figures predicted_${resistor}_path_ohm [format %.4g [path_resistance $resistor $w]]
+    }
+    dict set figures predicted_pin_wiring_ff  [format %.4g [expr {1e15*$kiltank::sizing::pin_wiring_c}]]
+    dict set figures predicted_gate_wiring_ff [format %.4g [expr {1e15*$kiltank::sizing::gate_wiring_c}]]
+    return $figures
+}
+
 # ---------------------------------------------------------------- sizing rules
 # The slope rules set the temperature-tracking bias of step 8: the share of
 # the summed reference that the slope copy carries at 27 C, the beta
 # multiplier's device ratio K, its slope factor n (3.20 uA of branch current
 # in 27.1 kohm at tt on the schematic) and the copies into IBIAS.
-# supply_max is the target of osc.idd_ma in steady oscillation, ibias_room
-# how far below VDD the IBIAS node must stay.
+# slope_shares are the shares that step 8 tries, up to the 0.25 at which the
+# spur at ff_hot keeps its margin (sizing notes 16.2), and slope_branch the
+# branch current for which the devices of bias_devices were drawn.
+# supply_margin is the share of key idd_max that osc.idd_ma may reach in
+# steady oscillation, ibias_room how far below VDD the IBIAS node must stay.
+# mirror_finger_current is the most current that one mirror finger carries.
+# rb_wide are the bar widths that R_B takes where the narrow bars would be
+# shorter than their TopMetal1 pads allow.
 # loop_factor scales the predicted AH0 to the extracted loop bench, which read
 # 0.941 to 0.949 of the model's T on two engine-sized cores at tt, ss_hot and
 # ff_cold. head_budget is the share of R_B that both of its contact heads may
@@ -465,11 +513,12 @@ namespace eval kiltank::sizing {
         tail_l          1.0
         tail_finger     8
         mirror_ng       2
+        rb_wide         {12 14 16 18 20 22 24 26 28 30}
         mirror_max      25
         ah0_low         1.8
         ah0_high        3.0
         ah0_margin      1.02
-        supply_max      0.97e-3
+        supply_margin   0.97
         supply_rise     1.07
         fp_ratio        2.6
         loop_factor     0.945
@@ -482,7 +531,9 @@ namespace eval kiltank::sizing {
         head_budget     0.025
         cd_side         25
         cd_units        8
-        slope_share     0.25
+        slope_shares    {0.10 0.15 0.20 0.25}
+        slope_branch    3.34e-6
+        mirror_finger_current 15e-6
         margin_step     0.005
         slope_k         8
         slope_n         1.62
@@ -498,6 +549,7 @@ namespace eval kiltank::sizing {
         mx {1   1   1}
     }
     variable corners {tt 27 ss 125 ss -40 ff -40 ff 125}
+    variable corner_names {tt ss_hot ss_cold ff_cold ff_hot}
 }
 
 proc kiltank::sizing::rule {name} {
@@ -567,35 +619,12 @@ proc kiltank::sizing::derive {spec} {
     set swing_min [expr {sqrt(2*$power*$rp)}]
     dict set sizing predicted_pmin_uw [format %.4g [expr {$power*1e6}]]
 
-    # step 8, temperature slope: R_S gives the slope copy its share of the
-    # summed reference at 27 C
-    variable bias_devices
-    dict for {prefix size} $bias_devices {
-        lassign $size w l ng
-        dict set sizing ${prefix}_w $w
-        dict set sizing ${prefix}_l $l
-        dict set sizing ${prefix}_ng $ng
-    }
-    dict set sizing rs_w 0.5
-    set copy [expr {[rule slope_share]/(1.0 - [rule slope_share])*$ibias}]
-    set rs [expr {[rule slope_n]*[thermal_voltage 27]*log([rule slope_k])*[rule slope_copies]/$copy}]
-    dict set sizing rs_l [bar_length rs $rs [dict get $sizing rs_w]]
-    set iref [reference $sizing tt 27]
-    set unit [expr {$iref/[rule mirror_ng]}]
-
-    # a specification with every size is only checked
-    if {[llength $given] == [llength [kiltank::spec::device_keys]]} {
-        honour $sizing [ah0_spread $sizing]
-        return $sizing
-    }
-
     # fixed devices
     set fixed [dict create mr_l [rule tail_l] rg_w 0.5 rt_w 0.5 rd_w 10 \
         cd_w [rule cd_side] cd_l [rule cd_side]]
     dict for {key value} $fixed {
         if {$key ni $given} { dict set sizing $key $value }
     }
-    set sizing [fingers $sizing $given mr [expr {[rule mirror_ng]*[rule tail_finger]}] [rule tail_finger]]
     if {"rg_l" ni $given} {
         set rg [expr {[rule rg_ratio]*$rp}]
         dict set sizing rg_l [bar_length rg $rg [dict get $sizing rg_w]]
@@ -605,6 +634,25 @@ proc kiltank::sizing::derive {spec} {
         dict set sizing rd_l [bar_length rd [expr {sqrt(2*$bond_l/$cd)}] [dict get $sizing rd_w]]
     }
 
+    # a specification with every size is only checked, with the slope share
+    # that gives its corners the most margin
+    if {[llength $given] == [llength [kiltank::spec::device_keys]]} {
+        set best {}
+        set best_margin -1
+        foreach share [rule slope_shares] {
+            set trial [slope_bias $sizing $share]
+            set spread [ah0_spread $trial]
+            set margin [margin_of $spread]
+            if {$margin > $best_margin*(1 + [rule margin_step])} {
+                set best [list $trial $spread]
+                set best_margin $margin
+            }
+        }
+        lassign $best sizing spread
+        honour $sizing $spread
+        return $sizing
+    }
+
     # no complementary core swings more than the supply across its pins
     set vdd [dict get $spec vdd]
     if {$swing_min > $vdd} {
@@ -612,65 +660,50 @@ proc kiltank::sizing::derive {spec} {
             [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {$vdd*1e3}]]
     }
 
-    # step 2, tail current: fingers per side from the swing up to the supply
-    # and the largest mirror ratio. Of the tails that keep AH0 inside the
-    # window with its margin, the one with the most margin at its worse end
-    # is taken. More fingers must add half a percent of margin, because the
-    # extra current raises the supply and the third harmonic at ff_hot. A
-    # given tail is the only one.
-    set side_max [expr {min(([rule supply_max]/[rule supply_rise] - $iref)/2.0, [rule mirror_max]*$iref)}]
-    set fingers [expr {max(2, 2*int(ceil($swing_min*acos(-1)/4/$rp/(2*$unit)/2.0)))}]
-    set tail_given [expr {"mt_w" in $given || "mt_ng" in $given}]
-    if {$tail_given} {
-        set tail [fingers $sizing $given mt [rule tail_finger] [rule tail_finger]]
-        set fingers [expr {max(1, round(2.0*[dict get $tail mt_w]/[rule tail_finger]))}]
-        set side_max [expr {$fingers*$unit}]
-    }
-    set best {}
-    set best_margin -1
-    set best_fingers 0
-    set supply_hit {}
-    while {$fingers*$unit <= $side_max} {
-        set candidate [size_for $sizing $spec $fingers]
-        # the supply target holds at the hottest, fastest corner
-        lassign [dict get $candidate supply] idd idd_where
-        if {$idd*[rule supply_rise] > [rule supply_max] && !$tail_given} {
-            set supply_hit [list $idd $idd_where $fingers]
-            break
+    # steps 8 and 2, slope share and tail: each share of the rule sets the
+    # slope branch and the mirror, and gets its tail with the most margin.
+    # Of the shares within half a percent of the most margin, the one that
+    # draws the least supply current at its highest corner is taken.
+    set outcomes {}
+    set most -1
+    foreach share [rule slope_shares] {
+        set trial [mirror [slope_bias $sizing $share] $given]
+        set outcome [tail_search $trial $spec $given $swing_min]
+        lappend outcomes $outcome
+        if {[dict get $outcome best] ne {} && [dict get [dict get $outcome best] feasible]} {
+            set most [expr {max($most, [dict get $outcome margin])}]
         }
-        lassign [dict get $candidate spread] low - high
-        set margin [expr {min($low/[rule ah0_low], [rule ah0_high]/$high)}]
-        if {$margin > $best_margin*(1 + [rule margin_step])} {
-            set best $candidate
-            set best_margin $margin
-            set best_fingers $fingers
+    }
+    set chosen {}
+    foreach outcome $outcomes {
+        set best [dict get $outcome best]
+        if {$best eq {} || ![dict get $best feasible]
+                || [dict get $outcome margin]*(1 + [rule margin_step]) < $most} continue
+        if {$chosen eq {} || [lindex [dict get $best supply] 0] < [lindex [dict get $chosen best supply] 0]} {
+            set chosen $outcome
         }
-        incr fingers 2
     }
-    if {$best eq {} && $supply_hit ne {}} {
-        lassign $supply_hit idd where count
-        error [format "the supply target of %g mA in oscillation is reached at %s: %d tail fingers a side, the fewest that the swing needs, draw %.3f mA at the operating point, %.3f mA with the %g rise in oscillation" \
-            [expr {1e3*[rule supply_max]}] $where $count [expr {1e3*$idd}] [expr {1e3*$idd*[rule supply_rise]}] [rule supply_rise]]
-    }
-    if {$best eq {}} {
-        error [format "key pn_dbchz %g needs a swing of %.0f mV, which needs more tail current than the %g mA supply target allows" \
-            [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {1e3*[rule supply_max]}]]
-    }
-    if {![dict get $best feasible]} {
-        lassign [dict get $best spread] low where high highest
-        set message [format "key ah0_target %g is unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f" \
-            [dict get $spec ah0_target] $low $where $high $highest [expr {2e3*$best_fingers*$unit}] \
-            [expr {[rule ah0_low]*[rule ah0_margin]}] [expr {[rule ah0_high]/[rule ah0_margin]}]]
-        # a low corner that more tail would lift is held back by the supply
-        if {$supply_hit ne {} && $low < [rule ah0_low]*[rule ah0_margin]} {
-            lassign $supply_hit idd idd_where count
-            append message [format ", and %d tail fingers a side would draw %.3f mA with the rise at %s, above the supply target of %g mA" \
-                $count [expr {1e3*$idd*[rule supply_rise]}] $idd_where [expr {1e3*[rule supply_max]}]]
+    if {$chosen eq {}} {
+        # The share that came nearest names the refusal: the most margin,
+        # or where no share found a tail, the least supply current.
+        set nearest [lindex $outcomes end]
+        foreach outcome $outcomes {
+            set margin [dict get $outcome margin]
+            set nearest_margin [dict get $nearest margin]
+            if {$margin > $nearest_margin} {
+                set nearest $outcome
+            } elseif {$margin == $nearest_margin && [dict get $outcome supply_hit] ne {}
+                    && ([dict get $nearest supply_hit] eq {}
+                        || [lindex [dict get $outcome supply_hit] 0] < [lindex [dict get $nearest supply_hit] 0])} {
+                set nearest $outcome
+            }
         }
-        error $message
+        refuse $spec $nearest $swing_min
     }
-    set sizing [dict get $best sizing]
-    honour $sizing [dict get $best spread]
+    set sizing [dict get $chosen best sizing]
+    if {[catch {honour $sizing [dict get $chosen best spread]} message]} {
+        error $message[supply_clause $spec $chosen]
+    }
 
     # IBIAS compliance: the node stays far enough below VDD at every corner
     foreach {process temp} $kiltank::sizing::corners {
@@ -688,6 +721,152 @@ proc kiltank::sizing::derive {spec} {
             [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {[dict get $prediction headroom]*1e3}]]
     }
     return $sizing
+}
+
+# supply target in steady oscillation: the budget less its margin
+proc kiltank::sizing::supply_target {spec} {
+    return [expr {[rule supply_margin]*[dict get $spec idd_max]}]
+}
+
+# margin of an AH0 spread at its worse end against the window
+proc kiltank::sizing::margin_of {spread} {
+    lassign $spread low - high
+    return [expr {min($low/[rule ah0_low], [rule ah0_high]/$high)}]
+}
+
+# Step 8, temperature slope: R_S gives the slope copy a share of the summed
+# reference at 27 C. The branch and copy devices keep the current density
+# for which they were drawn, so a larger branch gets more fingers.
+proc kiltank::sizing::slope_bias {sizing share} {
+    variable bias_devices
+    set copy [expr {$share/(1.0 - $share)*[dict get $sizing ibias]}]
+    set branch [expr {$copy/[rule slope_copies]}]
+    # the diode's finger count sets both halves of K, so the ratio stays whole
+    set scale [expr {int(ceil(max(1.0, $branch/[rule slope_branch]) - 1e-6))}]
+    dict for {prefix size} $bias_devices {
+        lassign $size w l ng
+        if {$prefix in {mb mk mq}} {
+            set finger [expr {double($w)/$ng}]
+            set ng [expr {$ng*$scale}]
+            set w [format %.6g [expr {$finger*$ng}]]
+        }
+        dict set sizing ${prefix}_w $w
+        dict set sizing ${prefix}_l $l
+        dict set sizing ${prefix}_ng $ng
+    }
+    dict set sizing slope_share $share
+    dict set sizing rs_w 0.5
+    set rs [expr {[rule slope_n]*[thermal_voltage 27]*log([rule slope_k])/$branch}]
+    dict set sizing rs_l [bar_length rs $rs [dict get $sizing rs_w]]
+    return $sizing
+}
+
+# Mirror diode: whole tail fingers, enough that none carries more than the
+# rule's current at tt, and no fewer than the rule's count for matching.
+proc kiltank::sizing::mirror {sizing given} {
+    set iref [reference $sizing tt 27]
+    set count [expr {max([rule mirror_ng], int(ceil($iref/[rule mirror_finger_current] - 1e-9)))}]
+    return [fingers $sizing $given mr [expr {$count*[rule tail_finger]}] [rule tail_finger]]
+}
+
+# current of one tail finger: the reference over the mirror's width
+proc kiltank::sizing::finger_current {sizing} {
+    return [expr {[reference $sizing tt 27]*[rule tail_finger]/[dict get $sizing mr_w]}]
+}
+
+# Step 2, tail current: fingers per side from the swing up to the supply
+# target and the largest mirror ratio. Of the tails that keep AH0 inside the
+# window with its margin, the one with the most margin at its worse end is
+# taken. More fingers must add half a percent of margin, because the extra
+# current raises the supply and the third harmonic at ff_hot. A given tail
+# is the only one.
+proc kiltank::sizing::tail_search {sizing spec given swing_min} {
+    set rp [dict get $spec tank_rp]
+    set iref [reference $sizing tt 27]
+    set unit [finger_current $sizing]
+    set target [supply_target $spec]
+    set side_max [expr {min(($target/[rule supply_rise] - $iref)/2.0, [rule mirror_max]*$iref)}]
+    set fingers [expr {max(2, 2*int(ceil($swing_min*acos(-1)/4/$rp/(2*$unit)/2.0)))}]
+    set tail_given [expr {"mt_w" in $given || "mt_ng" in $given}]
+    if {$tail_given} {
+        set tail [fingers $sizing $given mt [rule tail_finger] [rule tail_finger]]
+        set fingers [expr {max(1, round(2.0*[dict get $tail mt_w]/[rule tail_finger]))}]
+        set side_max [expr {$fingers*$unit}]
+    }
+    set best {}
+    set best_margin -1
+    set best_fingers 0
+    set supply_hit {}
+    set failure {}
+    while {$fingers*$unit <= $side_max} {
+        # a larger tail only shortens R_B, so the first size that fails ends the search
+        if {[catch {size_for $sizing $spec $fingers} candidate]} {
+            set failure $candidate
+            break
+        }
+        # the supply target holds at the hottest, fastest corner
+        lassign [dict get $candidate supply] idd idd_where
+        if {$idd*[rule supply_rise] > $target && !$tail_given} {
+            set supply_hit [list $idd $idd_where $fingers {*}[lrange [dict get $candidate spread] 0 2]]
+            break
+        }
+        set margin [margin_of [dict get $candidate spread]]
+        if {$margin > $best_margin*(1 + [rule margin_step])} {
+            set best $candidate
+            set best_margin $margin
+            set best_fingers $fingers
+        }
+        incr fingers 2
+    }
+    return [dict create best $best margin $best_margin fingers $best_fingers \
+        unit $unit supply_hit $supply_hit failure $failure]
+}
+
+# A budget clause for a refusal whose low corner more tail would lift
+# without pushing the high corner out of the window.
+proc kiltank::sizing::supply_clause {spec outcome} {
+    set supply_hit [dict get $outcome supply_hit]
+    set best [dict get $outcome best]
+    if {$supply_hit eq {} || $best eq {}} {
+        return {}
+    }
+    lassign [dict get $best spread] low where
+    lassign $supply_hit idd idd_where count next_low - next_high
+    if {$next_low <= $low || $next_high > [rule ah0_high]/[rule ah0_margin]} {
+        return {}
+    }
+    return [format ", and %d tail fingers a side, which would lift %s to %.2f, would draw %.3f mA with the rise at %s, above the %.3f mA target of key idd_max %g mA" \
+        $count $where $next_low [expr {1e3*$idd*[rule supply_rise]}] $idd_where \
+        [expr {1e3*[supply_target $spec]}] [expr {1e3*[dict get $spec idd_max]}]]
+}
+
+# the refusal of a specification whose best share found no tail
+proc kiltank::sizing::refuse {spec outcome swing_min} {
+    set best [dict get $outcome best]
+    set supply_hit [dict get $outcome supply_hit]
+    set budget [format "key idd_max %g mA (%.3f mA with the %g margin)" \
+        [expr {1e3*[dict get $spec idd_max]}] [expr {1e3*[supply_target $spec]}] [rule supply_margin]]
+    if {$best eq {} && [dict get $outcome failure] ne {}} {
+        error [dict get $outcome failure]
+    }
+    if {$best eq {} && $supply_hit ne {}} {
+        lassign $supply_hit idd where count
+        error [format "%s is exceeded at %s: %d tail fingers a side, the fewest that the swing of %.0f mV needs, draw %.3f mA at the operating point, %.3f mA with the %g rise in oscillation" \
+            $budget $where $count [expr {1e3*$swing_min}] [expr {1e3*$idd}] [expr {1e3*$idd*[rule supply_rise]}] [rule supply_rise]]
+    }
+    if {$best eq {}} {
+        error [format "key pn_dbchz %g needs a swing of %.0f mV, which needs more tail current than %s allows" \
+            [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] $budget]
+    }
+    set stop [supply_clause $spec $outcome]
+    if {[dict get $outcome failure] ne {}} {
+        append stop ", and a larger tail fails because [dict get $outcome failure]"
+    }
+    lassign [dict get $best spread] low where high highest
+    error [format "key ah0_target %g is unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f%s" \
+        [dict get $spec ah0_target] $low $where $high $highest \
+        [expr {2e3*[dict get $outcome fingers]*[dict get $outcome unit]}] \
+        [expr {[rule ah0_low]*[rule ah0_margin]}] [expr {[rule ah0_high]/[rule ah0_margin]}] $stop]
 }
 
 # The AH0 target is met when the corners centre on it: a target that R_EE
@@ -767,7 +946,7 @@ proc kiltank::sizing::bar_length {name resistance w} {
 proc kiltank::sizing::size_for {sizing spec fingers} {
     set rp    [dict get $spec tank_rp]
     set f0    [dict get $spec f0]
-    set side  [expr {$fingers*[reference $sizing tt 27]/[rule mirror_ng]}]
+    set side  [expr {$fingers*[finger_current $sizing]}]
     set given [given_keys $spec]
 
     # step 4, pairs at the chosen gm/id, two units a side
@@ -797,9 +976,11 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     set c_node [expr {2*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]] + $load}]
     set rb [expr {1.0/(2*acos(-1)*[rule fp_ratio]*$f0*$c_node)}]
     if {"rb_w" ni $given} {
-        if {[catch {access_bar $rb rb [rule head_budget] [kiltank::spec::limit rb_l_min]} bar]} {
-            error [format "key f0 %g needs R_B of %.1f ohm for the gate-node pole at %g f0, below the shortest R_B bar that its TopMetal1 pads allow" \
-                $f0 $rb [rule fp_ratio]]
+        # a wider bar where the pads make the narrow ones too long
+        if {[catch {access_bar $rb rb [rule head_budget] [kiltank::spec::limit rb_l_min]} bar]
+                && [catch {access_bar $rb rb 1.0 [kiltank::spec::limit rb_l_min] [rule rb_wide]} bar]} {
+            error [format "key f0 %g needs R_B of %.1f ohm for the gate-node pole at %g f0, below the shortest R_B bar of %g um width that its TopMetal1 pads allow" \
+                $f0 $rb [rule fp_ratio] [lindex [rule rb_wide] end]]
         }
         lassign $bar rb_w rb_l
         set sizing [dict replace $sizing rb_w $rb_w rb_l $rb_l]

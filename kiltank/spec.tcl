@@ -23,6 +23,7 @@ namespace eval kiltank::spec {
         tank_rp     {ohm     400      1500    "tank parallel resistance"}
         vdd         {V       1.08     1.32    "supply of the 1.2 V devices, 10% either way"}
         ibias       {A       10e-6    40e-6   "reference current into IBIAS"}
+        idd_max     {A       0.2e-3   5e-3    "supply current budget in steady oscillation, reference included"}
     }
 
     # tank quality factor Rp/(2 pi f0 Lp), and the tank's resonance against f0

@@ -18,6 +18,7 @@ tank_lp     5e-9
 tank_cp     5e-12
 tank_rp     800
 
-# supply and reference current
+# supply, reference current and supply budget
 vdd         1.2
 ibias       20e-6
+idd_max     1.0e-3

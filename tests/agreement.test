@@ -6,13 +6,17 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 set tool [file join $root tools agreement.tcl]
 set values [file join $cases agreement values.csv]
 
-# a sizing file with the three predictions
-proc predictions {folder ah0 idd swing} {
+# a sizing file with the four predictions at every corner
+proc predictions {folder ah0 idd swing {idd_osc 0.75}} {
+    set lines [list "# sizing of a case"]
+    foreach corner {tt ss_hot ss_cold ff_cold ff_hot} {
+        lappend lines "dict set sizing predicted_ah0_$corner $ah0 ;# AH0" \
+            "dict set sizing predicted_idd_op_ma_$corner $idd" \
+            "dict set sizing predicted_idd_ma_$corner $idd_osc" \
+            "dict set sizing predicted_swing_mv_$corner $swing"
+    }
     set path [file join $folder sizing.tcl]
-    write_file $path [join [list "# sizing of a case" \
-        "dict set sizing predicted_ah0      $ah0    ;# AH0 at tt" \
-        "dict set sizing predicted_idd_op_ma $idd" \
-        "dict set sizing predicted_swing_mv $swing"] \n]
+    write_file $path [join $lines \n]
     return $path
 }
 
@@ -30,7 +34,7 @@ proc agreement {sizing values} {
 # ---------------------------------------------------------------- limits
 test agreement-1 {equal figures pass} -body {
     agreement [predictions $work 2.0 0.70 600] $values
-} -result {0 {agreement: every figure within 20%}}
+} -result {0 {agreement: every figure at tt within 20%}}
 
 test agreement-2 {AH0 19% high passes} -body {
     lindex [agreement [predictions $work 2.38 0.70 600] $values] 0
@@ -38,7 +42,7 @@ test agreement-2 {AH0 19% high passes} -body {
 
 test agreement-3 {AH0 21% high fails} -body {
     agreement [predictions $work 2.42 0.70 600] $values
-} -result {1 {agreement: 1 of 3 figures beyond 20%}}
+} -result {1 {agreement: 1 of 4 figures at tt beyond 20%}}
 
 test agreement-4 {AH0 21% low fails} -body {
     lindex [agreement [predictions $work 1.58 0.70 600] $values] 0
@@ -52,9 +56,23 @@ test agreement-6 {swing 21% low fails} -body {
     lindex [agreement [predictions $work 2.0 0.70 474] $values] 0
 } -result 1
 
-test agreement-7 {only the typical corner is compared} -body {
+test agreement-6b {supply current in oscillation 21% high fails} -body {
+    agreement [predictions $work 2.0 0.70 600 0.9075] $values
+} -result {1 {agreement: 1 of 4 figures at tt beyond 20%}}
+
+test agreement-6c {supply current in oscillation 19% low passes} -body {
+    lindex [agreement [predictions $work 2.0 0.70 600 0.6075] $values] 0
+} -result 0
+
+test agreement-7 {only the typical corner is gated} -body {
     lindex [agreement [predictions $work 2.0 0.70 600] $values] 0
 } -result 0
+
+test agreement-8 {a corner off typical beyond 20% is reported} -body {
+    set status [catch {exec tclsh $tool [predictions $work 2.0 0.70 600] $values} output]
+    list $status [regexp -line {^loop_gain +ss_hot +2 +1\.5 +1\.333  beyond 20%, reported$} $output] \
+        [regexp -line {^swing +ss_cold +600 +not run$} $output]
+} -result {0 1 1}
 
 # ---------------------------------------------------------------- bad input
 test agreement-bad-1 {a missing report fails} -body {
@@ -65,7 +83,7 @@ test agreement-bad-2 {a report without the figure fails} -body {
     set folder [file join $work [incr serial]]
     file mkdir $folder
     set partial [file join $folder values.csv]
-    write_file $partial "row,where,value,unit,netlist\nloop_gain,tt,2.0,,layout\nsupply_op,tt,0.7,mA,layout\n"
+    write_file $partial "row,where,value,unit,netlist\nloop_gain,tt,2.0,,layout\nsupply_op,tt,0.7,mA,layout\nsupply_current,tt,0.75,mA,layout\n"
     agreement [predictions $folder 2.0 0.70 600] $partial
 } -match glob -result {1 {agreement: *has no swing at tt}}
 
@@ -81,9 +99,9 @@ test agreement-bad-4 {a sizing file without a prediction fails} -body {
     set folder [file join $work [incr serial]]
     file mkdir $folder
     set path [file join $folder sizing.tcl]
-    write_file $path "dict set sizing predicted_ah0 2.0\n"
+    write_file $path "dict set sizing predicted_ah0_tt 2.0\n"
     agreement $path $values
-} -match glob -result {1 {agreement: *has no predicted_idd_op_ma}}
+} -match glob -result {1 {agreement: *has no predicted_ah0_ss_hot}}
 
 file delete -force $work
 cleanupTests

@@ -149,7 +149,7 @@ proc miss {name description args} {
     }
     set failed $tcltest::numTests(Failed)
     set file_failed $tcltest::currentFailure
-    test $name $description {*}$args
+    uplevel #0 [list test $name $description {*}$args]
     if {$tcltest::numTests(Failed) > $failed} {
         incr tcltest::numTests(Failed) -1
         set tcltest::currentFailure $file_failed

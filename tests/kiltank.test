@@ -92,19 +92,25 @@ set before [snapshot $earlier]
 set variants [scratch]
 
 # ---------------------------------------------------------------- good input
-# R_S by hand: 1.62 x 25.87 mV x ln 8 x 2 copies over the 6.667 uA copy,
-# a quarter of the summed reference, is 26.13 kohm, or a 0.5 um bar that
-# gains 0.0117 um of width, (26.13 kohm x 0.5117 um - 70 ohm um)/260 ohm =
-# 51.17 um.
+# R_S by hand: the slope share of 0.20 gives a 5 uA copy of 20 uA, two
+# copies of a 2.5 uA branch, and 1.62 x 25.87 mV x ln 8 over 2.5 uA is
+# 34.85 kohm, or a 0.5 um bar that gains 0.0117 um of width,
+# (34.85 kohm x 0.5117 um - 70 ohm um)/260 ohm = 68.32 um.
 test size-1 {osc1 is sized and fills the template completely} -body {
     set sizing [read_file [file join $earlier lcosc sizing.tcl]]
     set netlist [read_file [file join $earlier lcosc lcosc.spice]]
+    set corners 0
+    foreach corner {tt ss_hot ss_cold ff_cold ff_hot} {
+        foreach figure {ah0 idd_op_ma idd_ma swing_mv} {
+            incr corners [regexp -line "^dict set sizing predicted_${figure}_$corner +\[0-9.\]+ +;# .*$corner\$" $sizing]
+        }
+    }
     list [regexp {@[a-z_0-9]+@} $netlist] [regexp {\.subckt lcosc TP TN IBIAS VDD VSS} $netlist] \
         [regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=35u l=0.13u ng=7$} $netlist] \
-        [regexp -line {^dict set sizing mt_ng +13 +;# step 2} $sizing] \
-        [regexp -line {^dict set sizing predicted_ah0 +[0-9.]+ +;# loop factor} $sizing] \
-        [regexp -line {^XRS   RS  VSS VSS rppd w=0.5u l=51.17u b=0$} $netlist]
-} -result {0 1 1 1 1 1}
+        [regexp -line {^dict set sizing mt_ng +14 +;# step 2} $sizing] \
+        [regexp -line {^dict set sizing predicted_ah0_tt +[0-9.]+ +;# loop factor} $sizing] \
+        [regexp -line {^XRS   RS  VSS VSS rppd w=0.5u l=68.32u b=0$} $netlist] $corners
+} -result {0 1 1 1 1 1 20}
 
 test size-2 {no m on any instance} -body {
     regexp -nocase -line {^x.*\sm=} [read_file [file join $root templates lcosc.spice]]
@@ -173,6 +179,11 @@ test given-7 {a given R_B width other than the tool's own gets a length of its o
     list [dict get $sizing rb_w] [lindex [dict get $sizing rb_l] 0]
 } -result {{8 specification} 2.47}
 
+test given-8 {a given R_B width too narrow for a larger tail stops the tail search} -body {
+    lassign [kiltank [variant $variants rb_six {{set rb_w 6}}] --no-layout --build [scratch]] code output
+    list $code [string match {*unreachable*, and a larger tail fails because key rb_w of 6 um puts R_B of 92.2 ohm in a bar of 1.77 um*} $output]
+} -result {1 1}
+
 # With every size given the tool only checks, and the target must still be
 # met by the sizes.
 test given-6 {every size given: kept, and a target they don't centre on is refused} -body {
@@ -195,13 +206,13 @@ test inside-1 {a noise factor of 1 and an offset just below f0/10 are sized} -bo
     lindex [dict get $sizing nf] 0
 } -result 1
 
-# With the rise at ff 125, 28 tail fingers a side draw 0.950 mA and 30 draw
-# 1.014 mA. The swing for -109.5 dBc/Hz needs 27.6 fingers, and
-# supply_just_over's -109.7 dBc/Hz needs 28.3.
+# At -110.2 dBc/Hz the swing needs 34 tail fingers a side, which the slope
+# share of 0.15 keeps within the budget, and at -110.25 dBc/Hz no share
+# does (supply_just_over).
 test inside-2 {a swing that needs the most tail the supply target allows is sized} -body {
-    lassign [sized most_tail {{set pn_dbchz -109.5}}] sizing
-    lindex [dict get $sizing mt_ng] 0
-} -result 14
+    lassign [sized most_tail {{set pn_dbchz -110.2}}] sizing
+    list [lindex [dict get $sizing mt_ng] 0] [lindex [dict get $sizing slope_share] 0]
+} -result {17 0.15}
 
 # ---------------------------------------------------------------- refused specifications
 # Each case must fail with one line that names the file and holds its

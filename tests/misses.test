@@ -44,4 +44,11 @@ test misses-5 {a failure beside a listed miss still counts} -body {
     }
 } -result {counted 1 failed, 1 missed}
 
+test misses-6 {a listed case sees the variables of its test file} -body {
+    run_cases "right  kept for a reason\n" {
+        set value 1
+        miss right {reads a variable of the file} -body {expr {$value}} -result 1
+    }
+} -result {counted 1 failed, 0 missed}
+
 cleanupTests

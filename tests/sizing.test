@@ -94,12 +94,12 @@ test passive-2 {cap_cmim within 1% of the kit model} -body {
 } -result {1 1}
 
 # ---------------------------------------------------------------- prediction
-# The loop bench on the osc1 schematic reads, at tt, 0.6565 mA through the
-# four tail devices, 228.1 mV at the tail, 0.6906 mA from the board supply
-# and AH0 = 2.5276 at 0.975 GHz; AH0 = 2.105 at ss 125 C and 2.888 at
-# ff -40 C. The supply adds up by hand: the tail, 20 uA of IBIAS, the
-# 6.68 uA slope copy and the beta multiplier's two branches of 3.339 uA make
-# 0.690 mA.
+# The loop bench on the osc1 schematic reads, at tt, 0.6558 mA through the
+# four tail devices, 219.9 mV at the tail, 0.6861 mA from the board supply
+# and AH0 = 2.5157 at 0.9750 GHz; AH0 = 2.0766 at ss 125 C, 2.5423 at
+# ss -40 C, 2.9323 at ff -40 C and 2.6203 at ff 125 C. The supply adds up by
+# hand: the tail, 20 uA of IBIAS, the 4.83 uA slope copy and the beta
+# multiplier's two branches of 2.42 uA make 0.6855 mA.
 # The predicted AH0 carries the loop factor down to the extracted bench, so
 # it is divided out before the schematic comparison.
 proc schematic_ah0 {sizing process temp} {
@@ -108,25 +108,33 @@ proc schematic_ah0 {sizing process temp} {
 
 test predict-1 {tail current and bias of osc1 at tt} -body {
     set prediction [kiltank::sizing::predict $osc1 tt 27]
-    list [near [dict get $prediction itail] 0.6565e-3 0.03] \
-        [near [dict get $prediction v_tail] 0.2281 0.05]
+    list [near [dict get $prediction itail] 0.6558e-3 0.03] \
+        [near [dict get $prediction v_tail] 0.2199 0.05]
 } -result {1 1}
 
 test predict-2 {AH0 of osc1 at tt within 3% of the loop bench} -body {
-    near [schematic_ah0 $osc1 tt 27] 2.5276 0.03
+    near [schematic_ah0 $osc1 tt 27] 2.5157 0.03
 } -result 1
 
 test predict-6 {supply current and loop crossing of osc1 at tt} -body {
-    list [near [dict get [kiltank::sizing::bias $osc1 tt 27] idd] 0.6906e-3 0.03] \
-        [near [dict get [kiltank::sizing::predict $osc1 tt 27] f_loop] 0.975e9 0.01]
+    list [near [dict get [kiltank::sizing::bias $osc1 tt 27] idd] 0.6861e-3 0.03] \
+        [near [dict get [kiltank::sizing::predict $osc1 tt 27] f_loop] 0.9750e9 0.01]
 } -result {1 1}
 
 test predict-7 {AH0 of osc1 at ff -40 C within 3% of the loop bench} -body {
-    near [schematic_ah0 $osc1 ff -40] 2.888 0.03
+    near [schematic_ah0 $osc1 ff -40] 2.9323 0.03
 } -result 1
 
-miss predict-7b {AH0 of osc1 at ss 125 C within 3% of the loop bench} -body {
-    near [schematic_ah0 $osc1 ss 125] 2.105 0.03
+test predict-7b {AH0 of osc1 at ss 125 C within 3% of the loop bench} -body {
+    near [schematic_ah0 $osc1 ss 125] 2.0766 0.03
+} -result 1
+
+miss predict-7c {AH0 of osc1 at ss -40 C within 3% of the loop bench} -body {
+    near [schematic_ah0 $osc1 ss -40] 2.5423 0.03
+} -result 1
+
+test predict-7d {AH0 of osc1 at ff 125 C within 3% of the loop bench} -body {
+    near [schematic_ah0 $osc1 ff 125] 2.6203 0.03
 } -result 1
 
 test derive-1 {osc1 is sized inside the window with its margins} -body {
@@ -158,6 +166,102 @@ test predict-4 {a larger C_1 lowers the filter pole} -body {
 test predict-5 {a reference current beyond the tables fails} -body {
     kiltank::sizing::predict [dict replace $osc1 ibias 5e-3] tt 27
 } -returnCodes error -match glob -result {*outside the table range*}
+
+# ---------------------------------------------------------------- range
+# `tclsh tools/tank_range.tcl -limits` finds that osc1 is sized with
+# ah0_target from 2.170 to 2.392 and idd_max down to 0.8555 mA.
+set reference [kiltank::spec::read [file join $root specs osc1.tcl]]
+
+proc refusal {spec} {
+    if {[catch {kiltank::sizing::derive $spec} message]} {
+        return $message
+    }
+    return sized
+}
+
+# a tank of osc1 at f0 in GHz, R_p and Q
+proc tank {spec f0 rp q} {
+    set lp [expr {$rp/($q*2*acos(-1)*$f0*1e9)}]
+    set cp [expr {1.0/((2*acos(-1)*$f0*1e9)**2*$lp)}]
+    return [dict replace $spec f0 [expr {$f0*1e9}] tank_rp $rp \
+        tank_lp [format %.4g $lp] tank_cp [format %.4g $cp]]
+}
+
+test budget-1 {osc1 is sized with idd_max just above what it needs} -body {
+    refusal [dict replace $reference idd_max 0.86e-3]
+} -result sized
+
+test budget-2 {osc1 is refused with idd_max just below what it needs, naming the budget} -body {
+    set message [refusal [dict replace $reference idd_max 0.85e-3]]
+    list [string match {key ah0_target 2.3 *} $message] [string match {*key idd_max 0.85 mA*} $message]
+} -result {1 1}
+
+test budget-3 {the supply target follows idd_max} -body {
+    set sizing [kiltank::sizing::derive [dict replace $reference idd_max 0.86e-3]]
+    set highest 0
+    foreach {process temp} $kiltank::sizing::corners {
+        set highest [expr {max($highest, [dict get [kiltank::sizing::bias $sizing $process $temp] idd])}]
+    }
+    expr {$highest*[kiltank::sizing::rule supply_rise] <= 0.97*0.86e-3}
+} -result 1
+
+test target-1 {osc1 accepts ah0_target just inside its low end} -body {
+    refusal [dict replace $reference ah0_target 2.175]
+} -result sized
+
+test target-2 {osc1 refuses ah0_target just outside its low end} -body {
+    refusal [dict replace $reference ah0_target 2.16]
+} -match glob -result {key ah0_target 2.16 can't be honoured*}
+
+test target-3 {osc1 accepts ah0_target just inside its high end} -body {
+    refusal [dict replace $reference ah0_target 2.385]
+} -result sized
+
+test target-4 {osc1 refuses ah0_target just outside its high end} -body {
+    refusal [dict replace $reference ah0_target 2.40]
+} -match glob -result {key ah0_target 2.4 *}
+
+test ends-1 {a 0.5 GHz tank of 1000 ohm and Q 20 is sized inside the window} -body {
+    set sizing [kiltank::sizing::derive [tank $reference 0.5 1000 20]]
+    lassign [kiltank::sizing::ah0_spread $sizing] low - high
+    list [expr {$low >= 1.8*1.02}] [expr {$high <= 3.0/1.02}] [dict get $sizing rb_w]
+} -result {1 1 6}
+
+test ends-2 {a 2 GHz tank of 800 ohm and Q 20 gets an R_B wider than 10 um} -body {
+    set sizing [kiltank::sizing::derive [tank $reference 2.0 800 20]]
+    lassign [kiltank::sizing::ah0_spread $sizing] low - high
+    list [expr {$low >= 1.8*1.02}] [expr {$high <= 3.0/1.02}] [dict get $sizing rb_w] \
+        [expr {[dict get $sizing rb_l] >= [kiltank::spec::limit rb_l_min]}]
+} -result {1 1 14 1}
+
+test ends-3 {a 400 ohm tank is refused by the budget, which the message names} -body {
+    refusal [tank $reference 1.0 400 20]
+} -match glob -result {key ah0_target 2.3 is unreachable: AH0 runs from 1.2* above the 0.970 mA target of key idd_max 1 mA}
+
+test ends-4 {a 2 GHz tank of 400 ohm is refused by the swing that the phase noise needs} -body {
+    refusal [tank $reference 2.0 400 15]
+} -match glob -result {key pn_dbchz -98 needs a swing of 476 mV, which needs more tail current than key idd_max 1 mA*}
+
+test bias-1 {a larger reference gives the slope branch and the mirror more fingers} -body {
+    set sizing [kiltank::sizing::mirror [kiltank::sizing::slope_bias [dict replace $reference ibias 40e-6] 0.25] {}]
+    list [dict get $sizing mb_ng] [dict get $sizing mk_ng] [dict get $sizing mq_ng] [dict get $sizing mr_ng] \
+        [dict get $sizing mb_w] [dict get $sizing mr_w]
+} -result {2 8 2 4 10 32}
+
+test bias-3 {K stays 8 for every reference current and share} -body {
+    set ratios {}
+    foreach ibias {10e-6 25e-6 30e-6 35e-6 40e-6} {
+        foreach share [kiltank::sizing::rule slope_shares] {
+            set sizing [kiltank::sizing::slope_bias [dict replace $reference ibias $ibias] $share]
+            lappend ratios [expr {2.0*[dict get $sizing mk_w]/[dict get $sizing mb_w]}]
+        }
+    }
+    lsort -unique $ratios
+} -result 8.0
+
+test bias-2 {the slope share of osc1 and its R_S} -body {
+    list [dict get $osc1 slope_share] [dict get $osc1 rs_l] [dict get $osc1 mb_ng] [dict get $osc1 mr_ng]
+} -result {0.20 68.32 1 2}
 
 # ---------------------------------------------------------------- sizing file
 # The file is data: a line that is not "dict set sizing KEY VALUE" fails, and

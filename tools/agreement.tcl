@@ -4,14 +4,17 @@
 # ----------------------------------------------------------------------------
 # usage: tclsh tools/agreement.tcl SIZING VALUES
 # SIZING is build/NAME/sizing.tcl, VALUES the values.csv of a signoff run
-# (report.json keeps only the worst corner of each row).
+# (report.json keeps only the worst corner of each row). Every corner that
+# the run measured is reported, and the typical corner must agree within 20%.
 
-set limit 0.20
-set corner tt
+set limit   0.20
+set gated   tt
+set corners {tt ss_hot ss_cold ff_cold ff_hot}
 set pairs {
-    predicted_ah0       loop_gain
-    predicted_idd_op_ma supply_op
-    predicted_swing_mv  swing
+    ah0       loop_gain
+    idd_op_ma supply_op
+    idd_ma    supply_current
+    swing_mv  swing
 }
 
 proc fail {message} {
@@ -27,6 +30,12 @@ proc slurp {path} {
     return $text
 }
 
+proc positive {name number} {
+    if {![string is double -strict $number] || $number <= 0} {
+        fail "$name is not a positive number: $number"
+    }
+}
+
 if {[llength $argv] != 2} { fail "usage: tclsh tools/agreement.tcl SIZING VALUES" }
 lassign $argv sizing_path values_path
 
@@ -35,7 +44,7 @@ lappend auto_path [file join [file dirname [file dirname [file normalize [info s
 package require kiltank
 if {[catch {kiltank::sizing::read_sizing $sizing_path} sizing]} { fail $sizing }
 
-# typical figures
+# measured figures by row and corner
 set measured [dict create]
 set number 0
 foreach line [split [slurp $values_path] \n] {
@@ -44,25 +53,39 @@ foreach line [split [slurp $values_path] \n] {
     set fields [split $line ,]
     if {[llength $fields] < 3} { fail "$values_path line $number is garbled: $line" }
     lassign $fields row where value
-    if {$where eq $corner} { dict set measured $row $value }
+    dict set measured "$row $where" $value
 }
 
+# every corner measured, the typical one gated
 set failed 0
-puts [format "%-14s %12s %12s %8s" figure predicted measured ratio]
-foreach {key row} $pairs {
-    if {![dict exists $sizing $key]} { fail "$sizing_path has no $key" }
-    if {![dict exists $measured $row]} { fail "$values_path has no $row at $corner" }
-    set predicted [dict get $sizing $key]
-    set value [dict get $measured $row]
-    foreach {name number} [list $key $predicted $row $value] {
-        if {![string is double -strict $number] || $number <= 0} {
-            fail "$name is not a positive number: $number"
+set compared 0
+puts [format "%-16s %-8s %12s %12s %8s" figure corner predicted measured ratio]
+foreach {figure row} $pairs {
+    foreach corner $corners {
+        set key predicted_${figure}_$corner
+        if {![dict exists $sizing $key]} { fail "$sizing_path has no $key" }
+        set predicted [dict get $sizing $key]
+        positive $key $predicted
+        if {![dict exists $measured "$row $corner"]} {
+            if {$corner eq $gated} { fail "$values_path has no $row at $corner" }
+            puts [format "%-16s %-8s %12.4g %12s" $row $corner $predicted "not run"]
+            continue
         }
+        set value [dict get $measured "$row $corner"]
+        positive $row $value
+        set ratio [expr {double($predicted)/$value}]
+        set verdict ""
+        if {abs($ratio - 1) > $limit} {
+            if {$corner eq $gated} {
+                set verdict "  beyond 20%"
+                incr failed
+            } else {
+                set verdict "  beyond 20%, reported"
+            }
+        }
+        if {$corner eq $gated} { incr compared }
+        puts [format "%-16s %-8s %12.4g %12.4g %8.3f%s" $row $corner $predicted $value $ratio $verdict]
     }
-    set ratio [expr {double($predicted)/$value}]
-    set verdict [expr {abs($ratio - 1) <= $limit ? "" : "  beyond 20%"}]
-    if {$verdict ne ""} { incr failed }
-    puts [format "%-14s %12.4g %12.4g %8.3f%s" $row $predicted $value $ratio $verdict]
 }
-if {$failed} { fail "$failed of [expr {[llength $pairs]/2}] figures beyond 20%" }
-puts "agreement: every figure within 20%"
+if {$failed} { fail "$failed of $compared figures at $gated beyond 20%" }
+puts "agreement: every figure at $gated within 20%"

@@ -3,9 +3,11 @@
 # tank_range.tcl  which tanks the sizing tool sizes
 # ----------------------------------------------------------------------------
 # usage: tclsh tools/tank_range.tcl ?SPEC? ?-f0 GHZ_LIST? ?-rp OHM_LIST? ?-lp NH_LIST?
+#        tclsh tools/tank_range.tcl ?SPEC? -limits
 # Each tank replaces f0 and the tank of SPEC (specs/osc1.tcl), with tank_cp
 # resonating tank_lp at f0. Nothing is written; a markdown table goes to
-# stdout.
+# stdout. With -limits, the AH0 targets and the smallest idd_max that SPEC's
+# own tank accepts are found by bisection to 0.001 and 1 uA.
 
 namespace eval tank_range {
     variable root [file dirname [file dirname [file normalize [info script]]]]
@@ -37,10 +39,59 @@ proc tank_range::outcome {spec f0 rp lp} {
     return [list sized [format "AH0 %.2f to %.2f, %.2f mA" $low $high [expr {1e3*$tail}]]]
 }
 
+# whether the tool sizes a specification
+proc tank_range::sized {spec} {
+    return [expr {![catch {
+        kiltank::sizing::derive $spec
+    }]}]
+}
+
+# Edge of the accepted values of one key between an accepted and a refused
+# value, to a resolution.
+proc tank_range::edge {spec key inside outside resolution} {
+    while {abs($outside - $inside) > $resolution} {
+        set middle [expr {($inside + $outside)/2.0}]
+        if {[sized [dict replace $spec $key $middle]]} {
+            set inside $middle
+        } else {
+            set outside $middle
+        }
+    }
+    return $inside
+}
+
+proc tank_range::limits {spec} {
+    if {[catch {kiltank::spec::check $spec} message] || ![sized $spec]} {
+        fail "the specification itself is not sized"
+    }
+    set target [dict get $spec ah0_target]
+    set low  [edge $spec ah0_target $target 1.8 0.001]
+    set high [edge $spec ah0_target $target 3.0 0.001]
+    set budget [edge $spec idd_max [dict get $spec idd_max] 0.2e-3 1e-6]
+    puts [format "ah0_target accepted from %.3f to %.3f" $low $high]
+    puts [format "idd_max accepted down to %.4f mA" [expr {1e3*$budget}]]
+}
+
 proc tank_range::main {arguments} {
     variable root
     variable grid
     set spec_path [file join $root specs osc1.tcl]
+    if {[lindex $arguments end] eq "-limits"} {
+        set arguments [lrange $arguments 0 end-1]
+        if {[llength $arguments] > 1 || [string match -* [lindex $arguments 0]]} {
+            fail "-limits takes no other option"
+        }
+        if {[llength $arguments]} {
+            set spec_path [lindex $arguments 0]
+        }
+        lappend ::auto_path [file join $root kiltank]
+        package require kiltank
+        if {[catch {kiltank::spec::read $spec_path} spec]} {
+            fail $spec
+        }
+        limits $spec
+        return
+    }
     if {[llength $arguments] % 2} {
         set arguments [lassign $arguments spec_path]
     }

@@ -17,6 +17,7 @@ tank_lp     10e-9
 tank_cp     10e-12
 tank_rp     1000
 
-# supply and reference current
+# supply, reference current and supply budget
 vdd         1.2
 ibias       20e-6
+idd_max     1.0e-3

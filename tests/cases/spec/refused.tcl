@@ -79,19 +79,22 @@ small_cc           {{set cc_w 1.5}}                          {key cc_w is 1.5 um
 narrow_c1          {{set c1_w 2}}                            {key c1_w of 2 um needs c1_l above the kit's 30 um}
 
 # specifications that the sizing tool can't honour
-fast_tank          {{set f0 1.5e9} {set tank_cp 2.2508e-12}} {key f0 1.5e+09 needs R_B of}
+fast_tank          {{set f0 2e9} {set tank_cp 1.2665e-12} {set c1_w 30} {set c1_l 30}} {key f0 2e+09 needs R_B of 10.6 ohm for the gate-node pole at 2.6 f0, below the shortest R_B bar of 30 um width}
 unreachable        {{set ibias 10e-6} {set tank_rp 650}}     {key ah0_target 2.3 is unreachable: AH0 runs from}
-high_target_unmet  {{set tank_rp 1400} {set ah0_target 2.6}} {key ah0_target 2.6 is unreachable: AH0 runs from}
+wide_spread        {{set f0 2e9} {set tank_rp 1500} {set tank_lp 5.426e-9} {set tank_cp 1.167e-12}} {key ah0_target 2.3 is unreachable: AH0 runs from 1.81 at ss 125 to 3.06 at ff -40}
+high_target_unmet  {{set tank_rp 1400} {set ah0_target 2.6}} {key ah0_target 2.6 can't be honoured: AH0 runs from 1.99 at ss 125}
 high_target_capped {{set ah0_target 2.6}}                    {key ah0_target 2.6 can't be honoured}
 low_target_unmet   {{set ah0_target 2.0}}                    {key ah0_target 2 can't be honoured}
 no_headroom        {{set pn_dbchz -125}}                     {key pn_dbchz -125 needs a swing of}
 no_supply          {{set pn_dbchz -112}}                     {key pn_dbchz -112 needs a swing of 1001 mV, which needs more tail current}
 
 # supply target at the hot fast corner
-supply_target      {{set pn_dbchz -110}}                     {the supply target of 0.97 mA in oscillation is reached at ff 125}
-supply_just_over   {{set pn_dbchz -109.7}}                   {the supply target of 0.97 mA in oscillation is reached at ff 125: 30 tail fingers a side}
+supply_target      {{set pn_dbchz -110.4}}                   {key idd_max 1 mA (0.970 mA with the 0.97 margin) is exceeded at ff 125}
+supply_just_over   {{set pn_dbchz -110.25}}                  {key idd_max 1 mA (0.970 mA with the 0.97 margin) is exceeded at ff 125: 38 tail fingers a side}
+small_budget       {{set idd_max 0.85e-3}}                   {above the 0.824 mA target of key idd_max 0.85 mA}
 
-# At 670 ohm the low corner needs 30 tail fingers a side, one step past the
-# supply target. From 685 ohm 28 fingers reach it but centre too low, which
-# is refused as not honoured instead.
-supply_caps_ah0    {{set tank_rp 670}}                       {would draw 1.014 mA with the rise at ff 125, above the supply target of 0.97 mA}
+# At 640 ohm the low corner needs 36 tail fingers a side, one step past the
+# budget. At 660 ohm 34 fingers reach it but centre too low, which is
+# refused as not honoured, with the same budget clause.
+supply_caps_ah0    {{set tank_rp 640}}                       {would draw 1.010 mA with the rise at ff 125, above the 0.970 mA target of key idd_max 1 mA}
+supply_caps_centre {{set tank_rp 660}}                       {can't be honoured: AH0 runs from 1.87 at ss 125 to 2.64 at ff -40 and centres on 2.22, more than 3% away, and 36 tail fingers a side}

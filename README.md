@@ -20,7 +20,7 @@ It reads a specification of the wanted oscillator, sizes every device of the
 core from it and writes FOLDER/NAME (build/lcosc by default). The folder holds
 the netlist, the layout, sizing.tcl, which gives every size and prediction
 with its origin, and tank.sp, the specified f0, tank and reference current
-that the fixture and every bench read. Sizing takes about 1 s.
+that the fixture and every bench read. Sizing takes about 2 s.
 
 The following targets serve the design work and are not part of `make test`.
 
@@ -28,9 +28,11 @@ The following targets serve the design work and are not part of `make test`.
 |------------------|-------------------------------------------------------------------------|
 | `make tables`    | regenerates the g_m/I_D tables and the rppd corner table in data/ (3 s)  |
 | `make bias`      | schematic operating points of the core and its bias at the five corners |
-| `make agreement` | predicted AH0, supply current at rest and swing against the last sign-off at tt |
+| `make agreement` | predicted AH0, supply current at rest and in oscillation, and swing against the last sign-off at every corner |
 | `make access`    | wire and via resistance of the core's paths in the last sign-off's netlist |
-| `tclsh tools/tank_range.tcl` | which tanks the tool sizes, over f0, R_p and L_p (25 s) |
+| `tclsh tools/tank_range.tcl` | which tanks the tool sizes, over f0, R_p and L_p (60 s) |
+| `tclsh tools/tank_range.tcl -limits` | the AH0 targets and the smallest idd_max that the reference tank accepts (75 s) |
+| `tclsh tools/range_study.tcl` | sizes the range study's tanks and runs the loop and osc benches on each schematic at the five corners (data/range_study.csv) |
 
 The unit tests (`tclsh tests/all.tcl`) end with the counts of passed and
 failed cases and of listed misses. A listed miss is a case named in
@@ -38,9 +40,11 @@ tests/misses with its reason. It still runs and prints its failure, but it
 does not fail the run, and a listed case that passes fails, so that the list
 is cleared as the misses are mended.
 
-`.ci/run` also runs `make agreement` and `make access` after `make test`. A
-miss of the agreement is allowed only while signoff/pending lists
-kiltank:tool:agreement. `make access` fails when the path from a pin through
+`.ci/run` also runs `make agreement` and `make access` after `make test`.
+`make agreement` prints every corner that the sign-off measured and fails
+when a figure at tt lies more than 20% from its prediction; the other
+corners are reported. A miss of the agreement is allowed only while
+signoff/pending lists kiltank:tool:agreement. `make access` fails when the path from a pin through
 R_B to C_1 reaches 5% of R_B, or when a path or the wiring capacitance of a
 pin or gate node lies more than 25% from the sizing tool's allowance.
 
@@ -64,18 +68,24 @@ is required, and values are plain decimal numbers in SI units.
 | tank_rp    | ohm    | 400 to 1500                  | tank parallel resistance                     |
 | vdd        | V      | 1.08 to 1.32                 | supply of the 1.2 V devices, 10% either way  |
 | ibias      | A      | 10e-6 to 40e-6               | reference current into IBIAS                 |
+| idd_max    | A      | 0.2e-3 to 5e-3               | supply current budget in steady oscillation, reference included |
 
 The tank must resonate within 10% of f0, and its Q, tank_rp/(2 pi f0
 tank_lp), must lie between 5 and 200. AH0 over the five corners must centre
 on ah0_target within 3%, inside the specification's window of 1.8 to 3.0
 with a 2% margin at each end. A target that the degeneration cannot centre,
-or that the slowest corner overrides, is refused.
+or that the slowest corner overrides, is refused. idd_max is the budget of
+the supply_current row: the tool keeps the predicted supply current in
+steady oscillation at 0.97 idd_max or below at every corner, and a tank that
+needs more is refused with the figure that limits it and the budget.
 
 A specification may also give any device size, in um, and a given size is
 kept. Its partner is derived around it: the fingers of a given width, the
 other side of a capacitor, the length of a resistor of given width. The
 widths of R_B and R_EE are chosen before their lengths, so rb_l and ree_l
-need rb_w and ree_w. The device keys and their limits are listed in the
+need rb_w and ree_w. R_B is at most 10 um wide, and 12 to 30 um wide where
+the gate-node pole at 2.6 f0 asks for a bar shorter than its TopMetal1 pads
+allow (from about 1.5 GHz). The device keys and their limits are listed in the
 following table. The limits come from the kit's Magic device generator and
 device parameters, except the MOSFET lengths, which are those of the sizing
 tool's tables, and the length of R_B, which its TopMetal1 pads set.
@@ -88,7 +98,10 @@ tool's tables, and the length of R_B, which its TopMetal1 pads set.
 | c1_w, c1_l, cc_w, cc_l, cd_w, cd_l     | cap_cmim     | w and l 2 to 30                                 |
 
 The devices of the temperature-tracking bias (prefixes mb, mk, mq, mu, mv,
-mx and rs) are sized by the tool's rules and can't be given.
+mx and rs) are sized by the tool and can't be given. It tries slope shares of
+0.10 to 0.25 of the summed reference, and keeps the one with the most AH0
+margin over the corners, or of those within 0.5% of it, the one that draws
+the least supply current. sizing.tcl names the share as slope_share.
 
 Every size, given or derived, must also lie on the kit's 0.005 um grid, and
 finger counts must be whole numbers. The tool checks the whole specification

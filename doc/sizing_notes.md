@@ -1203,3 +1203,88 @@ spur_dbc -40.6795 against -40.6793 dBc at ff_hot). With KLU a whole
 `.ci/run` on a clean clone took 35 min 46 s, of which the spec part of the
 sign-off took 516 s and the faults 1477 s, most of it no_lowpass_cap_spur,
 whose five osc runs at 3.3 GHz go one after another.
+
+## 17 Sizing for Any Tank
+
+`kiltank size` now sizes the whole core, bias included, for the tank of the
+specification within the supply budget idd_max. The slope share, the
+branch devices of the beta multiplier and the mirror follow from the
+specification, R_B may widen to 30 um at high f0, and sizing.tcl carries
+the predicted AH0, supply current and swing at all five corners.
+
+### 17.1 Supply Budget
+
+idd_max is the budget of the supply_current row, 1 mA for osc1. The tool
+keeps the operating point's supply current times the rise of 1.07 in
+oscillation at 0.97 idd_max or below at the hottest fast corner, so the
+target stays 0.97 mA for osc1. A tank that needs more is refused with the
+figure that limits it and the budget. Where the fewest tail fingers that the
+swing needs already exceed the budget, the refusal names the corner and the
+current. Where the low corner of AH0 is short and more tail would lift it
+without pushing the high corner out of the window, the refusal gives the
+next tail, the AH0 that it would reach and its current against the budget.
+
+`tclsh tools/tank_range.tcl -limits` finds by bisection that the reference
+tank is sized down to idd_max = 0.8555 mA, and with AH0 targets from 2.170
+to 2.392 (2.28 to 2.33 before). tests/sizing.test holds the cases just
+inside and just outside each of these ends.
+
+### 17.2 Bias from the Specification
+
+Step 8 tries slope shares of 0.10, 0.15, 0.20 and 0.25, the last being the
+most that the spur row allowed at ff_hot (section 16.2). Each share sets
+R_S, the branch and copy devices and the mirror, and step 2 then finds its
+tail with the most AH0 margin. Of the shares within 0.5% of the most margin
+the tool keeps the one that draws the least supply current at its highest
+corner. The branch devices keep the current density of the 3.34 uA branch
+for which they were drawn, so a larger branch gets more fingers, and the
+mirror diode gets one 8 um finger for every 15 uA of summed reference, at
+least two. For osc1 the shares compare as the following table gives, from
+the tool's models.
+
+| share | tail fingers a side | AH0, ss_hot | AH0, ff_cold | margin | supply in oscillation at ff_hot, mA | R_EE length, um |
+|-------|---------------------|-------------|--------------|--------|-------------------------------------|-----------------|
+| 0.10  | 32                  | 1.893       | 2.794        | 1.0516 | 0.829                               | 0.66            |
+| 0.15  | 30                  | 1.908       | 2.773        | 1.0602 | 0.849                               | 0.57            |
+| 0.20  | 28                  | 1.921       | 2.754        | 1.0670 | 0.868                               | 0.65            |
+| 0.25  | 26                  | 1.918       | 2.728        | 1.0657 | 0.886                               | 0.52            |
+
+The shares of 0.20 and 0.25 give the same margin, and 0.20 draws 18 uA
+less at ff_hot, so osc1 moved from 0.25 to 0.20. Its slope copy is now
+5 uA (R_S 0.5 x 68.32 um), the tail 28 fingers a side (112 um, 14 fingers
+in each of the four units), R_T 0.5 x 35.04 um and R_EE 10 x 0.65 um. The
+rest of the core is unchanged. Section 17.6 gives its figures after
+extraction.
+
+### 17.3 R_B at High Frequency
+
+From about 1.5 GHz the gate-node pole at 2.6 f0 asks for R_B below the
+61.5 ohm of a 10 um bar of the shortest length that its TopMetal1 pads allow
+(2.1 um). The tool then takes the narrowest bar of 12 to 30 um that reaches
+the length, whose heads are well within the access budget. A 2 GHz tank of
+800 ohm gets a 14 um x 2.47 um bar. Below 1.5 GHz the bars are chosen as
+before, so osc1's R_B stays 10 um x 3.17 um. Section 17.5 gives the layout
+of a 2 GHz core.
+
+### 17.4 Prediction at the Five Corners
+
+The steady swing was the tail's fundamental, (4/pi) I_tail, in the
+fixture's resistance at the pins in parallel with the filter's small-signal
+loss, which put the extracted swing of the reference core 20% low at tt. It
+is now the current limit without the filter's loss, V_I, blended with the
+pins' headroom V_H as 1/V^2 = 1/V_I^2 + 1/V_H^2. The supply current in
+oscillation is the operating point's times 1.07. `make agreement` now
+compares every corner that the sign-off measured, and gates tt at 20%. On
+the extracted osc1 of section 17.6 it reads as the following table gives.
+
+| figure              | tt    | ss_hot | ss_cold | ff_cold | ff_hot |
+|---------------------|-------|--------|---------|---------|--------|
+| AH0                 | 1.010 | 1.018  | 0.975   | 0.995   | 0.991  |
+| supply at rest      | 1.001 | 1.009  | 0.954   | 0.986   | 0.980  |
+| supply in oscillation | 1.018 | 1.049 | 0.973  | 0.982   | 1.006  |
+| swing               | 1.043 | 1.139  | 1.025   | 0.946   | 0.943  |
+
+On the schematic loop bench of osc1 the tool's AH0, with the loop factor
+divided out, lies within 2.1% at tt, ss_hot, ff_cold and ff_hot, and 4.8%
+low at ss_cold (2.420 against 2.542). The case is kept as the listed miss
+predict-7c, and its cause is not traced.
