@@ -253,6 +253,20 @@ proc lcosc::transistor {cell name x y} {
         pitch [+ $length 0.38] w $width l $length]
 }
 
+proc lcosc::device_half {cell} {
+    variable cells
+    lassign [dict get $cells $cell mos] count - length
+    return [+ [* $count [+ $length 0.38] 0.5] 0.15]
+}
+
+proc lcosc::row_total {entries gap} {
+    set total [* $gap [- [/ [llength $entries] 2] 1]]
+    foreach {cell name} $entries {
+        set total [+ $total [* 2 [device_half $cell]]]
+    }
+    return $total
+}
+
 # Place a row of transistors centred on x = centre with equal gaps between
 # their diffusions, give it metal3 lanes for the nets listed, and return
 # its half width.
@@ -261,11 +275,9 @@ proc lcosc::row {row y entries nets {centre 0}} {
     variable lanes
     set gap 0.8
 
-    set total [* $gap [- [/ [llength $entries] 2] 1]]
+    set total [row_total $entries $gap]
     foreach {cell name} $entries {
-        lassign [dict get $cells $cell mos] count width length
-        set half($name) [+ [* $count [+ $length 0.38] 0.5] 0.15]
-        set total [+ $total [* 2 $half($name)]]
+        set half($name) [device_half $cell]
     }
     set x [- $centre [/ $total 2.0]]
     foreach {cell name} $entries {
@@ -328,21 +340,20 @@ proc lcosc::gate_pads {name} {
 }
 
 # Diode connection in metal2: each drain column runs on to the gate contacts
-# and is bridged to the pad of its nearest finger. The bridge fills the gap
-# between column and pad, which alone would be below M2.b.
+# and is bridged to the pads of the fingers beside it. A bridge fills the
+# gap between column and pad, which alone would be below M2.b, so an inner
+# column of a device with three or more fingers is bridged on both sides.
 proc lcosc::diode {name side} {
     set y [gate_y $name $side]
     set start [+ [mos_get $name y] [* $side [- [column_half $name] 0.05]]]
+    set reach [* 0.75 [mos_get $name pitch]]
     foreach x [columns $name drain] {
-        set near {}
-        foreach finger [fingers $name] {
-            if {$near eq {} || abs($finger - $x) < abs($near - $x)} {
-                set near $finger
-            }
-        }
-        set outer [expr {$near > $x ? $x - 0.1 : $x + 0.1}]
         rect m2 [- $x 0.1] $start [+ $x 0.1] [+ $y [* $side 0.145]]
-        rect m2 $outer [- $y 0.145] $near [+ $y 0.145]
+        foreach finger [fingers $name] {
+            if {abs($finger - $x) > $reach} continue
+            set outer [expr {$finger > $x ? $x - 0.1 : $x + 0.1}]
+            rect m2 $outer [- $y 0.145] $finger [+ $y 0.145]
+        }
     }
 }
 
@@ -562,11 +573,15 @@ proc lcosc::floorplan {} {
 
     # R_S below R_G, its RS end under XMB2B where the length allows. The far
     # end climbs to the ring between the taps of R_G and R_T, so a bar that
-    # must shift for it reaches the tap by a Metal4 jog.
+    # must shift for it reaches the tap by a Metal4 jog. A short R_T puts its
+    # VM rail under XMB2B, and the RS drop then keeps 0.8 um from the rail.
     set rs_half   [+ [/ [key rs_w] 2.0] 0.18]
     set rs_y      [snap [- $rg_y $rg_half 0.8 $rs_half]]
     set rs_head   [snap [+ [/ [key rs_l] 2.0] 0.28]]
     set rs_tap    [mos_get XMB2B x]
+    if {abs($rs_tap - $rt_head) < 0.8} {
+        set rs_tap [snap [expr {$rs_tap < $rt_head ? $rt_head - 0.8 : $rt_head + 0.8}]]
+    }
     set far_low   [- 1.0 $rg_outer]
     set far_high  [- -1.0 $rt_head]
     if {$far_low > $far_high} {
@@ -577,15 +592,17 @@ proc lcosc::floorplan {} {
 
     # Bias pmos well. Its quad row puts the VP gate line at the height of
     # the VP lane of the beta multiplier row and XMS1 sits under the quad
-    # at the height of the SX line. The well stays clear of the NGB rail.
-    set well_x    [snap [+ $landing_x 6.6]]
-    set quad_y    [snap [+ $bias_y $mq_gate]]
-    set pullup_y  [snap [- $bias_y 1.7]]
-    set quad_half [row quad $quad_y {
-        lcosc_mq XMB5A  lcosc_mq XMB3  lcosc_mq XMB4  lcosc_mq XMB5B} {VDD IBIAS} $well_x]
-    transistor lcosc_mu XMS1 $well_x $pullup_y
+    # at the height of the SX line. The well keeps its left edge 0.3 um
+    # right of the NGB rail, so a quad of wider devices moves it outwards
+    # instead of onto the substrate ring.
+    set quad        {lcosc_mq XMB5A  lcosc_mq XMB3  lcosc_mq XMB4  lcosc_mq XMB5B}
     set pullup_half [+ [* [key mu_ng] [+ [key mu_l] 0.38] 0.5] 0.15]
-    set well_half   [snap [+ [max $quad_half $pullup_half] 0.95]]
+    set well_half   [snap [+ [max [snap [/ [row_total $quad 0.8] 2.0]] $pullup_half] 0.95]]
+    set well_x      [snap [max [+ $landing_x 6.6] [+ $landing_x 0.3 $well_half]]]
+    set quad_y      [snap [+ $bias_y $mq_gate]]
+    set pullup_y    [snap [- $bias_y 1.7]]
+    row quad $quad_y $quad {VDD IBIAS} $well_x
+    transistor lcosc_mu XMS1 $well_x $pullup_y
     set well_top    [snap [+ $quad_y $mq_gate 0.65]]
     set well_bottom [snap [- $pullup_y $mu_gate 0.65]]
 
@@ -744,14 +761,16 @@ proc lcosc::wire_bias {} {
         gate_pads $name
     }
 
-    # VN gate line from XMS2 to XMB3 in the well
-    set vn_tap [lindex [columns XMB3 drain] 0]
-    set vn_y [gate_line $matched 1 [- $sink 0.3] [+ $vn_tap 0.2]]
+    # VN gate line from XMS2 to every drain column of XMB3 in the well
+    set vn_taps [columns XMB3 drain]
+    set vn_y [gate_line $matched 1 [- $sink 0.3] [+ [lindex $vn_taps end] 0.2]]
     diode XMB1 1
     set half [pad_half XMS2]
     rect m2 [- $sink $half] [gate_y XMS2 1] [+ $sink $half] [+ $vn_y 0.2]
     via $sink $vn_y 2 3 0.3 0.2
-    via $vn_tap $vn_y 2 3 0.2 0.3
+    foreach vn_tap $vn_taps {
+        via $vn_tap $vn_y 2 3 0.2 0.3
+    }
 
     # dummies on the VSS lane, the source of XMS2 through DBL
     foreach name {DBL DBR} {

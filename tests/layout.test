@@ -181,4 +181,29 @@ test generator-5 {narrow and wide tails keep every labelled net apart and leave 
     set result
 } -result {6 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 26 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
 
+# A 40 uA reference doubles the branch devices and the mirror, and a 2 GHz
+# tank of 800 ohm gets a 14 um R_B.
+test generator-6 {a larger bias and a wide R_B keep every labelled net apart and leave none unlabelled} -body {
+    set result {}
+    foreach {name edits} {
+        bias {ibias 40e-6}
+        wide {f0 2.0e9 tank_rp 800 tank_lp 3.183e-9 tank_cp 1.989e-12}
+    } {
+        set build [scratch]
+        set text [read_file [file join $root specs osc1.tcl]]
+        foreach {key value} $edits {
+            set text [regsub -line "^$key +\\S+" $text "$key $value"]
+        }
+        set spec [file join $build $name.tcl]
+        write_file $spec $text
+        exec tclsh [file join $root bin kiltank] size $spec --no-layout --build $build
+        set folder [file join $build lcosc]
+        set sizing [kiltank::sizing::read_sizing [file join $folder sizing.tcl]]
+        kiltank_layout $folder
+        lappend result $name [dict get $sizing mr_ng] [dict get $sizing mb_ng] [dict get $sizing rb_w] [extracted_nets $folder]
+        file delete -force $build
+    }
+    set result
+} -result {bias 4 2 10 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} wide 2 1 14 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
+
 cleanupTests
