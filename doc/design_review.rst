@@ -9,7 +9,7 @@ Every finding against the plan of the ``lcosc`` core is kept in the following
 table, R1 to R12 from the first review of the plan, S1 and S2 from the second,
 N1 onwards from the schematic runs, C1 onwards from the review of the built
 core, T1 onwards from the transient osc bench and its fixture, B1 to B7,
-E5 and E7 from the review of the temperature-tracking bias, and G1 to G6
+E5 and E7 from the review of the temperature-tracking bias, and G1 to G7
 from the review of the sizing for any tank, with its fix and the test or
 run that covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
@@ -523,3 +523,13 @@ let a broken core pass or a good one fail, and minor otherwise.
      - The tail search stops at the first tail that fails and names the
        cause in the refusal.
      - kiltank.test given-7 and given-8
+   * - G7
+     - The tool sized tanks from 1.5 GHz whose bond-wire mode lies below
+       the gate-node pole: the 1.5 GHz, 600 ohm tank read ah_bw = 1.196 and
+       the 2 GHz, 800 ohm, Q 20 tank 1.096 at ff_cold on their schematics.
+     - serious
+     - The tool predicts the bond-wire gain from its admittance model over
+       0.1 to 30 GHz at every corner and refuses a share whose tail brings
+       it above 0.69. Both tanks are now refused.
+     - sizing.test bondwire-1 to bondwire-3, refused case bondwire_mode,
+       range study (sizing notes, section 17.7)

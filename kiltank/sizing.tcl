@@ -111,6 +111,7 @@ namespace eval kiltank::sizing {
         dict set origins predicted_idd_op_ma_$corner "tail, summed reference and slope branches at the operating point, $corner"
         dict set origins predicted_idd_ma_$corner    "the operating point's supply current times the rise of 1.07 in oscillation, $corner"
         dict set origins predicted_swing_mv_$corner  "(4/pi) I_tail in the fixture at the pins, blended with the pins' headroom, $corner"
+        dict set origins predicted_ah_bw_$corner     "loop factor times the largest T at a crossing outside 0.8 to 1.25 f_loop, $corner"
     }
     unset corner
 }
@@ -411,7 +412,45 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
 
     return [dict create ah0 $ah0 itail $itail swing $swing v_current $v_current fp $fp re_h $re_h c_node $c_node \
         g_m $g_m g_load $g_load g_ext [dict get $crossing g_ext] f_loop $f_loop \
-        v_tail $v_tail v_pins $v_pins headroom $headroom]
+        v_tail $v_tail v_pins $v_pins headroom $headroom \
+        core [list $g_m $fp $rb $c_node $rg $g_out]]
+}
+
+# Bond-wire gain as the loop bench defines it: the largest loop gain at a
+# zero-phase crossing with positive real part from 0.1 to 30 GHz outside
+# 0.8 to 1.25 times the wanted crossing, 0 where there is none. Returns the
+# gain and its frequency.
+proc kiltank::sizing::bondwire {sizing prediction} {
+    set f_loop [dict get $prediction f_loop]
+    set steps 3000
+    set previous {}
+    set highest {0.0 0.0}
+    for {set step 0} {$step <= $steps} {incr step} {
+        set f [expr {1e8*pow(300.0, double($step)/$steps)}]
+        set sample [loop_gain $sizing $f {*}[dict get $prediction core]]
+        if {$previous ne {} && [dict get $previous imaginary]*[dict get $sample imaginary] <= 0
+                && [dict get $sample real] > 0 && ($f < 0.8*$f_loop || $f > 1.25*$f_loop)} {
+            set gain [expr {[rule loop_factor]*[dict get $sample real]}]
+            if {$gain > [lindex $highest 0]} {
+                set highest [list $gain $f]
+            }
+        }
+        set previous $sample
+    }
+    return $highest
+}
+
+# the highest bond-wire gain over the corners: {gain frequency corner}
+proc kiltank::sizing::bondwire_spread {sizing} {
+    variable corners
+    set worst {0.0 0.0 {}}
+    foreach {process temp} $corners {
+        lassign [bondwire $sizing [predict $sizing $process $temp]] gain f
+        if {$gain > [lindex $worst 0]} {
+            set worst [list $gain $f "$process $temp"]
+        }
+    }
+    return $worst
 }
 
 # Differential admittances at frequency f: the fixture seen at the pins, and
@@ -468,6 +507,7 @@ proc kiltank::sizing::predictions {sizing} {
         dict set figures predicted_idd_op_ma_$name [format %.4g [expr {1e3*[dict get $point idd]}]]
         dict set figures predicted_idd_ma_$name    [format %.4g [expr {1e3*[rule supply_rise]*[dict get $point idd]}]]
         dict set figures predicted_swing_mv_$name  [format %.4g [expr {1e3*[dict get $prediction swing]}]]
+        dict set figures predicted_ah_bw_$name     [format %.4g [lindex [bondwire $sizing $prediction] 0]]
     }
 
     set prediction [predict $sizing tt 27]
@@ -499,7 +539,8 @@ proc kiltank::sizing::predictions {sizing} {
 # steady oscillation, ibias_room how far below VDD the IBIAS node must stay.
 # mirror_finger_current is the most current that one mirror finger carries.
 # rb_wide are the bar widths that R_B takes where the narrow bars would be
-# shorter than their TopMetal1 pads allow.
+# shorter than their TopMetal1 pads allow. bondwire_high is the
+# bondwire_gain row, held with the margin of ah0_margin.
 # loop_factor scales the predicted AH0 to the extracted loop bench, which read
 # 0.941 to 0.949 of the model's T on two engine-sized cores at tt, ss_hot and
 # ff_cold. head_budget is the share of R_B that both of its contact heads may
@@ -517,6 +558,7 @@ namespace eval kiltank::sizing {
         mirror_max      25
         ah0_low         1.8
         ah0_high        3.0
+        bondwire_high   0.7
         ah0_margin      1.02
         supply_margin   0.97
         supply_rise     1.07
@@ -664,11 +706,25 @@ proc kiltank::sizing::derive {spec} {
     # slope branch and the mirror, and gets its tail with the most margin.
     # Of the shares within half a percent of the most margin, the one that
     # draws the least supply current at its highest corner is taken.
+    # The bond-wire gain is checked on each share's tail, and a share whose
+    # bond-wire mode reaches the row less its margin is not feasible.
     set outcomes {}
     set most -1
+    set bondwire_hit {}
     foreach share [rule slope_shares] {
         set trial [mirror [slope_bias $sizing $share] $given]
         set outcome [tail_search $trial $spec $given $swing_min]
+        set best [dict get $outcome best]
+        if {$best ne {} && [dict get $best feasible]} {
+            set worst [bondwire_spread [dict get $best sizing]]
+            if {[lindex $worst 0] > [rule bondwire_high]/[rule ah0_margin]} {
+                dict set best feasible 0
+                dict set outcome best $best
+                if {$bondwire_hit eq {} || [lindex $worst 0] < [lindex $bondwire_hit 0]} {
+                    set bondwire_hit $worst
+                }
+            }
+        }
         lappend outcomes $outcome
         if {[dict get $outcome best] ne {} && [dict get [dict get $outcome best] feasible]} {
             set most [expr {max($most, [dict get $outcome margin])}]
@@ -682,6 +738,12 @@ proc kiltank::sizing::derive {spec} {
         if {$chosen eq {} || [lindex [dict get $best supply] 0] < [lindex [dict get $chosen best supply] 0]} {
             set chosen $outcome
         }
+    }
+    if {$chosen eq {} && $bondwire_hit ne {}} {
+        lassign $bondwire_hit gain f where
+        error [format "the bond-wire mode at %.2f GHz reaches a loop gain of %.2f at %s, above %.2f, the %g of the bondwire_gain row less the %g margin, with the gate-node pole at %g f0" \
+            [expr {1e-9*$f}] $gain $where [expr {[rule bondwire_high]/[rule ah0_margin]}] \
+            [rule bondwire_high] [rule ah0_margin] [rule fp_ratio]]
     }
     if {$chosen eq {}} {
         # The share that came nearest names the refusal: the most margin,

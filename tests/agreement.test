@@ -7,13 +7,14 @@ set tool [file join $root tools agreement.tcl]
 set values [file join $cases agreement values.csv]
 
 # a sizing file with the four predictions at every corner
-proc predictions {folder ah0 idd swing {idd_osc 0.75}} {
+proc predictions {folder ah0 idd swing {idd_osc 0.75} {ah_bw 0.4}} {
     set lines [list "# sizing of a case"]
     foreach corner {tt ss_hot ss_cold ff_cold ff_hot} {
         lappend lines "dict set sizing predicted_ah0_$corner $ah0 ;# AH0" \
             "dict set sizing predicted_idd_op_ma_$corner $idd" \
             "dict set sizing predicted_idd_ma_$corner $idd_osc" \
-            "dict set sizing predicted_swing_mv_$corner $swing"
+            "dict set sizing predicted_swing_mv_$corner $swing" \
+            "dict set sizing predicted_ah_bw_$corner $ah_bw"
     }
     set path [file join $folder sizing.tcl]
     write_file $path [join $lines \n]
@@ -73,6 +74,16 @@ test agreement-8 {a corner off typical beyond 20% is reported} -body {
     list $status [regexp -line {^loop_gain +ss_hot +2 +1\.5 +1\.333  beyond 20%, reported$} $output] \
         [regexp -line {^swing +ss_cold +600 +not run$} $output]
 } -result {0 1 1}
+
+test agreement-9 {the bond-wire gain is reported, never gated, and a measured 0 reads as no ratio} -body {
+    set status [catch {exec tclsh $tool [predictions $work 2.0 0.70 600 0.75 0.9] $values} output]
+    list $status [regexp -line {^bondwire_gain +tt +0\.9 +0\.45 +2\.000  reported$} $output] \
+        [regexp -line {^bondwire_gain +ss_hot +0\.9 +0 +-  reported$} $output]
+} -result {0 1 1}
+
+test agreement-10 {a negative predicted bond-wire gain fails} -body {
+    agreement [predictions $work 2.0 0.70 600 0.75 -0.1] $values
+} -result {1 {agreement: predicted_ah_bw_tt is not a number of 0 or more: -0.1}}
 
 # ---------------------------------------------------------------- bad input
 test agreement-bad-1 {a missing report fails} -body {

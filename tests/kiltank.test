@@ -101,7 +101,7 @@ test size-1 {osc1 is sized and fills the template completely} -body {
     set netlist [read_file [file join $earlier lcosc lcosc.spice]]
     set corners 0
     foreach corner {tt ss_hot ss_cold ff_cold ff_hot} {
-        foreach figure {ah0 idd_op_ma idd_ma swing_mv} {
+        foreach figure {ah0 idd_op_ma idd_ma swing_mv ah_bw} {
             incr corners [regexp -line "^dict set sizing predicted_${figure}_$corner +\[0-9.\]+ +;# .*$corner\$" $sizing]
         }
     }
@@ -110,7 +110,7 @@ test size-1 {osc1 is sized and fills the template completely} -body {
         [regexp -line {^dict set sizing mt_ng +14 +;# step 2} $sizing] \
         [regexp -line {^dict set sizing predicted_ah0_tt +[0-9.]+ +;# loop factor} $sizing] \
         [regexp -line {^XRS   RS  VSS VSS rppd w=0.5u l=68.32u b=0$} $netlist] $corners
-} -result {0 1 1 1 1 1 20}
+} -result {0 1 1 1 1 1 25}
 
 test size-2 {no m on any instance} -body {
     regexp -nocase -line {^x.*\sm=} [read_file [file join $root templates lcosc.spice]]

@@ -182,12 +182,12 @@ test generator-5 {narrow and wide tails keep every labelled net apart and leave 
 } -result {6 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 26 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
 
 # A 40 uA reference doubles the branch devices and the mirror, and a 2 GHz
-# tank of 800 ohm gets a 14 um R_B.
+# tank of 800 ohm and Q 15 gets a 14 um R_B.
 test generator-6 {a larger bias and a wide R_B keep every labelled net apart and leave none unlabelled} -body {
     set result {}
     foreach {name edits} {
         bias {ibias 40e-6}
-        wide {f0 2.0e9 tank_rp 800 tank_lp 3.183e-9 tank_cp 1.989e-12}
+        wide {f0 2.0e9 tank_rp 800 tank_lp 4.244e-9 tank_cp 1.492e-12}
     } {
         set build [scratch]
         set text [read_file [file join $root specs osc1.tcl]]

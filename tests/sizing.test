@@ -227,8 +227,8 @@ test ends-1 {a 0.5 GHz tank of 1000 ohm and Q 20 is sized inside the window} -bo
     list [expr {$low >= 1.8*1.02}] [expr {$high <= 3.0/1.02}] [dict get $sizing rb_w]
 } -result {1 1 6}
 
-test ends-2 {a 2 GHz tank of 800 ohm and Q 20 gets an R_B wider than 10 um} -body {
-    set sizing [kiltank::sizing::derive [tank $reference 2.0 800 20]]
+test ends-2 {a 2 GHz tank of 800 ohm and Q 15 gets an R_B wider than 10 um} -body {
+    set sizing [kiltank::sizing::derive [tank $reference 2.0 800 15]]
     lassign [kiltank::sizing::ah0_spread $sizing] low - high
     list [expr {$low >= 1.8*1.02}] [expr {$high <= 3.0/1.02}] [dict get $sizing rb_w] \
         [expr {[dict get $sizing rb_l] >= [kiltank::spec::limit rb_l_min]}]
@@ -247,6 +247,29 @@ test bias-1 {a larger reference gives the slope branch and the mirror more finge
     list [dict get $sizing mb_ng] [dict get $sizing mk_ng] [dict get $sizing mq_ng] [dict get $sizing mr_ng] \
         [dict get $sizing mb_w] [dict get $sizing mr_w]
 } -result {2 8 2 4 10 32}
+
+# The extracted loop bench of osc1 reads ah_bw = 0.371 at tt and 0.586 at
+# ff -40 C (sizing notes, section 17.4). The 2 GHz core of 800 ohm reads
+# 1.10 at 3.25 GHz at ff -40 C on its schematic, and its tank of Q 20 is
+# refused.
+test bondwire-1 {bond-wire gain of osc1 within 10% of the extracted loop bench} -body {
+    set figures {}
+    foreach {process temp measured} {tt 27 0.371 ff -40 0.586} {
+        set prediction [kiltank::sizing::predict $osc1 $process $temp]
+        lappend figures [near [lindex [kiltank::sizing::bondwire $osc1 $prediction] 0] $measured 0.10]
+    }
+    set figures
+} -result {1 1}
+
+test bondwire-2 {the 2 GHz tank of 800 ohm and Q 20 is refused by its bond-wire mode} -body {
+    refusal [tank $reference 2.0 800 20]
+} -match glob -result {the bond-wire mode at 3.1* GHz reaches a loop gain of 0.8* at ff -40, above 0.69, the 0.7 of the bondwire_gain row less the 1.02 margin*}
+
+test bondwire-3 {the 2 GHz tank of 800 ohm and Q 15 is sized below the row} -body {
+    set sizing [kiltank::sizing::derive [tank $reference 2.0 800 15]]
+    lassign [kiltank::sizing::bondwire_spread $sizing] gain
+    list [expr {$gain <= 0.7/1.02}] [dict get $sizing rb_w]
+} -result {1 14}
 
 test bias-3 {K stays 8 for every reference current and share} -body {
     set ratios {}

@@ -98,4 +98,16 @@ test range-2 {an unknown option, a bad value and a missing specification fail} -
     set results
 } -result {1 1 1 1 1 1}
 
+# ---------------------------------------------------------------- range study
+set range_study [file join $root tools range_study.tcl]
+
+test study-1 {an unknown tank, an unknown option and -predict with a tank fail before any run} -body {
+    set results {}
+    foreach arguments {{-tank Z9} {-fast} {-predict -tank A} {-tank}} {
+        lappend results [catch {exec tclsh $range_study {*}$arguments} message] \
+            [regexp {^range_study: (unknown tank Z9|usage: )} $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
 cleanupTests

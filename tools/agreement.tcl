@@ -5,16 +5,19 @@
 # usage: tclsh tools/agreement.tcl SIZING VALUES
 # SIZING is build/NAME/sizing.tcl, VALUES the values.csv of a signoff run
 # (report.json keeps only the worst corner of each row). Every corner that
-# the run measured is reported, and the typical corner must agree within 20%.
+# the run measured is reported, and AH0, supply current and swing at the
+# typical corner must agree within 20%. The bond-wire gain is reported only,
+# because a core without a bond-wire crossing reads 0.
 
 set limit   0.20
 set gated   tt
 set corners {tt ss_hot ss_cold ff_cold ff_hot}
 set pairs {
-    ah0       loop_gain
-    idd_op_ma supply_op
-    idd_ma    supply_current
-    swing_mv  swing
+    ah0       loop_gain      gated
+    idd_op_ma supply_op      gated
+    idd_ma    supply_current gated
+    swing_mv  swing          gated
+    ah_bw     bondwire_gain  reported
 }
 
 proc fail {message} {
@@ -60,18 +63,33 @@ foreach line [split [slurp $values_path] \n] {
 set failed 0
 set compared 0
 puts [format "%-16s %-8s %12s %12s %8s" figure corner predicted measured ratio]
-foreach {figure row} $pairs {
+foreach {figure row kind} $pairs {
     foreach corner $corners {
         set key predicted_${figure}_$corner
         if {![dict exists $sizing $key]} { fail "$sizing_path has no $key" }
         set predicted [dict get $sizing $key]
-        positive $key $predicted
+        if {$kind eq "reported"} {
+            if {![string is double -strict $predicted] || $predicted < 0} {
+                fail "$key is not a number of 0 or more: $predicted"
+            }
+        } else {
+            positive $key $predicted
+        }
         if {![dict exists $measured "$row $corner"]} {
-            if {$corner eq $gated} { fail "$values_path has no $row at $corner" }
+            if {$corner eq $gated && $kind eq "gated"} { fail "$values_path has no $row at $corner" }
             puts [format "%-16s %-8s %12.4g %12s" $row $corner $predicted "not run"]
             continue
         }
         set value [dict get $measured "$row $corner"]
+        if {$kind eq "reported"} {
+            if {![string is double -strict $value] || $value < 0} {
+                fail "$row is not a number of 0 or more: $value"
+            }
+            set ratio -
+            if {$value > 0} { set ratio [format %.3f [expr {double($predicted)/$value}]] }
+            puts [format "%-16s %-8s %12.4g %12.4g %8s  reported" $row $corner $predicted $value $ratio]
+            continue
+        }
         positive $row $value
         set ratio [expr {double($predicted)/$value}]
         set verdict ""

@@ -81,6 +81,7 @@ narrow_c1          {{set c1_w 2}}                            {key c1_w of 2 um n
 # specifications that the sizing tool can't honour
 fast_tank          {{set f0 2e9} {set tank_cp 1.2665e-12} {set c1_w 30} {set c1_l 30}} {key f0 2e+09 needs R_B of 10.6 ohm for the gate-node pole at 2.6 f0, below the shortest R_B bar of 30 um width}
 unreachable        {{set ibias 10e-6} {set tank_rp 650}}     {key ah0_target 2.3 is unreachable: AH0 runs from}
+bondwire_mode      {{set f0 2e9} {set tank_lp 3.183e-9} {set tank_cp 1.989e-12}} {the bond-wire mode at 3.16 GHz reaches a loop gain of 0.87 at ff -40, above 0.69}
 wide_spread        {{set f0 2e9} {set tank_rp 1500} {set tank_lp 5.426e-9} {set tank_cp 1.167e-12}} {key ah0_target 2.3 is unreachable: AH0 runs from 1.81 at ss 125 to 3.06 at ff -40}
 high_target_unmet  {{set tank_rp 1400} {set ah0_target 2.6}} {key ah0_target 2.6 can't be honoured: AH0 runs from 1.99 at ss 125}
 high_target_capped {{set ah0_target 2.6}}                    {key ah0_target 2.6 can't be honoured}

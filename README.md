@@ -28,7 +28,7 @@ The following targets serve the design work and are not part of `make test`.
 |------------------|-------------------------------------------------------------------------|
 | `make tables`    | regenerates the g_m/I_D tables and the rppd corner table in data/ (3 s)  |
 | `make bias`      | schematic operating points of the core and its bias at the five corners |
-| `make agreement` | predicted AH0, supply current at rest and in oscillation, and swing against the last sign-off at every corner |
+| `make agreement` | predicted AH0, supply current at rest and in oscillation, swing and bond-wire gain against the last sign-off at every corner |
 | `make access`    | wire and via resistance of the core's paths in the last sign-off's netlist |
 | `tclsh tools/tank_range.tcl` | which tanks the tool sizes, over f0, R_p and L_p (60 s) |
 | `tclsh tools/tank_range.tcl -limits` | the AH0 targets and the smallest idd_max that the reference tank accepts (75 s) |
@@ -42,11 +42,13 @@ is cleared as the misses are mended.
 
 `.ci/run` also runs `make agreement` and `make access` after `make test`.
 `make agreement` prints every corner that the sign-off measured and fails
-when a figure at tt lies more than 20% from its prediction; the other
-corners are reported. A miss of the agreement is allowed only while
-signoff/pending lists kiltank:tool:agreement. `make access` fails when the path from a pin through
-R_B to C_1 reaches 5% of R_B, or when a path or the wiring capacitance of a
-pin or gate node lies more than 25% from the sizing tool's allowance.
+when AH0, a supply current or the swing at tt lies more than 20% from its
+prediction. The other corners and the bond-wire gain are reported only.
+A miss of the agreement is allowed only while signoff/pending lists
+kiltank:tool:agreement. `make access` fails when the path from a pin
+through R_B to C_1 reaches 5% of R_B, or when a path or the wiring
+capacitance of a pin or gate node lies more than 25% from the sizing
+tool's allowance.
 
 ## 2 Specification
 

@@ -1284,7 +1284,99 @@ the extracted osc1 of section 17.6 it reads as the following table gives.
 | supply in oscillation | 1.018 | 1.049 | 0.973  | 0.982   | 1.006  |
 | swing               | 1.043 | 1.139  | 1.025   | 0.946   | 0.943  |
 
+The tool also predicts the bond-wire gain as the loop bench defines it,
+from the same admittances scanned from 0.1 to 30 GHz in 3000 steps, and
+refuses a share whose tail brings it above 0.69 at any corner, the 0.7 of
+the bondwire_gain row less the 2% margin of AH0. On osc1 it reads 0.374
+at tt and 0.554 at ff_cold against 0.371 and 0.586 extracted. At 2 GHz the
+model and the benches part. For core H of section 17.5 it predicts 0.590
+at ff_cold, where the schematic reads 0.970 at 3.25 GHz and the extracted
+core has no bond-wire crossing at all. The check therefore stands for the
+extracted core near the reference, and is conservative at 2 GHz.
+
 On the schematic loop bench of osc1 the tool's AH0, with the loop factor
 divided out, lies within 2.1% at tt, ss_hot, ff_cold and ff_hot, and 4.8%
 low at ss_cold (2.420 against 2.542). The case is kept as the listed miss
 predict-7c, and its cause is not traced.
+
+### 17.5 Loop Factor far from the Reference
+
+The loop factor of 0.945 scales the model's T = -Y_core/Y_ext down to the
+extracted loop bench. Three cores of the range study far from the reference
+were drawn, checked and RC-extracted in scratch copies (`make`, then
+`signoff run signoff/lcosc.toml --only drc,lvs,pex`, then `signoff sim
+signoff/lcosc.toml loop --samples 0` with and without `--schematic`). All
+three were DRC and LVS clean as drawn. Core H takes a 2 GHz tank of
+800 ohm and Q 15 (R_B 14 um x 2.47 um, 21575 um2), core H20 the same
+tank at Q 20, which the tool refuses since its bond-wire check (section
+17.4) and which it sized before (R_B 14 um x 2.47 um, 14272 um2), and
+core A a 0.5 GHz tank of 1000 ohm and Q 20 (R_B 6 um x 4.68 um,
+16207 um2). The following table gives the tool's AH0 against both benches.
+
+| core | corner  | predicted | schematic | extracted | extracted over predicted | extracted over schematic |
+|------|---------|-----------|-----------|-----------|--------------------------|--------------------------|
+| H    | tt      | 2.390     | 2.625     | 2.410     | 1.008                    | 0.918                    |
+| H    | ss_hot  | 1.838     | 2.030     | 1.813     | 0.986                    | 0.893                    |
+| H    | ff_cold | 2.909     | 3.175     | 2.976     | 1.023                    | 0.937                    |
+| H20  | tt      | 2.379     | 2.542     | 2.321     | 0.975                    | 0.913                    |
+| H20  | ss_hot  | 1.845     | 2.039     | 1.805     | 0.978                    | 0.885                    |
+| H20  | ff_cold | 2.868     | 3.010     | 2.812     | 0.980                    | 0.934                    |
+| A    | tt      | 2.345     | 2.514     | 2.362     | 1.007                    | 0.940                    |
+| A    | ss_hot  | 1.969     | 2.133     | 1.975     | 1.003                    | 0.926                    |
+| A    | ff_cold | 2.688     | 2.845     | 2.701     | 1.005                    | 0.949                    |
+
+The prediction lies within 2.5% of the extracted core at both ends of the
+range, so the engine keeps the factor. Its cause was traced on the
+extracted osc1 of section 17.6. Its loop bench deck was run again with
+the wire resistors of one group of nets scaled by 1e-3 (a script in a
+scratch folder, ngspice on the deck that `signoff run` wrote), which gives
+the following AH0.
+
+| wire resistors scaled down | tt    | ss_hot | ff_cold |
+|----------------------------|-------|--------|---------|
+| none (extracted as drawn)  | 2.336 | 1.887  | 2.768   |
+| pins TP and TN             | 2.375 | 1.927  | 2.809   |
+| pmos gates GA and GB       | 2.362 | 1.914  | 2.795   |
+| pair sources SA and SB     | 2.363 | 1.910  | 2.800   |
+| nmos gates NGA and NGB     | 2.338 | 1.889  | 2.770   |
+| VDD and VSS                | 2.337 | 1.889  | 2.768   |
+| VM and IBIAS               | 2.330 | 1.883  | 2.758   |
+| every wire                 | 2.427 | 1.980  | 2.857   |
+| schematic                  | 2.516 | 2.077  | 2.932   |
+
+The wire resistance costs 3 to 5% of AH0. The pin wiring takes 1.7%, in
+series between the pads and the pairs, the wiring to the pair sources
+1.2%, where it adds to R_EE beyond the allowance, and the PMOS gate wiring
+1.1%, where it adds to R_B. The other 2.6 to 4.7% between the schematic
+and the extraction without wire resistance is the layout's capacitance
+beyond the pin and gate-node allowances and the drawn diffusions. The
+engine keeps one factor because both parts track the drawn layout, which
+the generator repeats for every tank. The 2 GHz cores keep little margin:
+H reads 1.813 at ss_hot and 2.976 at ff_cold, and H20 1.805 at ss_hot,
+against the tool's aim of 2% inside 1.8 to 3.0. Both schematics read above
+3.0 at ff_cold (3.175 and 3.010), and the extraction's capacitance brings
+them back.
+
+### 17.6 Reference Core after the Change
+
+The resized osc1 was run whole with `signoff run signoff/lcosc.toml` on a
+scratch copy of the working tree, whose lock group had no ../shared and
+read N/A. DRC, LVS and PEX passed, and the spec group failed only on
+phase_noise, which is pending. The following table compares its figures
+with those of the core of section 16 (share 0.25, 26 tail fingers a side).
+
+| row                   | share 0.25 (section 16.6) | share 0.20, 28 fingers    |
+|-----------------------|---------------------------|---------------------------|
+| loop_gain             | 1.913 (ss_hot) to 2.725 (ff_cold) | 1.887 (ss_hot) to 2.768 (ff_cold) |
+| mc_loop_gain_corners  | 1.872 to 2.775            | 1.853 to 2.876            |
+| bondwire_gain         | 0.575                     | 0.586                     |
+| mc_bondwire_gain      | 0.589                     | 0.616                     |
+| supply_current, mA    | 0.636 to 0.893            | 0.673 to 0.863            |
+| spur at ff_hot, dBc   | -40.68                    | -41.44                    |
+| swing, mV             | 478 to 646                | 510 to 636                |
+| bias_startup          | 1.027 to 1.071            | 1.029 to 1.074            |
+| osc_freq, GHz         | 0.938 to 0.949            | 0.938 to 0.949            |
+
+The spur at ff_hot gains 0.76 dB of margin and the supply current at
+ff_hot falls by 30 uA, while the low corner over mismatch moves from 1.872
+to 1.853 and the high one from 2.775 to 2.876. Every row keeps its limit.
