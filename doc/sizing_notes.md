@@ -1270,7 +1270,7 @@ of a 2 GHz core.
 
 The steady swing was the tail's fundamental, (4/pi) I_tail, in the
 fixture's resistance at the pins in parallel with the filter's small-signal
-loss, which put the extracted swing of the reference core 20% low at tt. It
+loss, which predicted the extracted swing of the reference core 20% low at tt. It
 is now the current limit without the filter's loss, V_I, blended with the
 pins' headroom V_H as 1/V^2 = 1/V_I^2 + 1/V_H^2. The supply current in
 oscillation is the operating point's times 1.07. `make agreement` now
@@ -1380,3 +1380,81 @@ with those of the core of section 16 (share 0.25, 26 tail fingers a side).
 The spur at ff_hot gains 0.76 dB of margin and the supply current at
 ff_hot falls by 30 uA, while the low corner over mismatch moves from 1.872
 to 1.853 and the high one from 2.775 to 2.876. Every row keeps its limit.
+
+### 17.7 Range Study
+
+`tclsh tools/range_study.tcl` sizes thirteen tanks from 0.5 to 2 GHz, 400
+to 1500 ohm and Q of 15 to 30, each with every other key of osc1. Every
+tank that is sized runs the loop and osc benches on its schematic at the
+five corners (`signoff sim ... --schematic --samples 0`, one copy of the
+repository per tank). data/range_study.csv holds every corner. The
+following table condenses it. Ratios are predicted over simulated, and
+for AH0 the loop factor is divided out of the prediction, because these
+are schematic runs.
+
+| tank | f0, GHz | R_p, ohm | Q  | f0 in osc at tt, GHz | f0 ratio    | AH0 simulated  | AH0 ratio    | supply at rest ratio | supply in osc, highest, mA | swing ratio  | ah_bw highest, predicted / simulated |
+|------|---------|----------|----|----------------------|-------------|----------------|--------------|----------------------|----------------------------|--------------|--------------------------------------|
+| A    | 0.5     | 1000     | 20 | 0.481                | 1.011-1.015 | 2.133-2.844    | 0.967-1.000  | 0.966-1.003          | 0.758                      | 0.78-0.92    | 0.18 / 0.22                          |
+| B    | 0.75    | 1500     | 15 | 0.693                | 1.021-1.026 | 2.069-2.917    | 0.955-0.997  | 0.960-1.014          | 0.506                      | 0.84-1.02    | 0 / 0                                |
+| REF  | 1.0     | 800      | 25 | 0.951                | 1.023-1.026 | 2.077-2.932    | 0.952-0.994  | 0.961-1.014          | 0.864                      | 0.92-1.07    | 0.55 / 0.67                          |
+| D    | 1.0     | 1500     | 30 | 0.946                | 1.018-1.021 | 2.064-2.949    | 0.967-1.007  | 0.965-1.003          | 0.562                      | 0.89-1.07    | 0.26 / 0.32                          |
+| E    | 1.25    | 1200     | 15 | 1.118                | 1.037-1.043 | 2.066-2.872    | 0.970-1.016  | 0.966-1.005          | 0.628                      | 0.90-1.06    | 0.29 / 0.35                          |
+| G    | 1.5     | 1500     | 22 | 1.339                | 1.038-1.047 | 2.023-3.013    | 0.961-1.018  | 0.965-1.003          | 0.563                      | 0.97-1.16    | 0.27 / 0.35                          |
+| H    | 2.0     | 800      | 15 | 1.649                | 1.086-1.104 | 2.030-3.175    | 0.899-0.989  | 0.902-1.014          | 0.760                      | 0.89-1.21    | 0.59 / 0.97                          |
+
+Every sized tank oscillates at every corner, within the supply target, and
+its AH0 lies within 5% of the prediction up to 1.5 GHz. The lowest AH0
+ratio falls at ss_cold for B, REF and H, where the tool puts the tail
+current about 4% low (section 17.8), and at a hot corner for the others.
+Three figures drift with frequency. The oscillation runs 1 to 5% below
+the predicted crossing up to 1.5 GHz, and at 2 GHz
+10% below it and 18% below the specified f0, because the pads, the
+wiring and the devices' large-signal capacitance load a tank of only
+1.49 pF. The bond-wire gain on the schematic lies 20 to 65% above the
+prediction, which near the reference matches the extracted core instead
+(section 17.4). At ff_cold, G and H read AH0 of 3.013 and 3.175 on the
+schematic, above the row. The extraction brings H to 2.976 (section
+17.5), and G was not extracted. The swing lies within 22% everywhere. The
+prediction falls below the simulated swing at the fast hot corner of the
+low-frequency tanks and above it at ss at 2 GHz.
+
+Six tanks are refused. The following table gives the tool's reason and
+whether it is physical or a limit of the tool.
+
+| tank | f0, GHz | R_p, ohm | Q  | refusal                                                                          | kind     |
+|------|---------|----------|----|----------------------------------------------------------------------------------|----------|
+| F    | 1.5     | 600      | 15 | bond-wire mode at 2.93 GHz reaches 0.96 at ff_cold                               | physical for this filter: the schematic sized before the check read 1.196 |
+| H20  | 2.0     | 800      | 20 | bond-wire mode at 3.16 GHz reaches 0.87 at ff_cold                               | physical for this filter: the schematic sized before the check read 1.096 |
+| R1   | 0.5     | 400      | 15 | AH0 1.17 to 1.58 with 0.80 mA of tail; more tail only lifts it to 1.24 past idd_max | the budget, within the g_m/I_D tried |
+| R2   | 0.75    | 600      | 25 | AH0 1.69 to 2.36 with 0.80 mA of tail; more tail lifts it to 1.79 past idd_max   | the budget |
+| R3   | 2.0     | 1500     | 22 | AH0 spread 1.81 to 3.06 wider than the window                                    | the tool: pole ratio and pair g_m/I_D are fixed |
+| R4   | 2.0     | 400      | 15 | the 476 mV that -98 dBc/Hz needs asks for more tail than idd_max allows          | the budget and the phase-noise target |
+
+F and H20 were sized and simulated in the study's first run, before the
+bond-wire check, and read ah_bw of 1.196 and 1.096 at ff_cold and 0.937
+and 0.855 at ff_hot on their schematics, which confirms the refusals. For
+the 400 ohm tanks, pair g_m/I_D of 16, 19 and 22 were tried on the tool's
+model at 0.5 and 1 GHz. At 16 the low corner reached 1.26 with 0.71 mA of
+tail, and at 19 and 22 the tail search stopped early, because the wider
+NMOS gates ask for a C_C above one 30 um cap_cmim. Within what was tried
+the budget holds them, and a larger C_C made of several units was not
+tried.
+
+`tclsh tools/tank_range.tcl -limits` finds that the reference tank takes
+AH0 targets from 2.170 to 2.392 and idd_max down to 0.8555 mA.
+
+### 17.8 Open Points
+
+The tool's AH0 at ss_cold lies 4 to 10% below the schematic, against 0 to
+5% at the other corners. Its tail current there is 3.7% low on osc1 (0.585
+against 0.608 mA), most of it from the slope branch. The branch model
+n (kT/q) ln(K)/R_S, with n fitted at tt on the core of section 16, gives
+1.79 uA at ss_cold against 1.87 uA on the schematic, and 2.50 uA at tt
+against 2.42 uA. The schematic branch follows temperature less steeply
+than the model. The case is the listed miss predict-7c.
+
+Of the targets of section 16.9, the bias overhead now meets 40 uA, with
+35.9 uA at ff_hot on the schematic, because the slope share fell to 0.20.
+AH0 over mismatch reads 1.853 at ss_hot over 30 samples in the run of
+section 17.6, so the 1.9 target stays missed. The tail-current sigma and
+the crossing corners were not run again on the resized core.
