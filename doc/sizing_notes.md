@@ -1450,8 +1450,11 @@ The tool's AH0 at ss_cold lies 4 to 10% below the schematic, against 0 to
 against 0.608 mA), most of it from the slope branch. The branch model
 n (kT/q) ln(K)/R_S, with n fitted at tt on the core of section 16, gives
 1.79 uA at ss_cold against 1.87 uA on the schematic, and 2.50 uA at tt
-against 2.42 uA. The schematic branch follows temperature less steeply
-than the model. The case is the listed miss predict-7c.
+against 2.42 uA. Read back from the schematic (`make bias`), the resized
+core's branch has n = 1.697 at -40 C and 1.566 at 27 and 125 C, where the
+core of section 16 gave 1.62 at 27 C with a 3.2 uA branch, so n follows
+both temperature and the branch's current density. A model of n over
+both was not built, and the case stays the listed miss predict-7c.
 
 Of the targets of section 16.9, the bias overhead now meets 40 uA, with
 35.9 uA at ff_hot on the schematic, because the slope share fell to 0.20.
