@@ -4,11 +4,11 @@
 # ----------------------------------------------------------------------------
 # usage: tclsh tools/range_study.tcl ?-tank NAME ...? ?-predict? ?-scratch FOLDER?
 # The benches read build/lcosc/tank.sp, so each tank is sized and simulated
-# in its own copy of the repository under FOLDER (/tmp/range).
+# in its own copy of the repository under FOLDER (build/range).
 
 namespace eval range_study {
     variable root    [file dirname [file dirname [file normalize [info script]]]]
-    variable scratch /tmp/range
+    variable scratch [file join $root build range]
     variable output  [file join $root data range_study.csv]
 
     # tanks with f0 (GHz), R_p (ohm) and Q
@@ -595,7 +595,11 @@ proc range_study::predict_pass {} {
         }
     }
 
-    write_table $output "written by tools/range_study.tcl from the figures stored in $scratch/NAME/figures.csv,\
+    set folder $scratch
+    if {[string first $root/ $scratch] == 0} {
+        set folder [string range $scratch [string length $root/] end]
+    }
+    write_table $output "written by tools/range_study.tcl from the figures stored in $folder/NAME/figures.csv,\
 with predictions of kiltank/sizing.tcl from each copy's build/lcosc/sizing.tcl;\
 rerun with tclsh tools/range_study.tcl -predict" $columns $table
     print_tables $table $times

@@ -1360,8 +1360,8 @@ them back.
 ### 17.6 Reference Core after the Change
 
 The resized osc1 was run whole with `signoff run signoff/lcosc.toml` on a
-scratch copy of the working tree, whose lock group had no ../shared and
-read N/A. DRC, LVS and PEX passed, and the spec group failed only on
+scratch copy of the working tree, whose lock group found no locked copy
+beside it and read N/A. DRC, LVS and PEX passed, and the spec group failed only on
 phase_noise, which is pending. The following table compares its figures
 with those of the core of section 16 (share 0.25, 26 tail fingers a side).
 
