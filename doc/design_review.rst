@@ -496,9 +496,12 @@ let a broken core pass or a good one fail, and minor otherwise.
      - From 1.25 GHz the pole at 2.6 f0 asks for an R_B shorter than a
        10 um bar between its TopMetal1 pads, so every such tank was refused.
      - serious
-     - R_B widens to 12 to 30 um where the narrow bars are too short.
-     - sizing.test ends-2, DRC and LVS of the 2 GHz core (sizing notes,
-       section 17.5)
+     - R_B widens to 12, 14 or 16 um where the narrow bars are too short.
+       Wider bars break the filter row of the layout, so the generator and
+       the specification check stop at 16 um.
+     - sizing.test ends-2, layout.test generator-3b and generator-6,
+       refused case wide_rb, DRC and LVS of the 2 GHz core (sizing notes,
+       sections 17.3 and 17.5)
    * - G4
      - A tank that the budget stops was refused as "can't be honoured"
        without the budget, and the budget clause was added even where more

@@ -554,7 +554,7 @@ namespace eval kiltank::sizing {
         tail_l          1.0
         tail_finger     8
         mirror_ng       2
-        rb_wide         {12 14 16 18 20 22 24 26 28 30}
+        rb_wide         {12 14 16}
         mirror_max      25
         ah0_low         1.8
         ah0_high        3.0

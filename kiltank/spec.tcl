@@ -58,6 +58,7 @@ namespace eval kiltank::spec {
         rppd_min       0.5
         rppd_max       1000
         rb_l_min       2.1
+        rb_w_max       16
         cmim_min       2
         cmim_max       30
         grid           0.005
@@ -355,5 +356,11 @@ proc kiltank::spec::passive_sizes {prefix device sizes how low high} {
     if {$prefix eq "rb" && [dict exists $sizes l] && [dict get $sizes l] < [limit rb_l_min] - 1e-9} {
         error [format "%s rb_l is %g um, below the %g um that the TopMetal1 pads on both ends of R_B need" \
             [dict get $how l] [dict get $sizes l] [limit rb_l_min]]
+    }
+
+    # the filter row holds an R_B of up to 16 um width beside C_C
+    if {$prefix eq "rb" && [dict exists $sizes w] && [dict get $sizes w] > [limit rb_w_max] + 1e-9} {
+        error [format "%s rb_w is %g um, above the %g um that the filter row of the layout holds" \
+            [dict get $how w] [dict get $sizes w] [limit rb_w_max]]
     }
 }

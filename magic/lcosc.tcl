@@ -554,6 +554,9 @@ proc lcosc::floorplan {} {
     if {[key rb_l] < [kiltank::spec::limit rb_l_min]} {
         error "R_B of [key rb_l] um is too short for the TopMetal1 pads at its ends"
     }
+    if {[key rb_w] > [kiltank::spec::limit rb_w_max]} {
+        error "R_B of [key rb_w] um is too wide for the filter row"
+    }
 
     # Supply feed, decoupling and its damping resistor left of R_B1. The
     # Metal5 tie of R_D to the ring keeps clear of the NGA landing.

@@ -128,6 +128,21 @@ test generator-3 {an R_B too short for its TopMetal1 pads fails before anything 
     list $status [string match {*R_B of 2.0 um is too short for the TopMetal1 pads*} $output] $written
 } -result {1 1 {}}
 
+test generator-3b {an R_B too wide for the filter row fails before anything is written} -body {
+    set build [scratch]
+    exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $build
+    set folder [file join $build lcosc]
+    set sizing [file join $folder sizing.tcl]
+    write_file $sizing [regsub -line {^dict set sizing rb_w +\S+} [read_file $sizing] {dict set sizing rb_w 17}]
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set env(KILTANK_BUILD) $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $root magic lcosc.tcl] < /dev/null 2>@1} output]
+    unset env(KILTANK_BUILD)
+    set written [glob -nocomplain -directory $folder *.gds *.mag]
+    file delete -force $build
+    list $status [string match {*R_B of 17 um is too wide for the filter row*} $output] $written
+} -result {1 1 {}}
+
 test generator-4 {the generator reads the sizing as data: a command in it never runs and its message is printed} -body {
     set build [scratch]
     exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $build

@@ -71,6 +71,7 @@ narrow_rd          {{set rd_w 0.49}}                         {key rd_w is 0.49 u
 off_grid_rt        {{set rt_l 38.452}}                       {key rt_l is 38.452 um, off the kit's 0.005 um grid}
 short_rb           {{set rb_l 0.1}}                          {key rb_l is 0.1 um, outside the kit's 0.5 to 1000 um of rppd}
 rb_below_pads      {{set rb_w 10} {set rb_l 2.0}}            {key rb_l is 2 um, below the 2.1 um that the TopMetal1 pads on both ends of R_B need}
+wide_rb            {{set rb_w 17}}                           {key rb_w is 17 um, above the 16 um that the filter row of the layout holds}
 rb_length_alone    {{set rb_l 3}}                            {key rb_l is given without rb_w}
 ree_length_alone   {{set ree_l 1}}                           {key ree_l is given without ree_w}
 rb_width_too_short {{set rb_w 4}}                            {key rb_w of 4 um puts R_B of}
@@ -79,7 +80,7 @@ small_cc           {{set cc_w 1.5}}                          {key cc_w is 1.5 um
 narrow_c1          {{set c1_w 2}}                            {key c1_w of 2 um needs c1_l above the kit's 30 um}
 
 # specifications that the sizing tool can't honour
-fast_tank          {{set f0 2e9} {set tank_cp 1.2665e-12} {set c1_w 30} {set c1_l 30}} {key f0 2e+09 needs R_B of 10.6 ohm for the gate-node pole at 2.6 f0, below the shortest R_B bar of 30 um width}
+fast_tank          {{set f0 2e9} {set tank_cp 1.2665e-12} {set c1_w 30} {set c1_l 30}} {key f0 2e+09 needs R_B of 10.6 ohm for the gate-node pole at 2.6 f0, below the shortest R_B bar of 16 um width}
 unreachable        {{set ibias 10e-6} {set tank_rp 650}}     {key ah0_target 2.3 is unreachable: AH0 runs from}
 bondwire_mode      {{set f0 2e9} {set tank_lp 3.183e-9} {set tank_cp 1.989e-12}} {the bond-wire mode at 3.16 GHz reaches a loop gain of 0.87 at ff -40, above 0.69}
 wide_spread        {{set f0 2e9} {set tank_rp 1500} {set tank_lp 5.426e-9} {set tank_cp 1.167e-12}} {key ah0_target 2.3 is unreachable: AH0 runs from 1.81 at ss 125 to 3.06 at ff -40}

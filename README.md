@@ -85,18 +85,19 @@ A specification may also give any device size, in um, and a given size is
 kept. Its partner is derived around it: the fingers of a given width, the
 other side of a capacitor, the length of a resistor of given width. The
 widths of R_B and R_EE are chosen before their lengths, so rb_l and ree_l
-need rb_w and ree_w. R_B is at most 10 um wide, and 12 to 30 um wide where
+need rb_w and ree_w. R_B is at most 10 um wide, and 12 to 16 um wide where
 the gate-node pole at 2.6 f0 asks for a bar shorter than its TopMetal1 pads
 allow (from about 1.5 GHz). The device keys and their limits are listed in the
 following table. The limits come from the kit's Magic device generator and
 device parameters, except the MOSFET lengths, which are those of the sizing
-tool's tables, and the length of R_B, which its TopMetal1 pads set.
+tool's tables, and the length and width of R_B, which its TopMetal1 pads
+and the filter row of the layout set.
 
 | keys                                   | device       | limits                                          |
 |----------------------------------------|--------------|-------------------------------------------------|
 | mp_w, mp_l, mp_ng                      | sg13_lv_pmos | finger w/ng 0.15 to 10, at most 100 fingers, l of 0.13, 0.5 or 1 |
 | mn_w, mn_l, mn_ng, mt_w, mt_l, mt_ng, mr_w, mr_l, mr_ng | sg13_lv_nmos | as sg13_lv_pmos                 |
-| ree_w, ree_l, rb_w, rb_l, rt_w, rt_l, rg_w, rg_l, rd_w, rd_l | rppd | w and l 0.5 to 1000, rb_l at least 2.1 |
+| ree_w, ree_l, rb_w, rb_l, rt_w, rt_l, rg_w, rg_l, rd_w, rd_l | rppd | w and l 0.5 to 1000, rb_l at least 2.1, rb_w at most 16 |
 | c1_w, c1_l, cc_w, cc_l, cd_w, cd_l     | cap_cmim     | w and l 2 to 30                                 |
 
 The devices of the temperature-tracking bias (prefixes mb, mk, mq, mu, mv,

@@ -1209,7 +1209,7 @@ whose five osc runs at 3.3 GHz go one after another.
 `kiltank size` now sizes the whole core, bias included, for the tank of the
 specification within the supply budget idd_max. The slope share, the
 branch devices of the beta multiplier and the mirror follow from the
-specification, R_B may widen to 30 um at high f0, and sizing.tcl carries
+specification, R_B may widen to 16 um at high f0, and sizing.tcl carries
 the predicted AH0, supply current and swing at all five corners.
 
 ### 17.1 Supply Budget
@@ -1260,11 +1260,16 @@ extraction.
 
 From about 1.5 GHz the gate-node pole at 2.6 f0 asks for R_B below the
 61.5 ohm of a 10 um bar of the shortest length that its TopMetal1 pads allow
-(2.1 um). The tool then takes the narrowest bar of 12 to 30 um that reaches
-the length, whose heads are well within the access budget. A 2 GHz tank of
-800 ohm gets a 14 um x 2.47 um bar. Below 1.5 GHz the bars are chosen as
-before, so osc1's R_B stays 10 um x 3.17 um. Section 17.5 gives the layout
-of a 2 GHz core.
+(2.1 um). The tool then takes the narrowest bar of 12, 14 or 16 um that
+reaches the length, whose heads are well within the access budget. A 2 GHz
+tank of 800 ohm gets a 14 um x 2.47 um bar. Below 1.5 GHz the bars are
+chosen as before, so osc1's R_B stays 10 um x 3.17 um. A bar wider than
+16 um does not fit the filter row: at 17 um and above (17, 18, 20, 22, 24
+and 30 um were drawn on the 2 GHz core of section 17.5 with rb_w given)
+the TopMetal1 around R_B2 breaks TM1.b and the top plate of C_C2 comes
+loose from NGB. The generator and the specification check therefore stop
+at 16 um, which covers every tank that the tool accepts in the range study
+(14 um at most). Section 17.5 gives the layout of a 2 GHz core.
 
 ### 17.4 Prediction at the Five Corners
 
