@@ -30,7 +30,7 @@ The following targets serve the design work and are not part of `make test`.
 | `make bias`      | schematic operating points of the core and its bias at the five corners |
 | `make agreement` | predicted AH0, supply current at rest and in oscillation, swing and bond-wire gain against the last sign-off at every corner |
 | `make access`    | wire and via resistance of the core's paths in the last sign-off's netlist |
-| `tclsh tools/tank_range.tcl` | which tanks the tool sizes, over f0, R_p and L_p (60 s) |
+| `tclsh tools/tank_range.tcl` | which tanks the tool sizes, over f0, R_p and L_p (2 min) |
 | `tclsh tools/tank_range.tcl -limits` | the AH0 targets and the smallest idd_max that the reference tank accepts (75 s) |
 | `tclsh tools/range_study.tcl` | sizes the range study's tanks and runs the loop and osc benches on each schematic at the five corners (data/range_study.csv) |
 
