@@ -508,10 +508,13 @@ proc kiltank::sizing::predictions {sizing} {
         dict set figures predicted_idd_ma_$name    [format %.4g [expr {1e3*[rule supply_rise]*[dict get $point idd]}]]
         dict set figures predicted_swing_mv_$name  [format %.4g [expr {1e3*[dict get $prediction swing]}]]
         dict set figures predicted_ah_bw_$name     [format %.4g [lindex [bondwire $sizing $prediction] 0]]
+        if {$name eq "tt"} {
+            lassign [list $point $prediction] typical_point typical
+        }
     }
 
-    set prediction [predict $sizing tt 27]
-    set point [bias $sizing tt 27]
+    set prediction $typical
+    set point $typical_point
     dict set figures predicted_itail_ma [format %.4g [expr {1e3*[dict get $prediction itail]}]]
     dict set figures predicted_iref_ua  [format %.4g [expr {1e6*[dict get $point iref]}]]
     dict set figures predicted_slope_ua [format %.4g [expr {1e6*[dict get [slope $sizing tt 27] copy]}]]
@@ -861,7 +864,8 @@ proc kiltank::sizing::tail_search {sizing spec given swing_min} {
     set supply_hit {}
     set failure {}
     while {$fingers*$unit <= $side_max} {
-        # a larger tail only shortens R_B, so the first size that fails ends the search
+        # a larger tail only shortens R_B and enlarges C_C, so the first size
+        # that fails ends the search
         if {[catch {size_for $sizing $spec $fingers} candidate]} {
             set failure $candidate
             break
