@@ -2,17 +2,25 @@ oscillation of lcosc from the supply ramp
 * ----------------------------------------------------------------------------
 * osc.sp  start-up, frequency, supply current and tones
 * ----------------------------------------------------------------------------
-* The board supply ramps from 0 V in 20 ns and the fixture's seed kicks the
-* tank at 40 ns. The run writes the pin and tank voltages and the board's
-* supply current to osc.dat in the run folder, and benches/osc_post.tcl takes
-* the figures from it.
+* The loop is broken at the pins as in loop.sp, with the injection sources
+* idle in the transient. At the board supply's dc value, loop_ac.inc takes
+* AH0 and noise_factor.inc NF at the wanted crossing, and both go to
+* osc_loop.dat in the run folder. Then the board supply ramps from 0 V in
+* 20 ns and the fixture's seed kicks the tank at 40 ns. The run writes the
+* pin and tank voltages and the board's supply current to osc.dat, and
+* benches/osc_post.tcl takes the figures and the Leeson phase noise from
+* both files.
 
 .include fixture.sp
 .param vdd=1.2
 
-vboard  bvdd  0     pwl(0 0 20n {vdd})
-xdut    tp    tn    ibias vdd vss lcosc
-xfix    tp    tn    ibias vdd vss bvdd fixture
+vboard  bvdd  0     dc {vdd} pwl(0 0 20n {vdd})
+xdut    tpc   tnc   ibias vdd vss lcosc
+xfix    tpx   tnx   ibias vdd vss bvdd fixture
+
+* injection at the cell boundary
+vinjp   tpx   tpc   dc 0 ac 0.5
+vinjn   tnx   tnc   dc 0 ac 0.5 180
 
 .control
 * time scale of the wanted mode
@@ -22,8 +30,19 @@ xfix    tp    tn    ibias vdd vss bvdd fixture
 let step = 1/(50*f0_hz)
 let stop = 1.5u
 
+* loop gain and noise factor
+op
+.include loop_ac.inc
+if best < 1e30
+  print ah0
+  print ah0 > osc_loop.dat
+  .include noise_factor.inc
+  print nf
+  print nf >> osc_loop.dat
+end
+
 tran $&step $&stop 0 $&step
-let pins = v(tp)-v(tn)
+let pins = v(tpc)-v(tnc)
 let tank = v(xfix.tankp)-v(xfix.tankn)
 let idd  = -i(vboard)
 
@@ -41,7 +60,7 @@ meas tran ibias_above_v max ibias_above from=0 to=200n
 let device_v  = 0*time
 let device_max = 0
 set device_pair = none
-foreach across v(vdd)-v(xdut.ga) v(xdut.ga)-v(tp) v(vdd)-v(tp) v(vdd)-v(xdut.gb) v(xdut.gb)-v(tn) v(vdd)-v(tn) v(xdut.nga)-v(xdut.sa) v(xdut.nga)-v(tp) v(tp)-v(xdut.sa) v(xdut.nga)-v(vss) v(tp)-v(vss) v(xdut.sa)-v(vss) v(xdut.ngb)-v(xdut.sb) v(xdut.ngb)-v(tn) v(tn)-v(xdut.sb) v(xdut.ngb)-v(vss) v(tn)-v(vss) v(xdut.sb)-v(vss) v(xdut.vm)-v(vss) v(xdut.vm)-v(xdut.sa) v(xdut.vm)-v(xdut.sb) v(xdut.ga)-v(xdut.gb) v(xdut.ga)-v(xdut.nga) v(xdut.ngb)-v(xdut.gb) v(vdd)-v(xdut.dm) v(vdd)-v(vss)
+foreach across v(vdd)-v(xdut.ga) v(xdut.ga)-v(tpc) v(vdd)-v(tpc) v(vdd)-v(xdut.gb) v(xdut.gb)-v(tnc) v(vdd)-v(tnc) v(xdut.nga)-v(xdut.sa) v(xdut.nga)-v(tpc) v(tpc)-v(xdut.sa) v(xdut.nga)-v(vss) v(tpc)-v(vss) v(xdut.sa)-v(vss) v(xdut.ngb)-v(xdut.sb) v(xdut.ngb)-v(tnc) v(tnc)-v(xdut.sb) v(xdut.ngb)-v(vss) v(tnc)-v(vss) v(xdut.sb)-v(vss) v(xdut.vm)-v(vss) v(xdut.vm)-v(xdut.sa) v(xdut.vm)-v(xdut.sb) v(xdut.ga)-v(xdut.gb) v(xdut.ga)-v(xdut.nga) v(xdut.ngb)-v(xdut.gb) v(vdd)-v(xdut.dm) v(vdd)-v(vss)
   let magnitude = abs($across)
   let device_v = (device_v + magnitude + abs(device_v - magnitude))/2
   let largest = vecmax(magnitude)

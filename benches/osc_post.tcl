@@ -2,10 +2,14 @@
 # ----------------------------------------------------------------------------
 # osc_post.tcl  figures of the osc bench from its waveforms
 # ----------------------------------------------------------------------------
-# usage: tclsh benches/osc_post.tcl ?-dir RUN_FOLDER? ?-tank TANK_SP?
+# usage: tclsh benches/osc_post.tcl ?-dir RUN_FOLDER? ?-tank TANK_SP? ?-temp CELSIUS?
 #
 # signoff starts the script in the project's root with SIGNOFF_DIR set to the
-# run folder. The waveforms start at the supply ramp, at time zero.
+# run folder and SIGNOFF_TEMP to the corner's temperature. The waveforms
+# start at the supply ramp, at time zero.
+
+lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] kiltank]
+package require kiltank
 
 namespace eval osc_post {
     variable window     200e-9
@@ -25,19 +29,47 @@ proc osc_post::fail {message} {
 }
 
 # ---------------------------------------------------------------- inputs
-# The specified wanted frequency, from the .csparam line of tank.sp.
-proc osc_post::specified_f0 {path} {
+# The specified wanted frequency, tank and offset, from the .csparam lines
+# of tank.sp, as a dict by vector name.
+proc osc_post::specified {path} {
     if {![file readable $path]} {
         error "no tank file $path"
     }
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    if {![regexp -line {^\.csparam\s+f0_hz\s*=\s*(\S+)\s*$} $text -> value]
-            || ![string is double -strict $value] || $value <= 0} {
-        error "$path holds no positive .csparam f0_hz"
+    set result [dict create]
+    foreach name {f0_hz lp_h rp_ohm offset_hz} {
+        if {![regexp -line "^\\.csparam\\s+$name\\s*=\\s*(\\S+)\\s*\$" $text -> value]
+                || ![string is double -strict $value] || $value <= 0} {
+            error "$path holds no positive .csparam $name"
+        }
+        dict set result $name $value
     }
-    return $value
+    return $result
+}
+
+# The figures that the deck took before its transient, as "name = value"
+# lines, as a dict.
+proc osc_post::read_loop {path} {
+    if {![file exists $path]} {
+        error "no loop file $path: the deck found no wanted crossing"
+    }
+    set channel [open $path r]
+    set number 0
+    set result [dict create]
+    while {[gets $channel line] >= 0} {
+        incr number
+        if {[string trim $line] eq {}} continue
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]
+                || ![string is double -strict $value]} {
+            close $channel
+            error "$path line $number: cannot parse '$line'"
+        }
+        dict set result $name $value
+    }
+    close $channel
+    return $result
 }
 
 # Columns time, pins, tank and idd, as wrdata writes them with wr_vecnames
@@ -442,6 +474,18 @@ proc osc_post::figures {waves f0} {
         error "fewer than two half cycles in the last [expr {round(1e9 * $window)}] ns"
     }
     set swing [expr {[tcl::mathop::+ {*}$steady] / [llength $steady]}]
+
+    # tank swing, from the same half-cycle peaks across the tank
+    set tank_steady {}
+    foreach pair [envelope $times [dict get $waves tank]] {
+        if {[lindex $pair 0] >= $start} {
+            lappend tank_steady [lindex $pair 1]
+        }
+    }
+    set tank_swing 0.0
+    if {[llength $tank_steady] >= 2} {
+        set tank_swing [expr {[tcl::mathop::+ {*}$tank_steady] / [llength $tank_steady]}]
+    }
     set ripple [expr {([tcl::mathfunc::max {*}$steady] - [tcl::mathfunc::min {*}$steady]) / max($swing, 1e-30)}]
     set startup [reach $peaks [expr {$settled * $swing}]]
 
@@ -458,6 +502,7 @@ proc osc_post::figures {waves f0} {
         band_ghz      [expr {$band_line / 1e9}] \
         idd_ma        [expr {1e3 * [mean $times [dict get $waves idd] $start]}] \
         swing_mv      [expr {1e3 * $swing}] \
+        tank_mv       [expr {1e3 * $tank_swing}] \
         ripple_pct    [expr {100 * $ripple}] \
         startup_ns    [expr {1e9 * $startup}] \
         spur_dbc      [expr {10 * log10($spur / $tank_carrier)}] \
@@ -467,27 +512,74 @@ proc osc_post::figures {waves f0} {
     return [list $figures $problems]
 }
 
+# ---------------------------------------------------------------- phase noise
+# Equation 1.22 at the specified offset, with the resonator power from the
+# steady tank swing, Q = Rp/(2 pi f0 Lp) at the measured f0, and NF and AH0
+# as the deck took them at its wanted crossing. Returns {pres_uw pn_dbchz}.
+proc osc_post::leeson {figures loop tank celsius} {
+    if {![dict exists $figures tank_mv]} {
+        error "no steady tank swing, and the resonator power needs one"
+    }
+    set tank_v [expr {1e-3 * [dict get $figures tank_mv]}]
+    if {$tank_v <= 0} {
+        error "the steady tank swing is [format %.3g [expr {1e3 * $tank_v}]] mV, and the resonator power needs a positive one"
+    }
+    foreach name {ah0 nf} {
+        if {![dict exists $loop $name]} {
+            error "the deck gave no $name, so the Leeson figure can't be computed"
+        }
+    }
+    set ah0 [dict get $loop ah0]
+    set nf [dict get $loop nf]
+    if {$ah0 <= 0} {
+        error "AH0 is [format %.4g $ah0], not positive"
+    }
+    if {$nf < 1} {
+        error "NF is [format %.4g $nf], below 1, which no core can reach"
+    }
+    if {![string is double -strict $celsius] || $celsius < -273.15} {
+        error "the corner temperature is not a temperature: $celsius"
+    }
+    set rp [dict get $tank rp_ohm]
+    set f0 [expr {1e9 * [dict get $figures f0_ghz]}]
+    set power [expr {$tank_v * $tank_v / (2.0 * $rp)}]
+    set q [expr {$rp / (2.0 * acos(-1) * $f0 * [dict get $tank lp_h])}]
+    set nu [kiltank::resonator::detuning_offset [dict get $tank offset_hz] $f0]
+    set pn [kiltank::resonator::leeson $power $nu $q $nf $ah0 [expr {$celsius + 273.15}]]
+    return [dict create pres_uw [expr {1e6 * $power}] pn_dbchz $pn]
+}
+
 # ---------------------------------------------------------------- main
 proc osc_post::main {arguments} {
+    set usage "usage: osc_post.tcl ?-dir RUN_FOLDER? ?-tank TANK_SP? ?-temp CELSIUS?"
     set dir [expr {[info exists ::env(SIGNOFF_DIR)] ? $::env(SIGNOFF_DIR) : ""}]
+    set temp [expr {[info exists ::env(SIGNOFF_TEMP)] ? $::env(SIGNOFF_TEMP) : ""}]
     set tank [file join build lcosc tank.sp]
+    if {[llength $arguments] % 2 != 0} {
+        fail $usage
+    }
     foreach {option value} $arguments {
         switch -- $option {
             -dir    { set dir $value }
             -tank   { set tank $value }
-            default { fail "usage: osc_post.tcl ?-dir RUN_FOLDER? ?-tank TANK_SP?" }
+            -temp   { set temp $value }
+            default { fail $usage }
         }
-    }
-    if {[llength $arguments] % 2 != 0} {
-        fail "usage: osc_post.tcl ?-dir RUN_FOLDER? ?-tank TANK_SP?"
     }
     if {$dir eq ""} {
         fail "no run folder: SIGNOFF_DIR is not set and -dir is not given"
     }
+    if {$temp eq ""} {
+        fail "no corner temperature: SIGNOFF_TEMP is not set and -temp is not given"
+    }
     if {[catch {
-        set f0 [specified_f0 $tank]
+        set specified [specified $tank]
         set waves [read_waves [file join $dir osc.dat]]
-        lassign [figures $waves $f0] figures problems
+        lassign [figures $waves [dict get $specified f0_hz]] figures problems
+        if {[llength $problems] == 0} {
+            set loop [read_loop [file join $dir osc_loop.dat]]
+            set figures [dict merge $figures [leeson $figures $loop $specified $temp]]
+        }
     } message]} {
         fail $message
     }

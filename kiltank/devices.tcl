@@ -4,8 +4,8 @@
 namespace eval kiltank::devices {
     variable folder  [file join [file dirname [file dirname [file normalize [info script]]]] data]
     variable tables  [dict create]
-    variable columns {l_um vds vsb vgs id_w gm_id gds_id cgg_w ft_hz}
-    variable fields  {vgs id_w gm_id gds_id cgg_w ft_hz}
+    variable columns {l_um vds vsb vgs id_w gm_id gds_id cgg_w ft_hz gamma}
+    variable fields  {vgs id_w gm_id gds_id cgg_w ft_hz gamma}
     variable pi      [expr {acos(-1)}]
     namespace export at width small_signal
 }
@@ -50,7 +50,7 @@ proc kiltank::devices::path {type process temp} {
 
 # Returns a dict of the grid values (lengths drains bulks) and of the
 # sweeps, keyed by {L VDS VSB}, each a list of rows {vgs id_w gm_id gds_id
-# cgg_w ft_hz} at rising vgs.
+# cgg_w ft_hz gamma} at rising vgs.
 proc kiltank::devices::load {type process temp} {
     variable tables
     variable columns

@@ -36,15 +36,16 @@ proc kiltank::netlist::fill {text sizing} {
 # ---------------------------------------------------------------- bench parameters
 # The specified wanted frequency, tank and reference current, which the
 # fixture and the benches read: netlist parameters for the fixture's cards,
-# and the same figures as vectors of the control section (.csparam).
+# and the same figures as vectors of the control section (.csparam), with
+# the offset of the phase-noise figure for the osc bench's post script.
 proc kiltank::netlist::parameters {spec source} {
     set name [dict get $spec name]
     set figures {}
-    foreach key {f0 tank_lp tank_cp tank_rp ibias} {
+    foreach key {f0 tank_lp tank_cp tank_rp ibias offset} {
         dict set figures $key [format %.6g [dict get $spec $key]]
     }
     set rule "* [string repeat - 76]"
-    set lines [list $rule "* tank.sp  specified wanted frequency, tank and reference of $name" $rule \
+    set lines [list $rule "* tank.sp  specified frequency, tank and reference of $name" $rule \
         "* Written by kiltank size from [file tail $source]; the fixture and every" \
         "* bench read it, so that none of them holds a tank or a frequency." {} \
         "* netlist parameters" \
@@ -52,7 +53,7 @@ proc kiltank::netlist::parameters {spec source} {
             [dict get $figures f0] [dict get $figures tank_lp] [dict get $figures tank_cp] \
             [dict get $figures tank_rp] [dict get $figures ibias]] {} \
         "* vectors of the control section"]
-    foreach {vector key} {f0_hz f0 lp_h tank_lp cp_f tank_cp rp_ohm tank_rp ibias_a ibias} {
+    foreach {vector key} {f0_hz f0 lp_h tank_lp cp_f tank_cp rp_ohm tank_rp ibias_a ibias offset_hz offset} {
         lappend lines ".csparam $vector=[dict get $figures $key]"
     }
     return [join $lines \n]\n

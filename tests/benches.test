@@ -13,7 +13,7 @@ proc run_osc {folder} {
     run_bench $folder osc
     set post [file join $root benches osc_post.tcl]
     set tank [file join $folder build lcosc tank.sp]
-    if {[catch {exec tclsh $post -dir [file join $folder run] -tank $tank 2>@1} output]} {
+    if {[catch {exec tclsh $post -dir [file join $folder run] -tank $tank -temp 27 2>@1} output]} {
         error "osc_post failed: $output"
     }
     set figures [dict create]

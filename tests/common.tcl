@@ -28,6 +28,14 @@ proc scratch {} {
     return $folder
 }
 
+# control fragments that the decks include, copied beside a deck
+proc copy_includes {folder} {
+    global root
+    foreach path [glob -directory [file join $root benches] *.inc] {
+        file copy -force $path $folder
+    }
+}
+
 # ngspice on a deck in folder, as {status output}
 proc spice {folder text} {
     write_file [file join $folder run.sp] $text
@@ -94,6 +102,7 @@ proc run_bench {folder {deck loop}} {
         [list [read_file [file join $folder build lcosc lcosc.spice]]] \
         [list [read_file [file join $root benches fixture.sp]]] $body] \n]
     file copy -force [file join $kit .spiceinit] $run
+    copy_includes $run
 
     # The shell's PDK names another kit, and .spiceinit loads the OSDI
     # models through it.

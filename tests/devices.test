@@ -34,17 +34,17 @@ set kiltank::devices::tables [dict create]
 # ---------------------------------------------------------------- interpolation
 test at-1 {a table point comes back exactly} -body {
     at nmos tt 27 0.13 0.4 0 vgs 0.5
-} -result {vgs 0.5 id_w 1e-6 gm_id 28.0 gds_id 0.5 cgg_w 4e-16 ft_hz 12000000000.0}
+} -result {vgs 0.5 id_w 1e-6 gm_id 28.0 gds_id 0.5 cgg_w 4e-16 ft_hz 12000000000.0 gamma 0.8}
 
 test at-2 {halfway in VGS every column is the mean} -body {
     near_all [at nmos tt 27 0.13 0.4 0 vgs 0.375] \
-        {vgs 0.375 id_w 5.005e-7 gm_id 24 gds_id 0.75 cgg_w 3e-16 ft_hz 1.4e10}
-} -result {1 1 1 1 1 1}
+        {vgs 0.375 id_w 5.005e-7 gm_id 24 gds_id 0.75 cgg_w 3e-16 ft_hz 1.4e10 gamma 0.75}
+} -result {1 1 1 1 1 1 1}
 
 test at-3 {a quarter of the way in id_w} -body {
     near_all [at nmos tt 27 0.13 0.4 0 id_w 1.75e-6] \
-        {vgs 0.5625 id_w 1.75e-6 gm_id 24 gds_id 0.4375 cgg_w 5e-16 ft_hz 1.125e10}
-} -result {1 1 1 1 1 1}
+        {vgs 0.5625 id_w 1.75e-6 gm_id 24 gds_id 0.4375 cgg_w 5e-16 ft_hz 1.125e10 gamma 0.85}
+} -result {1 1 1 1 1 1 1}
 
 test at-4 {the top and bottom of the sweep are inside the range} -body {
     list [dict get [at nmos tt 27 0.13 0.4 0 vgs 1.0] id_w] \
@@ -194,7 +194,7 @@ test bad-13 {a changed header} -body {
     at nmos tt 27 0.13 0.4 0 vgs 0.5
 } -cleanup {
     set kiltank::devices::folder [file join $cases devices]
-} -returnCodes error -match glob -result {* has header l_um,vds,vsb,vgs,id_w,gm_id,gds,cgg_w,ft_hz, not *}
+} -returnCodes error -match glob -result {* has header l_um,vds,vsb,vgs,id_w,gm_id,gds,cgg_w,ft_hz,gamma, not *}
 
 test cache-1 {a table is read once} -body {
     set folder [edited tests tests]
@@ -251,7 +251,7 @@ proc sweep_lines {count} {
     set lines {}
     for {set point 0} {$point < $count} {incr point} {
         set vgs [expr {$point*0.04}]
-        lappend lines "$vgs [string repeat { 1e-6 1e-5 1e-7 1e-15 1e-15 2e-15} 3]"
+        lappend lines "$vgs [string repeat { 1e-6 1e-5 1e-7 1e-15 1e-15 2e-15 4e-23} 3]"
     }
     return $lines
 }
@@ -259,7 +259,7 @@ proc sweep_lines {count} {
 test parse-1 {a whole sweep is read, with the overlaps added to cgg} -body {
     set rows [tables::parse_sweep [sweep_file [sweep_lines 31]]]
     list [llength $rows] [llength [lindex $rows 0]] [lindex $rows 2 30]
-} -result {3 31 {1.2 1e-6 1e-5 1e-7 4e-15}}
+} -result {3 31 {1.2 1e-6 1e-5 1e-7 4e-15 4e-23}}
 
 test parse-2 {a sweep one point short fails} -body {
     tables::parse_sweep [sweep_file [sweep_lines 30]]
@@ -270,12 +270,12 @@ test parse-3 {a sweep one point long fails} -body {
 } -returnCodes error -match glob -result {* has 32 points, not 31}
 
 test parse-4 {a line that is not a number fails} -body {
-    tables::parse_sweep [sweep_file [lreplace [sweep_lines 31] 3 3 "0.12 [string repeat { nan? 1e-5 1e-7 1e-15 1e-15 2e-15} 3]"]]
+    tables::parse_sweep [sweep_file [lreplace [sweep_lines 31] 3 3 "0.12 [string repeat { nan? 1e-5 1e-7 1e-15 1e-15 2e-15 4e-23} 3]"]]
 } -returnCodes error -match glob -result {line 4 of * is not numeric: nan?}
 
 test parse-5 {a line with a column missing fails} -body {
-    tables::parse_sweep [sweep_file [lreplace [sweep_lines 31] 3 3 "0.12 [string repeat { 1e-6 1e-5 1e-7 1e-15 1e-15 2e-15} 2]"]]
-} -returnCodes error -match glob -result {line 4 of * has 13 columns, not 19}
+    tables::parse_sweep [sweep_file [lreplace [sweep_lines 31] 3 3 "0.12 [string repeat { 1e-6 1e-5 1e-7 1e-15 1e-15 2e-15 4e-23} 2]"]]
+} -returnCodes error -match glob -result {line 4 of * has 15 columns, not 22}
 
 test parse-6 {a missing sweep file fails} -body {
     tables::parse_sweep [file join [fresh] sweep_1.txt]

@@ -308,7 +308,7 @@ test bench-1 {every bench takes the fixture unchanged} -body {
 
 test ramp-1 {the osc bench ramps the board supply from 0 V in 20 ns and runs 1.5 us} -body {
     set text [read_file [file join $root benches osc.sp]]
-    list [regexp -line {^vboard +bvdd +0 +pwl\(0 0 20n \{vdd\}\)$} $text] \
+    list [regexp -line {^vboard +bvdd +0 +dc \{vdd\} +pwl\(0 0 20n \{vdd\}\)$} $text] \
         [regexp -line {^let stop = 1\.5u$} $text]
 } -result {1 1}
 

@@ -24,6 +24,7 @@ proc run_loop {parameters {fixture fixture.sp}} {
     set lines [list [lindex $deck 0] ".include core_conductance.sp"]
     write_file [file join $folder run.sp] [join [concat $lines [lrange $deck 1 end]] \n]
     file copy [file join $standins core_conductance.sp] $folder
+    copy_includes $folder
     if {$fixture ne {}} {
         file copy [file join $standins $fixture] [file join $folder fixture.sp]
     }

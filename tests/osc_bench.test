@@ -35,6 +35,7 @@ proc ramp {levels} {
     file copy [file join $cases osc_post tank.sp] [file join $folder build lcosc tank.sp]
     set bench [split [read_file [file join $root benches osc.sp]] \n]
     set body [lsearch -all -inline -not -exact [lrange $bench 1 end] ".include fixture.sp"]
+    copy_includes $run
     lassign [spice $run [join [concat [list [lindex $bench 0] [standin $levels] \
         [read_file [file join $root benches fixture.sp]]] $body] \n]] status output
     file delete -force $folder

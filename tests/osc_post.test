@@ -242,13 +242,14 @@ test osc-16d {the crest of a sampled sine lies between its samples} -body {
 
 # ---------------------------------------------------------------- inputs
 proc run_post {folder} {
-    catch {exec tclsh $::post -dir $folder -tank $::tank 2>@1} output
+    catch {exec tclsh $::post -dir $folder -tank $::tank -temp 27 2>@1} output
     return $output
 }
 
 test osc-17 {the script prints the figures of a good run} -setup {
     set folder [scratch]
     write_waves [file join $folder osc.dat] [waves]
+    write_file [file join $folder osc_loop.dat] "ah0 = 2.0\nnf = 4.0\n"
 } -body {
     set output [run_post $folder]
     list [regexp -line {^f0_ghz\s+= 0\.97$} $output] [regexp -line {^spur_pin_dbc\s+= -} $output]
@@ -259,7 +260,7 @@ test osc-17 {the script prints the figures of a good run} -setup {
 test osc-18 {a missing waveform file fails} -setup {
     set folder [scratch]
 } -body {
-    exec tclsh $post -dir $folder -tank $tank
+    exec tclsh $post -dir $folder -tank $tank -temp 27
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*no waveform file*osc.dat*}
@@ -268,7 +269,7 @@ test osc-19 {an empty waveform file fails} -setup {
     set folder [scratch]
     write_file [file join $folder osc.dat] ""
 } -body {
-    exec tclsh $post -dir $folder -tank $tank
+    exec tclsh $post -dir $folder -tank $tank -temp 27
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*holds no waveform*}
@@ -277,7 +278,7 @@ test osc-20 {a header alone fails} -setup {
     set folder [scratch]
     write_file [file join $folder osc.dat] " time pins tank idd\n"
 } -body {
-    exec tclsh $post -dir $folder -tank $tank
+    exec tclsh $post -dir $folder -tank $tank -temp 27
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*holds no waveform*}
@@ -289,7 +290,7 @@ test osc-21 {a garbled line fails} -setup {
     puts $channel " 3.1e-07 0.1 nan_value 8e-4"
     close $channel
 } -body {
-    exec tclsh $post -dir $folder -tank $tank
+    exec tclsh $post -dir $folder -tank $tank -temp 27
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*line 15003: cannot parse*}
@@ -298,7 +299,7 @@ test osc-22 {a line with a column missing fails} -setup {
     set folder [scratch]
     write_file [file join $folder osc.dat] " time pins tank idd\n 0 0 0 0\n 1e-12 0 0\n"
 } -body {
-    exec tclsh $post -dir $folder -tank $tank
+    exec tclsh $post -dir $folder -tank $tank -temp 27
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*line 3: cannot parse*}
@@ -307,7 +308,7 @@ test osc-23 {another deck's columns fail} -setup {
     set folder [scratch]
     write_file [file join $folder osc.dat] " time pins idd tank\n 0 0 0 0\n"
 } -body {
-    exec tclsh $post -dir $folder -tank $tank
+    exec tclsh $post -dir $folder -tank $tank -temp 27
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*expected the header*}
@@ -336,7 +337,7 @@ test osc-25b {waveforms that do not start at the supply ramp fail} -setup {
     set folder [scratch]
     write_file [file join $folder osc.dat] " time pins tank idd\n 1e-09 0 0 0\n 2e-09 0 0 0\n"
 } -body {
-    exec tclsh $post -dir $folder -tank $tank
+    exec tclsh $post -dir $folder -tank $tank -temp 27
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*starts at 1e-09 s, not at the supply ramp*}
@@ -346,7 +347,7 @@ test osc-26 {a tank file without f0 fails} -setup {
     write_waves [file join $folder osc.dat] [waves]
     write_file [file join $folder tank.sp] ".param tank_lp=5e-09\n"
 } -body {
-    exec tclsh $post -dir $folder -tank [file join $folder tank.sp]
+    exec tclsh $post -dir $folder -tank [file join $folder tank.sp] -temp 27
 } -cleanup {
     file delete -force $folder
 } -returnCodes error -match glob -result {*holds no positive .csparam f0_hz*}
@@ -354,5 +355,145 @@ test osc-26 {a tank file without f0 fails} -setup {
 test osc-27 {no run folder fails} -body {
     exec env -u SIGNOFF_DIR tclsh $post -tank $tank
 } -returnCodes error -match glob -result {*no run folder*}
+
+# ---------------------------------------------------------------- phase noise
+# A run folder with the waveforms of waves and an osc_loop.dat of the given
+# lines, and the script's output with its exit status.
+proc leeson_run {loop args} {
+    set folder [scratch]
+    write_waves [file join $folder osc.dat] [waves {*}$args]
+    if {$loop ne "none"} {
+        write_file [file join $folder osc_loop.dat] $loop
+    }
+    set status [catch {exec tclsh $::post -dir $folder -tank $::tank -temp 27 2>@1} output]
+    file delete -force $folder
+    return [list $status $output]
+}
+
+proc printed_figure {output name} {
+    if {![regexp -line "^$name\\s+= (\\S+)$" $output -> value]} {
+        return "no $name"
+    }
+    return $value
+}
+
+# Equation 1.22 written out for the test tank (800 ohm, 5 nH) at 27 C and
+# 100 kHz, with a tank swing v at f0.
+proc hand_leeson {v f0 nf ah0} {
+    set kt [expr {1.380649e-23 * 300.15}]
+    set power [expr {$v * $v / 1600.0}]
+    set q [expr {800.0 / (2 * acos(-1) * $f0 * 5e-9)}]
+    set nu [expr {2 * 100e3 / $f0}]
+    expr {10 * log10(2 * $kt / $power * $nf / ($q * $q * $nu * $nu) * $ah0)}
+}
+
+# the NF that puts the test tank at level dBc/Hz with 0.6 V at 0.97 GHz and
+# AH0 of 2
+proc nf_for {level} {
+    expr {10 ** (($level - [hand_leeson 0.6 0.97e9 1.0 2.0]) / 10.0)}
+}
+
+test leeson-1 {the Leeson figure and the resonator power follow the tank swing and the measured f0} -body {
+    lassign [leeson_run "ah0 = 2.0\nnf = 11.0\n"] status output
+    list $status [format %.2f [printed_figure $output pn_dbchz]] \
+        [format %.2f [hand_leeson 0.6 0.97e9 11.0 2.0]] [format %.1f [printed_figure $output pres_uw]]
+} -result {0 -105.58 -105.58 225.0}
+
+test leeson-2 {a figure just above -98 dBc/Hz reads above it} -body {
+    lassign [leeson_run "ah0 = 2.0\nnf = [nf_for -97.95]\n"] status output
+    list $status [format %.3f [printed_figure $output pn_dbchz]]
+} -result {0 -97.950}
+
+test leeson-3 {a figure just below -98 dBc/Hz reads below it} -body {
+    lassign [leeson_run "ah0 = 2.0\nnf = [nf_for -98.05]\n"] status output
+    list $status [format %.3f [printed_figure $output pn_dbchz]]
+} -result {0 -98.050}
+
+test leeson-4 {the figure rises 3 dB with NF and with AH0, and falls 6 dB with twice the swing} -body {
+    set base [printed_figure [lindex [leeson_run "ah0 = 2.0\nnf = 4.0\n"] 1] pn_dbchz]
+    set noisy [printed_figure [lindex [leeson_run "ah0 = 2.0\nnf = 8.0\n"] 1] pn_dbchz]
+    set driven [printed_figure [lindex [leeson_run "ah0 = 4.0\nnf = 4.0\n"] 1] pn_dbchz]
+    set large [printed_figure [lindex [leeson_run "ah0 = 2.0\nnf = 4.0\n" carrier {0.97e9 1.2}] 1] pn_dbchz]
+    list [format %.2f [expr {$noisy - $base}]] [format %.2f [expr {$driven - $base}]] \
+        [format %.2f [expr {$large - $base}]]
+} -result {3.01 3.01 -6.02}
+
+test leeson-5 {a hotter corner reads worse by its temperature ratio} -setup {
+    set folder [scratch]
+    write_waves [file join $folder osc.dat] [waves]
+    write_file [file join $folder osc_loop.dat] "ah0 = 2.0\nnf = 4.0\n"
+} -body {
+    set cold [exec tclsh $post -dir $folder -tank $tank -temp -40]
+    set hot [exec tclsh $post -dir $folder -tank $tank -temp 125]
+    format %.3f [expr {[printed_figure $hot pn_dbchz] - [printed_figure $cold pn_dbchz]}]
+} -cleanup {
+    file delete -force $folder
+} -result [format %.3f [expr {10 * log10(398.15 / 233.15)}]]
+
+test leeson-6 {a tank swing of 0 mV, below 0 or missing fails} -body {
+    set specified [osc_post::specified $tank]
+    set loop {ah0 2.0 nf 4.0}
+    set result {}
+    foreach figures {{f0_ghz 0.97 tank_mv 0} {f0_ghz 0.97 tank_mv -5} {f0_ghz 0.97}} {
+        catch {osc_post::leeson $figures $loop $specified 27} message
+        lappend result $message
+    }
+    join $result \n
+} -result {the steady tank swing is 0 mV, and the resonator power needs a positive one
+the steady tank swing is -5 mV, and the resonator power needs a positive one
+no steady tank swing, and the resonator power needs one}
+
+test leeson-7 {NF of 0.99 fails the run, NF of 1 passes} -body {
+    lassign [leeson_run "ah0 = 2.0\nnf = 0.99\n"] low output
+    lassign [leeson_run "ah0 = 2.0\nnf = 1.0\n"] one
+    list $low [string match {*NF is 0.99, below 1*} $output] $one
+} -result {1 1 0}
+
+test leeson-8 {a missing AH0 fails the run} -body {
+    lassign [leeson_run "nf = 4.0\n"] status output
+    list $status [string match {*the deck gave no ah0*} $output]
+} -result {1 1}
+
+test leeson-9 {a missing NF fails the run} -body {
+    lassign [leeson_run "ah0 = 2.0\n"] status output
+    list $status [string match {*the deck gave no nf*} $output]
+} -result {1 1}
+
+test leeson-10 {a missing loop file fails the run} -body {
+    lassign [leeson_run none] status output
+    list $status [string match {*no loop file*osc_loop.dat*} $output]
+} -result {1 1}
+
+test leeson-11 {a garbled loop file fails the run} -body {
+    lassign [leeson_run "ah0 = 2.0\nnf = four\n"] status output
+    list $status [string match {*osc_loop.dat line 2: cannot parse 'nf = four'*} $output]
+} -result {1 1}
+
+test leeson-12 {AH0 of 0 fails the run} -body {
+    lassign [leeson_run "ah0 = 0\nnf = 4.0\n"] status output
+    list $status [string match {*AH0 is 0, not positive*} $output]
+} -result {1 1}
+
+test leeson-13 {no corner temperature fails the run} -setup {
+    set folder [scratch]
+    write_waves [file join $folder osc.dat] [waves]
+    write_file [file join $folder osc_loop.dat] "ah0 = 2.0\nnf = 4.0\n"
+} -body {
+    exec env -u SIGNOFF_TEMP tclsh $post -dir $folder -tank $tank
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*no corner temperature*}
+
+test leeson-14 {a tank file without the offset fails} -setup {
+    set folder [scratch]
+    write_waves [file join $folder osc.dat] [waves]
+    write_file [file join $folder osc_loop.dat] "ah0 = 2.0\nnf = 4.0\n"
+    regsub -line {^\.csparam offset_hz.*$} [read_file $tank] {} text
+    write_file [file join $folder tank.sp] $text
+} -body {
+    exec tclsh $post -dir $folder -tank [file join $folder tank.sp] -temp 27
+} -cleanup {
+    file delete -force $folder
+} -returnCodes error -match glob -result {*holds no positive .csparam offset_hz*}
 
 cleanupTests

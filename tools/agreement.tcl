@@ -2,12 +2,16 @@
 # ----------------------------------------------------------------------------
 # agreement.tcl  predicted AH0, supply current and swing against ngspice
 # ----------------------------------------------------------------------------
-# usage: tclsh tools/agreement.tcl SIZING VALUES
+# usage: tclsh tools/agreement.tcl SIZING VALUES ?-pending PENDING?
 # SIZING is build/NAME/sizing.tcl, VALUES the values.csv of a signoff run
 # (report.json keeps only the worst corner of each row). Every corner that
-# the run measured is reported, and AH0, supply current and swing at the
-# typical corner must agree within 20%. The bond-wire gain is reported only,
-# because a core without a bond-wire crossing reads 0.
+# the run measured is reported, and AH0, supply current, swing, NF and
+# phase noise at the typical corner must agree within 20%. Phase noise is
+# compared as a density, so 20% is +0.79 or -0.97 dB. The bond-wire gain is
+# reported only, because a core without a bond-wire crossing reads 0.
+# A row that PENDING lists as kiltank:tool:agreement:ROW may miss at the
+# typical corner, and must then miss, so that the row leaves the list once
+# the prediction is mended.
 
 set limit   0.20
 set gated   tt
@@ -17,6 +21,8 @@ set pairs {
     idd_op_ma supply_op      gated
     idd_ma    supply_current gated
     swing_mv  swing          gated
+    nf        noise_factor   gated
+    pn_dbchz  phase_noise    decibel
     ah_bw     bondwire_gain  reported
 }
 
@@ -39,8 +45,28 @@ proc positive {name number} {
     }
 }
 
-if {[llength $argv] != 2} { fail "usage: tclsh tools/agreement.tcl SIZING VALUES" }
-lassign $argv sizing_path values_path
+set usage "usage: tclsh tools/agreement.tcl SIZING VALUES ?-pending PENDING?"
+if {[llength $argv] != 2 && !([llength $argv] == 4 && [lindex $argv 2] eq "-pending")} { fail $usage }
+lassign $argv sizing_path values_path - pending_path
+
+# rows whose miss at the typical corner is listed
+set listed {}
+if {$pending_path ne {}} {
+    foreach line [split [slurp $pending_path] \n] {
+        if {[regexp {^kiltank:tool:agreement:(\w+)\s} $line -> row]} {
+            lappend listed $row
+        }
+    }
+}
+set kinds [dict create]
+foreach {figure row kind} $pairs {
+    dict set kinds $row $kind
+}
+foreach row $listed {
+    if {![dict exists $kinds $row] || [dict get $kinds $row] eq "reported"} {
+        fail "$pending_path lists kiltank:tool:agreement:$row, which is no gated row"
+    }
+}
 
 # predictions, read as data
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] kiltank]
@@ -62,6 +88,7 @@ foreach line [split [slurp $values_path] \n] {
 # every corner measured, the typical one gated
 set failed 0
 set compared 0
+set stale {}
 puts [format "%-16s %-8s %12s %12s %8s" figure corner predicted measured ratio]
 foreach {figure row kind} $pairs {
     foreach corner $corners {
@@ -72,11 +99,11 @@ foreach {figure row kind} $pairs {
             if {![string is double -strict $predicted] || $predicted < 0} {
                 fail "$key is not a number of 0 or more: $predicted"
             }
-        } else {
+        } elseif {$kind eq "gated"} {
             positive $key $predicted
         }
         if {![dict exists $measured "$row $corner"]} {
-            if {$corner eq $gated && $kind eq "gated"} { fail "$values_path has no $row at $corner" }
+            if {$corner eq $gated && $kind ne "reported"} { fail "$values_path has no $row at $corner" }
             puts [format "%-16s %-8s %12.4g %12s" $row $corner $predicted "not run"]
             continue
         }
@@ -90,10 +117,25 @@ foreach {figure row kind} $pairs {
             puts [format "%-16s %-8s %12.4g %12.4g %8s  reported" $row $corner $predicted $value $ratio]
             continue
         }
-        positive $row $value
-        set ratio [expr {double($predicted)/$value}]
+        if {$kind eq "decibel"} {
+            foreach {name number} [list $key $predicted $row $value] {
+                if {![string is double -strict $number]} { fail "$name is not a number: $number" }
+            }
+            set ratio [expr {10**(($predicted - $value)/10.0)}]
+        } else {
+            positive $row $value
+            set ratio [expr {double($predicted)/$value}]
+        }
         set verdict ""
-        if {abs($ratio - 1) > $limit} {
+        set missed [expr {abs($ratio - 1) > $limit}]
+        if {$corner eq $gated && $row in $listed} {
+            if {$missed} {
+                set verdict "  beyond 20%, listed"
+            } else {
+                set verdict "  within 20% but listed"
+                lappend stale $row
+            }
+        } elseif {$missed} {
             if {$corner eq $gated} {
                 set verdict "  beyond 20%"
                 incr failed
@@ -106,4 +148,7 @@ foreach {figure row kind} $pairs {
     }
 }
 if {$failed} { fail "$failed of $compared figures at $gated beyond 20%" }
-puts "agreement: every figure at $gated within 20%"
+if {[llength $stale]} {
+    fail "[join $stale {, }] at $gated within 20% and listed: remove [join [lmap row $stale {string cat kiltank:tool:agreement: $row}] {, }] from $pending_path"
+}
+puts "agreement: every figure at $gated within 20%[expr {[llength $listed] ? ", except the listed [join $listed {, }]" : ""}]"

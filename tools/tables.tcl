@@ -16,7 +16,7 @@ namespace eval tables {
     variable top     1.2
     variable step    0.04
     variable points  31
-    variable columns {l_um vds vsb vgs id_w gm_id gds_id cgg_w ft_hz}
+    variable columns {l_um vds vsb vgs id_w gm_id gds_id cgg_w ft_hz gamma}
     variable jobs    2
 }
 
@@ -51,7 +51,7 @@ proc tables::probes {device} {
     variable lengths
     set result {}
     for {set index 1} {$index <= [llength $lengths]} {incr index} {
-        foreach quantity {ids gm gds cgg cgsol cgdol} {
+        foreach quantity {ids gm gds cgg cgsol cgdol sid} {
             lappend result @n.xm$index.n$device\[$quantity\]
         }
     }
@@ -171,9 +171,10 @@ proc tables::run_all {folders} {
 }
 
 # ---------------------------------------------------------------- results
-# Returns one list of rows per length, each row {vgs ids gm gds cgg} in
+# Returns one list of rows per length, each row {vgs ids gm gds cgg sid} in
 # magnitudes. PSP reports the gate overlaps apart from cgg, so cgg here is
-# their sum, which a 1 GHz AC run of the device confirms.
+# their sum, which a 1 GHz AC run of the device confirms. sid is the
+# channel's thermal noise current density.
 proc tables::parse_sweep {path} {
     variable lengths
     variable points
@@ -186,7 +187,7 @@ proc tables::parse_sweep {path} {
     close $channel
 
     set count [llength $lengths]
-    set width [expr {1 + 6*$count}]
+    set width [expr {1 + 7*$count}]
     set rows [lrepeat $count {}]
     set number 0
     foreach line [split [string trim $text] \n] {
@@ -204,10 +205,10 @@ proc tables::parse_sweep {path} {
             error "line [expr {$number + 1}] of $path is at $vgs V, not [expr {$number*$step}] V"
         }
         for {set index 0} {$index < $count} {incr index} {
-            lassign [lmap field [lrange $fields [expr {1 + 6*$index}] [expr {6 + 6*$index}]] {
+            lassign [lmap field [lrange $fields [expr {1 + 7*$index}] [expr {7 + 7*$index}]] {
                 expr {abs($field)}
-            }] ids gm gds cgg overlap_source overlap_drain
-            set row [list $vgs $ids $gm $gds [expr {$cgg + $overlap_source + $overlap_drain}]]
+            }] ids gm gds cgg overlap_source overlap_drain sid
+            set row [list $vgs $ids $gm $gds [expr {$cgg + $overlap_source + $overlap_drain}] $sid]
             lset rows $index [concat [lindex $rows $index] [list $row]]
         }
         incr number
@@ -222,10 +223,11 @@ proc tables::figure {value} {
     regsub {e\+?(-?)0*(\d)} [format %.5g $value] {e\1\2}
 }
 
-proc tables::csv_rows {folder} {
+proc tables::csv_rows {folder temp} {
     variable lengths
     variable width
     set pi [expr {acos(-1)}]
+    set four_kt [expr {4*1.380649e-23*($temp + 273.15)}]
     set result [dict create]
     set number 0
     foreach sweep [sweeps] {
@@ -233,14 +235,14 @@ proc tables::csv_rows {folder} {
         incr number
         foreach length $lengths rows [parse_sweep [file join $folder sweep_$number.txt]] {
             foreach row $rows {
-                lassign $row vgs ids gm gds cgg
-                if {$ids <= 0 || $cgg <= 0} {
-                    error "zero current or capacitance in $folder at L $length, VDS $vds, VSB $vsb, VGS $vgs"
+                lassign $row vgs ids gm gds cgg sid
+                if {$ids <= 0 || $cgg <= 0 || $gm <= 0} {
+                    error "zero current, transconductance or capacitance in $folder at L $length, VDS $vds, VSB $vsb, VGS $vgs"
                 }
                 set line {}
                 foreach value [list $length $vds $vsb $vgs [expr {$ids/$width}] \
                         [expr {$gm/$ids}] [expr {$gds/$ids}] [expr {$cgg/$width}] \
-                        [expr {$gm/(2*$pi*$cgg)}]] {
+                        [expr {$gm/(2*$pi*$cgg)}] [expr {$sid/($four_kt*$gm)}]] {
                     lappend line [figure $value]
                 }
                 dict lappend result $length [join $line ,]
@@ -277,12 +279,14 @@ proc tables::main {arguments} {
 
     # decks
     set folders {}
+    set temperatures [dict create]
     foreach device $devices {
         foreach corner $corners {
             foreach temp $temps {
                 set folder [file join $runs [run_name $device $corner $temp]]
                 prepare $kit $folder $device $corner $temp
                 lappend folders $folder
+                dict set temperatures $folder $temp
             }
         }
     }
@@ -292,7 +296,7 @@ proc tables::main {arguments} {
     # tables, written only once every run has been read
     set tables [dict create]
     foreach folder $folders {
-        if {[catch {csv_rows $folder} lines]} { fail $lines }
+        if {[catch {csv_rows $folder [dict get $temperatures $folder]} lines]} { fail $lines }
         dict set tables [file tail $folder].csv $lines
     }
     file mkdir $data

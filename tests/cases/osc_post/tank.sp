@@ -7,3 +7,4 @@
 .csparam cp_f=5e-12
 .csparam rp_ohm=800
 .csparam ibias_a=2e-05
+.csparam offset_hz=100000
