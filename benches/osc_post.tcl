@@ -366,6 +366,17 @@ proc osc_post::reach {peaks level} {
     error "the envelope never reaches [format %.1f [expr {1e3 * $level}]] mV"
 }
 
+# The peaks of a list of {time peak} from start on.
+proc osc_post::after_start {peaks start} {
+    set result {}
+    foreach pair $peaks {
+        if {[lindex $pair 0] >= $start} {
+            lappend result [lindex $pair 1]
+        }
+    }
+    return $result
+}
+
 # Mean of values over times from start by the trapezoidal rule.
 proc osc_post::mean {times values start} {
     set area 0.0
@@ -464,24 +475,14 @@ proc osc_post::figures {waves f0} {
 
     # envelope, swing and start-up
     set peaks [envelope $times [dict get $waves pins]]
-    set steady {}
-    foreach pair $peaks {
-        if {[lindex $pair 0] >= $start} {
-            lappend steady [lindex $pair 1]
-        }
-    }
+    set steady [after_start $peaks $start]
     if {[llength $steady] < 2} {
         error "fewer than two half cycles in the last [expr {round(1e9 * $window)}] ns"
     }
     set swing [expr {[tcl::mathop::+ {*}$steady] / [llength $steady]}]
 
-    # tank swing, from the same half-cycle peaks across the tank
-    set tank_steady {}
-    foreach pair [envelope $times [dict get $waves tank]] {
-        if {[lindex $pair 0] >= $start} {
-            lappend tank_steady [lindex $pair 1]
-        }
-    }
+    # tank swing, from the half-cycle peaks across the tank
+    set tank_steady [after_start [envelope $times [dict get $waves tank]] $start]
     set tank_swing 0.0
     if {[llength $tank_steady] >= 2} {
         set tank_swing [expr {[tcl::mathop::+ {*}$tank_steady] / [llength $tank_steady]}]

@@ -9,9 +9,10 @@ Every finding against the plan of the ``lcosc`` core is kept in the following
 table, R1 to R12 from the first review of the plan, S1 and S2 from the second,
 N1 onwards from the schematic runs, C1 onwards from the review of the built
 core, T1 onwards from the transient osc bench and its fixture, B1 to B7,
-E5 and E7 from the review of the temperature-tracking bias, and G1 to G7
-from the review of the sizing for any tank, with its fix and the test or
-run that covers it. A finding whose cover
+E5 and E7 from the review of the temperature-tracking bias, G1 to G7
+from the review of the sizing for any tank, and E4 with H1 to H4 from the
+noise bench and the Leeson figure, with its fix and the test or run that
+covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
 let a broken core pass or a good one fail, and minor otherwise.
 
@@ -536,3 +537,57 @@ let a broken core pass or a good one fail, and minor otherwise.
        it above 0.69. Both tanks are now refused.
      - sizing.test bondwire-1 to bondwire-3, refused case bondwire_mode,
        range study (sizing notes, section 17.7)
+   * - E4
+     - The Leeson figure as first planned read about 3 dB optimistic at
+       ss_hot: NF was the active part's noise over the tank's where
+       equation 1.22 needs the noise factor, the power came from the pin
+       swing, and the second method took Rp where the pins see about
+       985 ohm.
+     - serious
+     - NF = 1 + (every other source)/(Rp) at the tank nodes at the wanted
+       crossing, the resonator power from the tank voltage, Q at the
+       measured f0, kT at the corner's temperature, and g_ext in the
+       second method.
+     - noise and osc benches in ``signoff run``, noise.test noise-1 to
+       noise-4, osc_post.test leeson-1 to leeson-14, hand calculation and
+       short-circuit bench (sizing notes, sections 18.2 to 18.4)
+   * - H1
+     - The ratio read at the tank nodes of the closed small-signal loop
+       gives NF 27% above the core's short-circuit noise at the pins over
+       4kT g_ext (11.65 against 9.17 at tt, extracted). Rp's noise reaches
+       the tank both through the loop and straight across the tank, and at
+       AH0 of 2.3 the two paths partly cancel, while in steady oscillation
+       the loop gain is 1 and only the pins' ratio stays. A stand-in core of
+       pure conductance does not show it, because its crossing falls where
+       the fixture is real.
+     - minor
+     - Kept as the locked row and the plan define NF. It reads NF high and
+       the Leeson figure about 1 dB pessimistic, never low. The tool
+       predicts both readings, and noise_sc records the pins' one.
+     - noise_sc bench at tt, noise.test predict-noise-1 and predict-noise-4
+       (sizing notes, section 18.4)
+   * - H2
+     - ngspice refuses a noise analysis under KLU, which lcosc.toml sets
+       for every simulation, and without a last argument of 1 it keeps no
+       source's contribution.
+     - serious
+     - The decks switch to the sparse solver for .noise and back to KLU,
+       and ask for the contributions.
+     - noise bench in ``signoff run``, noise.test noise-3
+   * - H3
+     - The noise source vectors of R3 resistors carry spaces in their
+       names (nr1_body 1/f noise), which a reader of "name = value" words
+       refused as a garbled line.
+     - minor
+     - noise_post.tcl reads the name up to the last equals sign.
+     - noise.test shares-1
+   * - H4
+     - A tool model of NF with only the pins' noise read 9.07 at tt against
+       11.65 on the noise bench, and a gate-noise factor fitted to close the
+       gap matched the bench for the wrong reason.
+     - minor
+     - The tool carries the pins' noise to the tank nodes through its own
+       fixture and core admittances, with no fitted factor, and agrees
+       within 5 to 9% at every corner.
+     - noise.test predict-noise-1 to predict-noise-4, ``make agreement``
+       (sizing notes, section 18.5)

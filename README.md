@@ -26,9 +26,9 @@ The following targets serve the design work and are not part of `make test`.
 
 | command          | result                                                                  |
 |------------------|-------------------------------------------------------------------------|
-| `make tables`    | regenerates the g_m/I_D tables and the rppd corner table in data/ (3 s)  |
+| `make tables`    | regenerates the g_m/I_D tables, with each point's channel noise gamma, and the rppd corner table in data/ (3 s) |
 | `make bias`      | schematic operating points of the core and its bias at the five corners |
-| `make agreement` | predicted AH0, supply current at rest and in oscillation, swing and bond-wire gain against the last sign-off at every corner |
+| `make agreement` | predicted AH0, supply current at rest and in oscillation, swing, NF, phase noise and bond-wire gain against the last sign-off at every corner |
 | `make access`    | wire and via resistance of the core's paths in the last sign-off's netlist |
 | `tclsh tools/tank_range.tcl` | which tanks the tool sizes, over f0, R_p and L_p (2 min) |
 | `tclsh tools/tank_range.tcl -limits` | the AH0 targets and the smallest idd_max that the reference tank accepts (75 s) |
@@ -42,10 +42,12 @@ is cleared as the misses are mended.
 
 `.ci/run` also runs `make agreement` and `make access` after `make test`.
 `make agreement` prints every corner that the sign-off measured and fails
-when AH0, a supply current or the swing at tt lies more than 20% from its
-prediction. The other corners and the bond-wire gain are reported only.
-A miss of the agreement is allowed only while signoff/pending lists
-kiltank:tool:agreement. `make access` fails when the path from a pin
+when AH0, a supply current, the swing, NF or the phase noise at tt lies
+more than 20% from its prediction. The phase noise is compared as a
+density, so its 20% is +0.79 or -0.97 dB. The other corners and the
+bond-wire gain are reported only. A miss of the agreement is allowed only
+while signoff/pending lists kiltank:tool:agreement, or for one row
+kiltank:tool:agreement:ROW, and such a row must then miss. `make access` fails when the path from a pin
 through R_B to C_1 reaches 5% of R_B, or when a path or the wiring
 capacitance of a pin or gate node lies more than 25% from the sizing
 tool's allowance.
@@ -202,11 +204,52 @@ tenth of the wanted period (144 aC in 100 ps for lcosc, 29 uV across
 | osc_slow | benches/osc_slow.sp                  | 101.5 us transient from a 100 us supply ramp (study, outside CI, schematic) | swing_end_mv, idd_end_ma, vn_end_mv |
 | growth | benches/growth.sp                      | transient from the operating point, seed only       | ah0_growth, f_growth_ghz, seed_uv         |
 | swing  | benches/swing.sp                       | transient from the operating point, seed only       | swing_mv, vtail_min_mv, idd_steady_ma     |
-| osc    | benches/osc.sp, benches/osc_post.tcl   | 1.5 us transient from the 20 ns supply ramp, seed at 40 ns | f0_ghz, idd_ma, swing_mv, startup_ns, spur_dbc, spur_pin_dbc, ramp peaks |
+| noise  | benches/noise.sp, benches/noise_post.tcl | op, the loop sweep, .noise at the wanted crossing | f0_ghz, ah0, gext_ms, nf, and nf_GROUP for each device group |
+| noise_sc | benches/noise_sc.sp                  | the loop sweep, .noise of the short-circuit current of a second core with shorted pins (second method, outside CI) | four_kt, in2, nf_sc |
+| osc    | benches/osc.sp, benches/osc_post.tcl   | op, the loop sweep and .noise at the wanted crossing, then a 1.5 us transient from the 20 ns supply ramp, seed at 40 ns | ah0, nf, f0_ghz, idd_ma, swing_mv, tank_mv, startup_ns, spur_dbc, spur_pin_dbc, pres_uw, pn_dbchz, ramp peaks |
 
-The osc deck writes the pin and tank voltages and the board's supply current
-to osc.dat in its run folder, and `tclsh benches/osc_post.tcl` takes the
-figures from that file. The spectra are Hann-windowed transforms of the last
+The loop, noise, noise_sc and osc decks break the loop at the pins with
+the same injection sources, and benches/loop_ac.inc, which they include,
+sweeps T = -Y_core/Y_ext from 0.1 to 30 GHz and finds the wanted crossing,
+AH0, the fixture's conductance gext_ms and ah_bw. benches/noise_factor.inc
+runs .noise at the wanted crossing with the tank nodes as output and gives
+NF = 1 + (every source but Rp)/(Rp), both as power densities there. The
+totals of .noise on the closed core scale as 1/(AH0 - 1)^2, so only this
+ratio is used. The fixture's own losses (bond-wire and supply-wire
+resistance, pads and ESD) count with the core, which reads NF about 0.5%
+high. ngspice runs no noise analysis under KLU, so both decks switch to
+the sparse solver for it and back to KLU.
+
+The noise deck writes every source's contribution to noise.dat, and
+`tclsh benches/noise_post.tcl` sums them by device group, each group as
+its power over Rp's, so that 1 and the groups add up to nf. It finds the
+group of each device of the netlist that the run simulates from its model
+and the nets that it joins, with an extracted net's pieces taken back to
+their label. The groups are listed in the following table.
+
+| figure        | sources                                                    |
+|---------------|------------------------------------------------------------|
+| nf_pmos       | pmos devices with the gate on GA or GB                     |
+| nf_nmos       | nmos devices with the gate on NGA or NGB                   |
+| nf_tail       | nmos devices with the gate on VM: tail and mirror diode    |
+| nf_rb         | rppd between a pin and GA or GB                            |
+| nf_ree        | rppd between SA and SB                                     |
+| nf_rg         | rppd between IBIAS and NGA or NGB                          |
+| nf_bias       | every other device: slope, start-up, R_T and R_S           |
+| nf_caps       | series resistance of C_1 and C_C                           |
+| nf_decoupling | C_D and R_D                                                |
+| nf_dummy      | devices with drain and source on VDD or VSS                |
+| nf_wiring     | the extraction's wire and via resistors                    |
+| nf_bondwire   | the fixture's bond-wire resistance on the tank pins        |
+| nf_fixture    | the fixture's pads, ESD diodes and supply bond wires       |
+
+The script fails when noise.dat or the netlist is missing, a line is
+garbled, a source belongs to no group, or the sources do not add up to
+the total within 1e-6.
+
+The osc deck writes the loop's AH0 and NF to osc_loop.dat and the pin and
+tank voltages and the board's supply current to osc.dat in its run folder,
+and `tclsh benches/osc_post.tcl` takes the figures from both files. The spectra are Hann-windowed transforms of the last
 200 ns, of the largest power of two points that the run holds there, and
 must reach 10 f0 (8192 points to 20 GHz for lcosc). A line's level is the
 power of its main lobe. The
@@ -223,6 +266,9 @@ so that 2 f0 is the 2 GHz of the specification's spur rows for lcosc.
 | startup_ns   | from the start of the supply ramp to the first time the half-cycle peaks reach 90% of swing_mv |
 | spur_dbc     | the strongest line above 2 f0 across the tank, harmonics included, against the tank's carrier |
 | spur_pin_dbc | the strongest line above 2 f0 of V(TP) - V(TN) more than 3% from every harmonic of the carrier, against the carrier |
+| tank_mv      | mean half-cycle peak across the tank over the last 200 ns                                   |
+| pres_uw      | resonator power tank_mv^2/(2 Rp)                                                            |
+| pn_dbchz     | equation 1.22 with kiltank::resonator at the specification's offset (100 kHz for lcosc): kT at the corner's temperature (SIGNOFF_TEMP), P_res = pres_uw, Q = Rp/(2 pi f0_ghz Lp), detuning 2 offset/f0_ghz, NF and AH0 of the deck |
 
 Where a parasitic mode runs, the core's strongest line lies outside the band
 and the line in the band is only a noise peak. f0_ghz then reports the
@@ -236,13 +282,17 @@ times the carrier the 3% clearances of neighbouring harmonics overlap, so
 spur_pin_dbc counts no line there, while spur_dbc still does. The script exits
 non-zero, and the run fails, when the steady swing is below 100 mV, when the
 half-cycle peaks of the last 200 ns vary by more than 5% of their mean
-(squegging), or when osc.dat is missing, empty, garbled or too short for the
-spectrum. tests/osc_post.test holds it to synthetic waveforms.
+(squegging), when osc.dat is missing, empty, garbled or too short for the
+spectrum, or when the Leeson figure can't be computed: osc_loop.dat is
+missing or garbled, AH0 or NF is missing, AH0 is not positive, NF is below
+1, the tank swing is not positive or the corner's temperature is not
+given. tests/osc_post.test holds it to synthetic waveforms.
 
 The osc deck also measures the supply ramp, as the following table lists.
 None of these figures has a row, and each sign-off run records them. The
-growth, supply_sweep and osc_slow benches have no row either, so `signoff
-run` leaves them out, and `signoff sim signoff/lcosc.toml BENCH` runs them.
+growth, supply_sweep, osc_slow and noise_sc benches have no row either, so
+`signoff run` leaves them out, and `signoff sim signoff/lcosc.toml BENCH`
+runs them.
 
 | figure        | definition                                                                 |
 |---------------|----------------------------------------------------------------------------|
