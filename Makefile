@@ -35,7 +35,7 @@ tables:
 
 # predicted AH0, tail current and swing against the last sign-off run
 agreement:
-	tclsh tools/agreement.tcl build/lcosc/sizing.tcl build/signoff/lcosc/spec/values.csv -pending signoff/pending
+	tclsh tools/agreement.tcl build/lcosc/sizing.tcl build/signoff/lcosc/spec/values.csv
 
 # extracted access resistance against the 5% budget and the sizing allowances
 access:

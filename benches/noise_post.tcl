@@ -12,19 +12,7 @@
 namespace eval noise_post {
     variable tolerance 1e-6
     variable groups {
-        nmos       "nmos pair"
-        pmos       "pmos pair"
-        tail       "tail and mirror"
-        rb         "R_B"
-        ree        "R_EE"
-        rg         "gate-bias resistors"
-        bias       "temperature slope, start-up, R_T and R_S"
-        caps       "series resistance of C_1 and C_C"
-        decoupling "decoupling and its damping resistor"
-        dummy      "dummy devices"
-        wiring     "extracted wire and via resistance"
-        bondwire   "tank bond-wire resistance"
-        fixture    "pads, ESD and supply bond wires"
+        nmos pmos tail rb ree rg bias caps decoupling dummy wiring bondwire fixture
     }
     variable supplies {vdd vss}
 }
@@ -236,7 +224,7 @@ proc noise_post::shares {noise instances} {
     variable groups
     variable tolerance
     set powers [dict create tank 0.0]
-    foreach group [dict keys $groups] {
+    foreach group $groups {
         dict set powers $group 0.0
     }
     set sum 0.0
@@ -255,7 +243,7 @@ proc noise_post::shares {noise instances} {
         error "Rp contributes nothing at the tank nodes"
     }
     set result [dict create]
-    foreach group [dict keys $groups] {
+    foreach group $groups {
         dict set result nf_$group [expr {[dict get $powers $group] / $tank}]
     }
     return $result

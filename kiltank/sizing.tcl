@@ -551,6 +551,8 @@ proc kiltank::sizing::phase_noise {sizing prediction nf temp} {
     set power [expr {$v_tank*$v_tank/(2.0*$rp)}]
     set q [expr {$rp/($omega*$lp)}]
     set nu [kiltank::resonator::detuning_offset [dict get $sizing offset] $f]
+    # A core that can't start predicts AH0 of 0, where equation 1.22 means
+    # nothing; a small AH0 keeps the tail search going past it.
     set ah0 [expr {max([dict get $prediction ah0], 1e-3)}]
     set pn [kiltank::resonator::leeson $power $nu $q $nf $ah0 [expr {$temp + 273.15}]]
     return [dict create v_tank $v_tank pres $power pn $pn]

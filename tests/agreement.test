@@ -27,9 +27,9 @@ proc predictions {folder ah0 idd swing {idd_osc 0.75} {ah_bw 0.4} {nf 11.0} {pn 
 set work [scratch]
 set serial 0
 
-proc agreement {sizing values args} {
+proc agreement {sizing values} {
     global tool
-    set status [catch {exec tclsh $tool $sizing $values {*}$args 2>@1} output]
+    set status [catch {exec tclsh $tool $sizing $values 2>@1} output]
     set output [regsub {\nchild process exited abnormally$} [string trim $output] {}]
     return [list $status [lindex [split $output \n] end]]
 }
@@ -102,37 +102,6 @@ test agreement-13 {phase noise 0.95 dB below passes and 1.0 dB below fails} -bod
     list [lindex [agreement [predictions $work 2.0 0.70 600 0.75 0.4 11.0 -103.95] $values] 0] \
         [lindex [agreement [predictions $work 2.0 0.70 600 0.75 0.4 11.0 -104.0] $values] 0]
 } -result {0 1}
-
-# ---------------------------------------------------------------- listed misses
-proc pending_file {text} {
-    set path [file join $::work pending[incr ::serial]]
-    write_file $path $text
-    return $path
-}
-
-test agreement-14 {a listed row may miss at tt} -body {
-    set pending [pending_file "# open items\nkiltank:tool:agreement:phase_noise  the oscillation runs below the crossing\n"]
-    agreement [predictions $work 2.0 0.70 600 0.75 0.4 11.0 -104.2] $values -pending $pending
-} -result {0 {agreement: every figure at tt within 20%, except the listed phase_noise}}
-
-test agreement-15 {a listed row that agrees fails} -body {
-    set pending [pending_file "kiltank:tool:agreement:phase_noise  the oscillation runs below the crossing\n"]
-    agreement [predictions $work 2.0 0.70 600] $values -pending $pending
-} -match glob -result {1 {agreement: phase_noise at tt within 20% and listed: remove kiltank:tool:agreement:phase_noise from *}}
-
-test agreement-16 {a listed row leaves the other rows gated} -body {
-    set pending [pending_file "kiltank:tool:agreement:phase_noise  the oscillation runs below the crossing\n"]
-    agreement [predictions $work 2.42 0.70 600 0.75 0.4 11.0 -104.2] $values -pending $pending
-} -result {1 {agreement: 1 of 6 figures at tt beyond 20%}}
-
-test agreement-17 {a listed row that is not gated fails} -body {
-    set pending [pending_file "kiltank:tool:agreement:bondwire_gain  no reason\n"]
-    agreement [predictions $work 2.0 0.70 600] $values -pending $pending
-} -match glob -result {1 {agreement: * lists kiltank:tool:agreement:bondwire_gain, which is no gated row}}
-
-test agreement-18 {a missing pending file fails} -body {
-    agreement [predictions $work 2.0 0.70 600] $values -pending [file join $work none pending]
-} -match glob -result {1 {agreement: no file *pending}}
 
 # ---------------------------------------------------------------- bad input
 test agreement-bad-1 {a missing report fails} -body {

@@ -1,17 +1,14 @@
 #!/usr/bin/env tclsh
 # ----------------------------------------------------------------------------
-# agreement.tcl  predicted AH0, supply current and swing against ngspice
+# agreement.tcl  the sizing tool's predictions against ngspice
 # ----------------------------------------------------------------------------
-# usage: tclsh tools/agreement.tcl SIZING VALUES ?-pending PENDING?
+# usage: tclsh tools/agreement.tcl SIZING VALUES
 # SIZING is build/NAME/sizing.tcl, VALUES the values.csv of a signoff run
 # (report.json keeps only the worst corner of each row). Every corner that
 # the run measured is reported, and AH0, supply current, swing, NF and
 # phase noise at the typical corner must agree within 20%. Phase noise is
 # compared as a density, so 20% is +0.79 or -0.97 dB. The bond-wire gain is
 # reported only, because a core without a bond-wire crossing reads 0.
-# A row that PENDING lists as kiltank:tool:agreement:ROW may miss at the
-# typical corner, and must then miss, so that the row leaves the list once
-# the prediction is mended.
 
 set limit   0.20
 set gated   tt
@@ -45,28 +42,8 @@ proc positive {name number} {
     }
 }
 
-set usage "usage: tclsh tools/agreement.tcl SIZING VALUES ?-pending PENDING?"
-if {[llength $argv] != 2 && !([llength $argv] == 4 && [lindex $argv 2] eq "-pending")} { fail $usage }
-lassign $argv sizing_path values_path - pending_path
-
-# rows whose miss at the typical corner is listed
-set listed {}
-if {$pending_path ne {}} {
-    foreach line [split [slurp $pending_path] \n] {
-        if {[regexp {^kiltank:tool:agreement:(\w+)\s} $line -> row]} {
-            lappend listed $row
-        }
-    }
-}
-set kinds [dict create]
-foreach {figure row kind} $pairs {
-    dict set kinds $row $kind
-}
-foreach row $listed {
-    if {![dict exists $kinds $row] || [dict get $kinds $row] eq "reported"} {
-        fail "$pending_path lists kiltank:tool:agreement:$row, which is no gated row"
-    }
-}
+if {[llength $argv] != 2} { fail "usage: tclsh tools/agreement.tcl SIZING VALUES" }
+lassign $argv sizing_path values_path
 
 # predictions, read as data
 lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] kiltank]
@@ -88,7 +65,6 @@ foreach line [split [slurp $values_path] \n] {
 # every corner measured, the typical one gated
 set failed 0
 set compared 0
-set stale {}
 puts [format "%-16s %-8s %12s %12s %8s" figure corner predicted measured ratio]
 foreach {figure row kind} $pairs {
     foreach corner $corners {
@@ -127,15 +103,7 @@ foreach {figure row kind} $pairs {
             set ratio [expr {double($predicted)/$value}]
         }
         set verdict ""
-        set missed [expr {abs($ratio - 1) > $limit}]
-        if {$corner eq $gated && $row in $listed} {
-            if {$missed} {
-                set verdict "  beyond 20%, listed"
-            } else {
-                set verdict "  within 20% but listed"
-                lappend stale $row
-            }
-        } elseif {$missed} {
+        if {abs($ratio - 1) > $limit} {
             if {$corner eq $gated} {
                 set verdict "  beyond 20%"
                 incr failed
@@ -148,7 +116,4 @@ foreach {figure row kind} $pairs {
     }
 }
 if {$failed} { fail "$failed of $compared figures at $gated beyond 20%" }
-if {[llength $stale]} {
-    fail "[join $stale {, }] at $gated within 20% and listed: remove [join [lmap row $stale {string cat kiltank:tool:agreement: $row}] {, }] from $pending_path"
-}
-puts "agreement: every figure at $gated within 20%[expr {[llength $listed] ? ", except the listed [join $listed {, }]" : ""}]"
+puts "agreement: every figure at $gated within 20%"

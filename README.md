@@ -20,7 +20,7 @@ It reads a specification of the wanted oscillator, sizes every device of the
 core from it and writes FOLDER/NAME (build/lcosc by default). The folder holds
 the netlist, the layout, sizing.tcl, which gives every size and prediction
 with its origin, and tank.sp, the specified f0, tank and reference current
-that the fixture and every bench read. Sizing takes about 2 s.
+that the fixture and every bench read. Sizing takes about 3 s.
 
 The following targets serve the design work and are not part of `make test`.
 
@@ -46,8 +46,7 @@ when AH0, a supply current, the swing, NF or the phase noise at tt lies
 more than 20% from its prediction. The phase noise is compared as a
 density, so its 20% is +0.79 or -0.97 dB. The other corners and the
 bond-wire gain are reported only. A miss of the agreement is allowed only
-while signoff/pending lists kiltank:tool:agreement, or for one row
-kiltank:tool:agreement:ROW, and such a row must then miss. `make access` fails when the path from a pin
+while signoff/pending lists kiltank:tool:agreement. `make access` fails when the path from a pin
 through R_B to C_1 reaches 5% of R_B, or when a path or the wiring
 capacitance of a pin or gate node lies more than 25% from the sizing
 tool's allowance.
