@@ -423,10 +423,8 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     set prediction [dict create ah0 $ah0 itail $itail swing $swing v_current $v_current fp $fp re_h $re_h c_node $c_node \
         g_m $g_m g_load $g_load g_ext [dict get $crossing g_ext] f_loop $f_loop \
         v_tail $v_tail v_pins $v_pins headroom $headroom \
-        core [list $g_m $fp $rb $c_node $rg $g_out]]
-    set noise [noise_factor $sizing $point $prediction $ree $rb $rg $cc]
-    set pn [phase_noise $sizing $prediction [dict get $noise nf] $temp]
-    return [dict merge $prediction $noise $pn]
+        ree $ree rb $rb rg $rg cc $cc core [list $g_m $fp $rb $c_node $rg $g_out]]
+    return $prediction
 }
 
 # ---------------------------------------------------------------- noise
@@ -463,11 +461,12 @@ proc kiltank::sizing::c_abs2 {a} {
 # closed small-signal loop, where Rp's noise arrives both through the loop
 # and straight across the tank, so the pins' sum is carried to the tank
 # through the fixture and the core's admittance at the crossing.
-proc kiltank::sizing::noise_factor {sizing point prediction ree rb rg cc} {
-    variable bond_l
-    variable bond_r
+proc kiltank::sizing::noise_factor {sizing point prediction} {
     variable pin_c
     variable pin_wiring_c
+    foreach name {ree rb rg cc} {
+        set $name [dict get $prediction $name]
+    }
     set f [dict get $prediction f_loop]
     set omega [expr {2*acos(-1)*$f}]
     set gm_n [dict get $point gm_n]
@@ -512,10 +511,8 @@ proc kiltank::sizing::noise_factor {sizing point prediction ree rb rg cc} {
     # closed loop: a unit current across the pins and across the tank, and
     # the tank voltage of each
     set rp [dict get $sizing tank_rp]
-    set lp [dict get $sizing tank_lp]
-    set cp [dict get $sizing tank_cp]
-    set y_tank [list [expr {1.0/$rp}] [expr {$omega*$cp - 1.0/($omega*$lp)}]]
-    set y_wires [c_div {1 0} [list [expr {2*$bond_r}] [expr {2*$omega*$bond_l}]]]
+    lassign [fixture_parts $sizing $omega] y_tank z_wires
+    set y_wires [c_div {1 0} $z_wires]
     set sample [loop_gain $sizing $f {*}[dict get $prediction core]]
     set y_core [list [dict get $sample core_re] \
         [expr {[dict get $sample core_im] + $omega*($pin_c + $pin_wiring_c)/2.0}]]
@@ -535,26 +532,30 @@ proc kiltank::sizing::noise_factor {sizing point prediction ree rb rg cc} {
     return $result
 }
 
+# The tank's admittance and both bond wires' impedance at omega.
+proc kiltank::sizing::fixture_parts {sizing omega} {
+    variable bond_l
+    variable bond_r
+    set y_tank [list [expr {1.0/[dict get $sizing tank_rp]}] \
+        [expr {$omega*[dict get $sizing tank_cp] - 1.0/($omega*[dict get $sizing tank_lp])}]]
+    return [list $y_tank [list [expr {2*$bond_r}] [expr {2*$omega*$bond_l}]]]
+}
+
 # Equation 1.22 at the specified offset, with the resonator power of the
 # predicted swing carried from the pins to the tank through the bond wires.
 proc kiltank::sizing::phase_noise {sizing prediction nf temp} {
-    variable bond_l
-    variable bond_r
     set f [dict get $prediction f_loop]
     set omega [expr {2*acos(-1)*$f}]
     set rp [dict get $sizing tank_rp]
     set lp [dict get $sizing tank_lp]
-    set tank [c_div {1 0} [list [expr {1.0/$rp}] [expr {$omega*[dict get $sizing tank_cp] - 1.0/($omega*$lp)}]]]
-    set wires [list [expr {2*$bond_r}] [expr {2*$omega*$bond_l}]]
+    lassign [fixture_parts $sizing $omega] y_tank wires
+    set tank [c_div {1 0} $y_tank]
     set ratio [expr {sqrt([c_abs2 $tank]/[c_abs2 [c_add $tank $wires]])}]
     set v_tank [expr {$ratio*[dict get $prediction swing]}]
     set power [expr {$v_tank*$v_tank/(2.0*$rp)}]
     set q [expr {$rp/($omega*$lp)}]
     set nu [kiltank::resonator::detuning_offset [dict get $sizing offset] $f]
-    # A core that can't start predicts AH0 of 0, where equation 1.22 means
-    # nothing; a small AH0 keeps the tail search going past it.
-    set ah0 [expr {max([dict get $prediction ah0], 1e-3)}]
-    set pn [kiltank::resonator::leeson $power $nu $q $nf $ah0 [expr {$temp + 273.15}]]
+    set pn [kiltank::resonator::leeson $power $nu $q $nf [dict get $prediction ah0] [expr {$temp + 273.15}]]
     return [dict create v_tank $v_tank pres $power pn $pn]
 }
 
@@ -646,6 +647,9 @@ proc kiltank::sizing::predictions {sizing} {
     foreach {process temp} $kiltank::sizing::corners name $corner_names {
         set point [bias $sizing $process $temp]
         set prediction [predict $sizing $process $temp $point]
+        set prediction [dict merge $prediction [noise_factor $sizing $point $prediction]]
+        set prediction [dict merge $prediction \
+            [phase_noise $sizing $prediction [dict get $prediction nf] $temp]]
         dict set figures predicted_ah0_$name       [format %.4g [dict get $prediction ah0]]
         dict set figures predicted_idd_op_ma_$name [format %.4g [expr {1e3*[dict get $point idd]}]]
         dict set figures predicted_idd_ma_$name    [format %.4g [expr {1e3*[rule supply_rise]*[dict get $point idd]}]]

@@ -128,11 +128,12 @@ test predict-noise-3 {the tool's Leeson figure follows from its own power, NF an
 test predict-noise-4 {the pins' noise factor of a plain half circuit has its closed form} -body {
     set point {gm_n 4e-3 gm_p 5e-3 cgg_n 1e-20 gamma_n 0.8 gamma_p 1.3}
     set sizing [dict create tank_rp 800 tank_lp 5e-9 tank_cp 5e-12]
-    set prediction [dict create f_loop 1e9 c_node 6e-13 g_ext 1e-3 core {4e-3 2.6e9 100 6e-13 20000 5e-4}]
     set ree 30.0
     set rb 100.0
     set rg 20000.0
-    set result [kiltank::sizing::noise_factor $sizing $point $prediction $ree $rb $rg 1e-6]
+    set prediction [dict create f_loop 1e9 c_node 6e-13 g_ext 1e-3 ree $ree rb $rb rg $rg cc 1e-6 \
+        core {4e-3 2.6e9 100 6e-13 20000 5e-4}]
+    set result [kiltank::sizing::noise_factor $sizing $point $prediction]
     set x [expr {1.0/(2*acos(-1)*1e9*6e-13)}]
     set g [expr {5e-3 + 4e-3/(1 + 4e-3*$ree/2)}]
     set at_rb [expr {($rb/2)*(1 + ($g*$x)**2)/($rb**2 + $x**2)}]
