@@ -12,7 +12,7 @@
 namespace eval noise_post {
     variable tolerance 1e-6
     variable groups {
-        nmos pmos tail rb ree rg bias caps decoupling dummy wiring bondwire fixture
+        nmos pmos tail rb rf ree rg bias caps decoupling dummy wiring bondwire fixture
     }
     variable supplies {vdd vss}
 }
@@ -118,7 +118,7 @@ proc noise_post::group_of {card} {
                 return dummy
             }
             switch -- [net $gate] {
-                ga - gb   { if {$model eq "sg13_lv_pmos"} { return pmos } }
+                ga - gb - pa - pb { if {$model eq "sg13_lv_pmos"} { return pmos } }
                 nga - ngb { if {$model eq "sg13_lv_nmos"} { return nmos } }
                 vm        { if {$model eq "sg13_lv_nmos"} { return tail } }
             }
@@ -127,6 +127,7 @@ proc noise_post::group_of {card} {
         rppd {
             lassign [lrange $fields 1 2] a b
             if {[pair $a $b {tp tn} {ga gb}]} { return rb }
+            if {[pair $a $b {ga gb} {pa pb}]} { return rf }
             if {[pair $a $b {sa} {sb}]} { return ree }
             if {[pair $a $b {ibias} {nga ngb}]} { return rg }
             if {[pair $a $b {dm} {vss}]} { return decoupling }

@@ -10,9 +10,9 @@ table, R1 to R12 from the first review of the plan, S1 and S2 from the second,
 N1 onwards from the schematic runs, C1 onwards from the review of the built
 core, T1 onwards from the transient osc bench and its fixture, B1 to B7,
 E5 and E7 from the review of the temperature-tracking bias, G1 to G7
-from the review of the sizing for any tank, and E4 with H1 to H4 from the
-noise bench and the Leeson figure, with its fix and the test or run that
-covers it. A finding whose cover
+from the review of the sizing for any tank, E4 with H1 to H4 from the
+noise bench and the Leeson figure, and K3, K5 and L1 to L6 from the
+two-section gate filter, with its fix and the test or run that covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
 let a broken core pass or a good one fail, and minor otherwise.
 
@@ -591,3 +591,86 @@ let a broken core pass or a good one fail, and minor otherwise.
        within 5 to 9% at every corner.
      - noise.test predict-noise-1 to predict-noise-4, ``make agreement``
        (sizing notes, section 18.5)
+   * - K3
+     - The plan's ladder used 25 to 80 fF capacitors on a node with about
+       150 fF of device and wiring load, and the C_1 fault removed XC1
+       alone. On osc1's ladder (C_1 of 4 um, C_F of 13 um) a patch without
+       C_1 left ah_bw at 0.658 at ff_cold on the schematic, inside the row.
+     - serious
+     - C_F is sized by the gate-node rule, three times half the device
+       load, and the ladder was measured again under it. The fault patch
+       removes every shunt capacitor of the filter. Without both, osc1's
+       ladder reads ah_bw of 13.9 to 22.2 at 5.8 to 6.4 GHz and oscillates
+       at 3.37 to 3.46 GHz with spur_pins of +59 to +100 dBc at every
+       corner (schematic).
+     - tests/faults/no_lowpass_cap.patch with both faults in ``signoff
+       run``, sizing.test ladder-1 (sizing notes, section 19.5)
+   * - K5
+     - The access check covered only the pin through R_B to C_1, while a
+       ladder adds C_1 through R_F to C_F and moves the pair gates to PA
+       and PB.
+     - serious
+     - tools/access.tcl finds a ladder by its R_F, checks C_1 through R_F
+       to C_F at 5% of R_F on the worse side, and holds the wiring of GA,
+       GB and PA, PB to the tool's allowances. C_F sits between the R_F
+       ends in the filter row.
+     - access.test ladder-1 to ladder-bad-14, ``make access`` on the
+       extracted ladders (sizing notes, section 19.3)
+   * - L1
+     - A ladder whose equal bars came from the pole alone (40 ohm, 16 by
+       2.21 um) read 3.23 ohm from the pin to C_1 when extracted, 8% of
+       R_B. Bars at the floor of that first extraction still read 6.7%
+       and 6.9% on osc1's ladder with its C_1 of 4 um.
+     - serious
+     - The ladder's bars are the shortest 16 um bars whose heads and wiring
+       keep within 5%, with wiring allowances of 2.5 ohm (R_B) and
+       1.25 ohm (R_F) from the extraction of osc1's ladder. The lower pole
+       moves below 2.6 f0 where the bars ask for it. With such bars osc1
+       is refused a ladder (AH0 1.27 at ss_hot).
+     - sizing.test ladder-1, ladder-3b, ``make access`` on the ladder of a
+       750 MHz tank of 1000 ohm (sizing notes, section 19.3)
+   * - L2
+     - The generator dropped GA and GB to the pmos gate lines at the edge
+       of C_1, which lands on the lines only for C_1 of about 11 to 14 um.
+       A C_1 of 8 um shorted GB to TP, 20 um left GA open, and a C_1 of
+       10 by 16 um was placed 3 um too low.
+     - serious
+     - The drops are held between the TP and TN rails and the gate-line
+       ends, and C_1's height comes from c1_l. osc1's GDS is unchanged
+       (no shape in the XOR of all layers).
+     - layout.test generator-11, sign-off DRC, LVS and PEX at C_1 of 8,
+       20, 30, 10 by 16 and 16 by 10 um
+   * - L3
+     - A ladder's C_1 of 2 um, the kit's smallest, leaves C_1 unconnected
+       in the layout's row, which LVS reports.
+     - minor
+     - The tool takes no ladder C_1 below 4 um, the smallest drawn clean,
+       and refuses a given one naming the limit.
+     - spec.test refused cases, sign-off DRC, LVS and PEX at C_1 of 4 um
+   * - L4
+     - A specification with every size given was sized without any check
+       of its bond-wire gain.
+     - serious
+     - The tool keeps only the slope shares whose bond-wire gain stays
+       below the row less its margin and refuses the core otherwise,
+       naming the mode, as for a sized core.
+     - sizing.test bondwire-4 to bondwire-7
+   * - L5
+     - The tool's AH0 of two ladders lies 7 to 10% below the extraction
+       at the cold corners, because their supply current there reads 8 to
+       11% low.
+     - minor
+     - The ladder's filter model agrees within 5% once the tail follows
+       the measured current. The current is the fault of predict-7c and
+       stays a listed miss.
+     - sizing.test predict-ladder-1 to predict-ladder-3, listed misses
+       predict-ladder-2c and predict-ladder-3c
+   * - L6
+     - One section takes R_B from its pole and limits only its heads, so a
+       2 GHz tank of 800 ohm gets an R_B of 50.8 ohm whose heads and
+       wiring allowance make 6.3% of it.
+     - minor
+     - Kept for one section, where the access floor would lower the poles
+       of the fast tanks that the pending range row holds open. osc1's R_B
+       path reads 4.4%.
+     - listed miss ends-5

@@ -22,7 +22,29 @@ proc kiltank::netlist::keys {text} {
     return [lsort -unique $found]
 }
 
+# Lines marked *@N belong to a core of N gate-filter sections: kept without
+# the mark where the sizing has N sections, dropped where it has another.
+proc kiltank::netlist::sections {text sizing} {
+    set count 1
+    if {[dict exists $sizing filter_sections]} {
+        set count [dict get $sizing filter_sections]
+    }
+    set kept {}
+    foreach line [split $text \n] {
+        if {[regexp {^\*@(\S*) (.*)$} $line -> mark card]} {
+            if {![string is digit -strict $mark]} {
+                error "template line has a section mark that is not a count: $line"
+            }
+            if {$mark != $count} continue
+            set line $card
+        }
+        lappend kept $line
+    }
+    return [join $kept \n]
+}
+
 proc kiltank::netlist::fill {text sizing} {
+    set text [sections $text $sizing]
     set map {}
     foreach key [keys $text] {
         if {![dict exists $sizing $key]} {

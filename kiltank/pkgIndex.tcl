@@ -2,7 +2,7 @@
 # pkgIndex.tcl  package index of kiltank
 # ----------------------------------------------------------------------------
 package ifneeded kiltank 0.1 [list apply {{dir} {
-    foreach part {resonator devices spec sizing netlist layout} {
+    foreach part {resonator devices spec filter sizing netlist layout} {
         source [file join $dir $part.tcl]
     }
     package provide kiltank 0.1

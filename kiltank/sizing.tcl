@@ -8,6 +8,7 @@ namespace eval kiltank::sizing {}
 # check, and the file is read back as data by read_sizing, never sourced.
 proc kiltank::sizing::dump {spec {given {}}} {
     variable origins
+    variable ladder_origins
     set lines [list "# sizing of [dict get $spec name], written by kiltank size" {}]
     foreach key [lsort [dict keys $spec]] {
         set value [dict get $spec $key]
@@ -15,10 +16,17 @@ proc kiltank::sizing::dump {spec {given {}}} {
             error "key [list $key] with value [list $value] can't be written to the sizing file"
         }
         set line [format {dict set sizing %-28s %-10s} $key $value]
-        if {$key in $given || ![dict exists $origins $key]} {
+        set origin {}
+        if {[dict exists $origins $key]} {
+            set origin [dict get $origins $key]
+        }
+        if {[sections $spec] == 2 && [dict exists $ladder_origins $key]} {
+            set origin [dict get $ladder_origins $key]
+        }
+        if {$key in $given || $origin eq {}} {
             append line " ;# specification"
         } else {
-            append line " ;# [dict get $origins $key]"
+            append line " ;# $origin"
         }
         lappend lines [string trimright $line]
     }
@@ -80,6 +88,7 @@ namespace eval kiltank::sizing {
         rb_l    "step 5, R_B sets the gate-node pole at 2.6 f0, less the access allowance"
         c1_w    "step 5, C_1 at least 3 times half the device load at the gate node"
         c1_l    "step 5, square, or the other side of a given c1_w"
+        filter_sections "one section where the specification gives none"
         cc_w    "step 4, C_C to NMOS gate divider of 0.92"
         cc_l    "step 4, square, or the other side of a given cc_w"
         rt_w    "rule"
@@ -94,7 +103,12 @@ namespace eval kiltank::sizing {
         predicted_itail_ma       "mirror, replica and pairs from the tables, tt"
         predicted_iref_ua        "IBIAS plus the slope copy into the mirror, tt"
         predicted_slope_ua       "slope copy n (kT/q) ln(K)/R_S times two, tt"
-        predicted_fp_ghz         "1/(2 pi R_B C_node), tt"
+        predicted_fp_ghz         "lowest pole of the gate filter, 1/(2 pi R_B C_node) for one section, tt"
+        predicted_fp2_ghz        "second pole of the ladder, tt"
+        predicted_nf_rf          "R_F's share of NF at the tank nodes, through the ladder and both pairs, tt"
+        predicted_rf_ohm         "R_F bar, tt"
+        predicted_rf_path_ohm    "C_1 through R_F to C_F less the bar: both heads and the wiring allowance"
+        predicted_filter_wiring_ff "layout wiring on each first ladder node, allowance"
         predicted_f0_ghz         "zero-phase crossing of the loop gain, tt"
         predicted_nf_pins        "1 plus the core's short-circuit noise at the pins over 4kT g_ext, tt"
         predicted_nf_pmos        "pmos pair's share of NF at the tank nodes, gamma g_mp/2 at the pins, tt"
@@ -108,6 +122,20 @@ namespace eval kiltank::sizing {
         predicted_ree_path_ohm   "pair sources to R_EE on both sides: both heads and the wiring allowance"
         predicted_pin_wiring_ff  "layout wiring on each pin, allowance"
         predicted_gate_wiring_ff "layout wiring on each gate node, allowance"
+    }
+}
+
+# the filter's sizes where the core has two sections
+namespace eval kiltank::sizing {
+    variable ladder_origins {
+        rb_w    "step 5, widest bar, for the least access share"
+        rb_l    "step 5, shortest bar whose heads and wiring keep within 5%, longer where that puts the lower pole at 2.6 f0"
+        rf_w    "step 5, widest bar, for the least access share"
+        rf_l    "step 5, shortest bar whose heads and wiring keep within 5%"
+        c1_w    "step 5, largest C_1 that keeps the ladder's lower pole at 2.6 f0 or above, the smallest where none does"
+        c1_l    "step 5, square, or the other side of a given c1_w"
+        cf_w    "step 5, C_F at least 3 times half the device load at the pair gates"
+        cf_l    "step 5, square, as the filter row draws it"
     }
 }
 
@@ -137,13 +165,16 @@ namespace eval kiltank::sizing {
     variable cmim_area    1.5e-15
     variable cmim_edge    0.04e-15
 
-    # reference fixture, and the layout's wiring on each pin and each gate
-    # node from the RC extraction (tools/access.tcl)
+    # reference fixture, and the layout's wiring by gate-filter sections on
+    # each pin, each node with the pair gates and each first ladder node,
+    # from the RC extraction (tools/access.tcl)
     variable bond_l        4e-9
     variable bond_r        1.0
     variable pin_c         149e-15
-    variable pin_wiring_c  62e-15
-    variable gate_wiring_c 36e-15
+    variable wiring_c {
+        1 {pin 62e-15 gate 36e-15}
+        2 {pin 68e-15 gate 43e-15 filter 24e-15}
+    }
 
     # cap_cmim at the ss (wcs) and ff (bcs) corners against tt
     variable passive_corner {
@@ -206,9 +237,21 @@ namespace eval kiltank::sizing {
     variable via_r        9.0
     variable postsim_head 4.5
     variable wiring {
-        rb   1.4
-        ree  6.2
+        rb   {1 1.4 2 2.5}
+        rf   {2 1.25}
+        ree  {1 6.2 2 6.2}
     }
+}
+
+# gate-filter sections of a sizing
+proc kiltank::sizing::sections {sizing} {
+    return [kiltank::spec::optional_value $sizing filter_sections]
+}
+
+# wiring capacitance allowance of a kind of net: pin, gate or filter
+proc kiltank::sizing::wiring_c {sizing kind} {
+    variable wiring_c
+    return [dict get $wiring_c [sections $sizing] $kind]
 }
 
 proc kiltank::sizing::head_resistance {w} {
@@ -222,33 +265,33 @@ proc kiltank::sizing::head_resistance {w} {
 
 # extracted series resistance of an rppd bar's heads and wiring, as
 # tools/access.tcl measures it
-proc kiltank::sizing::path_resistance {name w} {
+proc kiltank::sizing::path_resistance {name w {sections 1}} {
     variable wiring
-    return [expr {2*[head_resistance $w] + [dict get $wiring $name]}]
+    return [expr {2*[head_resistance $w] + [dict get $wiring $name $sections]}]
 }
 
 # the same, less the share that the postsim model drops
-proc kiltank::sizing::access {name w} {
+proc kiltank::sizing::access {name w {sections 1}} {
     variable postsim_head
-    return [expr {[path_resistance $name $w] - 2*$postsim_head/$w}]
+    return [expr {[path_resistance $name $w $sections] - 2*$postsim_head/$w}]
 }
 
 # R_B or R_EE as the extracted core sees it at a corner
 proc kiltank::sizing::effective {sizing name process temp} {
     set w [dict get $sizing ${name}_w]
-    return [expr {[rppd $w [dict get $sizing ${name}_l] $process $temp] + [access $name $w]}]
+    return [expr {[rppd $w [dict get $sizing ${name}_l] $process $temp] + [access $name $w [sections $sizing]]}]
 }
 
 # Narrowest rppd bar, no shorter than the rule allows, whose two heads
 # stay below a share of the resistance that it gives with its access
 # resistance at tt; the widest where none does.
-proc kiltank::sizing::access_bar {resistance name {share 1.0} {shortest {}} {widths {2 4 6 8 10}}} {
+proc kiltank::sizing::access_bar {resistance name {share 1.0} {shortest {}} {widths {2 4 6 8 10}} {sections 1}} {
     variable rppd_sheet
     variable rppd_head
     variable rppd_dw
     set chosen {}
     foreach w $widths {
-        set l [expr {(($resistance - [access $name $w])*($w + $rppd_dw) - $rppd_head)/$rppd_sheet}]
+        set l [expr {(($resistance - [access $name $w $sections])*($w + $rppd_dw) - $rppd_head)/$rppd_sheet}]
         if {$l < max([kiltank::spec::limit rppd_min], $shortest eq {} ? 0 : $shortest)} {
             continue
         }
@@ -376,8 +419,18 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     set c1   [expr {$c_scale*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]]}]
     set cc   [expr {$c_scale*[cmim [dict get $sizing cc_w] [dict get $sizing cc_l]]}]
 
-    set c_node [expr {2*$c1 + $cgg_p + [series_c $cc $cgg_n] + $kiltank::sizing::gate_wiring_c}]
-    set fp [expr {1.0/(2*acos(-1)*$rb*$c_node)}]
+    # the pair gates, their coupling and wiring sit on the last filter node
+    set gate_load [expr {$cgg_p + [series_c $cc $cgg_n] + [wiring_c $sizing gate]}]
+    if {[sections $sizing] == 1} {
+        set filter [list [list $rb [expr {2*$c1 + $gate_load}]]]
+    } else {
+        set rf [effective $sizing rf $process $temp]
+        set cf [expr {$c_scale*[cmim [dict get $sizing cf_w] [dict get $sizing cf_l]]}]
+        set filter [list [list $rb [expr {2*$c1 + [wiring_c $sizing filter]}]] \
+            [list $rf [expr {2*$cf + $gate_load}]]]
+    }
+    set c_node [lindex $filter end 1]
+    set fp [lindex [kiltank::filter::poles $filter] 0]
     set divider [expr {$cc/($cc + $cgg_n)}]
 
     set g_m [expr {$gm_p/2.0 + $divider*$gm_n/(2.0 + $gm_n*$ree)}]
@@ -386,9 +439,9 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     # zero-phase crossing of T = -Y_core/Y_ext near the tank resonance
     set previous {}
     set crossing {}
-    for {set step 0} {$step <= 150} {incr step} {
+    for {set step -75} {$step <= 150} {incr step} {
         set f [expr {$f0*(0.85 + 0.002*$step)}]
-        set sample [loop_gain $sizing $f $g_m $fp $rb $c_node $rg $g_out]
+        set sample [loop_gain $sizing $f $g_m $filter $rg $g_out]
         if {$previous ne {} && [dict get $previous imaginary]*[dict get $sample imaginary] <= 0
                 && [dict get $sample real] > 0} {
             set share [expr {[dict get $previous imaginary]/([dict get $previous imaginary] - [dict get $sample imaginary])}]
@@ -407,8 +460,6 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     }
     set ah0 [expr {[rule loop_factor]*[dict get $crossing real]}]
     set f_loop [dict get $crossing f]
-    set x [expr {$f_loop/$fp}]
-    set re_h [expr {1.0/(1 + $x*$x)}]
     set g_load [dict get $crossing g_load]
 
     # The steady swing sits between the current limit, the tail's
@@ -420,36 +471,14 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     set v_current [expr {4/acos(-1)*$itail/[dict get $crossing g_ext]}]
     set swing [expr {($v_current**-2 + $headroom**-2)**-0.5}]
 
-    set prediction [dict create ah0 $ah0 itail $itail swing $swing v_current $v_current fp $fp re_h $re_h c_node $c_node \
+    set prediction [dict create ah0 $ah0 itail $itail swing $swing v_current $v_current fp $fp c_node $c_node \
         g_m $g_m g_load $g_load g_ext [dict get $crossing g_ext] f_loop $f_loop \
-        v_tail $v_tail v_pins $v_pins headroom $headroom \
-        ree $ree rb $rb rg $rg cc $cc core [list $g_m $fp $rb $c_node $rg $g_out]]
+        v_tail $v_tail v_pins $v_pins headroom $headroom filter $filter \
+        ree $ree rb $rb rg $rg cc $cc core [list $g_m $filter $rg $g_out]]
     return $prediction
 }
 
 # ---------------------------------------------------------------- noise
-# Complex numbers as {re im}.
-proc kiltank::sizing::c_add {a b} {
-    list [expr {[lindex $a 0] + [lindex $b 0]}] [expr {[lindex $a 1] + [lindex $b 1]}]
-}
-
-proc kiltank::sizing::c_mul {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    list [expr {$ar*$br - $ai*$bi}] [expr {$ar*$bi + $ai*$br}]
-}
-
-proc kiltank::sizing::c_div {a b} {
-    lassign $a ar ai
-    lassign $b br bi
-    set m [expr {$br*$br + $bi*$bi}]
-    list [expr {($ar*$br + $ai*$bi)/$m}] [expr {($ai*$br - $ar*$bi)/$m}]
-}
-
-proc kiltank::sizing::c_abs2 {a} {
-    expr {[lindex $a 0]**2 + [lindex $a 1]**2}
-}
-
 # Noise factor at the wanted crossing, as the noise bench defines it. Each
 # group's noise is first taken as a current across the pins with the pins
 # shorted: every source of one side counts with half its power in the
@@ -463,7 +492,7 @@ proc kiltank::sizing::c_abs2 {a} {
 # through the fixture and the core's admittance at the crossing.
 proc kiltank::sizing::noise_factor {sizing point prediction} {
     variable pin_c
-    variable pin_wiring_c
+    set pin_wiring_c [wiring_c $sizing pin]
     foreach name {ree rb rg cc} {
         set $name [dict get $prediction $name]
     }
@@ -475,34 +504,43 @@ proc kiltank::sizing::noise_factor {sizing point prediction} {
     set degenerated [expr {$gm_n/(1 + $gm_n*$ree/2.0)}]
     set g_ext [dict get $prediction g_ext]
 
-    # node admittances of the half circuit: GA, the coupling, NGA
-    set c_ga [expr {[dict get $prediction c_node] - [series_c $cc $cgg_n]}]
-    set y_ga [list [expr {1.0/$rb}] [expr {$omega*$c_ga}]]
-    set y_cc [list 0.0 [expr {$omega*$cc}]]
-    set y_ng [list 0.0 [expr {$omega*$cgg_n}]]
-    set y11 [c_add $y_ga $y_cc]
-    set y22 [c_add $y_cc $y_ng]
-    set det [c_add [c_mul $y11 $y22] [c_mul {-1 0} [c_mul $y_cc $y_cc]]]
-
-    # pin current of a unit current into GA and into NGA
-    set transfer {}
-    foreach {i_ga i_ng} {1 0 0 1} {
-        set v_ga [c_div [c_add [c_mul [list $i_ga 0] $y22] [c_mul [list $i_ng 0] $y_cc]] $det]
-        set v_ng [c_div [c_add [c_mul [list $i_ng 0] $y11] [c_mul [list $i_ga 0] $y_cc]] $det]
-        set pin [list [expr {$i_ga*1.0}] 0.0]
-        set pin [c_add $pin [c_mul [list [expr {-1.0/$rb - $gm_p}] 0] $v_ga]]
-        set pin [c_add $pin [c_mul [list [expr {-$degenerated}] 0] $v_ng]]
-        lappend transfer [c_abs2 $pin]
+    # Pin current of a unit noise current: R_B's from the pin into the
+    # first node, R_F's from the first node into the second, R_G's into
+    # the NMOS gate node.
+    set filter [dict get $prediction filter]
+    set count [llength $filter]
+    set matrix [kiltank::filter::nodal $filter $omega $cc $cgg_n]
+    set sources [list rb [list 1.0 0 1.0]]
+    if {$count == 2} {
+        lappend sources rf [list 0.0 1 1.0 0 -1.0]
     }
-    lassign $transfer at_ga at_ng
+    lappend sources rg [list 0.0 $count 1.0]
+    set transfer [dict create]
+    foreach {name injection} $sources {
+        set rhs [lrepeat [expr {$count + 1}] {0.0 0.0}]
+        set injection [lassign $injection direct]
+        foreach {node current} $injection {
+            lset rhs $node [list $current 0.0]
+        }
+        set voltages [kiltank::filter::solve $matrix $rhs]
+        set pin [list $direct 0.0]
+        set pin [kiltank::filter::add $pin [kiltank::filter::mul [list [expr {-1.0/$rb}] 0] [lindex $voltages 0]]]
+        set pin [kiltank::filter::add $pin [kiltank::filter::mul [list [expr {-$gm_p}] 0] [lindex $voltages [expr {$count - 1}]]]]
+        set pin [kiltank::filter::add $pin [kiltank::filter::mul [list [expr {-$degenerated}] 0] [lindex $voltages $count]]]
+        dict set transfer $name [kiltank::filter::abs2 $pin]
+    }
 
     # each group as a conductance across the pins, 4kT left out
     set groups [dict create \
         pmos [expr {[dict get $point gamma_p]*$gm_p/2.0}] \
         nmos [expr {[dict get $point gamma_n]*$gm_n/2.0/(1 + $gm_n*$ree/2.0)**2}] \
-        rb   [expr {$at_ga/$rb/2.0}] \
-        rg   [expr {$at_ng/$rg/2.0}] \
+        rb   [expr {[dict get $transfer rb]/$rb/2.0}] \
+        rg   [expr {[dict get $transfer rg]/$rg/2.0}] \
         ree  [expr {$ree/($ree + 2.0/$gm_n)**2}]]
+    if {$count == 2} {
+        set rf [lindex $filter 1 0]
+        dict set groups rf [expr {[dict get $transfer rf]/$rf/2.0}]
+    }
     set core 0.0
     dict for {group conductance} $groups {
         set core [expr {$core + $conductance}]
@@ -512,16 +550,16 @@ proc kiltank::sizing::noise_factor {sizing point prediction} {
     # the tank voltage of each
     set rp [dict get $sizing tank_rp]
     lassign [fixture_parts $sizing $omega] y_tank z_wires
-    set y_wires [c_div {1 0} $z_wires]
+    set y_wires [kiltank::filter::div {1 0} $z_wires]
     set sample [loop_gain $sizing $f {*}[dict get $prediction core]]
     set y_core [list [dict get $sample core_re] \
         [expr {[dict get $sample core_im] + $omega*($pin_c + $pin_wiring_c)/2.0}]]
-    set a11 [c_add $y_core $y_wires]
-    set a22 [c_add $y_tank $y_wires]
-    set minus [c_mul {-1 0} $y_wires]
-    set det [c_add [c_mul $a11 $a22] [c_mul {-1 0} [c_mul $minus $minus]]]
-    set from_pins [c_abs2 [c_div [c_mul {-1 0} $minus] $det]]
-    set from_tank [c_abs2 [c_div $a11 $det]]
+    set a11 [kiltank::filter::add $y_core $y_wires]
+    set a22 [kiltank::filter::add $y_tank $y_wires]
+    set minus [kiltank::filter::mul {-1 0} $y_wires]
+    set det [kiltank::filter::add [kiltank::filter::mul $a11 $a22] [kiltank::filter::mul {-1 0} [kiltank::filter::mul $minus $minus]]]
+    set from_pins [kiltank::filter::abs2 [kiltank::filter::div [kiltank::filter::mul {-1 0} $minus] $det]]
+    set from_tank [kiltank::filter::abs2 [kiltank::filter::div $a11 $det]]
 
     set result [dict create nf_pins [expr {1.0 + $core/$g_ext}]]
     set scale [expr {$from_pins/($from_tank/$rp)}]
@@ -549,8 +587,8 @@ proc kiltank::sizing::phase_noise {sizing prediction nf temp} {
     set rp [dict get $sizing tank_rp]
     set lp [dict get $sizing tank_lp]
     lassign [fixture_parts $sizing $omega] y_tank wires
-    set tank [c_div {1 0} $y_tank]
-    set ratio [expr {sqrt([c_abs2 $tank]/[c_abs2 [c_add $tank $wires]])}]
+    set tank [kiltank::filter::div {1 0} $y_tank]
+    set ratio [expr {sqrt([kiltank::filter::abs2 $tank]/[kiltank::filter::abs2 [kiltank::filter::add $tank $wires]])}]
     set v_tank [expr {$ratio*[dict get $prediction swing]}]
     set power [expr {$v_tank*$v_tank/(2.0*$rp)}]
     set q [expr {$rp/($omega*$lp)}]
@@ -599,11 +637,11 @@ proc kiltank::sizing::bondwire_spread {sizing} {
 # Differential admittances at frequency f: the fixture seen at the pins, and
 # the core as -G_m H_LP plus its loads. Returns T = -Y_core/Y_ext and the real
 # parts that set the swing.
-proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
+proc kiltank::sizing::loop_gain {sizing f g_m filter rg g_out} {
     variable bond_l
     variable bond_r
     variable pin_c
-    variable pin_wiring_c
+    set pin_wiring_c [wiring_c $sizing pin]
     set omega [expr {2*acos(-1)*$f}]
     set rp [dict get $sizing tank_rp]
     set lp [dict get $sizing tank_lp]
@@ -620,11 +658,9 @@ proc kiltank::sizing::loop_gain {sizing f g_m fp rb c_node rg g_out} {
     set ext_im [expr {-$z_im/$magnitude + $omega*($pin_c + $pin_wiring_c)/2.0}]
 
     # core: filter transfer, filter input, bias and output loads
-    set x [expr {$f/$fp}]
-    set h_re [expr {1.0/(1 + $x*$x)}]
-    set h_im [expr {-$x/(1 + $x*$x)}]
-    set filter_re [expr {$x*$x/(1 + $x*$x)/$rb}]
-    set filter_im [expr {$omega*$c_node/(1 + $x*$x)}]
+    set response [kiltank::filter::response $filter $omega]
+    lassign [dict get $response h] h_re h_im
+    lassign [dict get $response y_in] filter_re filter_im
     set load_re [expr {($filter_re + $h_re/$rg + $g_out)/2.0}]
     set load_im [expr {$filter_im/2.0}]
     set core_re [expr {-$g_m*$h_re + $load_re}]
@@ -670,16 +706,24 @@ proc kiltank::sizing::predictions {sizing} {
     dict set figures predicted_slope_ua [format %.4g [expr {1e6*[dict get [slope $sizing tt 27] copy]}]]
     dict set figures predicted_fp_ghz   [format %.4g [expr {1e-9*[dict get $prediction fp]}]]
     dict set figures predicted_f0_ghz   [format %.4g [expr {1e-9*[dict get $prediction f_loop]}]]
-    foreach group {pins pmos nmos rb rg ree} {
+    set resistors {rb ree}
+    set groups {pins pmos nmos rb rg ree}
+    if {[sections $sizing] == 2} {
+        lappend resistors rf
+        lappend groups rf
+        dict set figures predicted_fp2_ghz [format %.4g [expr {1e-9*[lindex [kiltank::filter::poles [dict get $prediction filter]] 1]}]]
+        dict set figures predicted_filter_wiring_ff [format %.4g [expr {1e15*[wiring_c $sizing filter]}]]
+    }
+    foreach group $groups {
         dict set figures predicted_nf_${group} [format %.4g [dict get $prediction nf_$group]]
     }
-    foreach resistor {rb ree} {
+    foreach resistor $resistors {
         set w [dict get $sizing ${resistor}_w]
         dict set figures predicted_${resistor}_ohm [format %.4g [rppd $w [dict get $sizing ${resistor}_l]]]
-        dict set figures predicted_${resistor}_path_ohm [format %.4g [path_resistance $resistor $w]]
+        dict set figures predicted_${resistor}_path_ohm [format %.4g [path_resistance $resistor $w [sections $sizing]]]
     }
-    dict set figures predicted_pin_wiring_ff  [format %.4g [expr {1e15*$kiltank::sizing::pin_wiring_c}]]
-    dict set figures predicted_gate_wiring_ff [format %.4g [expr {1e15*$kiltank::sizing::gate_wiring_c}]]
+    dict set figures predicted_pin_wiring_ff  [format %.4g [expr {1e15*[wiring_c $sizing pin]}]]
+    dict set figures predicted_gate_wiring_ff [format %.4g [expr {1e15*[wiring_c $sizing gate]}]]
     return $figures
 }
 
@@ -727,6 +771,7 @@ namespace eval kiltank::sizing {
         ibias_room      0.30
         ah0_honour      0.03
         head_budget     0.025
+        access_limit    0.05
         cd_side         25
         cd_units        8
         slope_shares    {0.10 0.15 0.20 0.25}
@@ -832,19 +877,32 @@ proc kiltank::sizing::derive {spec} {
         dict set sizing rd_l [bar_length rd [expr {sqrt(2*$bond_l/$cd)}] [dict get $sizing rd_w]]
     }
 
-    # a specification with every size is only checked, with the slope share
-    # that gives its corners the most margin
-    if {[llength $given] == [llength [kiltank::spec::device_keys]]} {
+    # A specification with every size is only checked, with the slope share
+    # that gives its corners the most margin of those whose bond-wire mode
+    # stays below the row less its margin.
+    dict set sizing filter_sections [sections $spec]
+    if {[llength $given] == [llength [kiltank::spec::device_keys [sections $spec]]]} {
         set best {}
         set best_margin -1
+        set bondwire_hit {}
         foreach share [rule slope_shares] {
             set trial [slope_bias $sizing $share]
+            set worst [bondwire_spread $trial]
+            if {[lindex $worst 0] > [rule bondwire_high]/[rule ah0_margin]} {
+                if {$bondwire_hit eq {} || [lindex $worst 0] < [lindex $bondwire_hit 0]} {
+                    set bondwire_hit [linsert $worst end $trial]
+                }
+                continue
+            }
             set spread [ah0_spread $trial]
             set margin [margin_of $spread]
             if {$margin > $best_margin*(1 + [rule margin_step])} {
                 set best [list $trial $spread]
                 set best_margin $margin
             }
+        }
+        if {$best eq {}} {
+            error [bondwire_refusal $bondwire_hit]
         }
         lassign $best sizing spread
         honour $sizing $spread
@@ -877,7 +935,7 @@ proc kiltank::sizing::derive {spec} {
                 dict set best feasible 0
                 dict set outcome best $best
                 if {$bondwire_hit eq {} || [lindex $worst 0] < [lindex $bondwire_hit 0]} {
-                    set bondwire_hit $worst
+                    set bondwire_hit [linsert $worst end [dict get $best sizing]]
                 }
             }
         }
@@ -896,10 +954,7 @@ proc kiltank::sizing::derive {spec} {
         }
     }
     if {$chosen eq {} && $bondwire_hit ne {}} {
-        lassign $bondwire_hit gain f where
-        error [format "the bond-wire mode at %.2f GHz reaches a loop gain of %.2f at %s, above %.2f, the %g of the bondwire_gain row less the %g margin, with the gate-node pole at %g f0" \
-            [expr {1e-9*$f}] $gain $where [expr {[rule bondwire_high]/[rule ah0_margin]}] \
-            [rule bondwire_high] [rule ah0_margin] [rule fp_ratio]]
+        error [bondwire_refusal $bondwire_hit]
     }
     if {$chosen eq {}} {
         # The share that came nearest names the refusal: the most margin,
@@ -939,6 +994,20 @@ proc kiltank::sizing::derive {spec} {
             [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {[dict get $prediction headroom]*1e3}]]
     }
     return $sizing
+}
+
+# the refusal of a core whose bond-wire gain {gain frequency corner sizing}
+# is above the row less its margin
+proc kiltank::sizing::bondwire_refusal {worst} {
+    lassign $worst gain f where sizing
+    set filter [format "the gate-node pole at %g f0" [rule fp_ratio]]
+    if {[sections $sizing] == 2} {
+        set filter [format "the ladder's lower pole at %.2f f0" \
+            [expr {[dict get [predict $sizing tt 27] fp]/[dict get $sizing f0]}]]
+    }
+    return [format "the bond-wire mode at %.2f GHz reaches a loop gain of %.2f at %s, above %.2f, the %g of the bondwire_gain row less the %g margin, with %s" \
+        [expr {1e-9*$f}] $gain $where [expr {[rule bondwire_high]/[rule ah0_margin]}] \
+        [rule bondwire_high] [rule ah0_margin] $filter]
 }
 
 # supply target in steady oscillation: the budget less its margin
@@ -1190,27 +1259,55 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     set sizing [cap_sides $sizing $given cc [expr {$cgg_n*$divider/(1 - $divider)}]]
     set load [expr {$cgg_p + [series_c [cmim [dict get $sizing cc_w] [dict get $sizing cc_l]] $cgg_n]}]
 
-    # step 5, filter: C_1 over the device load, R_B for the pole
-    set sizing [cap_sides $sizing $given c1 [expr {[rule c1_rule]*$load/2.0}]]
-    set c_node [expr {2*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]] + $load}]
-    set rb [expr {1.0/(2*acos(-1)*[rule fp_ratio]*$f0*$c_node)}]
-    if {"rb_w" ni $given} {
-        # a wider bar where the pads make the narrow ones too long
-        if {[catch {access_bar $rb rb [rule head_budget] [kiltank::spec::limit rb_l_min]} bar]
-                && [catch {access_bar $rb rb 1.0 [kiltank::spec::limit rb_l_min] [rule rb_wide]} bar]} {
-            error [format "key f0 %g needs R_B of %.1f ohm for the gate-node pole at %g f0, below the shortest R_B bar of %g um width that its TopMetal1 pads allow" \
-                $f0 $rb [rule fp_ratio] [lindex [rule rb_wide] end]]
+    # step 5, filter: the capacitor on the pair gates over the device load,
+    # the resistors for the poles
+    if {[sections $sizing] == 1} {
+        set sizing [cap_sides $sizing $given c1 [expr {[rule c1_rule]*$load/2.0}]]
+        set c_node [expr {2*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]] + $load}]
+        set rb [expr {1.0/(2*acos(-1)*[rule fp_ratio]*$f0*$c_node)}]
+        set sizing [filter_bar $sizing $given rb $rb \
+            [format "key f0 %g needs R_B of %%.1f ohm for the gate-node pole at %g f0" $f0 [rule fp_ratio]]]
+    } else {
+        # C_F on the pair gates follows the device load. R_F and R_B are
+        # the shortest widest bars whose heads and wiring keep within the
+        # access limit. C_1 is the largest that keeps the lower pole at
+        # 2.6 f0 or above, and R_B then grows until the pole sits there.
+        # Where the smallest C_1 leaves the pole lower, it stays lower.
+        set sizing [cap_sides $sizing $given cf [expr {[rule c1_rule]*$load/2.0}]]
+        set c_last [expr {2*[cmim [dict get $sizing cf_w] [dict get $sizing cf_l]] + $load}]
+        foreach name {rf rb} {
+            if {"${name}_w" ni $given} {
+                lassign [access_floor $name [lindex [rule rb_wide] end]] w l
+                set sizing [dict replace $sizing ${name}_w $w ${name}_l $l]
+            } elseif {"${name}_l" ni $given} {
+                dict set sizing ${name}_l [lindex [access_floor $name [dict get $sizing ${name}_w]] 1]
+            }
         }
-        lassign $bar rb_w rb_l
-        set sizing [dict replace $sizing rb_w $rb_w rb_l $rb_l]
-    } elseif {"rb_l" ni $given} {
-        set w [dict get $sizing rb_w]
-        set l [lindex [access_bar $rb rb 1.0 0 [list $w]] 1]
-        if {$l < [kiltank::spec::limit rb_l_min]} {
-            error [format "key rb_w of %g um puts R_B of %.1f ohm in a bar of %.2f um, below the %g um that its TopMetal1 pads need" \
-                $w $rb $l [kiltank::spec::limit rb_l_min]]
+        set rf [effective $sizing rf tt 27]
+        set target [expr {[rule fp_ratio]*$f0}]
+        if {"c1_w" ni $given && "c1_l" ni $given} {
+            set side [kiltank::spec::limit ladder_c1_min]
+            set last [kiltank::spec::limit cmim_max]
+            set rb [effective $sizing rb tt 27]
+            while {$side < $last && [ladder_pole $rb [cmim [expr {$side + 1}] [expr {$side + 1}]] $rf $c_last] >= $target} {
+                incr side
+            }
+            set sizing [dict replace $sizing c1_w $side c1_l $side]
+        } else {
+            set known [dict get $sizing [expr {"c1_w" in $given ? "c1_w" : "c1_l"}]]
+            set sizing [cap_sides $sizing $given c1 [cmim $known $known]]
         }
-        dict set sizing rb_l $l
+        set c1 [cmim [dict get $sizing c1_w] [dict get $sizing c1_l]]
+        if {"rb_l" ni $given && [ladder_pole [effective $sizing rb tt 27] $c1 $rf $c_last] > $target} {
+            set lower [effective $sizing rb tt 27]
+            set upper [expr {10*$lower}]
+            for {set pass 0} {$pass < 40} {incr pass} {
+                set middle [expr {0.5*($lower + $upper)}]
+                if {[ladder_pole $middle $c1 $rf $c_last] > $target} { set lower $middle } else { set upper $middle }
+            }
+            set l [lindex [access_bar $upper rb 1.0 0 [list [dict get $sizing rb_w]] 2] 1]
+            dict set sizing rb_l [expr {max($l, [dict get $sizing rb_l])}]
+        }
     }
 
     # tail headroom at ss and -40 C through R_T
@@ -1276,6 +1373,52 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     }
     set feasible [expr {[lindex $spread 0] >= $low_bound && [lindex $spread 2] <= $high_bound}]
     return [dict create feasible $feasible sizing $sizing spread $spread supply $supply]
+}
+
+# An R_B or R_F bar for a resistance with its access: the narrowest whose
+# heads keep to the budget, a wider one where the pads make the narrow ones
+# too long, or the length of a given width. what opens the refusal and
+# holds the resistance's %.1f.
+proc kiltank::sizing::filter_bar {sizing given name resistance what} {
+    set shortest [kiltank::spec::limit ${name}_l_min]
+    set label [dict get {rb R_B rf R_F} $name]
+    if {"${name}_w" ni $given} {
+        if {[catch {access_bar $resistance $name [rule head_budget] $shortest} bar]
+                && [catch {access_bar $resistance $name 1.0 $shortest [rule rb_wide]} bar]} {
+            error [format "$what, below the shortest $label bar of %g um width that its TopMetal1 pads allow" \
+                $resistance [lindex [rule rb_wide] end]]
+        }
+        lassign $bar w l
+        return [dict replace $sizing ${name}_w $w ${name}_l $l]
+    }
+    if {"${name}_l" ni $given} {
+        set w [dict get $sizing ${name}_w]
+        set l [lindex [access_bar $resistance $name 1.0 0 [list $w]] 1]
+        if {$l < $shortest} {
+            error [format "key %s_w of %g um puts %s of %.1f ohm in a bar of %.2f um, below the %g um that its TopMetal1 pads need" \
+                $name $w $label $resistance $l $shortest]
+        }
+        dict set sizing ${name}_l $l
+    }
+    return $sizing
+}
+
+# The shortest bar of a width whose heads and wiring stay within the
+# access limit of the bar itself, {w l}.
+proc kiltank::sizing::access_floor {name w} {
+    variable rppd_sheet
+    variable rppd_head
+    variable rppd_dw
+    set bar [expr {[path_resistance $name $w 2]/[rule access_limit]}]
+    set l [expr {($bar*($w + $rppd_dw) - $rppd_head)/$rppd_sheet}]
+    set l [expr {max($l, [kiltank::spec::limit ${name}_l_min])}]
+    return [list $w [format %.2f [expr {ceil($l/0.01 - 1e-9)*0.01}]]]
+}
+
+# lower pole in Hz of a ladder of R_B into 2 C_1 and R_F into the node
+# capacitance of the pair gates
+proc kiltank::sizing::ladder_pole {rb c1 rf c_last} {
+    lindex [kiltank::filter::poles [list [list $rb [expr {2*$c1}]] [list $rf $c_last]]] 0
 }
 
 # R_EE as the narrowest rppd bar of the widths that reaches it

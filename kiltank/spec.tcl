@@ -26,6 +26,15 @@ namespace eval kiltank::spec {
         idd_max     {A       0.2e-3   5e-3    "supply current budget in steady oscillation, reference included"}
     }
 
+    # Keys that a specification may leave out, in the same form, with the
+    # value that the tool takes then.
+    variable optional {
+        filter_sections {1       1        2       "RC sections of the gate filter, R_B and C_1 then R_F and C_F; 1 where none is given"}
+    }
+    variable defaults {
+        filter_sections 1
+    }
+
     # tank quality factor Rp/(2 pi f0 Lp), and the tank's resonance against f0
     variable q_low     5
     variable q_high    200
@@ -47,7 +56,11 @@ namespace eval kiltank::spec {
         c1  cap_cmim
         cc  cap_cmim
         cd  cap_cmim
+        rf  rppd
+        cf  cap_cmim
     }
+    # devices of the second gate-filter section
+    variable ladder_devices {rf cf}
     variable limits {
         mos_finger_min 0.15
         mos_finger_max 10
@@ -58,8 +71,10 @@ namespace eval kiltank::spec {
         rppd_min       0.5
         rppd_max       1000
         rb_l_min       2.1
+        rf_l_min       2.1
         rb_w_max       16
         cmim_min       2
+        ladder_c1_min  4
         cmim_max       30
         grid           0.005
     }
@@ -73,8 +88,9 @@ proc kiltank::spec::limit {name} {
 # every key that a specification may hold
 proc kiltank::spec::known {} {
     variable keys
+    variable optional
     variable devices
-    set known [dict keys $keys]
+    set known [concat [dict keys $keys] [dict keys $optional]]
     foreach prefix [dict keys $devices] {
         set suffixes {w l}
         if {[string match m* $prefix]} { lappend suffixes ng }
@@ -83,9 +99,26 @@ proc kiltank::spec::known {} {
     return $known
 }
 
-proc kiltank::spec::device_keys {} {
+# Device keys, or those of a core of a number of gate-filter sections.
+proc kiltank::spec::device_keys {{sections {}}} {
     variable keys
-    return [lrange [known] [dict size $keys] end]
+    variable optional
+    variable ladder_devices
+    set found {}
+    foreach key [lrange [known] [expr {[dict size $keys] + [dict size $optional]}] end] {
+        if {$sections ne {} && $sections < 2 && [lindex [split $key _] 0] in $ladder_devices} continue
+        lappend found $key
+    }
+    return $found
+}
+
+# an optional key's value, or the tool's where the specification has none
+proc kiltank::spec::optional_value {spec key} {
+    variable defaults
+    if {[dict exists $spec $key]} {
+        return [dict get $spec $key]
+    }
+    return [dict get $defaults $key]
 }
 
 # ---------------------------------------------------------------- reading
@@ -164,7 +197,8 @@ proc kiltank::spec::bound {text spec} {
 # a row of the key table as the README gives it
 proc kiltank::spec::row {key} {
     variable keys
-    lassign [dict get $keys $key] unit low high meaning
+    variable optional
+    lassign [dict get [dict merge $keys $optional] $key] unit low high meaning
     set open_low  [expr {[string index $low 0] eq "("}]
     set open_high [expr {[string index $high 0] eq "("}]
     set low  [string trimleft $low (]
@@ -214,9 +248,10 @@ proc kiltank::spec::check {spec} {
     dict for {key value} $spec {
         if {$key ni {name kit}} { number $key $value }
     }
-    dict for {key row} $keys {
+    variable optional
+    dict for {key row} [dict merge $keys $optional] {
         lassign $row unit low high
-        if {$unit eq {}} continue
+        if {$unit eq {} || ![dict exists $spec $key]} continue
         set value [dict get $spec $key]
         set unit_text [expr {$unit eq "1" ? "" : " $unit"}]
         if {$low ne {}} {
@@ -247,6 +282,21 @@ proc kiltank::spec::check {spec} {
         error [format "keys tank_rp and tank_lp give a tank Q of %.3g, outside %g to %g" $q $q_low $q_high]
     }
 
+    # The template and the layout draw one or two gate-filter sections, and
+    # a size of the second needs it.
+    set sections [optional_value $spec filter_sections]
+    if {$sections != round($sections)} {
+        error "key filter_sections must be a whole number of sections: [dict get $spec filter_sections]"
+    }
+    variable ladder_devices
+    if {$sections < 2} {
+        foreach key [device_keys] {
+            if {[dict exists $spec $key] && [lindex [split $key _] 0] in $ladder_devices} {
+                error "key $key sizes the second gate-filter section, which a core of key filter_sections $sections leaves out"
+            }
+        }
+    }
+
     check_sizes $spec [device_keys]
     return $spec
 }
@@ -257,6 +307,7 @@ proc kiltank::spec::check {spec} {
 # through the same check.
 proc kiltank::spec::check_sizes {sizing given} {
     variable devices
+    set ladder [expr {[optional_value $sizing filter_sections] == 2}]
     dict for {prefix device} $devices {
         set sizes [dict create]
         set how [dict create]
@@ -273,7 +324,7 @@ proc kiltank::spec::check_sizes {sizing given} {
         switch -- $device {
             sg13_lv_nmos - sg13_lv_pmos { mos_sizes $prefix $device $sizes $how }
             rppd                        { passive_sizes $prefix $device $sizes $how [limit rppd_min] [limit rppd_max] }
-            cap_cmim                    { passive_sizes $prefix $device $sizes $how [limit cmim_min] [limit cmim_max] }
+            cap_cmim                    { passive_sizes $prefix $device $sizes $how [limit cmim_min] [limit cmim_max] $ladder }
         }
     }
 }
@@ -337,7 +388,7 @@ proc kiltank::spec::mos_sizes {prefix device sizes how} {
     }
 }
 
-proc kiltank::spec::passive_sizes {prefix device sizes how low high} {
+proc kiltank::spec::passive_sizes {prefix device sizes how low high {ladder 0}} {
     foreach suffix {w l} {
         if {![dict exists $sizes $suffix]} continue
         set value [dict get $sizes $suffix]
@@ -352,15 +403,33 @@ proc kiltank::spec::passive_sizes {prefix device sizes how low high} {
         }
     }
 
-    # R_B carries a TopMetal1 pad on each end
-    if {$prefix eq "rb" && [dict exists $sizes l] && [dict get $sizes l] < [limit rb_l_min] - 1e-9} {
-        error [format "%s rb_l is %g um, below the %g um that the TopMetal1 pads on both ends of R_B need" \
-            [dict get $how l] [dict get $sizes l] [limit rb_l_min]]
+    # R_B and R_F carry a TopMetal1 pad on each end
+    set label [dict get {rb R_B rf R_F ree {} rt {} rg {} rd {} c1 {} cc {} cd {} cf {}} $prefix]
+    if {$prefix in {rb rf} && [dict exists $sizes l] && [dict get $sizes l] < [limit ${prefix}_l_min] - 1e-9} {
+        error [format "%s %s_l is %g um, below the %g um that the TopMetal1 pads on both ends of %s need" \
+            [dict get $how l] $prefix [dict get $sizes l] [limit ${prefix}_l_min] $label]
     }
 
-    # the filter row holds an R_B of up to 16 um width beside C_C
-    if {$prefix eq "rb" && [dict exists $sizes w] && [dict get $sizes w] > [limit rb_w_max] + 1e-9} {
-        error [format "%s rb_w is %g um, above the %g um that the filter row of the layout holds" \
-            [dict get $how w] [dict get $sizes w] [limit rb_w_max]]
+    # the filter row holds bars of up to 16 um width beside C_C
+    if {$prefix in {rb rf} && [dict exists $sizes w] && [dict get $sizes w] > [limit rb_w_max] + 1e-9} {
+        error [format "%s %s_w is %g um, above the %g um that the filter row of the layout holds" \
+            [dict get $how w] $prefix [dict get $sizes w] [limit rb_w_max]]
+    }
+
+    # the row of a ladder's C_1 draws no smaller capacitor
+    if {$prefix eq "c1" && $ladder} {
+        foreach suffix {w l} {
+            if {[dict exists $sizes $suffix] && [dict get $sizes $suffix] < [limit ladder_c1_min] - 1e-9} {
+                error [format "%s c1_%s is %g um, below the %g um of C_1 that the layout draws in a ladder" \
+                    [dict get $how $suffix] $suffix [dict get $sizes $suffix] [limit ladder_c1_min]]
+            }
+        }
+    }
+
+    # the middle of the filter row draws C_F square
+    if {$prefix eq "cf" && [dict exists $sizes w] && [dict exists $sizes l]
+            && abs([dict get $sizes w] - [dict get $sizes l]) > 1e-9} {
+        error [format "cf_w of %g um and cf_l of %g um differ, and the filter row draws C_F square" \
+            [dict get $sizes w] [dict get $sizes l]]
     }
 }

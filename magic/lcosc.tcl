@@ -22,6 +22,15 @@ proc lcosc::key {name} {
     return [dict get $size $name]
 }
 
+# Gate-filter sections: 1 where the sizing has no filter_sections
+proc lcosc::sections {} {
+    variable size
+    if {![dict exists $size filter_sections]} {
+        return 1
+    }
+    return [dict get $size filter_sections]
+}
+
 proc lcosc::snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -144,6 +153,11 @@ proc lcosc::devices {} {
 
     foreach name {c1 cc cd} {
         make_cell lcosc_$name cap_cmim [list w [key ${name}_w] l [key ${name}_l] doports 0]
+    }
+
+    if {[sections] == 2} {
+        make_cell lcosc_rf rppd [list w [key rf_w] l [key rf_l] guard 0 bar 0 snake 0 doports 0]
+        make_cell lcosc_cf cap_cmim [list w [key cf_w] l [key cf_l] doports 0]
     }
 }
 
@@ -462,8 +476,10 @@ proc lcosc::decoupling {bottom} {
 # and the decoupling array on top. The filter row holds R_B1, C_C1, C_1,
 # C_C2 and R_B2 side by side, so that the gate nodes GA and GB are short
 # and mirror each other, and the pins TP and TN sit on TopMetal1 at the
-# outer R_B ends. The pmos of the beta multiplier and the start-up pull-up
-# have a well of their own right of the substrate ring.
+# outer R_B ends. A ladder of two sections holds R_B1, R_F1, C_C1, C_F,
+# C_C2, R_F2 and R_B2 in that row, with C_1 alone in a row above it. The
+# pmos of the beta multiplier and the start-up pull-up have a well of
+# their own right of the substrate ring.
 proc lcosc::floorplan {} {
     variable at
     set mt_gate  [+ [/ [finger_width [key mt_w] [key mt_ng]] 2.0] 0.22]
@@ -531,20 +547,39 @@ proc lcosc::floorplan {} {
     set sa_x    [snap [max [/ [+ $outer_left $inner_right] 2.0] [+ $ree_end 0.5]]]
     set tp_x    [snap [+ $sa_x 1.4]]
 
-    # filter row
-    set cap_bottom [snap [+ $nwell_top 1.5]]
-    set c1_half    [/ [+ [key c1_w] 1.2] 2.0]
-    set cc_full    [+ [key cc_w] 1.2]
-    set c1_y       [snap [+ $cap_bottom $c1_half]]
-    set cc_y       [snap [+ $cap_bottom [/ $cc_full 2.0]]]
-    set cc_x       [snap [+ $c1_half 1.0 [/ $cc_full 2.0]]]
-    set rb_end     [+ [/ [key rb_l] 2.0] 0.24]
-    set rb_x       [snap [+ $c1_half 1.0 $cc_full 0.8 2.0 $rb_end]]
-    set rb_y       [snap [+ $cap_bottom [/ [key rb_w] 2.0] 0.5]]
-    set cap_top    [max [+ $cap_bottom $cc_full] [+ $cap_bottom [* 2 $c1_half]] \
-        [+ $rb_y [/ [key rb_w] 2.0] 1.0]]
-    set ga_x       [snap [- [+ $c1_half 0.5]]]
-    set gb_x       [snap [+ $c1_half 0.5]]
+    # Filter row. In a ladder R_F and C_F take the places of R_B and C_1,
+    # and R_B moves outwards, its inner end 3 um from the outer end of R_F.
+    set ladder        [expr {[sections] == 2}]
+    set middle        [expr {$ladder ? "cf" : "c1"}]
+    set row           [expr {$ladder ? "rf" : "rb"}]
+    set junction      3.0
+    set cap_bottom    [snap [+ $nwell_top 1.5]]
+    set middle_half   [/ [+ [key ${middle}_w] 1.2] 2.0]
+    set middle_half_h [/ [+ [key ${middle}_l] 1.2] 2.0]
+    set cc_full       [+ [key cc_w] 1.2]
+    set middle_y      [snap [+ $cap_bottom $middle_half_h]]
+    set cc_y          [snap [+ $cap_bottom [/ $cc_full 2.0]]]
+    set cc_x          [snap [+ $middle_half 1.0 [/ $cc_full 2.0]]]
+    set row_end       [+ [/ [key ${row}_l] 2.0] 0.24]
+    set row_x         [snap [+ $middle_half 1.0 $cc_full 0.8 2.0 $row_end]]
+    set row_y         [snap [+ $cap_bottom [/ [key ${row}_w] 2.0] 0.5]]
+    set rb_end        [+ [/ [key rb_l] 2.0] 0.24]
+    set rb_x          $row_x
+    if {$ladder} {
+        set rb_x      [snap [+ $row_x $row_end $junction $rb_end]]
+    }
+    set rb_y          [snap [+ $cap_bottom [/ [key rb_w] 2.0] 0.5]]
+    set cap_top       [max [+ $cap_bottom $cc_full] [+ $cap_bottom [* 2 $middle_half_h]] \
+        [+ $rb_y [/ [key rb_w] 2.0] 1.0] [+ $row_y [/ [key ${row}_w] 2.0] 1.0]]
+
+    # C_1, or C_F in a ladder, can be narrower or wider than the pmos row,
+    # so the drops of GA and GB (PA and PB) keep to the outer gate line
+    # segments, clear of the TP and TN rails, and reach the capacitors
+    # under their plates where needed
+    lassign [span XMP1B] - pmos_right
+    set drop          [min [max [+ $middle_half 0.5] [+ $tp_x 1.95]] [- $pmos_right 1.15]]
+    set ga_x          [snap -$drop]
+    set gb_x          [snap $drop]
 
     # The NGB column of TopMetal1 keeps 1.64 um from the pin pad of R_B2
     set landing_x  [snap [max [+ $pring_x 1.95] [+ $rb_x $rb_end 4.65]]]
@@ -556,6 +591,46 @@ proc lcosc::floorplan {} {
     }
     if {[key rb_w] > [kiltank::spec::limit rb_w_max]} {
         error "R_B of [key rb_w] um is too wide for the filter row"
+    }
+
+    # The ladder's R_F has TopMetal1 pads on both ends and shares the row
+    # with R_B, so it takes the limits of R_B. The middle of the row is
+    # drawn square.
+    set ladder_names {}
+    if {$ladder} {
+        if {[key rf_l] < [kiltank::spec::limit rb_l_min]} {
+            error "R_F of [key rf_l] um is too short for the TopMetal1 pads at its ends"
+        }
+        if {[key rf_w] > [kiltank::spec::limit rb_w_max]} {
+            error "R_F of [key rf_w] um is too wide for the filter row"
+        }
+        if {[key cf_w] != [key cf_l]} {
+            error "C_F of [key cf_w] by [key cf_l] um is not square, as the filter row draws it"
+        }
+
+        # NGB runs in Metal5 just above the heads, under the TopMetal1
+        # risers of GA and GB, and meets the top plate of C_C2 through a
+        # TopVia1 beside it. The risers widen 1.64 um above that TopVia1.
+        set pads_top  [- [max [+ $rb_y [/ [key rb_w] 2.0]] [+ $row_y [/ [key rf_w] 2.0]]] 0.07]
+        set ngb_low   [snap [+ $pads_top 0.3]]
+        set riser_low [snap [+ $ngb_low 2.0 1.64]]
+        set cc_edge   [snap [+ $cc_x [/ $cc_full 2.0]]]
+        if {$ngb_low + 2.0 > $cap_bottom + [key cc_w] - 0.1} {
+            error "C_C of [key cc_w] um is too small for the NGB strap above R_B and R_F"
+        }
+
+        # C_1 centred above the row, 1 um clear of it and tall enough to
+        # meet the risers
+        variable cells
+        lassign [dict get $cells lcosc_c1 bounds] x1 y1 x2 y2
+        set c1_half_w [/ [- $x2 $x1] 2.0]
+        set c1_half_h [/ [- $y2 $y1] 2.0]
+        set c1_bottom [max [+ $cap_top 1.0] [- [+ $riser_low 2.8] [* 2 $c1_half_h]]]
+        set c1_row_y  [snap [+ $c1_bottom $c1_half_h]]
+        set cap_top   [+ $c1_row_y $c1_half_h]
+        foreach name {ngb_low riser_low cc_edge c1_half_w c1_half_h c1_row_y} {
+            dict set ladder_names $name [set $name]
+        }
     }
 
     # Supply feed, decoupling and its damping resistor left of R_B1. The
@@ -617,7 +692,14 @@ proc lcosc::floorplan {} {
     place lcosc_rg  XRG1 -$rg_x $rg_y 90
     place lcosc_rg  XRG2 $rg_x $rg_y 90
     place lcosc_rs  XRS  $rs_x $rs_y 90
-    place lcosc_c1  XC1  0 $c1_y
+    if {$ladder} {
+        place lcosc_rf XRF1 -$row_x $row_y 90
+        place lcosc_rf XRF2 $row_x $row_y 90
+        place lcosc_cf XCF  0 $middle_y
+        place lcosc_c1 XC1  0 $c1_row_y
+    } else {
+        place lcosc_c1 XC1  0 $middle_y
+    }
     place lcosc_cc  XCC1 -$cc_x $cc_y
     place lcosc_cc  XCC2 $cc_x $cc_y
     set vdd_channel [decoupling $cd_bottom]
@@ -625,7 +707,9 @@ proc lcosc::floorplan {} {
     foreach name {
         tail_y ree_y nmos_y pmos_y pring_x pring_bottom pring_top strap_y
         nring_x nring_bottom nring_top nwell_top ree_end sa_x tp_x
-        cap_bottom c1_half cc_full c1_y cc_y cc_x rb_end rb_x rb_y ga_x gb_x
+        cap_bottom middle_half middle_half_h cc_full middle_y cc_y cc_x rb_end rb_x rb_y
+        ga_x gb_x
+        ladder middle row junction row_end row_x row_y
         landing_x feed_y cd_bottom rd_end rd_x rd_y
         rt_y ibias_y rg_y rt_head rg_inner rg_outer vdd_channel
         bias_y rs_y rs_head rs_tap rs_x well_x quad_y pullup_y well_half
@@ -633,6 +717,7 @@ proc lcosc::floorplan {} {
     } {
         dict set at $name [set $name]
     }
+    set at [dict merge $at $ladder_names]
 }
 
 # ---------------------------------------------------------------- wiring
@@ -883,6 +968,18 @@ proc lcosc::head_stack {x y length reach} {
     via [/ [- [+ $x $far] [* $sense 0.3]] 2.0] $y 3 5 [+ [abs $reach] 0.1] [- $length 0.2]
 }
 
+# Metal1 and metal2 tabs beside an R_F head, towards its via stack, with
+# three more Via1 columns and a Via2 array. The Via1 columns keep 0.31 um
+# from the cell's own, so the two never form one array of the V1.b1 kind.
+proc lcosc::head_tabs {x y length sense} {
+    set low  [- $y [/ $length 2.0] 0.05]
+    set high [+ $y [/ $length 2.0] 0.05]
+    rect m1 [- $x [* $sense 0.14]] $low [+ $x [* $sense 1.7]] $high
+    rect m2 [- $x [* $sense 0.185]] $low [+ $x [* $sense 2.0]] $high
+    via [+ $x [* $sense 1.0]] $y 1 2 1.2 [- $length 0.1]
+    via [+ $x [* $sense 1.0175]] $y 2 3 1.765 $length
+}
+
 proc lcosc::wire_passives {} {
     variable at
     dict with at {}
@@ -891,6 +988,7 @@ proc lcosc::wire_passives {} {
     set ga_y  [gate_y XMP1A 1]
     set gb_y  [gate_y XMP2A -1]
     set head  [- [key rb_w] 0.24]
+    set row_head [- [key ${row}_w] 0.24]
 
     # R_B ends: gate node towards the capacitors, pin outwards on TopMetal1
     foreach side {-1 1} {
@@ -906,26 +1004,29 @@ proc lcosc::wire_passives {} {
         dict set at pin_x$side $pin_x
     }
 
-    # GA: R_B1 to the top plates of C_C1 and C_1, all TopMetal1
-    set inner [- [- $rb_x $rb_end]]
-    via [+ $inner 0.7] $rb_y 5 6 1.46 [- $head 0.4]
-    rect m6 [- $inner 0.45] [- $rb_y [/ $head 2.0] 0.2] [- $cc_x] [+ $rb_y [/ $head 2.0] 0.2]
+    # GA, or PA in a ladder: the inner end of the row resistor to the top
+    # plates of C_C1 and the middle capacitor, all TopMetal1
+    set inner [- [- $row_x $row_end]]
+    via [+ $inner 0.7] $row_y 5 6 1.46 [- $row_head 0.4]
+    rect m6 [- $inner 0.45] [- $row_y [/ $row_head 2.0] 0.2] [- $cc_x] [+ $row_y [/ $row_head 2.0] 0.2]
     set plate_low  [+ $cap_bottom 1.3]
-    set plate_high [- [min [+ $c1_y [/ [key c1_w] 2.0]] [+ $cc_y [/ [key cc_w] 2.0]]] 0.7]
+    set plate_high [- [min [+ $middle_y [/ [key ${middle}_l] 2.0]] [+ $cc_y [/ [key cc_w] 2.0]]] 0.7]
     set bridge_left  [- [/ [key cc_w] 2.0] $cc_x 1.0]
-    set bridge_right [- 1.0 [/ [key c1_w] 2.0]]
+    set bridge_right [- 1.0 [/ [key ${middle}_w] 2.0]]
     rect m6 $bridge_left $plate_low $bridge_right $plate_high
-    rect m6 $bridge_left [- $ga_y 1.15] $bridge_right [+ $plate_low 1.0]
+    rect m6 [min $bridge_left [- $ga_x 1.57]] [- $ga_y 1.15] \
+        [max $bridge_right [+ $ga_x 1.57]] [+ $plate_low 1.0]
     via $ga_x [+ $ga_y 0.5] 4 5 2.3 1.4
     via $ga_x [+ $ga_y 0.5] 5 6 2.3 2.3
     rect m4 $pmos_left [- $ga_y 0.2] $pmos_right [+ $ga_y 0.6]
     via [/ [+ $pmos_left $pmos_right] 2.0] [+ $ga_y 0.2] 3 4 [- $pmos_right $pmos_left 0.2] 0.6
 
-    # GB: R_B2 to the bottom plates of C_C2 and C_1, all Metal5
-    set inner [- $rb_x $rb_end]
-    rect m5 [- $inner 1.0] [- $rb_y [/ $head 2.0] 0.05] [+ $cc_x [/ $cc_full 2.0] -0.5] \
-        [+ $rb_y [/ $head 2.0] 0.05]
-    rect m5 [- $c1_half 0.5] $cap_bottom [+ $c1_half 1.5] [+ $cap_bottom [* 2 $c1_half]]
+    # GB, or PB in a ladder: the other inner end to the bottom plates, all
+    # Metal5
+    set inner [- $row_x $row_end]
+    rect m5 [- $inner 1.0] [- $row_y [/ $row_head 2.0] 0.05] [+ $cc_x [/ $cc_full 2.0] -0.5] \
+        [+ $row_y [/ $row_head 2.0] 0.05]
+    rect m5 [- $middle_half 0.5] $cap_bottom [+ $middle_half 1.5] [+ $cap_bottom [* 2 $middle_half_h]]
     rect m5 [- $gb_x 1.0] [- $gb_y 0.8] [+ $gb_x 1.0] [+ $cap_bottom 1.0]
     rect m5 $pmos_left [- $gb_y 0.6] $gb_x [+ $gb_y 0.2]
     via $gb_x [- $gb_y 0.2] 4 5 2.0 1.2
@@ -944,11 +1045,19 @@ proc lcosc::wire_passives {} {
     set ngb_strap [+ $rb_y [/ $head 2.0] 0.22 1.64 0.2]
     rect m5 [- -$landing_x 1.0] [- $nga_y 0.7] [+ -$landing_x 1.0] $nga_top
     rect m5 [- -$landing_x 1.0] [- $nga_top 1.4] -$plate_x $nga_top
-    set drop [- $cap_bottom 1.5]
-    rect m6 [- $landing_x 1.15] [- $drop 1.15] [+ $landing_x 1.15] [+ $ngb_strap 2.0]
-    rect m6 $plate_x $ngb_strap [+ $landing_x 1.15] [+ $ngb_strap 2.0]
-    via $landing_x $drop 5 6 1.46 1.46
-    rect m5 [- $landing_x 1.0] [- $ngb_y 0.7] [+ $landing_x 1.0] $drop
+    if {$ladder} {
+        # NGB in Metal5 above the heads of R_F2 and R_B2
+        rect m6 $plate_x $ngb_low [+ $cc_edge 1.0] [+ $ngb_low 2.0]
+        via [+ $cc_edge 1.0] [+ $ngb_low 1.0] 5 6 1.0 1.0
+        rect m5 [+ $cc_edge 0.3] $ngb_low [+ $landing_x 1.0] [+ $ngb_low 2.0]
+        rect m5 [- $landing_x 1.0] [- $ngb_y 0.7] [+ $landing_x 1.0] [+ $ngb_low 2.0]
+    } else {
+        set drop [- $cap_bottom 1.5]
+        rect m6 [- $landing_x 1.15] [- $drop 1.15] [+ $landing_x 1.15] [+ $ngb_strap 2.0]
+        rect m6 $plate_x $ngb_strap [+ $landing_x 1.15] [+ $ngb_strap 2.0]
+        via $landing_x $drop 5 6 1.46 1.46
+        rect m5 [- $landing_x 1.0] [- $ngb_y 0.7] [+ $landing_x 1.0] $drop
+    }
     foreach {x y} [list -$landing_x $nga_y $landing_x $ngb_y] {
         rect m3 [- $x 0.7] [- $y 0.7] [+ $x 0.7] [+ $y 0.7]
         via $x $y 3 5 1.2 1.2
@@ -1001,6 +1110,54 @@ proc lcosc::wire_passives {} {
     via -$pring_x $tie_y 3 5 0.7 0.7
 }
 
+# ---------------------------------------------------------------- ladder
+
+# R_F ends and the first section of a ladder. The outer end of R_F and the
+# inner end of R_B share a via stack in the junction, and a TopMetal1 riser
+# takes the node up to a strap along C_1. GA meets the top plate of C_1
+# directly. GB lands on a Metal5 tab of its bottom plate, where TopVia1
+# cuts fill the strap's end.
+proc lcosc::wire_ladder {} {
+    variable at
+    dict with at {}
+    set row_head   [- [key rf_w] 0.24]
+    set joint_y    $rb_y
+    set joint_head [- [key rb_w] 0.24]
+    if {[key rf_w] < [key rb_w]} {
+        set joint_y    $row_y
+        set joint_head $row_head
+    }
+    set reach      [+ [/ $junction 2.0] 0.45]
+    set strap_low  [- $c1_row_y $c1_half_h -1.6]
+    set strap_high [- [+ $c1_row_y $c1_half_h] 1.6]
+    set outer_edge [+ $rb_x $rb_end 0.45]
+
+    foreach side {-1 1} {
+        set inner [* $side [- $row_x $row_end]]
+        set outer [* $side [+ $row_x $row_end]]
+        set joint [* $side [+ $row_x $row_end [/ $junction 2.0]]]
+        head_stack $inner $row_y $row_head [* [- $side] 2.0]
+        head_stack $outer $row_y $row_head [* $side $junction]
+        head_tabs $inner $row_y $row_head [- $side]
+        head_tabs $outer $row_y $row_head $side
+        via $joint $joint_y 5 6 [+ $junction 0.06] [- $joint_head 0.4]
+
+        # riser, widened once clear of the pads and the NGB TopVia1
+        rect m6 [- $joint $reach] [- $joint_y [/ $joint_head 2.0] -0.2 0.42] \
+            [+ $joint $reach] $strap_high
+        rect m6 [* $side [+ $cc_edge 1.0]] $riser_low [* $side $outer_edge] $strap_high
+    }
+
+    # GA strap into the top plate of C_1
+    rect m6 -$outer_edge $strap_low [- 1.6 $c1_half_w] $strap_high
+
+    # GB strap, kept 1.64 um from the top plate, and the tab under its end
+    set tab_x [+ $c1_half_w 0.84]
+    rect m6 $tab_x $strap_low $outer_edge $strap_high
+    rect m5 [- $c1_half_w 0.5] [- $c1_row_y $c1_half_h] [+ $tab_x 4.14] [+ $c1_row_y $c1_half_h]
+    via [+ $tab_x 1.92] $c1_row_y 5 6 3.0 [- $strap_high $strap_low 0.84]
+}
+
 proc lcosc::labels {} {
     variable at
     dict with at {}
@@ -1011,8 +1168,15 @@ proc lcosc::labels {} {
     tag VSS   m3 [- 0.4 $pring_x] [lane tail VSS] 5
     tag SA    m4 -$sa_x [/ [+ $ree_y [lane nmos SA]] 2.0]
     tag SB    m4 $sa_x [/ [+ $ree_y [lane nmos SB]] 2.0]
-    tag GA    m6 $ga_x [+ $cap_bottom 0.5]
-    tag GB    m5 $gb_x [- $cap_bottom 0.5]
+    if {$ladder} {
+        tag PA m6 $ga_x [+ $cap_bottom 0.5]
+        tag PB m5 $gb_x [- $cap_bottom 0.5]
+        tag GA m6 [- [+ $c1_half_w 3.0]] $c1_row_y
+        tag GB m6 [+ $c1_half_w 3.0] $c1_row_y
+    } else {
+        tag GA m6 $ga_x [+ $cap_bottom 0.5]
+        tag GB m5 $gb_x [- $cap_bottom 0.5]
+    }
     tag NGA   m5 -$landing_x [+ [gate_y XMN1A -1] 1.5]
     tag NGB   m5 $landing_x [+ [gate_y XMN2A 1] 1.5]
     tag VM    m3 [- [lindex [span XMT1B] 1] 0.5] [gate_y XMT1A 1]
@@ -1035,6 +1199,9 @@ proc lcosc::main {} {
     lappend ::auto_path [file join $root kiltank]
     package require kiltank
     set size [kiltank::sizing::read_sizing [file join $build sizing.tcl]]
+    if {[sections] ni {1 2}} {
+        error "filter_sections is [sections], but the layout draws one or two gate-filter sections"
+    }
     cd $build
     file delete -force lcosc.mag lcosc.gds
 
@@ -1046,6 +1213,9 @@ proc lcosc::main {} {
     guard_rings
     wire_rows
     wire_passives
+    if {[sections] == 2} {
+        wire_ladder
+    }
     wire_bias
     wire_starter
     paint_vias

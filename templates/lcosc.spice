@@ -5,14 +5,22 @@
 * between at signs, from the specification.
 * Each pair device is split in two units so that the schematic holds exactly
 * the instances that the layout interdigitates (A B B A).
+* A line that starts with *@N is kept, without the mark, only in a core of
+* N gate-filter sections (key filter_sections), and dropped otherwise. In
+* a core of two sections R_F leads each gate node GA, GB on to the PMOS
+* gates PA, PB, where C_F and the NMOS coupling sit.
 
 .subckt lcosc TP TN IBIAS VDD VSS
 
-* pmos cross-coupled pair
-XMP1A TP  GA  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
-XMP1B TP  GA  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
-XMP2A TN  GB  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
-XMP2B TN  GB  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
+* pmos cross-coupled pair, gates on the last filter node
+*@1 XMP1A TP  GA  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
+*@1 XMP1B TP  GA  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
+*@1 XMP2A TN  GB  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
+*@1 XMP2B TN  GB  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
+*@2 XMP1A TP  PA  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
+*@2 XMP1B TP  PA  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
+*@2 XMP2A TN  PB  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
+*@2 XMP2B TN  PB  VDD VDD sg13_lv_pmos w=@mp_w@u l=@mp_l@u ng=@mp_ng@
 
 * nmos cross-coupled pair, gates AC-coupled
 XMN1A TP  NGA SA  VSS sg13_lv_nmos w=@mn_w@u l=@mn_l@u ng=@mn_ng@
@@ -53,14 +61,21 @@ XMS1  SX  VSS VDD VDD sg13_lv_pmos w=@mu_w@u l=@mu_l@u ng=@mu_ng@
 XMS2  SX  VN  VSS VSS sg13_lv_nmos w=@mv_w@u l=@mv_l@u ng=@mv_ng@
 XMS3  VP  SX  VN  VSS sg13_lv_nmos w=@mx_w@u l=@mx_l@u ng=@mx_ng@
 
-* bond-wire mode low-pass
+* bond-wire mode low-pass, first section
 XRB1  TN  GA  VSS rppd w=@rb_w@u l=@rb_l@u b=0
 XRB2  TP  GB  VSS rppd w=@rb_w@u l=@rb_l@u b=0
 XC1   GA  GB  cap_cmim w=@c1_w@u l=@c1_l@u
 
+*@2 * second section
+*@2 XRF1  GA  PA  VSS rppd w=@rf_w@u l=@rf_l@u b=0
+*@2 XRF2  GB  PB  VSS rppd w=@rf_w@u l=@rf_l@u b=0
+*@2 XCF   PA  PB  cap_cmim w=@cf_w@u l=@cf_l@u
+*@2 
 * nmos gate coupling
-XCC1  GA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
-XCC2  NGB GB  cap_cmim w=@cc_w@u l=@cc_l@u
+*@1 XCC1  GA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
+*@1 XCC2  NGB GB  cap_cmim w=@cc_w@u l=@cc_l@u
+*@2 XCC1  PA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
+*@2 XCC2  NGB PB  cap_cmim w=@cc_w@u l=@cc_l@u
 
 * damped supply decoupling, eight units because one cap_cmim stops at 30 um
 XCD1  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u

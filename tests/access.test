@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set tool    [file join $root tools access.tcl]
 set core    [file join $cases access core.spice]
+set ladder  [file join $cases access ladder.spice]
 set folder  [scratch]
 set edits   0
 
@@ -36,12 +37,14 @@ proc figure {name args} {
     return [dict get [figures $output] $name]
 }
 
-# the core case with the lines of some elements replaced, or dropped when empty
-proc variant {changes {map {}}} {
+# a case, the core one by default, with the lines of some elements replaced,
+# or dropped when empty
+proc variant {changes {map {}} {base {}}} {
     global core folder edits
+    if {$base eq {}} { set base $core }
     set lines {}
     set found {}
-    foreach line [split [read_file $core] \n] {
+    foreach line [split [read_file $base] \n] {
         set name [lindex [split $line] 0]
         if {[dict exists $changes $name]} {
             lappend found $name
@@ -51,7 +54,7 @@ proc variant {changes {map {}}} {
         lappend lines [string map $map $line]
     }
     foreach name [dict keys $changes] {
-        if {$name ni $found} { error "no element $name in the core case" }
+        if {$name ni $found} { error "no element $name in [file tail $base]" }
     }
     set path [file join $folder edit[incr edits].spice]
     write_file $path [join $lines \n]
@@ -298,6 +301,202 @@ test access-sizing-10 {a garbled allowance fails} -body {
 test access-sizing-11 {a missing sizing file fails} -body {
     last_line [access $core -sizing [file join $folder none.tcl]]
 } -match glob -result {1 {access: */none.tcl: no such sizing file}}
+
+# ---------------------------------------------------------------- ladder
+# The ladder case measures 4 ohm from pin TP to C_1 and 7 ohm from TN, 3 ohm
+# from C_1 to C_F on side A and 5 ohm on side B, 3 ohm from the pair sources
+# to R_EE, 10 fF of wiring on each pin, 20 fF on ga, 24 fF on gb, 40 fF on pa
+# and 30 fF on pb.
+proc ladder_figure {name args} {
+    global ladder
+    lassign [access $ladder {*}$args] status output
+    if {$status} { error $output }
+    return [dict get [figures $output] $name]
+}
+
+# A sizing file that matches the ladder case, with some keys changed. A key
+# given an empty value is left out.
+proc ladder_sizing {args} {
+    global folder edits
+    set values [dict merge {
+        filter_sections             2
+        predicted_rb_ohm            200
+        predicted_ree_ohm           100
+        predicted_rf_ohm            120
+        predicted_rb_path_ohm       7
+        predicted_ree_path_ohm      3
+        predicted_rf_path_ohm       5
+        predicted_pin_wiring_ff     10
+        predicted_gate_wiring_ff    35
+        predicted_filter_wiring_ff  22
+    } $args]
+    set lines [list "# sizing of a ladder case"]
+    dict for {key value} $values {
+        if {$value ne {}} { lappend lines [format "dict set sizing %-27s %s" $key $value] }
+    }
+    set path [file join $folder sizing[incr edits].tcl]
+    write_file $path [join $lines \n]
+    return $path
+}
+
+# side A of the ladder case with 6 ohm from C_1 to C_F, worse than side B
+proc ladder_side_a {} {
+    global ladder
+    variant {Rw12 {Rw12  pa__rf     pa__cf     5}} {} $ladder
+}
+
+test access-ladder-1 {R_F paths, a chain on side A and parallel routes on side B} -body {
+    lmap name {c1_rf_A rf_cf_A c1_rf_B rf_cf_B} { ladder_figure $name }
+} -result {1.000 2.000 2.000 3.000}
+
+test access-ladder-2 {sums from C_1 to C_F stay on their side} -body {
+    lmap name {c1_to_cf_A c1_to_cf_B pin_to_c1_A pin_to_c1_B} { ladder_figure $name }
+} -result {3.000 5.000 4.000 7.000}
+
+test access-ladder-3 {the gate wiring starts at C_F} -body {
+    lmap name {cf_cc_A cf_pgate_A cf_cc_B cf_pgate_B cc_ngate_A cc_ngate_B} { ladder_figure $name }
+} -result {4.000 2.000 1.000 2.500 0.500 1.000}
+
+test access-ladder-4 {wiring capacitance of every ladder node} -body {
+    lmap net {tp tn ga gb pa pb} { ladder_figure ${net}_wiring_ff }
+} -result {10.00 10.00 20.00 24.00 40.00 30.00}
+
+test access-ladder-5 {shares of R_F} -body {
+    list [ladder_figure c1_rf_A -rf 100] [ladder_figure cf_pgate_B -rf 100] \
+         [ladder_figure c1_to_cf_share_A -rf 100] [ladder_figure c1_to_cf_share_B -rf 100]
+} -result {{1.000 0.0100} {2.500 0.0250} 0.0300 0.0500}
+
+test access-ladder-6 {a ladder replaces the rows from R_B to the gates} -body {
+    set ladder_figures [figures [lindex [access $ladder] 1]]
+    set core_figures [figures [lindex [access $core] 1]]
+    list [dict exists $ladder_figures rb_pgate_A] [dict exists $ladder_figures cf_pgate_A] \
+         [dict exists $core_figures cf_pgate_A] [dict exists $core_figures c1_to_cf_A] \
+         [dict exists $core_figures pa_wiring_ff]
+} -result {0 1 0 0 0}
+
+# ---------------------------------------------------------------- ladder limit
+test access-ladder-limit-1 {C_1 to C_F just below the limit passes, side B worse} -body {
+    lindex [access $ladder -rb 200 -rf 101 -limit 0.05] 0
+} -result 0
+
+test access-ladder-limit-2 {C_1 to C_F just above the limit fails on side B} -body {
+    last_line [access $ladder -rb 200 -rf 99 -limit 0.05]
+} -result {1 {access: c1_to_cf_B = 5.000 ohm reaches 0.05 x R_F = 4.950 ohm}}
+
+test access-ladder-limit-3 {C_1 to C_F just below the limit passes, side A worse} -body {
+    lindex [access [ladder_side_a] -rb 200 -rf 121 -limit 0.05] 0
+} -result 0
+
+test access-ladder-limit-4 {C_1 to C_F just above the limit fails on side A} -body {
+    last_line [access [ladder_side_a] -rb 200 -rf 119 -limit 0.05]
+} -result {1 {access: c1_to_cf_A = 6.000 ohm reaches 0.05 x R_F = 5.950 ohm}}
+
+test access-ladder-limit-5 {both sections above the limit are named} -body {
+    last_line [access $ladder -rb 100 -rf 99 -limit 0.05]
+} -result {1 {access: pin_to_c1_B = 7.000 ohm reaches 0.05 x R_B = 5.000 ohm, c1_to_cf_B = 5.000 ohm reaches 0.05 x R_F = 4.950 ohm}}
+
+test access-ladder-limit-6 {a limit on a ladder needs R_F} -body {
+    access $ladder -rb 200 -limit 0.05
+} -result {1 {access: -limit needs -rf on a ladder}}
+
+test access-ladder-limit-7 {the limit takes R_F from the sizing file} -body {
+    list [lindex [access $ladder -limit 0.05 -sizing [ladder_sizing predicted_rf_ohm 101]] 0] \
+        [last_line [access $ladder -limit 0.05 -sizing [ladder_sizing predicted_rf_ohm 99]]] \
+        [lindex [access $ladder -limit 0.05 -rf 101 -sizing [ladder_sizing predicted_rf_ohm 99]] 0]
+} -result {0 {1 {access: c1_to_cf_B = 5.000 ohm reaches 0.05 x R_F = 4.950 ohm}} 0}
+
+# ---------------------------------------------------------------- ladder allowances
+test access-ladder-sizing-1 {paths and wiring equal to the allowances pass} -body {
+    lassign [access $ladder -sizing [ladder_sizing]] status output
+    list $status [lsearch -inline [split $output \n] rf_path*] [lindex [split $output \n] end]
+} -result {0 {rf_path = 5.000 ohm against the allowance 5.000 ohm} {gb wiring = 24.00 fF against the allowance 22.00 fF}}
+
+test access-ladder-sizing-2 {R_F path 23% above its allowance passes, 27% fails} -body {
+    list [lindex [access $ladder -sizing [ladder_sizing predicted_rf_path_ohm 4.05]] 0] \
+        [last_line [access $ladder -sizing [ladder_sizing predicted_rf_path_ohm 3.95]]]
+} -result {0 {1 {access: rf path beyond 25% of the sizing tool's allowance}}}
+
+test access-ladder-sizing-3 {the worse R_F side is held, side A worse} -body {
+    set sizing [ladder_sizing predicted_rf_path_ohm 4.6]
+    list [lindex [access $ladder -sizing $sizing] 0] [last_line [access [ladder_side_a] -sizing $sizing]]
+} -result {0 {1 {access: rf path beyond 25% of the sizing tool's allowance}}}
+
+test access-ladder-sizing-4 {pa 24.6% above the gate allowance passes, 25.4% fails} -body {
+    list [lindex [access $ladder -sizing [ladder_sizing predicted_gate_wiring_ff 32.1]] 0] \
+        [last_line [access $ladder -sizing [ladder_sizing predicted_gate_wiring_ff 31.9]]]
+} -result {0 {1 {access: pa wiring beyond 25% of the sizing tool's allowance}}}
+
+test access-ladder-sizing-5 {pb 24.8% below the gate allowance passes, 25.2% fails} -body {
+    list [lindex [access $ladder -sizing [ladder_sizing predicted_gate_wiring_ff 39.9]] 0] \
+        [last_line [access $ladder -sizing [ladder_sizing predicted_gate_wiring_ff 40.1]]]
+} -result {0 {1 {access: pb wiring beyond 25% of the sizing tool's allowance}}}
+
+test access-ladder-sizing-6 {gb 24.4% above the filter allowance passes, 25.7% fails} -body {
+    list [lindex [access $ladder -sizing [ladder_sizing predicted_filter_wiring_ff 19.3]] 0] \
+        [last_line [access $ladder -sizing [ladder_sizing predicted_filter_wiring_ff 19.1]]]
+} -result {0 {1 {access: gb wiring beyond 25% of the sizing tool's allowance}}}
+
+test access-ladder-sizing-7 {ga 24.8% below the filter allowance passes, 25.4% fails} -body {
+    list [lindex [access $ladder -sizing [ladder_sizing predicted_filter_wiring_ff 26.6]] 0] \
+        [last_line [access $ladder -sizing [ladder_sizing predicted_filter_wiring_ff 26.8]]]
+} -result {0 {1 {access: ga wiring beyond 25% of the sizing tool's allowance}}}
+
+# ---------------------------------------------------------------- ladder bad input
+test access-ladder-bad-1 {a missing R_F on side A fails} -body {
+    access [variant {X2 {}} {} $ladder]
+} -result {1 {access: no rppd between ga and pa}}
+
+test access-ladder-bad-2 {a missing R_F on side B fails} -body {
+    access [variant {X3 {}} {} $ladder]
+} -result {1 {access: no rppd between gb and pb}}
+
+test access-ladder-bad-3 {a missing C_F fails} -body {
+    access [variant {X8 {}} {} $ladder]
+} -result {1 {access: no cap_cmim between pa and pb}}
+
+test access-ladder-bad-4 {a second C_F fails} -body {
+    access [variant {X8 "X8 pa__cf pb__cf cap_cmim\nX22 pa__cf pb__cf cap_cmim"} {} $ladder]
+} -result {1 {access: 2 devices for C_F, expected one}}
+
+test access-ladder-bad-5 {a broken R_F path fails} -body {
+    access [variant {Rw7 {}} {} $ladder]
+} -result {1 {access: c1_rf_A: net ga is broken, ga__c1 is not reached from ga__rf}}
+
+test access-ladder-bad-6 {a ladder against a one-section sizing fails} -body {
+    last_line [access $ladder -sizing [sizing_file 180 9 100 3.5]]
+} -match glob -result {1 {access: */ladder.spice has a two-section gate filter, */sizing*.tcl has filter_sections 1}}
+
+test access-ladder-bad-7 {a one-section core against a ladder sizing fails} -body {
+    last_line [access $core -sizing [ladder_sizing]]
+} -match glob -result {1 {access: */core.spice has a one-section gate filter, */sizing*.tcl has filter_sections 2}}
+
+test access-ladder-bad-8 {a sizing without a section count is one section} -body {
+    last_line [access $ladder -sizing [ladder_sizing filter_sections {}]]
+} -match glob -result {1 {access: */ladder.spice has a two-section gate filter, */sizing*.tcl has filter_sections 1}}
+
+test access-ladder-bad-9 {a garbled section count fails} -body {
+    last_line [access $ladder -sizing [ladder_sizing filter_sections 2x]]
+} -match glob -result {1 {access: */sizing*.tcl: filter_sections is not 1 or 2: 2x}}
+
+test access-ladder-bad-10 {a garbled R_F allowance fails} -body {
+    last_line [access $ladder -sizing [ladder_sizing predicted_rf_path_ohm 5x]]
+} -match glob -result {1 {access: */sizing*.tcl: predicted_rf_path_ohm is not a positive number: 5x}}
+
+test access-ladder-bad-11 {a ladder sizing without R_F fails} -body {
+    last_line [access $ladder -sizing [ladder_sizing predicted_rf_ohm {}]]
+} -match glob -result {1 {access: */sizing*.tcl has no predicted_rf_ohm}}
+
+test access-ladder-bad-12 {a garbled wire value on the R_F path fails} -body {
+    last_line [access [variant {Rw17 {Rw17  pb__rf     pb__cf     3x}} {} $ladder]]
+} -match glob -result {1 {access: *edit*.spice line * resistor rw17 value '3x' is not a positive number}}
+
+test access-ladder-bad-13 {R_F given for a one-section core fails} -body {
+    access $core -rf 100
+} -match glob -result {1 {access: -rf needs a ladder, */core.spice has no R_F}}
+
+test access-ladder-bad-14 {a garbled R_F fails} -body {
+    access $ladder -rf 1O0
+} -result {1 {access: -rf needs a positive number, not 1O0}}
 
 # ---------------------------------------------------------------- ngspice
 test access-ngspice-1 {the gate mesh agrees with ngspice} -body {

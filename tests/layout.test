@@ -221,4 +221,117 @@ test generator-6 {a larger bias and a wide R_B keep every labelled net apart and
     set result
 } -result {bias 4 2 10 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} wide 2 1 14 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
 
+# ---------------------------------------------------------------- ladder
+# Sizes osc1 into build without a layout and sets the given sizing keys,
+# each on its own line or on a new one. Returns the core's folder.
+proc edited_sizing {build edits} {
+    global root
+    exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $build
+    set folder [file join $build lcosc]
+    set sizing [file join $folder sizing.tcl]
+    set text [read_file $sizing]
+    dict for {key value} $edits {
+        if {[regexp -line "^dict set sizing $key " $text]} {
+            set text [regsub -line "^dict set sizing $key +\\S+" $text "dict set sizing $key $value"]
+        } else {
+            append text "dict set sizing $key $value\n"
+        }
+    }
+    write_file $sizing $text
+    return $folder
+}
+
+# osc1 as a core of two gate-filter sections, its netlist filled again
+proc ladder_core {build rf_w rf_l c1 cf} {
+    global root
+    set folder [edited_sizing $build [list filter_sections 2 rf_w $rf_w rf_l $rf_l \
+        cf_w $cf cf_l $cf c1_w $c1 c1_l $c1]]
+    lappend ::auto_path [file join $root kiltank]
+    package require kiltank
+    set sizing [kiltank::sizing::read_sizing [file join $folder sizing.tcl]]
+    set template [kiltank::netlist::read_template [file join $root templates lcosc.spice]]
+    write_file [file join $folder lcosc.spice] [kiltank::netlist::fill $template $sizing]
+    return $folder
+}
+
+# Magic with the generator on folder, as {status output}
+proc run_generator {folder} {
+    global root env
+    set rcfile [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech magic ihp-sg13g2.magicrc]
+    set env(KILTANK_BUILD) $folder
+    set status [catch {exec magic -dnull -noconsole -rcfile $rcfile [file join $root magic lcosc.tcl] < /dev/null 2>@1} output]
+    unset env(KILTANK_BUILD)
+    return [list $status $output]
+}
+
+test generator-7 {a two-section core keeps every labelled net apart, PA and PB among them, and leaves none unlabelled} -body {
+    set build [scratch]
+    set folder [ladder_core $build 10 2.5 10 13]
+    kiltank_layout $folder
+    set nets [extracted_nets $folder]
+    file delete -force $build
+    set nets
+} -result {DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS}
+
+# A narrow R_F of 4 um with C_F wider than the pmos row, and the widest R_F
+test generator-8 {other R_F and capacitor sizes keep every labelled net apart and leave none unlabelled} -body {
+    set result {}
+    foreach {rf_w rf_l c1 cf} {
+        6   4  16  20
+        16  4  10  13
+    } {
+        set build [scratch]
+        set folder [ladder_core $build $rf_w $rf_l $c1 $cf]
+        kiltank_layout $folder
+        lappend result $rf_w [extracted_nets $folder]
+        file delete -force $build
+    }
+    set result
+} -result {6 {DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS} 16 {DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS}}
+
+test generator-9 {three gate-filter sections fail before anything is written, naming filter_sections} -body {
+    set build [scratch]
+    set folder [edited_sizing $build {filter_sections 3}]
+    lassign [run_generator $folder] status output
+    set written [glob -nocomplain -directory $folder *.gds *.mag]
+    file delete -force $build
+    list $status [string match {*filter_sections is 3*} $output] $written
+} -result {1 1 {}}
+
+test generator-10 {an R_F too short for its TopMetal1 pads or too wide for the filter row fails before anything is written} -body {
+    set result {}
+    foreach {key value message} {
+        rf_l  2.0  {*R_F of 2.0 um is too short for the TopMetal1 pads*}
+        rf_w  17   {*R_F of 17 um is too wide for the filter row*}
+    } {
+        set build [scratch]
+        set edits [dict merge {filter_sections 2 rf_w 10 rf_l 2.5 cf_w 13 cf_l 13} [list $key $value]]
+        set folder [edited_sizing $build $edits]
+        lassign [run_generator $folder] status output
+        set written [glob -nocomplain -directory $folder *.gds *.mag]
+        lappend result $key $status [string match $message $output] $written
+        file delete -force $build
+    }
+    set result
+} -result {rf_l 1 1 {} rf_w 1 1 {}}
+
+# ---------------------------------------------------------------- gate drops
+# Without the clamp the GB drop lands on the TP rail under a C_1 of 8 um,
+# and the GA drop misses the pmos gate line under one of 20 um
+test generator-11 {a one-section core with a narrow, wide or tall C_1 keeps every labelled net apart and leaves none unlabelled} -body {
+    set result {}
+    foreach {c1_w c1_l} {
+        8   8
+        20  20
+        10  16
+    } {
+        set build [scratch]
+        set folder [edited_sizing $build [list filter_sections 1 c1_w $c1_w c1_l $c1_l]]
+        kiltank_layout $folder
+        lappend result ${c1_w}x$c1_l [extracted_nets $folder]
+        file delete -force $build
+    }
+    set result
+} -result {8x8 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 20x20 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 10x16 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
+
 cleanupTests

@@ -131,8 +131,8 @@ test predict-noise-4 {the pins' noise factor of a plain half circuit has its clo
     set ree 30.0
     set rb 100.0
     set rg 20000.0
-    set prediction [dict create f_loop 1e9 c_node 6e-13 g_ext 1e-3 ree $ree rb $rb rg $rg cc 1e-6 \
-        core {4e-3 2.6e9 100 6e-13 20000 5e-4}]
+    set prediction [dict create f_loop 1e9 filter {{100 6e-13}} g_ext 1e-3 ree $ree rb $rb rg $rg cc 1e-6 \
+        core {4e-3 {{100 6e-13}} 20000 5e-4}]
     set result [kiltank::sizing::noise_factor $sizing $point $prediction]
     set x [expr {1.0/(2*acos(-1)*1e9*6e-13)}]
     set g [expr {5e-3 + 4e-3/(1 + 4e-3*$ree/2)}]
@@ -141,6 +141,24 @@ test predict-noise-4 {the pins' noise factor of a plain half circuit has its clo
         + $at_rb + (1/$rb + $g)**2/(1/$rb**2 + 1/$x**2)/(2*$rg)}]
     format %.4f [expr {[dict get $result nf_pins]/(1 + $sum/1e-3)}]
 } -result 1.0000
+
+# A second section of vanishing R_F with its capacitance moved to the last
+# node leaves every group of one section, and R_F's own share vanishes. The
+# same sizing keeps the fixture's pin wiring equal in both.
+test predict-noise-5 {a ladder with a vanishing R_F gives the noise of one section} -body {
+    set point {gm_n 4e-3 gm_p 5e-3 cgg_n 1e-13 gamma_n 0.8 gamma_p 1.3}
+    set sizing [dict create tank_rp 800 tank_lp 5e-9 tank_cp 5e-12 filter_sections 1]
+    set one [dict create f_loop 1e9 filter {{100 6e-13}} g_ext 1e-3 ree 30.0 rb 100.0 rg 20000.0 cc 4e-13 \
+        core {4e-3 {{100 6e-13}} 20000 5e-4}]
+    set two [dict replace $one filter {{100 1e-18} {1e-6 6e-13}} core {4e-3 {{100 1e-18} {1e-6 6e-13}} 20000 5e-4}]
+    set a [kiltank::sizing::noise_factor $sizing $point $one]
+    set b [kiltank::sizing::noise_factor $sizing $point $two]
+    set result {}
+    foreach key {nf_pins nf nf_rb nf_rg nf_pmos nf_nmos} {
+        lappend result [expr {abs([dict get $b $key]/[dict get $a $key] - 1) < 1e-5}]
+    }
+    lappend result [expr {[dict get $b nf_rf] < 1e-6}]
+} -result {1 1 1 1 1 1 1}
 
 # ---------------------------------------------------------------- groups
 # groups of the hand-set extracted core, by card name

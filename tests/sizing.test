@@ -87,7 +87,7 @@ test access-3 {a resistance below the shortest bar with its access fails} -body 
 test access-4 {the effective R_B adds the access less the postsim share of the heads} -body {
     set sizing [dict create rb_w 10 rb_l 3.09]
     format %.3f [expr {[kiltank::sizing::effective $sizing rb tt 27] - [kiltank::sizing::rppd 10 3.09]}]
-} -result [format %.3f [expr {2*1.2671 + [dict get $kiltank::sizing::wiring rb] - 0.9}]]
+} -result [format %.3f [expr {2*1.2671 + [dict get $kiltank::sizing::wiring rb 1] - 0.9}]]
 
 test passive-2 {cap_cmim within 1% of the kit model} -body {
     list [near [kiltank::sizing::cmim 8 8] 97.3e-15 0.01] [near [kiltank::sizing::cmim 20 20] 603e-15 0.01]
@@ -242,6 +242,14 @@ test ends-4 {a 2 GHz tank of 400 ohm is refused by the swing that the phase nois
     refusal [tank $reference 2.0 400 15]
 } -match glob -result {key pn_dbchz -98 needs a swing of 476 mV, which needs more tail current than key idd_max 1 mA*}
 
+# A ladder keeps each bar's heads and wiring within 5% of it, while one
+# section takes the pole's R_B and only limits its heads.
+miss ends-5 {the R_B of a 2 GHz tank of 800 ohm and Q 15 keeps its path within 5%} -body {
+    set sizing [kiltank::sizing::derive [tank $reference 2.0 800 15]]
+    set w [dict get $sizing rb_w]
+    expr {[kiltank::sizing::path_resistance rb $w] <= 0.05*[kiltank::sizing::rppd $w [dict get $sizing rb_l]]}
+} -result 1
+
 test bias-1 {a larger reference gives the slope branch and the mirror more fingers} -body {
     set sizing [kiltank::sizing::mirror [kiltank::sizing::slope_bias [dict replace $reference ibias 40e-6] 0.25] {}]
     list [dict get $sizing mb_ng] [dict get $sizing mk_ng] [dict get $sizing mq_ng] [dict get $sizing mr_ng] \
@@ -270,6 +278,200 @@ test bondwire-3 {the 2 GHz tank of 800 ohm and Q 15 is sized below the row} -bod
     lassign [kiltank::sizing::bondwire_spread $sizing] gain
     list [expr {$gain <= 0.7/1.02}] [dict get $sizing rb_w]
 } -result {1 14}
+
+# ---------------------------------------------------------------- gate-filter ladder
+set ladder500 [kiltank::sizing::derive [dict replace [kiltank::spec::read [file join $cases benches osc500.tcl]] filter_sections 2]]
+set ladder750 [kiltank::sizing::derive [dict replace [tank $reference 0.75 1000 20] filter_sections 2]]
+
+# device load on the pair gates at tt
+proc gate_load {sizing} {
+    set point [kiltank::sizing::bias $sizing tt 27]
+    set cc [kiltank::sizing::cmim [dict get $sizing cc_w] [dict get $sizing cc_l]]
+    expr {[dict get $point cgg_p] + [kiltank::sizing::series_c $cc [dict get $point cgg_n]]}
+}
+
+test ladder-1 {a ladder core gets both sections, C_F over the device load, each bar within its access limit} -body {
+    set result {}
+    foreach sizing [list $ladder500 $ladder750] {
+        set cf [kiltank::sizing::cmim [dict get $sizing cf_w] [dict get $sizing cf_l]]
+        set shares {}
+        foreach name {rb rf} {
+            set w [dict get $sizing ${name}_w]
+            lappend shares [expr {[kiltank::sizing::path_resistance $name $w 2] <= 0.05*[kiltank::sizing::rppd $w [dict get $sizing ${name}_l]]}]
+        }
+        lappend result [list [dict get $sizing filter_sections] [expr {$cf >= 1.5*[gate_load $sizing]}] \
+            [expr {[dict get $sizing cf_w] == [dict get $sizing cf_l]}] {*}$shares]
+    }
+    set result
+} -result {{2 1 1 1 1} {2 1 1 1 1}}
+
+# Lower pole of the bars with their access and the capacitors with the
+# device load, wiring left out, as the sizing rule places it. The 500 MHz
+# tank's C_1 puts it at 2.6 f0, the largest C_1 that keeps it there. For a
+# 750 MHz tank of 1000 ohm the bars at their access floors leave it lower
+# with the smallest C_1 that the layout draws.
+proc lower_pole {sizing} {
+    set c1 [kiltank::sizing::cmim [dict get $sizing c1_w] [dict get $sizing c1_l]]
+    set cf [kiltank::sizing::cmim [dict get $sizing cf_w] [dict get $sizing cf_l]]
+    kiltank::sizing::ladder_pole [kiltank::sizing::effective $sizing rb tt 27] $c1 \
+        [kiltank::sizing::effective $sizing rf tt 27] [expr {2*$cf + [gate_load $sizing]}]
+}
+
+test ladder-2 {the ladder's lower pole sits at 2.6 f0 where C_1 can place it, lower with the smallest C_1} -body {
+    set larger [dict replace $ladder500 c1_w [expr {[dict get $ladder500 c1_w] + 1}] c1_l [expr {[dict get $ladder500 c1_l] + 1}]]
+    list [expr {[lower_pole $ladder500] >= 2.6*0.5e9}] [expr {[lower_pole $larger] < 2.6*0.5e9}] \
+        [dict get $ladder750 c1_w] [expr {[lower_pole $ladder750] < 2.6*0.75e9}]
+} -result {1 1 4 1}
+
+test ladder-3 {a ladder core is sized inside the window and below the bond-wire row} -body {
+    set result {}
+    foreach sizing [list $ladder500 $ladder750] {
+        lassign [kiltank::sizing::ah0_spread $sizing] low - high
+        lassign [kiltank::sizing::bondwire_spread $sizing] gain
+        lappend result [expr {$low >= 1.8*1.02}] [expr {$high <= 3.0/1.02}] [expr {$gain <= 0.7/1.02}]
+    }
+    set result
+} -result {1 1 1 1 1 1}
+
+# The bars that keep their heads and wiring within 5% lower osc1's pole
+# to about 1.6 f0, and AH0 at ss 125 C falls out of the window.
+test ladder-3b {osc1 is refused a ladder, naming AH0 at the slow hot corner} -body {
+    refusal [dict replace $reference filter_sections 2]
+} -match glob -result {key ah0_target 2.3 is unreachable: AH0 runs from 1.* at ss 125 to *}
+
+test ladder-4 {a vanishing second section leaves the loop gain of one section} -body {
+    set prediction [kiltank::sizing::predict $osc1 tt 27]
+    lassign [dict get $prediction core] g_m filter rg g_out
+    lassign [lindex $filter 0] r c
+    set one [kiltank::sizing::loop_gain $osc1 1e9 $g_m $filter $rg $g_out]
+    set two [kiltank::sizing::loop_gain $osc1 1e9 $g_m [list [list $r $c] {1e-9 1e-24}] $rg $g_out]
+    list [near [dict get $two real] [dict get $one real] 1e-6] [near [dict get $two imaginary] [dict get $one imaginary] 1e-6]
+} -result {1 1}
+
+# The extracted loop bench of three ladder cores, AH0 at tt, ss 125 C,
+# ss -40 C, ff -40 C and ff 125 C and ah_bw at ff -40 C (sizing notes,
+# section 19.4): the first ladder that was drawn, the ladder of osc1 that
+# was compared with one section and a ladder of the 750 MHz tank. Each is a
+# specification of every size in tests/cases/sizing with the slope share
+# that its sizing took. The wiring allowances of the ladder come from the
+# first two.
+proc fixed_core {name share} {
+    global cases
+    kiltank::sizing::slope_bias [kiltank::spec::read [file join $cases sizing $name.tcl]] $share
+}
+
+proc ladder_agreement {sizing figures corners} {
+    set result {}
+    foreach {process temp} $corners {
+        set ah0 [dict get [kiltank::sizing::predict $sizing $process $temp] ah0]
+        lappend result [near $ah0 [dict get $figures "$process $temp"] 0.05]
+    }
+    return $result
+}
+
+proc ladder_bondwire {sizing measured} {
+    set prediction [kiltank::sizing::predict $sizing ff -40]
+    expr {abs([lindex [kiltank::sizing::bondwire $sizing $prediction] 0] - $measured) <= 0.1}
+}
+
+set prototype [fixed_core ladder_prototype 0.25]
+set prototype_figures {{tt 27} 2.4189 {ss 125} 1.9473 {ss -40} 2.3091 {ff -40} 2.8335 {ff 125} 2.607}
+set study [fixed_core ladder_osc1 0.15]
+set study_figures {{tt 27} 2.3853 {ss 125} 1.8337 {ss -40} 2.424 {ff -40} 2.9776 {ff 125} 2.4739}
+set study750 [fixed_core ladder_osc750 0.10]
+set study750_figures {{tt 27} 2.4201 {ss 125} 1.8296 {ss -40} 2.5035 {ff -40} 2.9749 {ff 125} 2.3576}
+
+test predict-ladder-1 {the first ladder's AH0 within 5% of its extraction at five corners, ah_bw within 0.1} -body {
+    list {*}[ladder_agreement $prototype $prototype_figures {tt 27 ss 125 ss -40 ff -40 ff 125}] \
+        [ladder_bondwire $prototype 0.57261]
+} -result {1 1 1 1 1 1}
+
+test predict-ladder-2 {osc1's ladder within 5% of its extraction, ah_bw within 0.1} -body {
+    list {*}[ladder_agreement $study $study_figures {tt 27 ss 125 ff -40 ff 125}] \
+        [ladder_bondwire $study 0.53065]
+} -result {1 1 1 1 1}
+
+miss predict-ladder-2c {osc1's ladder at ss -40 C within 5% of its extraction} -body {
+    ladder_agreement $study $study_figures {ss -40}
+} -result 1
+
+test predict-ladder-3 {the 750 MHz ladder within 5% of its extraction, ah_bw within 0.1} -body {
+    list {*}[ladder_agreement $study750 $study750_figures {tt 27 ss 125 ff 125}] \
+        [ladder_bondwire $study750 0.4787]
+} -result {1 1 1 1}
+
+miss predict-ladder-3c {the 750 MHz ladder at -40 C within 5% of its extraction} -body {
+    ladder_agreement $study750 $study750_figures {ss -40 ff -40}
+} -result {1 1}
+
+# Every device size given, the tool picks among the slope shares those whose
+# bond-wire gain stays below 0.7/1.02 = 0.686. A reference current raises
+# the gain with the tail. The 650 ohm core of one section (0.669 as sized)
+# reaches 0.6846 at 22.8 uA and is refused at 22.9 uA; the first ladder
+# reaches 0.6843 at 30.8 uA and is refused at 31 uA.
+proc given_core {edits} {
+    global reference
+    set spec [dict merge $reference [dict create idd_max 1.5e-3] $edits]
+    set sizing [kiltank::sizing::derive $spec]
+    foreach key [kiltank::spec::device_keys [kiltank::sizing::sections $sizing]] {
+        dict set spec $key [dict get $sizing $key]
+    }
+    return $spec
+}
+
+# refusal with ah0_target on the centre of the corners
+proc centred_refusal {spec} {
+    set message [refusal $spec]
+    if {[regexp {centres on ([0-9.]+)} $message -> centre]} {
+        set message [refusal [dict replace $spec ah0_target $centre]]
+    }
+    return $message
+}
+
+set given_one [given_core {tank_rp 650}]
+set given_two [kiltank::spec::read [file join $cases sizing ladder_prototype.tcl]]
+
+test bondwire-4 {one section with every size given: just inside the bond-wire row} -body {
+    centred_refusal [dict replace $given_one ibias 22.8e-6]
+} -result sized
+
+test bondwire-5 {one section with every size given: just outside the bond-wire row, refused naming it} -body {
+    centred_refusal [dict replace $given_one ibias 22.9e-6]
+} -match glob -result {the bond-wire mode at 2.3* GHz reaches a loop gain of 0.69 at ff -40, above 0.69, * with the gate-node pole at 2.6 f0}
+
+test bondwire-6 {a ladder with every size given: just inside the bond-wire row} -body {
+    centred_refusal [dict replace $given_two ibias 30.8e-6]
+} -result sized
+
+test bondwire-7 {a ladder with every size given: just outside the bond-wire row, refused naming it} -body {
+    centred_refusal [dict replace $given_two ibias 31e-6]
+} -match glob -result {the bond-wire mode at 2.24 GHz reaches a loop gain of 0.69 at ff -40, above 0.69, * with the ladder's lower pole at 2.* f0}
+
+test sections-1 {a section count that the template and the layout can't draw is refused naming the key} -body {
+    set messages {}
+    foreach edits {{filter_sections 3} {filter_sections 0} {filter_sections 1.5} {rf_w 16}} {
+        catch {kiltank::spec::check [dict merge $reference $edits]} message
+        lappend messages $message
+    }
+    set messages
+} -result {{key filter_sections is 3, above its limit of 2} {key filter_sections is 0, below its limit of 1} {key filter_sections must be a whole number of sections: 1.5} {key rf_w sizes the second gate-filter section, which a core of key filter_sections 1 leaves out}}
+
+test sections-2 {a missing filter_sections gives one section and the netlist of today} -body {
+    set netlist [kiltank::netlist::fill [kiltank::netlist::read_template [file join $root templates lcosc.spice]] $osc1]
+    list [dict get $osc1 filter_sections] [regexp -all -line {^XRF|^XCF} $netlist] \
+        [regexp -line {^XMP1A TP  GA } $netlist] [regexp -line {^XCC1  GA  NGA } $netlist]
+} -result {1 0 1 1}
+
+test sections-3 {a ladder's netlist puts R_F, C_F, the pmos gates and the coupling on PA and PB} -body {
+    set netlist [kiltank::netlist::fill [kiltank::netlist::read_template [file join $root templates lcosc.spice]] $ladder750]
+    list [regexp -line {^XRF1  GA  PA  VSS rppd } $netlist] [regexp -line {^XRF2  GB  PB  VSS rppd } $netlist] \
+        [regexp -line {^XCF   PA  PB  cap_cmim } $netlist] [regexp -all -line {^XMP\S+ +T[PN] +P[AB] } $netlist] \
+        [regexp -line {^XCC1  PA  NGA } $netlist] [regexp -line {^XCC2  NGB PB } $netlist] [regexp -line {^[^*].*@} $netlist]
+} -result {1 1 1 4 1 1 0}
+
+test sections-4 {a template line with a garbled section mark fails} -body {
+    kiltank::netlist::fill "*@x XRF1 GA PA VSS rppd\n" $osc1
+} -returnCodes error -result {template line has a section mark that is not a count: *@x XRF1 GA PA VSS rppd}
 
 test bias-3 {K stays 8 for every reference current and share} -body {
     set ratios {}

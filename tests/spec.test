@@ -31,7 +31,7 @@ test readme-1 {the README's key table equals the tool's} -body {
         lappend rows [cells $line]
     }
     set missing {}
-    foreach key [dict keys $kiltank::spec::keys] {
+    foreach key [dict keys [dict merge $kiltank::spec::keys $kiltank::spec::optional]] {
         if {[cells [kiltank::spec::row $key]] ni $rows} { lappend missing $key }
     }
     set missing

@@ -3,7 +3,7 @@
 # access.tcl  wire and via resistance of the core's paths
 # ----------------------------------------------------------------------------
 
-set usage "usage: tclsh tools/access.tcl NETLIST ?-rb OHM? ?-ree OHM? ?-limit FRACTION? ?-sizing FILE?"
+set usage "usage: tclsh tools/access.tcl NETLIST ?-rb OHM? ?-ree OHM? ?-rf OHM? ?-limit FRACTION? ?-sizing FILE?"
 
 # An extracted path may differ from the sizing tool's allowance by this share.
 set allowance_tolerance 0.25
@@ -13,9 +13,9 @@ set model(nmos)      sg13_lv_nmos
 set model(resistor)  rppd
 set model(capacitor) cap_cmim
 
-#              pin  gate  ngate  tail
-set nets(A)   {tp   ga    nga    sa}
-set nets(B)   {tn   gb    ngb    sb}
+#              pin  gate  ngate  tail  second
+set nets(A)   {tp   ga    nga    sa    pa}
+set nets(B)   {tn   gb    ngb    sb    pb}
 
 proc fail {message} {
     puts stderr "access: $message"
@@ -36,7 +36,7 @@ if {[llength $argv] % 2 != 1} { fail $usage }
 set netlist_path [lindex $argv 0]
 set options [dict create]
 foreach {option value} [lrange $argv 1 end] {
-    if {$option ni {-rb -ree -limit -sizing}} { fail $usage }
+    if {$option ni {-rb -ree -rf -limit -sizing}} { fail $usage }
     if {$option eq "-sizing"} {
         dict set options -sizing $value
         continue
@@ -45,26 +45,32 @@ foreach {option value} [lrange $argv 1 end] {
     if {$number eq {}} { fail "$option needs a positive number, not $value" }
     dict set options $option $number
 }
-# R_B, R_EE and their path allowances from the sizing file, which is read
-# and never evaluated
-set allowances [dict create]
-if {[dict exists $options -sizing]} {
-    set path [dict get $options -sizing]
-    lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] kiltank]
-    package require kiltank
-    if {[catch {kiltank::sizing::read_sizing $path} sizing]} { fail $sizing }
-    foreach {option key} {-rb predicted_rb_ohm -ree predicted_ree_ohm
-            rb predicted_rb_path_ohm ree predicted_ree_path_ohm
-            pin predicted_pin_wiring_ff gate predicted_gate_wiring_ff} {
-        if {![dict exists $sizing $key]} { fail "$path has no $key" }
+# Keys of the sizing file become options, where the command line gives
+# none, or allowances. The file is read and never evaluated.
+proc take {pairs} {
+    global sizing sizing_path options allowances
+    foreach {option key} $pairs {
+        if {![dict exists $sizing $key]} { fail "$sizing_path has no $key" }
         set number [positive [dict get $sizing $key]]
-        if {$number eq {}} { fail "$path: $key is not a positive number: [dict get $sizing $key]" }
+        if {$number eq {}} { fail "$sizing_path: $key is not a positive number: [dict get $sizing $key]" }
         if {[string index $option 0] eq "-"} {
             if {![dict exists $options $option]} { dict set options $option $number }
         } else {
             dict set allowances $option $number
         }
     }
+}
+
+# R_B, R_EE and their path allowances
+set allowances [dict create]
+if {[dict exists $options -sizing]} {
+    set sizing_path [dict get $options -sizing]
+    lappend auto_path [file join [file dirname [file dirname [file normalize [info script]]]] kiltank]
+    package require kiltank
+    if {[catch {kiltank::sizing::read_sizing $sizing_path} sizing]} { fail $sizing }
+    take {-rb predicted_rb_ohm -ree predicted_ree_ohm
+        rb predicted_rb_path_ohm ree predicted_ree_path_ohm
+        pin predicted_pin_wiring_ff gate predicted_gate_wiring_ff}
 }
 if {[dict exists $options -limit] && ![dict exists $options -rb]} {
     fail "-limit needs -rb"
@@ -167,7 +173,7 @@ if {!$inside} { fail "$netlist_path has no .subckt" }
 
 # ---------------------------------------------------------------- devices
 # ends of every two-terminal device between nets a and b, as {end on a, end on b}
-proc between {model a b} {
+proc ends_between {model a b} {
     global devices
     set found {}
     foreach device $devices {
@@ -180,6 +186,11 @@ proc between {model a b} {
             lappend found [list $second $first]
         }
     }
+    return $found
+}
+
+proc between {model a b} {
+    set found [ends_between $model $a $b]
     if {![llength $found]} { fail "no $model between $a and $b" }
     return $found
 }
@@ -214,42 +225,94 @@ proc column {rows index} {
     lmap row $rows { lindex $row $index }
 }
 
+# ---------------------------------------------------------------- sections
+# An R_F on either side makes a ladder, so that a ladder short of one R_F
+# fails on that device rather than passing as one section.
+set sections 1
+foreach side {A B} {
+    lassign $nets($side) - gate - - second
+    if {[llength [ends_between $model(resistor) $gate $second]]} { set sections 2 }
+}
+
+if {[dict exists $options -sizing]} {
+    set planned 1
+    if {[dict exists $sizing filter_sections]} { set planned [dict get $sizing filter_sections] }
+    if {$planned ni {1 2}} { fail "$sizing_path: filter_sections is not 1 or 2: $planned" }
+    if {$planned != $sections} {
+        set found [dict get {1 one-section 2 two-section} $sections]
+        fail "$netlist_path has a $found gate filter, $sizing_path has filter_sections $planned"
+    }
+    if {$sections == 2} {
+        take {-rf predicted_rf_ohm rf predicted_rf_path_ohm filter predicted_filter_wiring_ff}
+    }
+}
+if {$sections == 1 && [dict exists $options -rf]} {
+    fail "-rf needs a ladder, $netlist_path has no R_F"
+}
+if {$sections == 2 && [dict exists $options -limit] && ![dict exists $options -rf]} {
+    fail "-limit needs -rf on a ladder"
+}
+
 # ---------------------------------------------------------------- paths
 set kinds {
     pin_rb      rb
     rb_c1       rb
-    rb_cc       rb
-    rb_pgate    rb
-    cc_ngate    rb
-    pin_drain   {}
-    ree_source  ree
-    ree_tail    ree
-    vdd_source  {}
-    vss_source  {}
 }
+if {$sections == 1} {
+    lappend kinds \
+        rb_cc       rb \
+        rb_pgate    rb
+} else {
+    lappend kinds \
+        c1_rf       rf \
+        rf_cf       rf \
+        cf_cc       rf \
+        cf_pgate    rf
+}
+lappend kinds \
+    cc_ngate    rb \
+    pin_drain   {} \
+    ree_source  ree \
+    ree_tail    ree \
+    vdd_source  {} \
+    vss_source  {}
 
 # path name -> {source sinks}
 set paths [dict create]
 foreach side {A B} other {B A} {
-    lassign $nets($side) pin gate ngate tail
-    lassign $nets($other) other_pin other_gate - other_tail
+    lassign $nets($side) pin gate ngate tail second
+    lassign $nets($other) other_pin other_gate - other_tail other_second
+
+    # net of C_C and the PMOS gates
+    set last $gate
+    if {$sections == 2} { set last $second }
 
     # named devices
     set rb_in  [single [between $model(resistor) $pin $other_gate] "R_B from $pin"]
     set rb_out [single [between $model(resistor) $other_pin $gate] "R_B into $gate"]
     set ree    [single [between $model(resistor) $tail $other_tail] R_EE]
-    set cc     [single [between $model(capacitor) $ngate $gate] "C_C on $gate"]
+    set cc     [single [between $model(capacitor) $ngate $last] "C_C on $last"]
     set c1     [between $model(capacitor) $gate $other_gate]
 
     # fingers
-    set pmos   [fingers $model(pmos) $gate $pin]
+    set pmos   [fingers $model(pmos) $last $pin]
     set pair   [fingers $model(nmos) $ngate $pin]
     set tails  [fingers $model(nmos) vm $tail]
 
     dict set paths pin_rb_$side     [list $pin               [list [lindex $rb_in 0]]]
     dict set paths rb_c1_$side      [list [lindex $rb_out 1] [column $c1 0]]
-    dict set paths rb_cc_$side      [list [lindex $rb_out 1] [list [lindex $cc 1]]]
-    dict set paths rb_pgate_$side   [list [lindex $rb_out 1] [column $pmos 1]]
+    if {$sections == 1} {
+        dict set paths rb_cc_$side      [list [lindex $rb_out 1] [list [lindex $cc 1]]]
+        dict set paths rb_pgate_$side   [list [lindex $rb_out 1] [column $pmos 1]]
+    } else {
+        # second section
+        set rf [single [between $model(resistor) $gate $second] "R_F into $second"]
+        set cf [lindex [single [between $model(capacitor) $second $other_second] C_F] 0]
+        dict set paths c1_rf_$side      [list [lindex $rf 0]     [column $c1 0]]
+        dict set paths rf_cf_$side      [list [lindex $rf 1]     [list $cf]]
+        dict set paths cf_cc_$side      [list $cf                [list [lindex $cc 1]]]
+        dict set paths cf_pgate_$side   [list $cf                [column $pmos 1]]
+    }
     dict set paths cc_ngate_$side   [list [lindex $cc 0]     [column $pair 1]]
     dict set paths pin_drain_$side  [list $pin               [concat [column $pmos 0] [column $pair 0]]]
     dict set paths ree_source_$side [list [lindex $ree 0]    [column $pair 2]]
@@ -360,12 +423,18 @@ foreach {kind reference} $kinds {
 }
 
 # The R_B fed from pin TP drives gate net gb, so pin TP's way to C_1 ends on
-# side B's rb_c1 row, and pin TN's on side A's.
+# side B's rb_c1 row, and pin TN's on side A's. R_F stays on its own side.
 set sums [dict create \
     pin_to_c1_A    [expr {[dict get $ohm pin_rb_A] + [dict get $ohm rb_c1_B]}] \
-    pin_to_c1_B    [expr {[dict get $ohm pin_rb_B] + [dict get $ohm rb_c1_A]}] \
-    pair_to_tail_A [expr {[dict get $ohm ree_source_A] + [dict get $ohm ree_tail_A]}] \
-    pair_to_tail_B [expr {[dict get $ohm ree_source_B] + [dict get $ohm ree_tail_B]}]]
+    pin_to_c1_B    [expr {[dict get $ohm pin_rb_B] + [dict get $ohm rb_c1_A]}]]
+if {$sections == 2} {
+    foreach side {A B} {
+        dict set sums c1_to_cf_$side [expr {[dict get $ohm c1_rf_$side] + [dict get $ohm rf_cf_$side]}]
+    }
+}
+foreach side {A B} {
+    dict set sums pair_to_tail_$side [expr {[dict get $ohm ree_source_$side] + [dict get $ohm ree_tail_$side]}]
+}
 
 # table
 puts [format "%-14s %10s %8s" path ohm share]
@@ -386,12 +455,14 @@ puts {}
 foreach {name value} $sums {
     puts [format "%s = %.3f" $name $value]
 }
-foreach net {tp tn ga gb} {
+set wired {tp tn ga gb}
+if {$sections == 2} { lappend wired pa pb }
+foreach net $wired {
     set farad [expr {[dict exists $wiring_c $net] ? [dict get $wiring_c $net] : 0.0}]
     puts [format "%s_wiring_ff = %.2f" $net [expr {1e15*$farad}]]
 }
-foreach {prefix reference} {pin_to_c1 -rb pair_to_tail -ree} {
-    if {![dict exists $options $reference]} continue
+foreach {prefix reference} {pin_to_c1 -rb c1_to_cf -rf pair_to_tail -ree} {
+    if {![dict exists $options $reference] || ![dict exists $sums ${prefix}_A]} continue
     foreach side {A B} {
         set share [expr {[dict get $sums ${prefix}_$side]/[dict get $options $reference]}]
         puts [format "%s_share_%s = %.4f" $prefix $side $share]
@@ -400,13 +471,18 @@ foreach {prefix reference} {pin_to_c1 -rb pair_to_tail -ree} {
 
 # limit on the worse side
 if {[dict exists $options -limit]} {
-    set worst pin_to_c1_A
-    if {[dict get $sums pin_to_c1_B] > [dict get $sums pin_to_c1_A]} { set worst pin_to_c1_B }
-    set bound [expr {[dict get $options -limit]*[dict get $options -rb]}]
-    if {[dict get $sums $worst] >= $bound} {
-        fail [format "%s = %.3f ohm reaches %g x R_B = %.3f ohm" \
-            $worst [dict get $sums $worst] [dict get $options -limit] $bound]
+    set breaches {}
+    foreach {prefix option reference} {pin_to_c1 -rb R_B c1_to_cf -rf R_F} {
+        if {![dict exists $sums ${prefix}_A]} continue
+        set worst ${prefix}_A
+        if {[dict get $sums ${prefix}_B] > [dict get $sums ${prefix}_A]} { set worst ${prefix}_B }
+        set bound [expr {[dict get $options -limit]*[dict get $options $option]}]
+        if {[dict get $sums $worst] >= $bound} {
+            lappend breaches [format "%s = %.3f ohm reaches %g x %s = %.3f ohm" \
+                $worst [dict get $sums $worst] [dict get $options -limit] $reference $bound]
+        }
     }
+    if {[llength $breaches]} { fail [join $breaches {, }] }
 }
 
 # extracted paths against the sizing tool's allowances
@@ -414,8 +490,11 @@ if {[dict size $allowances]} {
     set worst [expr {max([dict get $sums pin_to_c1_A], [dict get $sums pin_to_c1_B])}]
     set measured [dict create rb $worst \
         ree [expr {[dict get $ohm ree_source_A] + [dict get $ohm ree_source_B]}]]
+    if {$sections == 2} {
+        dict set measured rf [expr {max([dict get $sums c1_to_cf_A], [dict get $sums c1_to_cf_B])}]
+    }
     set missed {}
-    foreach name {rb ree} {
+    foreach name [dict keys $measured] {
         set value [dict get $measured $name]
         set allowed [dict get $allowances $name]
         puts [format "%s_path = %.3f ohm against the allowance %.3f ohm" $name $value $allowed]
@@ -423,7 +502,9 @@ if {[dict size $allowances]} {
             lappend missed "$name path"
         }
     }
-    foreach {kind names} {pin {tp tn} gate {ga gb}} {
+    set wiring_groups {pin {tp tn} gate {ga gb}}
+    if {$sections == 2} { set wiring_groups {pin {tp tn} gate {pa pb} filter {ga gb}} }
+    foreach {kind names} $wiring_groups {
         set allowed [dict get $allowances $kind]
         foreach net $names {
             set value [expr {[dict exists $wiring_c $net] ? 1e15*[dict get $wiring_c $net] : 0.0}]

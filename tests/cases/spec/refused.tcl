@@ -79,6 +79,17 @@ large_c1           {{set c1_w 100}}                          {key c1_w is 100 um
 small_cc           {{set cc_w 1.5}}                          {key cc_w is 1.5 um, outside the kit's 2 to 30 um of cap_cmim}
 narrow_c1          {{set c1_w 2}}                            {key c1_w of 2 um needs c1_l above the kit's 30 um}
 
+# gate-filter sections
+three_sections     {{set filter_sections 3}}                 {key filter_sections is 3, above its limit of 2}
+no_section         {{set filter_sections 0}}                 {key filter_sections is 0, below its limit of 1}
+half_section       {{set filter_sections 1.5}}               {key filter_sections must be a whole number of sections: 1.5}
+word_sections      {{set filter_sections two}}               {key filter_sections is not a number: two}
+rf_in_one_section  {{set rf_w 16}}                           {key rf_w sizes the second gate-filter section, which a core of key filter_sections 1 leaves out}
+cf_in_one_section  {{set filter_sections 1} {set cf_w 13}}   {key cf_w sizes the second gate-filter section, which a core of key filter_sections 1 leaves out}
+rf_below_pads      {{set filter_sections 2} {set rf_w 16} {set rf_l 2.0}} {key rf_l is 2 um, below the 2.1 um that the TopMetal1 pads on both ends of R_F need}
+wide_rf            {{set filter_sections 2} {set rf_w 17}}   {key rf_w is 17 um, above the 16 um that the filter row of the layout holds}
+oblong_cf          {{set filter_sections 2} {set cf_w 13} {set cf_l 14}} {cf_w of 13 um and cf_l of 14 um differ, and the filter row draws C_F square}
+
 # specifications that the sizing tool can't honour
 fast_tank          {{set f0 2e9} {set tank_cp 1.2665e-12} {set c1_w 30} {set c1_l 30}} {key f0 2e+09 needs R_B of 10.6 ohm for the gate-node pole at 2.6 f0, below the shortest R_B bar of 16 um width}
 unreachable        {{set ibias 10e-6} {set tank_rp 650}}     {key ah0_target 2.3 is unreachable: AH0 runs from}

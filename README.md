@@ -47,9 +47,10 @@ more than 20% from its prediction. The phase noise is compared as a
 density, so its 20% is +0.79 or -0.97 dB. The other corners and the
 bond-wire gain are reported only. A miss of the agreement is allowed only
 while signoff/pending lists kiltank:tool:agreement. `make access` fails when the path from a pin
-through R_B to C_1 reaches 5% of R_B, or when a path or the wiring
-capacitance of a pin or gate node lies more than 25% from the sizing
-tool's allowance.
+through R_B to C_1 reaches 5% of R_B, in a core of two sections also when
+the path from C_1 through R_F to C_F reaches 5% of R_F, or when a path or
+the wiring capacitance of a pin, filter or gate node lies more than 25%
+from the sizing tool's allowance.
 
 ## 2 Specification
 
@@ -72,6 +73,21 @@ is required, and values are plain decimal numbers in SI units.
 | vdd        | V      | 1.08 to 1.32                 | supply of the 1.2 V devices, 10% either way  |
 | ibias      | A      | 10e-6 to 40e-6               | reference current into IBIAS                 |
 | idd_max    | A      | 0.2e-3 to 5e-3               | supply current budget in steady oscillation, reference included |
+
+One key of the following table may be left out, and the tool then takes
+one section.
+
+| key             | unit | accepted range | meaning                                      |
+|-----------------|------|----------------|----------------------------------------------|
+| filter_sections | 1    | 1 to 2         | RC sections of the gate filter, R_B and C_1 then R_F and C_F; 1 where none is given |
+
+With two sections, R_F leads each gate node on to its PMOS gate (nets PA
+and PB), where C_F bridges the two sides and the NMOS coupling capacitors
+sit. C_F is sized by the rule that C_1 follows in one section, three times
+half the device load on the node. C_1 becomes a quarter of C_F, and R_B and
+R_F are equal bars that put the ladder's lower pole at 2.6 f0. A count
+other than 1 or 2 is refused, and so is a size of R_F or C_F in a
+specification of one section.
 
 The tank must resonate within 10% of f0, and its Q, tank_rp/(2 pi f0
 tank_lp), must lie between 5 and 200. AH0 over the five corners must centre
@@ -99,7 +115,9 @@ and the filter row of the layout set.
 | mp_w, mp_l, mp_ng                      | sg13_lv_pmos | finger w/ng 0.15 to 10, at most 100 fingers, l of 0.13, 0.5 or 1 |
 | mn_w, mn_l, mn_ng, mt_w, mt_l, mt_ng, mr_w, mr_l, mr_ng | sg13_lv_nmos | as sg13_lv_pmos                 |
 | ree_w, ree_l, rb_w, rb_l, rt_w, rt_l, rg_w, rg_l, rd_w, rd_l | rppd | w and l 0.5 to 1000, rb_l at least 2.1, rb_w at most 16 |
+| rf_w, rf_l                             | rppd         | as R_B, two sections only                       |
 | c1_w, c1_l, cc_w, cc_l, cd_w, cd_l     | cap_cmim     | w and l 2 to 30                                 |
+| cf_w, cf_l                             | cap_cmim     | w and l 2 to 30, square, two sections only      |
 
 The devices of the temperature-tracking bias (prefixes mb, mk, mq, mu, mv,
 mx and rs) are sized by the tool and can't be given. It tries slope shares of
@@ -146,7 +164,7 @@ The IHP SG13G2 kit must lie in $PDK_ROOT/ihp-sg13g2.
 | folder      | contents                                                     |
 |-------------|--------------------------------------------------------------|
 | bin/        | the `kiltank` command                                        |
-| kiltank/    | the Tcl package (resonator algebra, device tables, specification, sizing, netlist, layout) |
+| kiltank/    | the Tcl package (resonator algebra, device tables, specification, gate filter, sizing, netlist, layout) |
 | templates/  | hand-written SPICE template of the core                      |
 | magic/      | the Magic Tcl layout generator                               |
 | benches/    | the reference fixture and the ngspice testbenches, which read the built tank.sp |

@@ -1648,3 +1648,156 @@ with the extraction, against 11 s for the loop bench, and the osc deck's
 loop sweep and .noise add about as much before its transient. The spec
 group of the sign-off took 377 s on a quiet machine and 458 s beside the
 unit tests, against 362 to 414 s in the clean-clone runs of section 17.
+
+## 19 Two-Section Gate Filter
+
+A core of two sections (key filter_sections 2) adds R_F from each gate node
+GA, GB to its PMOS gates PA, PB, and C_F across PA and PB. The NMOS
+coupling capacitors hang from PA and PB too, so both pairs see both
+sections and every device load sits on the last node. The reference core
+keeps one section: on the extracted ladder of osc1, AH0 over mismatch
+leaves the window at both ends, and a ladder whose bars keep the access
+limit is refused by the tool. The figures of this section come from study
+copies of the project, sized with `bin/kiltank size` and run with
+`signoff run signoff/lcosc.toml --only drc,lvs,pex` and `signoff sim
+signoff/lcosc.toml BENCH --corner C` (30 mismatch samples unless a row
+says otherwise), unless a row names another command.
+
+### 19.1 Circuit and Layout
+
+The template holds both filters, with the lines of each marked by its
+section count. The one-section netlist of osc1 has the same cards as
+before, and its 57 predicted figures are equal to the last printed digit.
+The generator draws the ladder's filter row as R_B1, R_F1, C_C1, C_F, C_C2,
+R_F2 and R_B2, so that PA and PB take today's GA and GB wiring, and C_1 in
+a row of its own above it. Both resistors carry TopMetal1 pads and take
+R_B's limits (2.1 um long at least, 16 um wide at most). C_F is drawn
+square, and C_1 no smaller than 4 um, the smallest that was drawn clean (a
+2 um C_1 was left unconnected, which LVS reported). The following table
+gives the ladder cores that were drawn, each clean in DRC, LVS and PEX.
+
+| core                             | R_B, um     | R_F, um     | C_1, um | C_F, um | area, um2 |
+|----------------------------------|-------------|-------------|---------|---------|-----------|
+| osc1, one section (reference)    | 10 by 3.17  | -           | 13      | -       | 15907     |
+| first ladder of osc1             | 16 by 2.21  | 16 by 2.21  | 7       | 13      | 16562     |
+| osc1's ladder of the study       | 16 by 3.40  | 16 by 2.17  | 4       | 13      | 18580     |
+| 750 MHz tank (osc750)            | 16 by 3.53  | 16 by 2.17  | 9       | 13      | 25517     |
+| 750 MHz tank of 1000 ohm, Q 20   | 16 by 4.75  | 16 by 3.21  | 4       | 12      | 17514     |
+
+The one-section drops of GA and GB to the PMOS gate lines landed only for
+C_1 of about 11 to 14 um before this change (design review L2). They are
+now held between the pin rails and the gate-line ends, and osc1's GDS is
+unchanged, with no shape in the XOR of all layers.
+
+### 19.2 Model
+
+kiltank/filter.tcl walks the ladder from the gates back to the pin for its
+transfer and input admittance, and the loop gain takes both in place of the
+single pole. The noise model solves the node matrix of the ladder and the
+NMOS gate for each source, R_F's included. Both reduce to the one-section
+forms for a vanishing second section (filter.test response-3, sizing.test
+ladder-4, noise.test predict-noise-5). On the first ladder's schematic at
+tt the tool gives NF 12.54 against 12.57 on the noise bench, with R_F's
+share 2.21 against 2.19 and R_B's 2.70 against 2.52.
+
+### 19.3 Bars and Access
+
+C_F follows the gate-node rule, three times half the device load, which
+makes it as large as the one-section C_1 (13 um for osc1). The first ladder
+took equal bars from the lower pole alone and read 3.23 ohm from the pin to
+C_1 after extraction, 8% of its 40 ohm R_B. The bars are therefore the
+shortest 16 um bars whose heads and wiring keep within 5% of them, with the
+wiring allowances of the following table from the extraction of osc1's
+ladder. C_1 is the largest that keeps the lower pole at 2.6 f0, or 4 um
+where the bars alone leave it lower, and R_B grows where even 30 um of C_1
+leaves it higher. `tclsh tools/access.tcl NETLIST -sizing FILE -limit 0.05`
+gave the following shares of the extracted ladders.
+
+| core                           | pin to C_1, A / B | C_1 to C_F, A / B | PA / PB wiring, fF | GA / GB wiring, fF | verdict |
+|--------------------------------|-------------------|-------------------|--------------------|--------------------|---------|
+| first ladder of osc1           | 8.0% / 7.5%       | 4.4% / 5.0%       | 40.5 / 45.1        | 23.6 / 25.2        | fails   |
+| osc1's ladder of the study     | 6.7% / 5.4%       | 4.9% / 6.9%       | 40.5 / 44.9        | 21.3 / 22.4        | fails   |
+| 750 MHz tank of 1000 ohm, Q 20 | 4.9% / 3.9%       | 3.4% / 4.8%       | 34.8 / 38.2        | 19.6 / 21.1        | passes  |
+
+The tool's allowances for a ladder are 2.5 ohm of wiring for R_B and
+1.25 ohm for R_F, 68 fF on each pin, 43 fF on each pair-gate node and
+24 fF on each first node (one section keeps 1.4 ohm, 62 fF and 36 fF). With
+such bars osc1 needs R_B of about 81 ohm and R_F of about 57 ohm, its lower
+pole falls to about 1.6 f0, and the tool refuses it with AH0 of 1.27 at
+ss_hot. Ladders are sized for tanks of 0.5 to 0.8 GHz at 800 to 1000 ohm
+(sizing.test ladder-1 to ladder-3b).
+
+### 19.4 Model against Schematic and Extraction
+
+The following table compares the tool's AH0 with the loop bench of three
+ladders, as model over bench, on the schematic with the loop factor divided
+out and after extraction, with the ladder allowances of section 19.3.
+
+| core                       | netlist   | tt    | ss_hot | ss_cold | ff_cold | ff_hot | ah_bw at ff_cold, model - bench |
+|----------------------------|-----------|-------|--------|---------|---------|--------|---------------------------------|
+| first ladder of osc1       | schematic | 0.951 | 0.922  | 0.940   | 0.972   | 0.940  | -0.133                          |
+| first ladder of osc1       | extracted | 0.972 | 0.966  | 0.968   | 0.977   | 0.954  | -0.064                          |
+| osc1's ladder of the study | schematic | 0.953 | 0.933  | 0.887   | 0.942   | 0.952  | -0.133                          |
+| osc1's ladder of the study | extracted | 0.985 | 0.992  | 0.924   | 0.953   | 0.976  | -0.073                          |
+| osc750 ladder              | schematic | 0.941 | 0.947  | 0.881   | 0.927   | 0.964  | -0.117                          |
+| osc750 ladder              | extracted | 0.960 | 0.992  | 0.905   | 0.930   | 0.980  | -0.079                          |
+
+The model carries the extraction's wiring, which the schematic lacks, so
+the two parted by more than 5% and 0.1 and each core was extracted. After
+extraction the first ladder agrees within 5% at every corner and 0.064 in
+ah_bw. The other two miss at the cold corners, where their supply current
+reads low: 0.705 against 0.764 mA at ss_cold for osc1's ladder, and 10.5%
+and 7.6% low at ss_cold and ff_cold for the osc750 ladder. That is the
+slope-copy fault of section 17.8 (predict-7c), larger with their larger
+tails. With the tail scaled to the measured current, g_m in proportion,
+the model reads 2.5%, 3.6% and 1.7% high there. sizing.test
+predict-ladder-1 to predict-ladder-3 hold the agreement, and
+predict-ladder-2c and predict-ladder-3c stay listed misses.
+
+### 19.5 Planted Fault
+
+tests/faults/no_lowpass_cap.patch removes every shunt capacitor of the
+filter, C_1 and in a ladder C_F, from template and layout. On osc1's
+ladder of the study, the patch read as follows on the schematic (`signoff
+sim ... --schematic --samples 0` on a patched copy). A patch of C_1 alone
+left ah_bw at 0.658 at ff_cold, inside the row, because C_F still filters
+(design review K3).
+
+| corner  | ah_bw | at, GHz | osc f0, GHz | spur_pin_dbc |
+|---------|-------|---------|-------------|--------------|
+| tt      | 17.67 | 6.12    | 3.451       | +85.6        |
+| ss_hot  | 13.86 | 5.84    | 3.432       | +86.4        |
+| ss_cold | 20.60 | 6.04    | 3.459       | +100.1       |
+| ff_cold | 22.24 | 6.42    | 3.428       | +82.8        |
+| ff_hot  | 18.00 | 6.26    | 3.369       | +59.1        |
+
+Both faults fail for their own reason at every corner: the bond-wire mode
+has no filter left, and the core oscillates at it. The patched ladder is
+clean in DRC and LVS. The reference core keeps one section, so the
+sign-off's faults run the patch on it, as before.
+
+### 19.6 One Section against Two
+
+The following table compares the reference core with osc1's ladder of the
+study. The ladder's bars break the access limit (section 19.3), so a ladder
+that keeps it would lose more AH0 still.
+
+| figure                                        | one section | two sections |
+|-----------------------------------------------|-------------|--------------|
+| AH0, lowest at ss_hot, schematic              | 2.025       | 2.007        |
+| AH0, highest at ff_cold, schematic            | 3.025       | 3.317        |
+| ah_bw, highest (ff_cold), schematic           | 0.691       | 0.646        |
+| AH0, lowest at ss_hot, extracted              | 1.853       | 1.770        |
+| AH0, highest at ff_cold, extracted            | 2.876       | 3.120        |
+| ah_bw, highest (ff_cold), extracted           | 0.616       | 0.563        |
+| osc_freq, lowest (ss_hot), extracted, GHz     | 0.9379      | 0.9293       |
+| spur at ff_hot, 10 samples, worst, dBc        | -41.10      | -41.87       |
+| supply in oscillation at ff_hot, mA           | 0.862       | 0.942        |
+
+The ladder lowers the bond-wire gain by 0.05 and the spur by 0.8 dB, and
+costs AH0 at ss_hot. Its tail of 17 fingers a side against 14 widens the
+spread to ff_cold and draws 80 uA more, so it leaves the window at both
+ends over mismatch, where one section keeps 2.9% at ss_hot and 4.1% at
+ff_cold. One section has the larger worst margin and stays, and every row
+that it met stays met. Less capacitance at the pins, the other lever of the
+plan, was not tried.
