@@ -645,8 +645,10 @@ let a broken core pass or a good one fail, and minor otherwise.
        in the layout's row, which LVS reports.
      - minor
      - The tool takes no ladder C_1 below 4 um, the smallest drawn clean,
-       and refuses a given one naming the limit.
-     - spec.test refused cases, sign-off DRC, LVS and PEX at C_1 of 4 um
+       and the tool and the generator refuse a smaller one naming the
+       limit.
+     - kiltank.test refused cases, layout.test generator-8 and
+       generator-10, sign-off DRC, LVS and PEX at C_1 of 4 um
    * - L4
      - A specification with every size given was sized without any check
        of its bond-wire gain.

@@ -607,6 +607,9 @@ proc lcosc::floorplan {} {
         if {[key cf_w] != [key cf_l]} {
             error "C_F of [key cf_w] by [key cf_l] um is not square, as the filter row draws it"
         }
+        if {min([key c1_w], [key c1_l]) < [kiltank::spec::limit ladder_c1_min]} {
+            error "C_1 of [key c1_w] by [key c1_l] um is below the [kiltank::spec::limit ladder_c1_min] um that the row of a ladder's C_1 draws"
+        }
 
         # NGB runs in Metal5 just above the heads, under the TopMetal1
         # risers of GA and GB, and meets the top plate of C_C2 through a

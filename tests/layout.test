@@ -273,12 +273,14 @@ test generator-7 {a two-section core keeps every labelled net apart, PA and PB a
     set nets
 } -result {DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS}
 
-# A narrow R_F of 4 um with C_F wider than the pmos row, and the widest R_F
+# A narrow R_F of 4 um with C_F wider than the pmos row, the widest R_F,
+# and the smallest C_1 that a ladder takes
 test generator-8 {other R_F and capacitor sizes keep every labelled net apart and leave none unlabelled} -body {
     set result {}
     foreach {rf_w rf_l c1 cf} {
-        6   4  16  20
-        16  4  10  13
+        6   4     16  20
+        16  4     10  13
+        16  3.21  4   12
     } {
         set build [scratch]
         set folder [ladder_core $build $rf_w $rf_l $c1 $cf]
@@ -287,7 +289,7 @@ test generator-8 {other R_F and capacitor sizes keep every labelled net apart an
         file delete -force $build
     }
     set result
-} -result {6 {DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS} 16 {DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS}}
+} -result {6 {DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS} 16 {DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS} 16 {DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS}}
 
 test generator-9 {three gate-filter sections fail before anything is written, naming filter_sections} -body {
     set build [scratch]
@@ -298,11 +300,12 @@ test generator-9 {three gate-filter sections fail before anything is written, na
     list $status [string match {*filter_sections is 3*} $output] $written
 } -result {1 1 {}}
 
-test generator-10 {an R_F too short for its TopMetal1 pads or too wide for the filter row fails before anything is written} -body {
+test generator-10 {an R_F too short for its TopMetal1 pads or too wide for the filter row, or a ladder's C_1 too small, fails before anything is written} -body {
     set result {}
     foreach {key value message} {
         rf_l  2.0  {*R_F of 2.0 um is too short for the TopMetal1 pads*}
         rf_w  17   {*R_F of 17 um is too wide for the filter row*}
+        c1_l  3    {*C_1 of 13 by 3 um is below the 4 um that the row of a ladder's C_1 draws*}
     } {
         set build [scratch]
         set edits [dict merge {filter_sections 2 rf_w 10 rf_l 2.5 cf_w 13 cf_l 13} [list $key $value]]
@@ -313,7 +316,7 @@ test generator-10 {an R_F too short for its TopMetal1 pads or too wide for the f
         file delete -force $build
     }
     set result
-} -result {rf_l 1 1 {} rf_w 1 1 {}}
+} -result {rf_l 1 1 {} rf_w 1 1 {} c1_l 1 1 {}}
 
 # ---------------------------------------------------------------- gate drops
 # Without the clamp the GB drop lands on the TP rail under a C_1 of 8 um,

@@ -89,6 +89,7 @@ cf_in_one_section  {{set filter_sections 1} {set cf_w 13}}   {key cf_w sizes the
 rf_below_pads      {{set filter_sections 2} {set rf_w 16} {set rf_l 2.0}} {key rf_l is 2 um, below the 2.1 um that the TopMetal1 pads on both ends of R_F need}
 wide_rf            {{set filter_sections 2} {set rf_w 17}}   {key rf_w is 17 um, above the 16 um that the filter row of the layout holds}
 oblong_cf          {{set filter_sections 2} {set cf_w 13} {set cf_l 14}} {cf_w of 13 um and cf_l of 14 um differ, and the filter row draws C_F square}
+small_ladder_c1    {{set filter_sections 2} {set c1_w 3} {set c1_l 3}} {key c1_w is 3 um, below the 4 um of C_1 that the layout draws in a ladder}
 
 # specifications that the sizing tool can't honour
 fast_tank          {{set f0 2e9} {set tank_cp 1.2665e-12} {set c1_w 30} {set c1_l 30}} {key f0 2e+09 needs R_B of 10.6 ohm for the gate-node pole at 2.6 f0, below the shortest R_B bar of 16 um width}

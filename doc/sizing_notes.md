@@ -1708,9 +1708,9 @@ took equal bars from the lower pole alone and read 3.23 ohm from the pin to
 C_1 after extraction, 8% of its 40 ohm R_B. The bars are therefore the
 shortest 16 um bars whose heads and wiring keep within 5% of them, with the
 wiring allowances of the following table from the extraction of osc1's
-ladder. C_1 is the largest that keeps the lower pole at 2.6 f0, or 4 um
-where the bars alone leave it lower, and R_B grows where even 30 um of C_1
-leaves it higher. `tclsh tools/access.tcl NETLIST -sizing FILE -limit 0.05`
+ladder. C_1 is the largest that keeps the lower pole at 2.6 f0 or above,
+and R_B then grows until the pole sits at 2.6 f0. Where the bars alone
+leave the pole lower, C_1 is 4 um and the pole stays lower. `tclsh tools/access.tcl NETLIST -sizing FILE -limit 0.05`
 gave the following shares of the extracted ladders.
 
 | core                           | pin to C_1, A / B | C_1 to C_F, A / B | PA / PB wiring, fF | GA / GB wiring, fF | verdict |
