@@ -598,7 +598,7 @@ proc lcosc::floorplan {} {
     # drawn square.
     set ladder_names {}
     if {$ladder} {
-        if {[key rf_l] < [kiltank::spec::limit rb_l_min]} {
+        if {[key rf_l] < [kiltank::spec::limit rf_l_min]} {
             error "R_F of [key rf_l] um is too short for the TopMetal1 pads at its ends"
         }
         if {[key rf_w] > [kiltank::spec::limit rb_w_max]} {
