@@ -404,10 +404,9 @@ proc kiltank::spec::passive_sizes {prefix device sizes how low high {ladder 0}} 
     }
 
     # R_B and R_F carry a TopMetal1 pad on each end
-    set label [dict get {rb R_B rf R_F ree {} rt {} rg {} rd {} c1 {} cc {} cd {} cf {}} $prefix]
     if {$prefix in {rb rf} && [dict exists $sizes l] && [dict get $sizes l] < [limit ${prefix}_l_min] - 1e-9} {
         error [format "%s %s_l is %g um, below the %g um that the TopMetal1 pads on both ends of %s need" \
-            [dict get $how l] $prefix [dict get $sizes l] [limit ${prefix}_l_min] $label]
+            [dict get $how l] $prefix [dict get $sizes l] [limit ${prefix}_l_min] [expr {$prefix eq "rf" ? "R_F" : "R_B"}]]
     }
 
     # the filter row holds bars of up to 16 um width beside C_C

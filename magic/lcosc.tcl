@@ -22,13 +22,10 @@ proc lcosc::key {name} {
     return [dict get $size $name]
 }
 
-# Gate-filter sections: 1 where the sizing has no filter_sections
+# gate-filter sections of the sizing
 proc lcosc::sections {} {
     variable size
-    if {![dict exists $size filter_sections]} {
-        return 1
-    }
-    return [dict get $size filter_sections]
+    return [kiltank::sizing::sections $size]
 }
 
 proc lcosc::snap {value} {
