@@ -11,8 +11,9 @@ N1 onwards from the schematic runs, C1 onwards from the review of the built
 core, T1 onwards from the transient osc bench and its fixture, B1 to B7,
 E5 and E7 from the review of the temperature-tracking bias, G1 to G7
 from the review of the sizing for any tank, E4 with H1 to H4 from the
-noise bench and the Leeson figure, and K3, K5 and L1 to L6 from the
-two-section gate filter, with its fix and the test or run that covers it. A finding whose cover
+noise bench and the Leeson figure, K3, K5 and L1 to L6 from the
+two-section gate filter, and F2, K2 and M1 to M9 from the filter chosen per
+tank, with its fix and the test or run that covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
 let a broken core pass or a good one fail, and minor otherwise.
 
@@ -676,3 +677,126 @@ let a broken core pass or a good one fail, and minor otherwise.
        of the fast tanks that the pending range row holds open. osc1's R_B
        path reads 4.4%.
      - listed miss ends-5
+   * - F2
+     - With one section at 2.6 f0 the tool refused every 1 GHz tank of
+       600 ohm and below at any budget, by the budget at 1 mA and by the
+       bond-wire mode at 1.5 and 2 mA.
+     - serious
+     - The tool sizes every variant of section count, pole ratio (2.0,
+       2.3, 2.6 and 3.0 f0) and pair g_m/I_D (13 and 16) that the
+       specification leaves open and keeps the one of most margin, the
+       worst of AH0 against 1.8 and 3.0 and of ah_bw against 0.7.
+       sizing.tcl holds every variant's margin and the figure that sets
+       it. At 2 mA the 600 ohm tank of Q 29 is sized with its pole at
+       2.0 f0, and within 1 mA the budget still refuses it.
+     - sizing.test choose-1 to choose-7, budget-4, budget-5, range study
+       (sizing notes, section 20)
+   * - K2
+     - The range study marked a tank sized when its benches ran, so a
+       2 GHz tank read ah_bw of 0.97 on its schematic and was listed as
+       sized.
+     - serious
+     - The study judges every corner against AH0, ah_bw, spur_pins, spur,
+       osc_freq within 10% of the tank's f0 and the supply within the
+       budget, draws and checks every sized core in DRC and LVS, and
+       extracts a tank whose schematic and model part by more than 0.1
+       in ah_bw.
+     - range_study.test judge-1 to judge-4, data/range_study.csv (sizing
+       notes, section 20.4)
+   * - M1
+     - The tail search kept the tail with the most AH0 margin and checked
+       the bond-wire gain only afterwards, so a tank whose best AH0 tail
+       broke the bond-wire row was refused though a smaller tail kept
+       both.
+     - serious
+     - Each tail's margin is the worst of AH0 and ah_bw. The bond-wire
+       gain is found only for a tail whose AH0 alone would be kept, since
+       it can only lower the margin.
+     - sizing.test budget-4, bondwire-2
+   * - M2
+     - The model's ah_bw lies below the extracted loop bench at ff_cold,
+       by 5.8 to 8.8% on six cores of one section (osc1, and five cores
+       of the range study from 400 to 600 ohm) and by 13 to 20% on three
+       ladders.
+     - serious
+     - The tool takes the model's gain times the highest extracted ratio
+       of its section count (1.088 and 1.198) and refuses above 0.6308
+       for one section and 0.5729 for two. The first low-R_p core
+       extracted, 600 ohm at 1 GHz, gave 1.063, and the 400 ohm core of
+       two C_C units at 0.5 GHz raised it to 1.088.
+     - sizing.test margin-1, margin-2, bondwire-4 to bondwire-7, range
+       study with ``-extract`` (sizing notes, section 20.3)
+   * - M3
+     - A refusal that named AH0 at ss_hot did not say when the bond-wire
+       mode or the mirror ratio had stopped the tail, so it did not say
+       what would change it.
+     - minor
+     - The refusal names the tail from which the bond-wire mode breaks its
+       bound and the tail at which the mirror ratio of 25 stops the
+       search, with key ibias as the key that moves it. A refusal over
+       several variants gives each variant's margin and the figure or
+       key that limits it.
+     - sizing.test bondwire-2, budget-5, ends-3
+   * - M4
+     - A C_C above one 30 um cap_cmim stopped the tail search of g_m/I_D
+       16, so the variant that sizes the 750 MHz tank of 600 ohm within
+       1 mA was never reached.
+     - serious
+     - Each C_C is made of the fewest equal square units that hold it, up
+       to four a side (key cc_units), in the template and the layout.
+     - kiltank.test, layout.test and sign-off DRC and LVS of cores with
+       two to four units (sizing notes, section 20.1)
+   * - M5
+     - The engine of the last step took 5.7 s for osc1 without the
+       layout, and sixteen variants with a first form of the chooser 74 s.
+     - minor
+     - The loop-gain crossings are found on every tenth to twenty-fifth
+       point of the same grid and halved down to neighbouring points,
+       which gave the same figures as the full grid on 170 corner cases,
+       the bias points are kept between variants, and ladders that come
+       out alike share their R_EE search. osc1 takes 26 s, and a
+       specification that gives the variant keys about 3 s.
+     - README section 1, sizing.test choose-2
+   * - M6
+     - No tank of the range study, nor of a grid of 0.5 to 1 GHz, 1000
+       and 1500 ohm and Q 5 to 60, gets more margin from two sections than
+       from one. The ladder's bars at their access floors and C_F at three
+       times half the device load hold its lower pole at or below one
+       section's.
+     - minor
+     - The ladder stays a variant and is never kept. A ladder whose
+       lower pole sat at 4 f0 would beat one section at 3 f0 on the
+       0.5 and 0.75 GHz tanks, but the pole ratios stop at 3.0 because
+       the spur across the tank is not modelled.
+     - listed miss choose-1b
+   * - M7
+     - The generator's drop of GB onto the PMOS gate line landed on the TP
+       rail for rows of 20 um pairs (mp_w 20, mn_w 10), which shorted GB
+       to TP on the 0.75, 1, 1.5 and 2 GHz tanks of 1500 ohm.
+     - serious
+     - The drop's Via4 is drawn only where its pad stays on the outer
+       gate segment, Metal4 segments narrower than 0.6 um are left out,
+       and the drop reaches the gate line through Metal5. osc1's GDS is
+       unchanged. The study checks every sized core in DRC and LVS.
+     - layout.test generator-11b, sign-off DRC and LVS of eight cores and
+       34 edited sizings (sizing notes, section 20.4)
+   * - M8
+     - The tool does not model the spur across the tank. On their
+       schematics at ff_hot five sized tanks of Q 15 to 22 miss the spur
+       row (-32.8 to -39.3 dBc), E by 7.2 dB. The pole ratio moves it by
+       less than 1 dB (B -40.3 dBc at 2.6 f0 against -39.3 at 3.0 f0, E
+       and G slightly better at 3.0 f0).
+     - serious
+     - Not mended. The misses stay in signoff/pending under
+       kiltank:sizing:tank_range with their figures.
+     - range study, data/range_study.csv (sizing notes, section 20.4)
+   * - M9
+     - The tool predicts the small-signal crossing, but the oscillation of
+       the tanks of 1.25 GHz and above and of the 500 ohm tank at 1 GHz
+       with two C_C units runs 10 to 19% below f0 on the schematic,
+       outside the study's 10% window, with the crossing 4 to 10% above
+       it.
+     - serious
+     - Not mended. The misses stay in signoff/pending under
+       kiltank:sizing:tank_range with their figures.
+     - range study (sizing notes, section 20.4)

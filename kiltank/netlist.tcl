@@ -43,8 +43,42 @@ proc kiltank::netlist::sections {text sizing} {
     return [join $kept \n]
 }
 
+# Lines marked *+N hold the further units of C_C. Each is kept without the
+# mark where the sizing has N or more units a side (key cc_units) and
+# dropped where it has fewer. The section marks are taken first, so a line
+# can carry both (*@2 *+3 ...).
+proc kiltank::netlist::units {text sizing} {
+    set count 1
+    if {[dict exists $sizing cc_units]} {
+        set count [dict get $sizing cc_units]
+    }
+    if {![string is double -strict $count] || $count < 1 || $count != round($count)} {
+        error "sizing key cc_units is not a count of units: $count"
+    }
+    set count [expr {round($count)}]
+    set kept {}
+    set highest 1
+    foreach line [split $text \n] {
+        if {[regexp {^\*\+(\S*) (.*)$} $line -> mark card]} {
+            if {![regexp {^[1-9][0-9]*$} $mark]} {
+                error "template line has a unit mark that is not a count: $line"
+            }
+            set highest [expr {max($highest, $mark)}]
+            if {$mark > $count} continue
+            set line $card
+        }
+        lappend kept $line
+    }
+
+    # a count beyond the template's lines would lose units without a word
+    if {$highest > 1 && $count > $highest} {
+        error "the template holds $highest units of C_C a side, but the sizing asks for $count"
+    }
+    return [join $kept \n]
+}
+
 proc kiltank::netlist::fill {text sizing} {
-    set text [sections $text $sizing]
+    set text [units [sections $text $sizing] $sizing]
     set map {}
     foreach key [keys $text] {
         if {![dict exists $sizing $key]} {

@@ -23,6 +23,12 @@ proc kiltank::sizing::dump {spec {given {}}} {
         if {[sections $spec] == 2 && [dict exists $ladder_origins $key]} {
             set origin [dict get $ladder_origins $key]
         }
+        if {[regexp {^(margin|limit)_s([0-9])_p([0-9]+)_g([0-9]+(?:p[0-9]+)?)$} $key -> kind sections ratio gm_id]} {
+            set variant [list $sections [string index $ratio 0].[string range $ratio 1 end] [string map {p .} $gm_id]]
+            set origin [expr {$kind eq "margin"
+                ? "worst of AH0 against 1.8 and 3.0 and ah_bw against 0.7, [variant_text $variant]"
+                : "figure that sets the margin of [variant_text $variant]"}]
+        }
         if {$key in $given || $origin eq {}} {
             append line " ;# specification"
         } else {
@@ -49,10 +55,10 @@ proc kiltank::sizing::split_line {line} {
 
 namespace eval kiltank::sizing {
     variable origins {
-        mp_w    "step 4, g_m/I_D 13 at tt from data/sg13_lv_pmos_tt_27.csv"
+        mp_w    "step 4, pair_gm_id at tt from data/sg13_lv_pmos_tt_27.csv"
         mp_ng   "step 4, 5 um fingers, two units a side"
         mp_l    "step 4, rule"
-        mn_w    "step 4, g_m/I_D 13 at tt from data/sg13_lv_nmos_tt_27.csv"
+        mn_w    "step 4, pair_gm_id at tt from data/sg13_lv_nmos_tt_27.csv"
         mn_ng   "step 4, 5 um fingers, two units a side"
         mn_l    "step 4, rule"
         mt_w    "step 2, tail fingers a side, most AH0 margin over the corners"
@@ -85,11 +91,14 @@ namespace eval kiltank::sizing {
         ree_w   "step 6, narrowest for the shortest rppd bar"
         ree_l   "step 6, R_EE centres AH0 over the corners, less the access allowance"
         rb_w    "step 5, narrowest whose contact heads take half the 5% access budget or less"
-        rb_l    "step 5, R_B sets the gate-node pole at 2.6 f0, less the access allowance"
+        rb_l    "step 5, R_B sets the gate-node pole at pole_ratio f0, less the access allowance"
         c1_w    "step 5, C_1 at least 3 times half the device load at the gate node"
         c1_l    "step 5, square, or the other side of a given c1_w"
-        filter_sections "one section where the specification gives none"
-        cc_w    "step 4, C_C to NMOS gate divider of 0.92"
+        filter_sections "filter variant with the most margin, margin_* below"
+        pole_ratio      "filter variant with the most margin, margin_* below"
+        pair_gm_id      "filter variant with the most margin, margin_* below"
+        cc_w    "step 4, C_C to NMOS gate divider of 0.92, over its units"
+        cc_units "step 4, the fewest 30 um cap_cmim units that hold C_C"
         cc_l    "step 4, square, or the other side of a given cc_w"
         rt_w    "rule"
         rt_l    "step 4, R_T puts the tail at 0.22 V at ss and -40 C with the summed reference"
@@ -121,7 +130,7 @@ namespace eval kiltank::sizing {
         predicted_rb_path_ohm    "pin through R_B to C_1 less the bar: both heads and the wiring allowance"
         predicted_ree_path_ohm   "pair sources to R_EE on both sides: both heads and the wiring allowance"
         predicted_pin_wiring_ff  "layout wiring on each pin, allowance"
-        predicted_gate_wiring_ff "layout wiring on each gate node, allowance"
+        predicted_gate_wiring_ff "layout wiring on each gate node, allowance, with half of GB's extra for C_C units"
     }
 }
 
@@ -129,10 +138,10 @@ namespace eval kiltank::sizing {
 namespace eval kiltank::sizing {
     variable ladder_origins {
         rb_w    "step 5, widest bar, for the least access share"
-        rb_l    "step 5, shortest bar whose heads and wiring keep within 5%, longer where that puts the lower pole at 2.6 f0"
+        rb_l    "step 5, shortest bar whose heads and wiring keep within 5%, longer where that puts the lower pole at pole_ratio f0"
         rf_w    "step 5, widest bar, for the least access share"
         rf_l    "step 5, shortest bar whose heads and wiring keep within 5%"
-        c1_w    "step 5, largest C_1 that keeps the ladder's lower pole at 2.6 f0 or above, the smallest where none does"
+        c1_w    "step 5, largest C_1 that keeps the ladder's lower pole at pole_ratio f0 or above, the smallest where none does"
         c1_l    "step 5, square, or the other side of a given c1_w"
         cf_w    "step 5, C_F at least 3 times half the device load at the pair gates"
         cf_l    "step 5, square, as the filter row draws it"
@@ -175,6 +184,8 @@ namespace eval kiltank::sizing {
         1 {pin 62e-15 gate 36e-15}
         2 {pin 68e-15 gate 43e-15 filter 24e-15}
     }
+    # GB's extra wiring of C_C units: per um2 beyond one 22 um unit, per unit
+    variable coupling_wiring {0.015e-15 2.8e-15 484}
 
     # cap_cmim at the ss (wcs) and ff (bcs) corners against tt
     variable passive_corner {
@@ -251,7 +262,26 @@ proc kiltank::sizing::sections {sizing} {
 # wiring capacitance allowance of a kind of net: pin, gate or filter
 proc kiltank::sizing::wiring_c {sizing kind} {
     variable wiring_c
-    return [dict get $wiring_c [sections $sizing] $kind]
+    set wiring [dict get $wiring_c [sections $sizing] $kind]
+    if {$kind eq "gate"} {
+        set wiring [expr {$wiring + [coupling_wiring $sizing]/2.0}]
+    }
+    return $wiring
+}
+
+# The bottom plates of C_C2's units load GB, where one unit's are in the
+# allowance. The extra from the extracted cores of two to four units (42.6
+# to 95 fF against 39.4 fF for one 22 um unit) goes half to each gate node
+# of the half circuit, since C_C1's bottom plates sit on NGA instead.
+proc kiltank::sizing::coupling_wiring {sizing} {
+    variable coupling_wiring
+    set units [kiltank::spec::optional_value $sizing cc_units]
+    if {$units < 2} {
+        return 0.0
+    }
+    lassign $coupling_wiring per_area per_unit reference_area
+    set area [expr {$units*[dict get $sizing cc_w]*[dict get $sizing cc_l]}]
+    return [expr {$per_area*max(0.0, $area - $reference_area) + $per_unit*($units - 1)}]
 }
 
 proc kiltank::sizing::head_resistance {w} {
@@ -312,6 +342,11 @@ proc kiltank::sizing::cmim {w l} {
     return [expr {$cmim_area*$w*$l + $cmim_edge*2*($w + $l)}]
 }
 
+# C_C of one side: its units of cc_w by cc_l in parallel
+proc kiltank::sizing::coupling {sizing} {
+    return [expr {[kiltank::spec::optional_value $sizing cc_units]*[cmim [dict get $sizing cc_w] [dict get $sizing cc_l]]}]
+}
+
 proc kiltank::sizing::series_c {first second} {
     return [expr {$first*$second/($first + $second)}]
 }
@@ -362,6 +397,26 @@ proc kiltank::sizing::reference {sizing process temp} {
 # Bias of the core at one corner, from the mirror through the replica to the
 # pair, iterated on the tail voltage.
 proc kiltank::sizing::bias {sizing process temp} {
+    variable bias_memo
+    set key [list $process $temp]
+    foreach name {ibias vdd rs_w rs_l rt_w rt_l mr_w mr_l mt_w mt_l mn_w mn_l mp_w mp_l} {
+        lappend key [dict get $sizing $name]
+    }
+    if {![dict exists $bias_memo $key]} {
+        dict set bias_memo $key [operating_point $sizing $process $temp]
+    }
+    return [dict get $bias_memo $key]
+}
+
+# The bias at one corner from the sizes that set it; bias keeps each
+# point that it has found, because every filter variant and every R_EE of
+# a tail meets the same points.
+namespace eval kiltank::sizing {
+    variable bias_memo [dict create]
+    variable ree_memo  [dict create]
+}
+
+proc kiltank::sizing::operating_point {sizing process temp} {
     set iref  [reference $sizing $process $temp]
     set vdd   [dict get $sizing vdd]
     set rt    [rppd [dict get $sizing rt_w] [dict get $sizing rt_l] $process $temp]
@@ -417,7 +472,7 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     set rb   [effective $sizing rb $process $temp]
     set rg   [rppd [dict get $sizing rg_w] [dict get $sizing rg_l] $process $temp]
     set c1   [expr {$c_scale*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]]}]
-    set cc   [expr {$c_scale*[cmim [dict get $sizing cc_w] [dict get $sizing cc_l]]}]
+    set cc   [expr {$c_scale*[coupling $sizing]}]
 
     # the pair gates, their coupling and wiring sit on the last filter node
     set gate_load [expr {$cgg_p + [series_c $cc $cgg_n] + [wiring_c $sizing gate]}]
@@ -436,25 +491,21 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     set g_m [expr {$gm_p/2.0 + $divider*$gm_n/(2.0 + $gm_n*$ree)}]
     set g_out [expr {$gds_p + $gds_n/(1 + $gm_n*$ree/2.0)}]
 
-    # zero-phase crossing of T = -Y_core/Y_ext near the tank resonance
-    set previous {}
+    # zero-phase crossing of T = -Y_core/Y_ext near the tank resonance, the
+    # first on a grid of 0.002 f0 with a positive real part
+    set core [list $g_m $filter $rg $g_out]
     set crossing {}
-    for {set step -75} {$step <= 150} {incr step} {
-        set f [expr {$f0*(0.85 + 0.002*$step)}]
-        set sample [loop_gain $sizing $f $g_m $filter $rg $g_out]
-        if {$previous ne {} && [dict get $previous imaginary]*[dict get $sample imaginary] <= 0
-                && [dict get $sample real] > 0} {
-            set share [expr {[dict get $previous imaginary]/([dict get $previous imaginary] - [dict get $sample imaginary])}]
-            set crossing [dict create]
-            foreach key {f real g_ext g_load} {
-                dict set crossing $key [expr {[dict get $previous $key] + $share*([dict get $sample $key] - [dict get $previous $key])}]
-            }
-            break
+    foreach {previous sample} [crossings $sizing $core \
+            [lmap step [range -75 150] {expr {$f0*(0.85 + 0.002*$step)}}] 1 25] {
+        set share [expr {[dict get $previous imaginary]/([dict get $previous imaginary] - [dict get $sample imaginary])}]
+        set crossing [dict create]
+        foreach key {f real g_ext g_load} {
+            dict set crossing $key [expr {[dict get $previous $key] + $share*([dict get $sample $key] - [dict get $previous $key])}]
         }
-        set previous $sample
     }
     # a core that cannot start has no crossing with a positive real part
     if {$crossing eq {}} {
+        set sample [loop_gain $sizing [expr {$f0*(0.85 + 0.002*150)}] {*}$core]
         set crossing [dict create f $f0 real 0.0 \
             g_ext [dict get $sample g_ext] g_load [dict get $sample g_load]]
     }
@@ -604,29 +655,87 @@ proc kiltank::sizing::phase_noise {sizing prediction nf temp} {
 proc kiltank::sizing::bondwire {sizing prediction} {
     set f_loop [dict get $prediction f_loop]
     set steps 3000
-    set previous {}
     set highest {0.0 0.0}
-    for {set step 0} {$step <= $steps} {incr step} {
-        set f [expr {1e8*pow(300.0, double($step)/$steps)}]
-        set sample [loop_gain $sizing $f {*}[dict get $prediction core]]
-        if {$previous ne {} && [dict get $previous imaginary]*[dict get $sample imaginary] <= 0
-                && [dict get $sample real] > 0 && ($f < 0.8*$f_loop || $f > 1.25*$f_loop)} {
-            set gain [expr {[rule loop_factor]*[dict get $sample real]}]
-            if {$gain > [lindex $highest 0]} {
-                set highest [list $gain $f]
-            }
+    foreach {previous sample} [crossings $sizing [dict get $prediction core] \
+            [lmap step [range 0 $steps] {expr {1e8*pow(300.0, double($step)/$steps)}}] 0 20] {
+        set f [dict get $sample f]
+        if {$f >= 0.8*$f_loop && $f <= 1.25*$f_loop} continue
+        set gain [expr {[rule loop_factor]*[dict get $sample real]}]
+        if {$gain > [lindex $highest 0]} {
+            set highest [list $gain $f]
         }
-        set previous $sample
     }
     return $highest
 }
 
-# the highest bond-wire gain over the corners: {gain frequency corner}
-proc kiltank::sizing::bondwire_spread {sizing} {
+# integers from first to last
+proc kiltank::sizing::range {first last} {
+    set values {}
+    for {set value $first} {$value <= $last} {incr value} {
+        lappend values $value
+    }
+    return $values
+}
+
+# Zero-phase crossings of the loop gain on a grid of frequencies, as pairs
+# of samples {before after} where the imaginary part changes sign and the
+# real part after is positive; with first, only the lowest. Every stride-th
+# point is taken first, and between two whose imaginary parts differ in
+# sign the change is halved down to neighbouring points. That finds each
+# crossing of the full grid unless two fall within one stride.
+proc kiltank::sizing::crossings {sizing core grid first {stride 10}} {
+    set found {}
+    set last [expr {[llength $grid] - 1}]
+    set coarse {}
+    for {set index 0} {$index <= $last} {incr index $stride} {
+        lappend coarse $index
+    }
+    if {[lindex $coarse end] != $last} {
+        lappend coarse $last
+    }
+    set previous {}
+    foreach index $coarse {
+        set sample [loop_gain $sizing [lindex $grid $index] {*}$core]
+        if {$previous ne {} && [dict get $previous imaginary]*[dict get $sample imaginary] <= 0} {
+            set low $previous_index
+            set high $index
+            set before $previous
+            set after $sample
+            while {$high - $low > 1} {
+                set middle [expr {($low + $high)/2}]
+                set probe [loop_gain $sizing [lindex $grid $middle] {*}$core]
+                if {[dict get $before imaginary]*[dict get $probe imaginary] <= 0} {
+                    set high $middle
+                    set after $probe
+                } else {
+                    set low $middle
+                    set before $probe
+                }
+            }
+            if {[dict get $after real] > 0} {
+                lappend found $before $after
+                if {$first} {
+                    return $found
+                }
+            }
+        }
+        set previous $sample
+        set previous_index $index
+    }
+    return $found
+}
+
+# the highest bond-wire gain over the corners: {gain frequency corner},
+# with the operating points of the corners where they are known
+proc kiltank::sizing::bondwire_spread {sizing {points {}}} {
     variable corners
     set worst {0.0 0.0 {}}
     foreach {process temp} $corners {
-        lassign [bondwire $sizing [predict $sizing $process $temp]] gain f
+        set point {}
+        if {[dict exists $points "$process $temp"]} {
+            set point [dict get $points "$process $temp"]
+        }
+        lassign [bondwire $sizing [predict $sizing $process $temp $point]] gain f
         if {$gain > [lindex $worst 0]} {
             set worst [list $gain $f "$process $temp"]
         }
@@ -746,11 +855,16 @@ proc kiltank::sizing::predictions {sizing} {
 # ff_cold. head_budget is the share of R_B that both of its contact heads may
 # take, half of the 5% that the pin to C_1 path may take. ah0_honour is how far
 # the centre of AH0 over the corners may sit from the target.
+# section_counts, pole_ratios and pair_gm_ids span the filter variants that
+# the tool sizes for a specification that gives none of them.
+# bondwire_scale is the highest ratio of the extracted loop bench's ah_bw to
+# the model's at ff_cold by section count: 1.088 on the 400 ohm core of two
+# C_C units at 0.5 GHz, 1.058 to 1.078 on five other cores of one section,
+# and 1.127 to 1.198 on the three extracted ladders.
 namespace eval kiltank::sizing {
     variable rules {
         pair_l          0.13
         pair_finger     5
-        pair_gm_id      13
         tail_l          1.0
         tail_finger     8
         mirror_ng       2
@@ -762,7 +876,10 @@ namespace eval kiltank::sizing {
         ah0_margin      1.02
         supply_margin   0.97
         supply_rise     1.07
-        fp_ratio        2.6
+        section_counts  {1 2}
+        bondwire_scale  {1 1.088 2 1.198}
+        pole_ratios     {2.6 2.3 2.0 3.0}
+        pair_gm_ids     {13 16}
         loop_factor     0.945
         c1_rule         3.0
         cc_divider      0.92
@@ -880,15 +997,15 @@ proc kiltank::sizing::derive {spec} {
     # A specification with every size is only checked, with the slope share
     # that gives its corners the most margin of those whose bond-wire mode
     # stays below the row less its margin.
-    dict set sizing filter_sections [sections $spec]
     if {[llength $given] == [llength [kiltank::spec::device_keys [sections $spec]]]} {
+        dict set sizing filter_sections [sections $spec]
         set best {}
         set best_margin -1
         set bondwire_hit {}
         foreach share [rule slope_shares] {
             set trial [slope_bias $sizing $share]
             set worst [bondwire_spread $trial]
-            if {[lindex $worst 0] > [rule bondwire_high]/[rule ah0_margin]} {
+            if {[lindex $worst 0] > [bondwire_bound $trial]} {
                 if {$bondwire_hit eq {} || [lindex $worst 0] < [lindex $bondwire_hit 0]} {
                     set bondwire_hit [linsert $worst end $trial]
                 }
@@ -915,32 +1032,172 @@ proc kiltank::sizing::derive {spec} {
         error [format "key pn_dbchz %g needs a swing of %.0f mV, above the headroom of %.0f mV" \
             [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {$vdd*1e3}]]
     }
+    return [choose $sizing $spec $given $swing_min]
+}
+
+# ---------------------------------------------------------------- filter variants
+# The variants of the gate filter and the pairs that a specification leaves
+# open, as {sections pole_ratio pair_gm_id}: a key that it gives is the
+# only value of its axis.
+proc kiltank::sizing::variants {spec} {
+    set axes {}
+    foreach {key rule} {filter_sections section_counts pole_ratio pole_ratios pair_gm_id pair_gm_ids} {
+        if {[dict exists $spec $key]} {
+            lappend axes [list [dict get $spec $key]]
+        } else {
+            lappend axes [rule $rule]
+        }
+    }
+
+    # A given size of R_B or C_1 means the one section's, as it did before
+    # the tool chose the count, unless the count is given too.
+    if {![dict exists $spec filter_sections]} {
+        foreach key {rb_w rb_l c1_w c1_l} {
+            if {[dict exists $spec $key]} {
+                lset axes 0 [list 1]
+            }
+        }
+    }
+    set variants {}
+    foreach sections [lindex $axes 0] {
+        foreach ratio [lindex $axes 1] {
+            foreach gm_id [lindex $axes 2] {
+                lappend variants [list $sections $ratio $gm_id]
+            }
+        }
+    }
+    return $variants
+}
+
+# the name of a variant in the sizing file, margin_s1_p26_g13
+proc kiltank::sizing::variant_key {variant} {
+    lassign $variant sections ratio gm_id
+    return [format "s%d_p%s_g%s" $sections [string map {. {}} [format %g $ratio]] [string map {. p} [format %g $gm_id]]]
+}
+
+# a variant in words
+proc kiltank::sizing::variant_text {variant} {
+    lassign $variant sections ratio gm_id
+    set words [expr {$sections == 1 ? "one section with its pole" : "two sections with the lower pole"}]
+    return [format "%s at %g f0 and pair g_m/I_D %g" $words $ratio $gm_id]
+}
+
+# Every variant is sized on its own: slope share and tail as step 8 and
+# step 2 give them, then the filter for its section count and pole, and
+# the pairs at its g_m/I_D. The variant with the most margin is kept, where
+# margin is the worst of AH0 against both ends of the window and the
+# bond-wire gain against its row, and a feasible variant keeps 2% on each.
+# Of the variants within half a percent of the most margin, the one that
+# draws the least supply current is taken. With none feasible, the one
+# with the most margin names the refusal. The margin of every variant goes
+# into the sizing file.
+proc kiltank::sizing::choose {sizing spec given swing_min} {
+    set outcomes {}
+    foreach variant [variants $spec] {
+        lassign $variant sections ratio gm_id
+        set trial [dict replace $sizing filter_sections $sections pole_ratio $ratio pair_gm_id $gm_id]
+        if {[catch {size_variant $trial $spec $given $swing_min} result options]} {
+            set code [dict get $options -errorcode]
+            if {[lindex $code 0] eq "KILTANK"} {
+                lassign $code - margin limit
+            } elseif {$code eq "NONE"} {
+                lassign {-1 refused} margin limit
+            } else {
+                return -options $options $result
+            }
+            lappend outcomes [dict create variant $variant feasible 0 margin $margin \
+                limit $limit message $result]
+        } else {
+            lappend outcomes [dict merge [dict create variant $variant feasible 1] $result]
+        }
+    }
+
+    lassign [pick $outcomes] chosen nearest
+    if {$chosen eq {}} {
+        set message [dict get $nearest message]
+        if {[llength $outcomes] > 1} {
+            set others [lmap outcome $outcomes {
+                if {$outcome eq $nearest} continue
+                format "%s %s (%s)" [variant_key [dict get $outcome variant]] \
+                    [margin_text [dict get $outcome margin]] [dict get $outcome limit]
+            }]
+            set message [format "%s; of %d filter variants none keeps %g of margin, and the nearest is %s, margin %s (others: %s)" \
+                $message [llength $outcomes] [rule ah0_margin] [variant_text [dict get $nearest variant]] \
+                [margin_text [dict get $nearest margin]] [join $others {, }]]
+        }
+        error $message
+    }
+
+    set sizing [dict get $chosen sizing]
+    foreach outcome $outcomes {
+        set key [variant_key [dict get $outcome variant]]
+        dict set sizing margin_$key [margin_text [dict get $outcome margin]]
+        dict set sizing limit_$key [dict get $outcome limit]
+    }
+    return $sizing
+}
+
+# The outcome kept of a list of variants' outcomes, each a dict with
+# feasible, margin and, where feasible, supply: the least supply of the
+# feasible ones within half a percent of the most margin, the first of
+# equals. With none feasible, the one with the most margin is returned as
+# the nearest instead: {chosen nearest}.
+proc kiltank::sizing::pick {outcomes} {
+    set most -1
+    foreach outcome $outcomes {
+        if {[dict get $outcome feasible]} {
+            set most [expr {max($most, [dict get $outcome margin])}]
+        }
+    }
+    set chosen {}
+    foreach outcome $outcomes {
+        if {![dict get $outcome feasible] || [dict get $outcome margin]*(1 + [rule margin_step]) < $most} continue
+        if {$chosen eq {} || [dict get $outcome supply] < [dict get $chosen supply]} {
+            set chosen $outcome
+        }
+    }
+    if {$chosen ne {}} {
+        return [list $chosen {}]
+    }
+    set nearest [lindex $outcomes 0]
+    foreach outcome $outcomes {
+        if {[dict get $outcome margin] > [dict get $nearest margin]} {
+            set nearest $outcome
+        }
+    }
+    return [list {} $nearest]
+}
+
+proc kiltank::sizing::margin_text {margin} {
+    if {$margin < 0} {
+        return none
+    }
+    return [format %.4f $margin]
+}
+
+# A refusal of one variant: its message, with the variant's margin and the
+# figure that limits it as the error code.
+proc kiltank::sizing::refusal {message margin limit} {
+    return -code error -errorcode [list KILTANK $margin $limit] $message
+}
+
+# One variant of the filter and pairs, sized as steps 8, 2 and 5 to 7 give
+# it: {sizing margin limit supply}, or a refusal.
+proc kiltank::sizing::size_variant {sizing spec given swing_min} {
+    set vdd [dict get $spec vdd]
 
     # steps 8 and 2, slope share and tail: each share of the rule sets the
     # slope branch and the mirror, and gets its tail with the most margin.
     # Of the shares within half a percent of the most margin, the one that
     # draws the least supply current at its highest corner is taken.
-    # The bond-wire gain is checked on each share's tail, and a share whose
-    # bond-wire mode reaches the row less its margin is not feasible.
     set outcomes {}
     set most -1
-    set bondwire_hit {}
     foreach share [rule slope_shares] {
         set trial [mirror [slope_bias $sizing $share] $given]
         set outcome [tail_search $trial $spec $given $swing_min]
+        lappend outcomes $outcome
         set best [dict get $outcome best]
         if {$best ne {} && [dict get $best feasible]} {
-            set worst [bondwire_spread [dict get $best sizing]]
-            if {[lindex $worst 0] > [rule bondwire_high]/[rule ah0_margin]} {
-                dict set best feasible 0
-                dict set outcome best $best
-                if {$bondwire_hit eq {} || [lindex $worst 0] < [lindex $bondwire_hit 0]} {
-                    set bondwire_hit [linsert $worst end [dict get $best sizing]]
-                }
-            }
-        }
-        lappend outcomes $outcome
-        if {[dict get $outcome best] ne {} && [dict get [dict get $outcome best] feasible]} {
             set most [expr {max($most, [dict get $outcome margin])}]
         }
     }
@@ -952,9 +1209,6 @@ proc kiltank::sizing::derive {spec} {
         if {$chosen eq {} || [lindex [dict get $best supply] 0] < [lindex [dict get $chosen best supply] 0]} {
             set chosen $outcome
         }
-    }
-    if {$chosen eq {} && $bondwire_hit ne {}} {
-        error [bondwire_refusal $bondwire_hit]
     }
     if {$chosen eq {}} {
         # The share that came nearest names the refusal: the most margin,
@@ -971,43 +1225,72 @@ proc kiltank::sizing::derive {spec} {
                 set nearest $outcome
             }
         }
-        refuse $spec $nearest $swing_min
+        set best [dict get $nearest best]
+        if {$best ne {} && [lindex [dict get $best bondwire] 0] > [bondwire_bound [dict get $best sizing]]
+                && [margin_of [dict get $best spread]] >= [rule ah0_margin]} {
+            refusal [bondwire_refusal [linsert [dict get $best bondwire] end [dict get $best sizing]]][budget_note $spec $outcomes] \
+                [dict get $nearest margin] [dict get $best limit]
+        }
+        if {[catch {refuse $spec $nearest $swing_min} message options]} {
+            if {[string first "key idd_max" $message] < 0} {
+                append message [budget_note $spec $outcomes]
+            }
+            return -options $options $message
+        }
     }
-    set sizing [dict get $chosen best sizing]
-    if {[catch {honour $sizing [dict get $chosen best spread]} message]} {
-        error $message[supply_clause $spec $chosen]
+    set best [dict get $chosen best]
+    set sizing [dict get $best sizing]
+    if {[catch {honour $sizing [dict get $best spread]} message]} {
+        refusal $message[supply_clause $spec $chosen] [dict get $chosen margin] ah0_target
     }
 
     # IBIAS compliance: the node stays far enough below VDD at every corner
     foreach {process temp} $kiltank::sizing::corners {
         set v_bias [dict get [bias $sizing $process $temp] v_bias]
         if {$v_bias > $vdd - [rule ibias_room]} {
-            error [format "the IBIAS node reaches %.3f V at %s %g C, less than %.2f V below VDD" \
-                $v_bias $process $temp [rule ibias_room]]
+            refusal [format "the IBIAS node reaches %.3f V at %s %g C, less than %.2f V below VDD" \
+                $v_bias $process $temp [rule ibias_room]] [dict get $chosen margin] ibias
         }
     }
 
     # step 3, swing against the headroom
     set prediction [predict $sizing tt 27]
     if {$swing_min > [dict get $prediction headroom]} {
-        error [format "key pn_dbchz %g needs a swing of %.0f mV, above the headroom of %.0f mV" \
-            [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {[dict get $prediction headroom]*1e3}]]
+        refusal [format "key pn_dbchz %g needs a swing of %.0f mV, above the headroom of %.0f mV" \
+            [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] [expr {[dict get $prediction headroom]*1e3}]] \
+            [dict get $chosen margin] swing
     }
-    return $sizing
+    return [dict create sizing $sizing margin [dict get $chosen margin] limit [dict get $best limit] \
+        supply [lindex [dict get $best supply] 0]]
 }
 
 # the refusal of a core whose bond-wire gain {gain frequency corner sizing}
 # is above the row less its margin
 proc kiltank::sizing::bondwire_refusal {worst} {
     lassign $worst gain f where sizing
-    set filter [format "the gate-node pole at %g f0" [rule fp_ratio]]
+    set ratio [expr {[dict get [predict $sizing tt 27] fp]/[dict get $sizing f0]}]
+    set filter [format "the gate-node pole at %.2f f0" $ratio]
     if {[sections $sizing] == 2} {
-        set filter [format "the ladder's lower pole at %.2f f0" \
-            [expr {[dict get [predict $sizing tt 27] fp]/[dict get $sizing f0]}]]
+        set filter [format "the ladder's lower pole at %.2f f0" $ratio]
     }
-    return [format "the bond-wire mode at %.2f GHz reaches a loop gain of %.2f at %s, above %.2f, the %g of the bondwire_gain row less the %g margin, with %s" \
-        [expr {1e-9*$f}] $gain $where [expr {[rule bondwire_high]/[rule ah0_margin]}] \
-        [rule bondwire_high] [rule ah0_margin] $filter]
+    set scale [bondwire_scale $sizing]
+    set bound_text [format "the %g of the bondwire_gain row less the %g margin" [rule bondwire_high] [rule ah0_margin]]
+    if {$scale > 1} {
+        append bound_text [format " and over the %g by which the extracted loop bench exceeds the model" $scale]
+    }
+    return [format "the bond-wire mode at %.2f GHz reaches a loop gain of %.2f at %s, above %.2f, %s, with %s" \
+        [expr {1e-9*$f}] $gain $where [bondwire_bound $sizing] $bound_text $filter]
+}
+
+# The ratio of the extracted loop bench's bond-wire gain to the model's for
+# a core's section count, where it exceeds 1, and the highest gain of the
+# model that the tool accepts: the row less its margin, over that ratio.
+proc kiltank::sizing::bondwire_scale {sizing} {
+    return [expr {max(1.0, [dict get [rule bondwire_scale] [sections $sizing]])}]
+}
+
+proc kiltank::sizing::bondwire_bound {sizing} {
+    return [expr {[rule bondwire_high]/[rule ah0_margin]/[bondwire_scale $sizing]}]
 }
 
 # supply target in steady oscillation: the budget less its margin
@@ -1015,10 +1298,35 @@ proc kiltank::sizing::supply_target {spec} {
     return [expr {[rule supply_margin]*[dict get $spec idd_max]}]
 }
 
-# margin of an AH0 spread at its worse end against the window
-proc kiltank::sizing::margin_of {spread} {
+# margin of an AH0 spread at its worse end against the window, and of a
+# bond-wire gain {gain frequency corner} against its row where one is given
+proc kiltank::sizing::margin_of {spread {bondwire {}} {scale 1.0}} {
     lassign $spread low - high
-    return [expr {min($low/[rule ah0_low], [rule ah0_high]/$high)}]
+    set margin [expr {min($low/[rule ah0_low], [rule ah0_high]/$high)}]
+    if {$bondwire ne {} && [lindex $bondwire 0] > 0} {
+        set margin [expr {min($margin, [rule bondwire_high]/([lindex $bondwire 0]*$scale))}]
+    }
+    return $margin
+}
+
+# the figure that sets the margin, as ah0_ss_hot or ah_bw_ff_cold
+proc kiltank::sizing::limit_of {spread bondwire {scale 1.0}} {
+    variable corners
+    variable corner_names
+    lassign $spread low low_where high high_where
+    set names [dict create]
+    foreach {process temp} $corners name $corner_names {
+        dict set names "$process $temp" $name
+    }
+    set limit [list [expr {$low/[rule ah0_low]}] ah0_[dict get $names $low_where]]
+    if {[rule ah0_high]/$high < [lindex $limit 0]} {
+        set limit [list [expr {[rule ah0_high]/$high}] ah0_[dict get $names $high_where]]
+    }
+    lassign $bondwire gain - where
+    if {$gain > 0 && [rule bondwire_high]/($gain*$scale) < [lindex $limit 0]} {
+        set limit [list [expr {[rule bondwire_high]/($gain*$scale)}] ah_bw_[dict get $names $where]]
+    }
+    return [lindex $limit 1]
 }
 
 # Step 8, temperature slope: R_S gives the slope copy a share of the summed
@@ -1084,6 +1392,7 @@ proc kiltank::sizing::tail_search {sizing spec given swing_min} {
     set best_margin -1
     set best_fingers 0
     set supply_hit {}
+    set bondwire_hit {}
     set failure {}
     while {$fingers*$unit <= $side_max} {
         # a larger tail only shortens R_B and enlarges C_C, so the first size
@@ -1098,7 +1407,22 @@ proc kiltank::sizing::tail_search {sizing spec given swing_min} {
             set supply_hit [list $idd $idd_where $fingers {*}[lrange [dict get $candidate spread] 0 2]]
             break
         }
+        # the bond-wire gain only lowers the margin, so it is found only
+        # for a tail whose AH0 alone would be kept
         set margin [margin_of [dict get $candidate spread]]
+        if {$margin > $best_margin*(1 + [rule margin_step])} {
+            set bondwire [bondwire_spread [dict get $candidate sizing] [dict get $candidate points]]
+            set scale [bondwire_scale $sizing]
+            set margin [margin_of [dict get $candidate spread] $bondwire $scale]
+            dict set candidate bondwire $bondwire
+            dict set candidate limit [limit_of [dict get $candidate spread] $bondwire $scale]
+            if {[lindex $bondwire 0] > [bondwire_bound $sizing]} {
+                dict set candidate feasible 0
+                if {$bondwire_hit eq {}} {
+                    set bondwire_hit [list $fingers {*}[lrange [dict get $candidate spread] 0 1] {*}$bondwire]
+                }
+            }
+        }
         if {$margin > $best_margin*(1 + [rule margin_step])} {
             set best $candidate
             set best_margin $margin
@@ -1106,8 +1430,16 @@ proc kiltank::sizing::tail_search {sizing spec given swing_min} {
         }
         incr fingers 2
     }
+    # a search that ran out of fingers stopped at the mirror's ratio where
+    # that sits below the budget
+    set mirror_hit {}
+    if {$supply_hit eq {} && $failure eq {} && !$tail_given
+            && [rule mirror_max]*$iref < ($target/[rule supply_rise] - $iref)/2.0} {
+        set mirror_hit [list [expr {$fingers - 2}] $iref]
+    }
     return [dict create best $best margin $best_margin fingers $best_fingers \
-        unit $unit supply_hit $supply_hit failure $failure]
+        unit $unit supply_hit $supply_hit failure $failure mirror_hit $mirror_hit \
+        bondwire_hit $bondwire_hit]
 }
 
 # A budget clause for a refusal whose low corner more tail would lift
@@ -1128,6 +1460,27 @@ proc kiltank::sizing::supply_clause {spec outcome} {
         [expr {1e3*[supply_target $spec]}] [expr {1e3*[dict get $spec idd_max]}]]
 }
 
+# A clause naming the budget where it stopped the tail search of a slope
+# share, the share of most margin among those: a larger idd_max lets that
+# share try more tail.
+proc kiltank::sizing::budget_note {spec outcomes} {
+    set stopped {}
+    foreach outcome $outcomes {
+        if {[dict get $outcome supply_hit] eq {}} continue
+        if {$stopped eq {} || [dict get $outcome margin] > [dict get $stopped margin]} {
+            set stopped $outcome
+        }
+    }
+    if {$stopped eq {}} {
+        return {}
+    }
+    lassign [dict get $stopped supply_hit] idd where count
+    set share [dict get [dict get $stopped best] sizing slope_share]
+    return [format ", and with slope share %s the tail search stops at %d fingers a side, which draw %.3f mA with the rise at %s, above the %.3f mA target of key idd_max %g mA" \
+        $share $count [expr {1e3*$idd*[rule supply_rise]}] $where \
+        [expr {1e3*[supply_target $spec]}] [expr {1e3*[dict get $spec idd_max]}]]
+}
+
 # the refusal of a specification whose best share found no tail
 proc kiltank::sizing::refuse {spec outcome swing_min} {
     set best [dict get $outcome best]
@@ -1135,26 +1488,40 @@ proc kiltank::sizing::refuse {spec outcome swing_min} {
     set budget [format "key idd_max %g mA (%.3f mA with the %g margin)" \
         [expr {1e3*[dict get $spec idd_max]}] [expr {1e3*[supply_target $spec]}] [rule supply_margin]]
     if {$best eq {} && [dict get $outcome failure] ne {}} {
-        error [dict get $outcome failure]
+        refusal [dict get $outcome failure] -1 refused
     }
     if {$best eq {} && $supply_hit ne {}} {
         lassign $supply_hit idd where count
-        error [format "%s is exceeded at %s: %d tail fingers a side, the fewest that the swing of %.0f mV needs, draw %.3f mA at the operating point, %.3f mA with the %g rise in oscillation" \
-            $budget $where $count [expr {1e3*$swing_min}] [expr {1e3*$idd}] [expr {1e3*$idd*[rule supply_rise]}] [rule supply_rise]]
+        refusal [format "%s is exceeded at %s: %d tail fingers a side, the fewest that the swing of %.0f mV needs, draw %.3f mA at the operating point, %.3f mA with the %g rise in oscillation" \
+            $budget $where $count [expr {1e3*$swing_min}] [expr {1e3*$idd}] [expr {1e3*$idd*[rule supply_rise]}] [rule supply_rise]] \
+            -1 idd_max
     }
     if {$best eq {}} {
-        error [format "key pn_dbchz %g needs a swing of %.0f mV, which needs more tail current than %s allows" \
-            [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] $budget]
+        refusal [format "key pn_dbchz %g needs a swing of %.0f mV, which needs more tail current than %s allows" \
+            [dict get $spec pn_dbchz] [expr {$swing_min*1e3}] $budget] -1 swing
     }
     set stop [supply_clause $spec $outcome]
+    set limit [expr {$stop eq {} ? [dict get $best limit] : "idd_max"}]
     if {[dict get $outcome failure] ne {}} {
         append stop ", and a larger tail fails because [dict get $outcome failure]"
     }
+    set bondwire_hit [dict get $outcome bondwire_hit]
+    if {$bondwire_hit ne {}} {
+        lassign $bondwire_hit count - - gain f bondwire_where
+        append stop [format ", and from %d tail fingers a side the bond-wire mode at %.2f GHz reaches a loop gain of %.2f at %s, above %.2f" \
+            $count [expr {1e-9*$f}] $gain $bondwire_where [bondwire_bound [dict get $best sizing]]]
+    }
+    if {[dict get $outcome mirror_hit] ne {}} {
+        lassign [dict get $outcome mirror_hit] count iref
+        append stop [format ", and the tail stops at %d fingers a side, %g times the summed reference of %.1f uA (rule mirror_max), below the budget; a larger key ibias would allow more" \
+            $count [rule mirror_max] [expr {1e6*$iref}]]
+    }
     lassign [dict get $best spread] low where high highest
-    error [format "key ah0_target %g is unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f%s" \
+    refusal [format "key ah0_target %g is unreachable: AH0 runs from %.2f at %s to %.2f at %s with %.2f mA of tail current, outside %.2f to %.2f%s" \
         [dict get $spec ah0_target] $low $where $high $highest \
         [expr {2e3*[dict get $outcome fingers]*[dict get $outcome unit]}] \
-        [expr {[rule ah0_low]*[rule ah0_margin]}] [expr {[rule ah0_high]/[rule ah0_margin]}] $stop]
+        [expr {[rule ah0_low]*[rule ah0_margin]}] [expr {[rule ah0_high]/[rule ah0_margin]}] $stop] \
+        [dict get $outcome margin] $limit
 }
 
 # The AH0 target is met when the corners centre on it: a target that R_EE
@@ -1217,6 +1584,26 @@ proc kiltank::sizing::cap_sides {sizing given prefix capacitance} {
     return [dict replace $sizing ${prefix}_$other $side]
 }
 
+# C_C as the fewest equal square units that hold it, each no larger than
+# the kit's side; given units or sides are kept.
+proc kiltank::sizing::coupling_units {sizing spec given capacitance} {
+    if {[dict exists $spec cc_units]} {
+        set units [dict get $spec cc_units]
+    } elseif {"cc_w" in $given || "cc_l" in $given} {
+        set units 1
+    } else {
+        set largest [kiltank::spec::limit cmim_max]
+        set units [expr {int(ceil($capacitance/[cmim $largest $largest] - 1e-9))}]
+        set units [expr {max(1, $units)}]
+        if {$units > [lindex [dict get $kiltank::spec::optional cc_units] 2]} {
+            error [format "C_C of %.0f fF needs more than %d cap_cmim units of %g um" \
+                [expr {$capacitance*1e15}] [lindex [dict get $kiltank::spec::optional cc_units] 2] $largest]
+        }
+    }
+    dict set sizing cc_units $units
+    return [cap_sides $sizing $given cc [expr {$capacitance/$units}]]
+}
+
 # length of an rppd bar of a given width for a resistance
 proc kiltank::sizing::bar_length {name resistance w} {
     variable rppd_sheet
@@ -1244,7 +1631,7 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     set sizing [fingers $sizing $given mt [expr {$fingers/2.0*[rule tail_finger]}] [rule tail_finger]]
     foreach {prefix type vsb} {mn nmos 0.3 mp pmos 0} {
         set width [kiltank::devices::width $type tt 27 [dict get $sizing ${prefix}_l] 0.4 $vsb \
-            [rule pair_gm_id] $side]
+            [dict get $sizing pair_gm_id] $side]
         set sizing [fingers $sizing $given $prefix [expr {$width/2.0}] [rule pair_finger]]
     }
 
@@ -1256,17 +1643,17 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
     set cgg_n [dict get $nmos cgg]
     set cgg_p [dict get $pmos cgg]
     set divider [rule cc_divider]
-    set sizing [cap_sides $sizing $given cc [expr {$cgg_n*$divider/(1 - $divider)}]]
-    set load [expr {$cgg_p + [series_c [cmim [dict get $sizing cc_w] [dict get $sizing cc_l]] $cgg_n]}]
+    set sizing [coupling_units $sizing $spec $given [expr {$cgg_n*$divider/(1 - $divider)}]]
+    set load [expr {$cgg_p + [series_c [coupling $sizing] $cgg_n]}]
 
     # step 5, filter: the capacitor on the pair gates over the device load,
     # the resistors for the poles
     if {[sections $sizing] == 1} {
         set sizing [cap_sides $sizing $given c1 [expr {[rule c1_rule]*$load/2.0}]]
         set c_node [expr {2*[cmim [dict get $sizing c1_w] [dict get $sizing c1_l]] + $load}]
-        set rb [expr {1.0/(2*acos(-1)*[rule fp_ratio]*$f0*$c_node)}]
+        set rb [expr {1.0/(2*acos(-1)*[dict get $sizing pole_ratio]*$f0*$c_node)}]
         set sizing [filter_bar $sizing $given rb $rb \
-            [format "key f0 %g needs R_B of %%.1f ohm for the gate-node pole at %g f0" $f0 [rule fp_ratio]]]
+            [format "key f0 %g needs R_B of %%.1f ohm for the gate-node pole at %g f0" $f0 [dict get $sizing pole_ratio]]]
     } else {
         # C_F on the pair gates follows the device load. R_F and R_B are
         # the shortest widest bars whose heads and wiring keep within the
@@ -1284,7 +1671,7 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
             }
         }
         set rf [effective $sizing rf tt 27]
-        set target [expr {[rule fp_ratio]*$f0}]
+        set target [expr {[dict get $sizing pole_ratio]*$f0}]
         if {"c1_w" ni $given && "c1_l" ni $given} {
             set side [kiltank::spec::limit ladder_c1_min]
             set last [kiltank::spec::limit cmim_max]
@@ -1333,7 +1720,16 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
         }
     }
 
-    # step 6, R_EE centres AH0 on the target over the corners
+    # step 6, R_EE centres AH0 on the target over the corners. Ladders
+    # whose bars hold the pole below several targets come out alike, and
+    # their R_EE is found once.
+    variable ree_memo
+    set memo_key [list [dict remove $sizing pole_ratio] [dict get $spec ah0_target] $given]
+    if {[dict exists $ree_memo $memo_key]} {
+        set result [dict get $ree_memo $memo_key]
+        dict set result sizing pole_ratio [dict get $sizing pole_ratio]
+        return $result
+    }
     set low_bound [expr {[rule ah0_low]*[rule ah0_margin]}]
     set high_bound [expr {[rule ah0_high]/[rule ah0_margin]}]
     set target [dict get $spec ah0_target]
@@ -1372,7 +1768,9 @@ proc kiltank::sizing::size_for {sizing spec fingers} {
         }
     }
     set feasible [expr {[lindex $spread 0] >= $low_bound && [lindex $spread 2] <= $high_bound}]
-    return [dict create feasible $feasible sizing $sizing spread $spread supply $supply]
+    set result [dict create feasible $feasible sizing $sizing spread $spread supply $supply points $points]
+    dict set ree_memo $memo_key $result
+    return $result
 }
 
 # An R_B or R_F bar for a resistance with its access: the narrowest whose

@@ -29,10 +29,14 @@ namespace eval kiltank::spec {
     # Keys that a specification may leave out, in the same form, with the
     # value that the tool takes then.
     variable optional {
-        filter_sections {1       1        2       "RC sections of the gate filter, R_B and C_1 then R_F and C_F; 1 where none is given"}
+        filter_sections {1       1        2       "RC sections of the gate filter, R_B and C_1 then R_F and C_F; chosen where none is given"}
+        pole_ratio      {1       1.5      4       "gate-node pole, or the ladder's lower pole, over f0; chosen where none is given"}
+        pair_gm_id      {1/V     8        20      "g_m/I_D of both pairs at tt; chosen where none is given"}
+        cc_units        {1       1        4       "cap_cmim units of cc_w by cc_l that make each C_C; as few as hold it where none is given"}
     }
     variable defaults {
         filter_sections 1
+        cc_units        1
     }
 
     # tank quality factor Rp/(2 pi f0 Lp), and the tank's resonance against f0
@@ -287,6 +291,9 @@ proc kiltank::spec::check {spec} {
     set sections [optional_value $spec filter_sections]
     if {$sections != round($sections)} {
         error "key filter_sections must be a whole number of sections: [dict get $spec filter_sections]"
+    }
+    if {[optional_value $spec cc_units] != round([optional_value $spec cc_units])} {
+        error "key cc_units must be a whole number of units: [dict get $spec cc_units]"
     }
     variable ladder_devices
     if {$sections < 2} {

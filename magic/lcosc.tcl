@@ -28,6 +28,16 @@ proc lcosc::sections {} {
     return [kiltank::sizing::sections $size]
 }
 
+# cap_cmim units of each C_C, a whole number written as 2.0 taken as 2
+proc lcosc::units {} {
+    variable size
+    set count [kiltank::spec::optional_value $size cc_units]
+    if {[string is double -strict $count] && $count == round($count)} {
+        return [expr {round($count)}]
+    }
+    return $count
+}
+
 proc lcosc::snap {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
@@ -466,6 +476,27 @@ proc lcosc::decoupling {bottom} {
     return [- $channel_y 1.0]
 }
 
+# ---------------------------------------------------------------- coupling column
+
+# The MIM of a C_C unit reaches 0.2 um past its top plate, so a TopMetal1
+# strap that leaves a column sideways with an edge near a seam between
+# units comes within 0.6 um of a MIM corner (MIM.e). Such an edge is moved
+# up: a lower edge to the seam, an upper edge 0.4 um into the unit above.
+# Returns the strap's lower and upper edge.
+proc lcosc::seam_clear {low high bottom pitch} {
+    for {set unit 1} {$unit < [units]} {incr unit} {
+        set seam [+ $bottom [* $unit $pitch]]
+        if {$low > $seam - 0.65 && $low < $seam} {
+            set high [+ $high [- $seam $low]]
+            set low $seam
+        }
+        if {$high > $seam - 0.05 && $high < $seam + 0.65} {
+            set high [+ $seam 1.0]
+        }
+    }
+    return [list $low $high]
+}
+
 # ---------------------------------------------------------------- floorplan
 
 # Transistor rows stacked on the y axis (beta multiplier, tail, nmos pair,
@@ -474,9 +505,10 @@ proc lcosc::decoupling {bottom} {
 # C_C2 and R_B2 side by side, so that the gate nodes GA and GB are short
 # and mirror each other, and the pins TP and TN sit on TopMetal1 at the
 # outer R_B ends. A ladder of two sections holds R_B1, R_F1, C_C1, C_F,
-# C_C2, R_F2 and R_B2 in that row, with C_1 alone in a row above it. The
-# pmos of the beta multiplier and the start-up pull-up have a well of
-# their own right of the substrate ring.
+# C_C2, R_F2 and R_B2 in that row, with C_1 alone in a row above it. A
+# C_C of several units is a column, its first unit in the row and the
+# others stacked on it. The pmos of the beta multiplier and the start-up
+# pull-up have a well of their own right of the substrate ring.
 proc lcosc::floorplan {} {
     variable at
     set mt_gate  [+ [/ [finger_width [key mt_w] [key mt_ng]] 2.0] 0.22]
@@ -554,8 +586,10 @@ proc lcosc::floorplan {} {
     set middle_half   [/ [+ [key ${middle}_w] 1.2] 2.0]
     set middle_half_h [/ [+ [key ${middle}_l] 1.2] 2.0]
     set cc_full       [+ [key cc_w] 1.2]
+    set cc_high       [+ [key cc_l] 1.2]
+    set cc_column     [* [units] $cc_high]
     set middle_y      [snap [+ $cap_bottom $middle_half_h]]
-    set cc_y          [snap [+ $cap_bottom [/ $cc_full 2.0]]]
+    set cc_y          [snap [+ $cap_bottom [/ $cc_high 2.0]]]
     set cc_x          [snap [+ $middle_half 1.0 [/ $cc_full 2.0]]]
     set row_end       [+ [/ [key ${row}_l] 2.0] 0.24]
     set row_x         [snap [+ $middle_half 1.0 $cc_full 0.8 2.0 $row_end]]
@@ -566,13 +600,14 @@ proc lcosc::floorplan {} {
         set rb_x      [snap [+ $row_x $row_end $junction $rb_end]]
     }
     set rb_y          [snap [+ $cap_bottom [/ [key rb_w] 2.0] 0.5]]
-    set cap_top       [max [+ $cap_bottom $cc_full] [+ $cap_bottom [* 2 $middle_half_h]] \
+    set cap_top       [max [+ $cap_bottom $cc_column] [+ $cap_bottom [* 2 $middle_half_h]] \
         [+ $rb_y [/ [key rb_w] 2.0] 1.0] [+ $row_y [/ [key ${row}_w] 2.0] 1.0]]
 
     # C_1, or C_F in a ladder, can be narrower or wider than the pmos row,
     # so the drops of GA and GB (PA and PB) keep to the outer gate line
     # segments, clear of the TP and TN rails, and reach the capacitors
-    # under their plates where needed
+    # under their plates where needed. A small pair leaves the outer
+    # segments too short, and the drops then pass over the rails.
     lassign [span XMP1B] - pmos_right
     set drop          [min [max [+ $middle_half 0.5] [+ $tp_x 1.95]] [- $pmos_right 1.15]]
     set ga_x          [snap -$drop]
@@ -613,10 +648,11 @@ proc lcosc::floorplan {} {
         # TopVia1 beside it. The risers widen 1.64 um above that TopVia1.
         set pads_top  [- [max [+ $rb_y [/ [key rb_w] 2.0]] [+ $row_y [/ [key rf_w] 2.0]]] 0.07]
         set ngb_low   [snap [+ $pads_top 0.3]]
-        set riser_low [snap [+ $ngb_low 2.0 1.64]]
+        lassign [seam_clear $ngb_low [+ $ngb_low 2.0] $cap_bottom $cc_high] ngb_low ngb_high
+        set riser_low [snap [+ $ngb_high 1.64]]
         set cc_edge   [snap [+ $cc_x [/ $cc_full 2.0]]]
-        if {$ngb_low + 2.0 > $cap_bottom + [key cc_w] - 0.1} {
-            error "C_C of [key cc_w] um is too small for the NGB strap above R_B and R_F"
+        if {$ngb_high > $cap_bottom + $cc_column - 1.3} {
+            error "C_C of [units] x [key cc_w] by [key cc_l] um is too small for the NGB strap above R_B and R_F"
         }
 
         # C_1 centred above the row, 1 um clear of it and tall enough to
@@ -628,7 +664,7 @@ proc lcosc::floorplan {} {
         set c1_bottom [max [+ $cap_top 1.0] [- [+ $riser_low 2.8] [* 2 $c1_half_h]]]
         set c1_row_y  [snap [+ $c1_bottom $c1_half_h]]
         set cap_top   [+ $c1_row_y $c1_half_h]
-        foreach name {ngb_low riser_low cc_edge c1_half_w c1_half_h c1_row_y} {
+        foreach name {ngb_low ngb_high riser_low cc_edge c1_half_w c1_half_h c1_row_y} {
             dict set ladder_names $name [set $name]
         }
     }
@@ -702,12 +738,18 @@ proc lcosc::floorplan {} {
     }
     place lcosc_cc  XCC1 -$cc_x $cc_y
     place lcosc_cc  XCC2 $cc_x $cc_y
+    for {set unit 1} {$unit < [units]} {incr unit} {
+        set letter [string index BCD [- $unit 1]]
+        set y [snap [+ $cap_bottom [* [+ $unit 0.5] $cc_high]]]
+        place lcosc_cc XCC1$letter -$cc_x $y
+        place lcosc_cc XCC2$letter $cc_x $y
+    }
     set vdd_channel [decoupling $cd_bottom]
 
     foreach name {
         tail_y ree_y nmos_y pmos_y pring_x pring_bottom pring_top strap_y
         nring_x nring_bottom nring_top nwell_top ree_end sa_x tp_x
-        cap_bottom middle_half middle_half_h cc_full middle_y cc_y cc_x rb_end rb_x rb_y
+        cap_bottom middle_half middle_half_h cc_full cc_high middle_y cc_y cc_x rb_end rb_x rb_y
         ga_x gb_x
         ladder middle row junction row_end row_x row_y
         landing_x feed_y cd_bottom rd_end rd_x rd_y
@@ -1004,13 +1046,26 @@ proc lcosc::wire_passives {} {
         dict set at pin_x$side $pin_x
     }
 
+    # The units of a C_C column abut, so their bottom plates form one sheet
+    # of Metal5. Their top plates are 1.6 um apart, below TM1.b, so a
+    # TopMetal1 bar of the full plate width fills each seam.
+    set plate_half [- [/ [key cc_w] 2.0] 0.2]
+    for {set unit 1} {$unit < [units]} {incr unit} {
+        set seam [+ $cap_bottom [* $unit $cc_high]]
+        foreach x [list -$cc_x $cc_x] {
+            rect m6 [- $x $plate_half] [- $seam 0.8] [+ $x $plate_half] [+ $seam 0.8]
+        }
+    }
+
     # GA, or PA in a ladder: the inner end of the row resistor to the top
     # plates of C_C1 and the middle capacitor, all TopMetal1
     set inner [- [- $row_x $row_end]]
     via [+ $inner 0.7] $row_y 5 6 1.46 [- $row_head 0.4]
-    rect m6 [- $inner 0.45] [- $row_y [/ $row_head 2.0] 0.2] [- $cc_x] [+ $row_y [/ $row_head 2.0] 0.2]
+    lassign [seam_clear [- $row_y [/ $row_head 2.0] 0.2] [+ $row_y [/ $row_head 2.0] 0.2] \
+        $cap_bottom $cc_high] low high
+    rect m6 [- $inner 0.45] $low [- $cc_x] $high
     set plate_low  [+ $cap_bottom 1.3]
-    set plate_high [- [min [+ $middle_y [/ [key ${middle}_l] 2.0]] [+ $cc_y [/ [key cc_w] 2.0]]] 0.7]
+    set plate_high [- [min [+ $middle_y [/ [key ${middle}_l] 2.0]] [+ $cc_y [/ [key cc_l] 2.0]]] 0.7]
     set bridge_left  [- [/ [key cc_w] 2.0] $cc_x 1.0]
     set bridge_right [- 1.0 [/ [key ${middle}_w] 2.0]]
     rect m6 $bridge_left $plate_low $bridge_right $plate_high
@@ -1029,9 +1084,18 @@ proc lcosc::wire_passives {} {
     rect m5 [- $middle_half 0.5] $cap_bottom [+ $middle_half 1.5] [+ $cap_bottom [* 2 $middle_half_h]]
     rect m5 [- $gb_x 1.0] [- $gb_y 0.8] [+ $gb_x 1.0] [+ $cap_bottom 1.0]
     rect m5 $pmos_left [- $gb_y 0.6] $gb_x [+ $gb_y 0.2]
-    via $gb_x [- $gb_y 0.2] 4 5 2.0 1.2
+
+    # The Metal4 gate line is cut round the TP and TN rails. A narrow pmos
+    # row leaves its outer segments short of the Via4 under the drop, or of
+    # any via, and the drop then lies over the TP rail. Such a via or
+    # segment is left out, and the Metal5 strip meets the gate line through
+    # the vias of the segments that remain.
+    if {[snap [- $gb_x 1.0]] >= [snap [+ $tp_x 0.95]]} {
+        via $gb_x [- $gb_y 0.2] 4 5 2.0 1.2
+    }
     foreach {left right} [list $pmos_left [- -$tp_x 0.95] [- 0.95 $tp_x] [- $tp_x 0.95] \
             [+ $tp_x 0.95] $pmos_right] {
+        if {$right - $left < 0.6} continue
         rect m4 $left [- $gb_y 0.6] $right [+ $gb_y 0.2]
         via [/ [+ $left $right] 2.0] [- $gb_y 0.2] 3 5 [- $right $left 0.2] 0.6
     }
@@ -1042,19 +1106,20 @@ proc lcosc::wire_passives {} {
     # NGB in TopMetal1 above the pin pad of R_B2.
     set plate_x   [- [+ $cc_x [/ [key cc_w] 2.0]] 2.0]
     set nga_top   [- $rb_y [/ $head 2.0] 0.26]
-    set ngb_strap [+ $rb_y [/ $head 2.0] 0.22 1.64 0.2]
+    lassign [seam_clear [+ $rb_y [/ $head 2.0] 0.22 1.64 0.2] [+ $rb_y [/ $head 2.0] 0.22 1.64 0.2 2.0] \
+        $cap_bottom $cc_high] ngb_strap ngb_top
     rect m5 [- -$landing_x 1.0] [- $nga_y 0.7] [+ -$landing_x 1.0] $nga_top
     rect m5 [- -$landing_x 1.0] [- $nga_top 1.4] -$plate_x $nga_top
     if {$ladder} {
         # NGB in Metal5 above the heads of R_F2 and R_B2
-        rect m6 $plate_x $ngb_low [+ $cc_edge 1.0] [+ $ngb_low 2.0]
+        rect m6 $plate_x $ngb_low [+ $cc_edge 1.0] $ngb_high
         via [+ $cc_edge 1.0] [+ $ngb_low 1.0] 5 6 1.0 1.0
         rect m5 [+ $cc_edge 0.3] $ngb_low [+ $landing_x 1.0] [+ $ngb_low 2.0]
         rect m5 [- $landing_x 1.0] [- $ngb_y 0.7] [+ $landing_x 1.0] [+ $ngb_low 2.0]
     } else {
         set drop [- $cap_bottom 1.5]
-        rect m6 [- $landing_x 1.15] [- $drop 1.15] [+ $landing_x 1.15] [+ $ngb_strap 2.0]
-        rect m6 $plate_x $ngb_strap [+ $landing_x 1.15] [+ $ngb_strap 2.0]
+        rect m6 [- $landing_x 1.15] [- $drop 1.15] [+ $landing_x 1.15] $ngb_top
+        rect m6 $plate_x $ngb_strap [+ $landing_x 1.15] $ngb_top
         via $landing_x $drop 5 6 1.46 1.46
         rect m5 [- $landing_x 1.0] [- $ngb_y 0.7] [+ $landing_x 1.0] $drop
     }
@@ -1201,6 +1266,9 @@ proc lcosc::main {} {
     set size [kiltank::sizing::read_sizing [file join $build sizing.tcl]]
     if {[sections] ni {1 2}} {
         error "filter_sections is [sections], but the layout draws one or two gate-filter sections"
+    }
+    if {[units] ni {1 2 3 4}} {
+        error "cc_units is [units], but the layout draws one to four units of C_C a side"
     }
     cd $build
     file delete -force lcosc.mag lcosc.gds

@@ -76,6 +76,19 @@ XC1   GA  GB  cap_cmim w=@c1_w@u l=@c1_l@u
 *@1 XCC2  NGB GB  cap_cmim w=@cc_w@u l=@cc_l@u
 *@2 XCC1  PA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
 *@2 XCC2  NGB PB  cap_cmim w=@cc_w@u l=@cc_l@u
+*+2 * further C_C units, a line marked *+N kept where cc_units is N or more
+*@1 *+2 XCC1B GA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
+*@1 *+2 XCC2B NGB GB  cap_cmim w=@cc_w@u l=@cc_l@u
+*@2 *+2 XCC1B PA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
+*@2 *+2 XCC2B NGB PB  cap_cmim w=@cc_w@u l=@cc_l@u
+*@1 *+3 XCC1C GA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
+*@1 *+3 XCC2C NGB GB  cap_cmim w=@cc_w@u l=@cc_l@u
+*@2 *+3 XCC1C PA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
+*@2 *+3 XCC2C NGB PB  cap_cmim w=@cc_w@u l=@cc_l@u
+*@1 *+4 XCC1D GA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
+*@1 *+4 XCC2D NGB GB  cap_cmim w=@cc_w@u l=@cc_l@u
+*@2 *+4 XCC1D PA  NGA cap_cmim w=@cc_w@u l=@cc_l@u
+*@2 *+4 XCC2D NGB PB  cap_cmim w=@cc_w@u l=@cc_l@u
 
 * damped supply decoupling, eight units because one cap_cmim stops at 30 um
 XCD1  VDD DM  cap_cmim w=@cd_w@u l=@cd_l@u

@@ -302,6 +302,67 @@ test access-sizing-11 {a missing sizing file fails} -body {
     last_line [access $core -sizing [file join $folder none.tcl]]
 } -match glob -result {1 {access: */none.tcl: no such sizing file}}
 
+# ---------------------------------------------------------------- units of C_C
+# A second unit on each side of the core case: ga__cc2 3 ohm past ga__n1
+# and nga__cc2 1 ohm from nga__g2, gb__cc2 4 ohm from gb__rb and ngb__cc2
+# 2 ohm from ngb__n1.
+proc two_units {{sides {A B}}} {
+    set changes {}
+    if {"A" in $sides} {
+        dict set changes X7 [join {
+            "X7   nga__cc    ga__cc     cap_cmim        l=22u    w=22u"
+            "X25  nga__cc2   ga__cc2    cap_cmim        l=22u    w=22u"
+            "Rw45 ga__n1     ga__cc2    3"
+            "Rw46 nga__cc2   nga__g2    1"} \n]
+    }
+    if {"B" in $sides} {
+        dict set changes X8 [join {
+            "X8   gb__cc     ngb__cc    cap_cmim        l=22u    w=22u"
+            "X26  gb__cc2    ngb__cc2   cap_cmim        l=22u    w=22u"
+            "Rw47 gb__rb     gb__cc2    4"
+            "Rw48 ngb__cc2   ngb__n1    2"} \n]
+    }
+    variant $changes
+}
+
+proc units_sizing {units} {
+    set path [sizing_file 180 9 100 3.5]
+    write_file $path "[read_file $path]\ndict set sizing cc_units $units\n"
+    return $path
+}
+
+# 1 + (5 + 3)/2 ohm on ga, (2 + 4)/2 ohm on gb. On nga g1 sees 2 ohm and
+# g2 2 ohm beside 1 ohm, on ngb both gates 1 ohm past 2 ohm beside 1 ohm.
+test access-units-1 {two C_C units a side: the mean over the units on the gate side, both grounded on the nmos side} -body {
+    lassign [access [two_units]] status output
+    set figures [figures $output]
+    list $status [dict get $figures rb_cc_A] [dict get $figures cc_ngate_A] \
+        [dict get $figures rb_cc_B] [dict get $figures cc_ngate_B]
+} -result {0 3.000 0.667 1.500 1.167}
+
+test access-units-2 {the units of the sizing file are held on every side} -body {
+    list [lindex [access [two_units] -sizing [units_sizing 2]] 0] \
+        [last_line [access [two_units] -sizing [sizing_file 180 9 100 3.5]]] \
+        [last_line [access [two_units A] -sizing [units_sizing 2]]]
+} -match glob -result {0 {1 {access: C_C on ga counts 2 cap_cmim, */sizing*.tcl has cc_units 1}} {1 {access: C_C on gb counts 1 cap_cmim, */sizing*.tcl has cc_units 2}}}
+
+test access-units-3 {a garbled unit count fails} -body {
+    last_line [access $core -sizing [units_sizing 2x]]
+} -match glob -result {1 {access: */sizing*.tcl: cc_units is not a count of units: 2x}}
+
+# A second unit on side A of the ladder case, pa__cc2 1 ohm past pa__n1
+# and nga__cc2 1 ohm from nga__g2: 1 + (3 + 1)/2 ohm from C_F, and on nga
+# g1 sees 1 ohm and g2 1 ohm beside 1 ohm.
+test access-units-4 {two C_C units on a ladder's side A} -body {
+    set netlist [variant [list X9 [join {
+        "X9   pa__cc     nga__cc    cap_cmim        l=22u    w=22u"
+        "X22  pa__cc2    nga__cc2   cap_cmim        l=22u    w=22u"
+        "Rw29 pa__n1     pa__cc2    1"
+        "Rw30 nga__cc2   nga__g2    1"} \n]] {} $ladder]
+    set figures [figures [lindex [access $netlist] 1]]
+    list [dict get $figures cf_cc_A] [dict get $figures cc_ngate_A] [dict get $figures cf_cc_B]
+} -result {2.000 0.375 1.000}
+
 # ---------------------------------------------------------------- ladder
 # The ladder case measures 4 ohm from pin TP to C_1 and 7 ohm from TN, 3 ohm
 # from C_1 to C_F on side A and 5 ohm on side B, 3 ohm from the pair sources

@@ -43,10 +43,12 @@ proc snapshot {folder} {
     return $found
 }
 
-# osc1 with edits: {set KEY VALUE}, {drop KEY} or {line TEXT}
+# osc1 with its filter variant given, so that a case sizes one variant, and
+# edits: {set KEY VALUE}, {drop KEY} or {line TEXT}
 proc variant {folder name edits} {
     global osc1
     set lines [split [read_file $osc1] \n]
+    lappend lines "filter_sections 1" "pole_ratio  2.6" "pair_gm_id  13"
     foreach edit $edits {
         lassign $edit action key value
         switch -- $action {
@@ -199,6 +201,80 @@ test given-6 {every size given: kept, and a target they don't centre on is refus
     lassign [kiltank [variant $variants every_high [concat $sizes {{set ah0_target 2.6}}]] --no-layout --build $earlier] code output
     list $kept $code [string match {*key ah0_target 2.6 can't be honoured*} $output]
 } -result {1 1 1}
+
+# ---------------------------------------------------------------- units of C_C
+lappend auto_path [file join $root kiltank]
+package require kiltank
+
+# The netlist of the earlier build filled again with some sizing keys set
+# or, given an empty value, left out.
+proc refilled {edits} {
+    global root earlier
+    set sizing [kiltank::sizing::read_sizing [file join $earlier lcosc sizing.tcl]]
+    dict for {key value} $edits {
+        if {$value eq {}} {
+            dict unset sizing $key
+        } else {
+            dict set sizing $key $value
+        }
+    }
+    set template [kiltank::netlist::read_template [file join $root templates lcosc.spice]]
+    return [kiltank::netlist::fill $template $sizing]
+}
+
+# C_C instances of a netlist as {name net net}, in netlist order
+proc coupling {netlist} {
+    set found {}
+    foreach line [split $netlist \n] {
+        if {[regexp {^(XCC\S*) +(\S+) +(\S+) +cap_cmim w=\S+ l=\S+$} $line -> name first second]} {
+            lappend found [list $name $first $second]
+        }
+    }
+    return $found
+}
+
+test units-1 {one section: one, two and four units of C_C a side, GA to NGA and NGB to GB} -body {
+    set result {}
+    foreach units {1 2 4} {
+        lappend result $units [coupling [refilled [list cc_units $units]]]
+    }
+    set result
+} -result {1 {{XCC1 GA NGA} {XCC2 NGB GB}} 2 {{XCC1 GA NGA} {XCC2 NGB GB} {XCC1B GA NGA} {XCC2B NGB GB}} 4 {{XCC1 GA NGA} {XCC2 NGB GB} {XCC1B GA NGA} {XCC2B NGB GB} {XCC1C GA NGA} {XCC2C NGB GB} {XCC1D GA NGA} {XCC2D NGB GB}}}
+
+test units-2 {two sections: one, two and four units of C_C a side, PA to NGA and NGB to PB} -body {
+    set result {}
+    foreach units {1 2 4} {
+        set netlist [refilled [list filter_sections 2 rf_w 10 rf_l 2.5 cf_w 13 cf_l 13 cc_units $units]]
+        lappend result $units [coupling $netlist] [regexp -line {^\*[@+]|^[^*].*@} $netlist]
+    }
+    set result
+} -result {1 {{XCC1 PA NGA} {XCC2 NGB PB}} 0 2 {{XCC1 PA NGA} {XCC2 NGB PB} {XCC1B PA NGA} {XCC2B NGB PB}} 0 4 {{XCC1 PA NGA} {XCC2 NGB PB} {XCC1B PA NGA} {XCC2B NGB PB} {XCC1C PA NGA} {XCC2C NGB PB} {XCC1D PA NGA} {XCC2D NGB PB}} 0}
+
+test units-3 {a sizing of one unit, or without cc_units, gives the netlist that the tool wrote} -body {
+    set written [read_file [file join $earlier lcosc lcosc.spice]]
+    list [dict get [kiltank::sizing::read_sizing [file join $earlier lcosc sizing.tcl]] cc_units] \
+        [expr {[refilled {cc_units 1}] eq $written}] [expr {[refilled {cc_units {}}] eq $written}] \
+        [string match {*further C_C units*} $written]
+} -result {1 1 1 0}
+
+test units-4 {a template line with a garbled unit mark fails, also behind a section mark} -body {
+    set sizing [kiltank::sizing::read_sizing [file join $earlier lcosc sizing.tcl]]
+    set messages {}
+    foreach text {"*+x XCC1B GA NGA cap_cmim\n" "*@1 *+ XCC1B GA NGA cap_cmim\n"} {
+        catch {kiltank::netlist::fill $text $sizing} message
+        lappend messages $message
+    }
+    set messages
+} -result {{template line has a unit mark that is not a count: *+x XCC1B GA NGA cap_cmim} {template line has a unit mark that is not a count: *+ XCC1B GA NGA cap_cmim}}
+
+test units-5 {more units than the template holds, or a count that is not whole, fails} -body {
+    set messages {}
+    foreach units {5 1.5 0} {
+        catch {refilled [list cc_units $units]} message
+        lappend messages $message
+    }
+    set messages
+} -result {{the template holds 4 units of C_C a side, but the sizing asks for 5} {sizing key cc_units is not a count of units: 1.5} {sizing key cc_units is not a count of units: 0}}
 
 # ---------------------------------------------------------------- just inside the limits
 test inside-1 {a noise factor of 1 and an offset just below f0/10 are sized} -body {

@@ -222,13 +222,20 @@ test generator-6 {a larger bias and a wide R_B keep every labelled net apart and
 } -result {bias 4 2 10 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} wide 2 1 14 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
 
 # ---------------------------------------------------------------- ladder
-# Sizes osc1 into build without a layout and sets the given sizing keys,
-# each on its own line or on a new one. Returns the core's folder.
+# Copies the sizing of osc1 into build and sets the given sizing keys, each
+# on its own line or on a new one. Returns the core's folder. osc1 is sized
+# once for the file, because a sizing takes most of a minute.
+set osc1_sized {}
 proc edited_sizing {build edits} {
-    global root
-    exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $build
+    global root osc1_sized
+    if {$osc1_sized eq {}} {
+        set osc1_sized [scratch]
+        exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --no-layout --build $osc1_sized
+    }
     set folder [file join $build lcosc]
+    file mkdir $folder
     set sizing [file join $folder sizing.tcl]
+    file copy -force [file join $osc1_sized lcosc sizing.tcl] $sizing
     set text [read_file $sizing]
     dict for {key value} $edits {
         if {[regexp -line "^dict set sizing $key " $text]} {
@@ -337,4 +344,68 @@ test generator-11 {a one-section core with a narrow, wide or tall C_1 keeps ever
     set result
 } -result {8x8 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 20x20 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 10x16 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
 
+# The pairs and filter of a 750 MHz tank of 1500 ohm, and a pmos row of 15 um
+# units. Their outer gate line segments are too short for the Via4 under the
+# GB drop, which joined GB to TP.
+test generator-11b {a small pair keeps GA and GB off TP and TN, every labelled net apart and none unlabelled} -body {
+    set result {}
+    foreach {mp_w mp_ng} {20 4 15 3} {
+        set build [scratch]
+        set folder [edited_sizing $build [list mp_w $mp_w mp_ng $mp_ng mn_w 10 mn_ng 2 \
+            c1_w 10 c1_l 10 cc_w 16 cc_l 16 rb_w 6 rb_l 3.87]]
+        kiltank_layout $folder
+        lappend result $mp_w [extracted_nets $folder]
+        file delete -force $build
+    }
+    set result
+} -result {20 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 15 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
+
+# ---------------------------------------------------------------- units of C_C
+# cap_cmim of the flat extraction that extracted_nets leaves in folder,
+# counted by the nets that they join
+proc extracted_caps {folder} {
+    set counts [dict create]
+    foreach line [split [read_file [file join $folder flat.spice]] \n] {
+        if {[regexp {^X\S+ (\S+) (\S+) cap_cmim } $line -> first second]} {
+            dict incr counts [join [lsort [list $first $second]] -]
+        }
+    }
+    return [lsort -stride 2 $counts]
+}
+
+# Units of 16 um and 11 um hold the C_C of osc1 in two and four
+test generator-12 {C_C of two and four units a side is drawn as that many cap_cmim on the same nets, every labelled net apart and none unlabelled} -body {
+    set result {}
+    foreach {units side} {2 16 4 11} {
+        set build [scratch]
+        set folder [edited_sizing $build [list cc_units $units cc_w $side cc_l $side]]
+        kiltank_layout $folder
+        lappend result $units [extracted_nets $folder] [extracted_caps $folder]
+        file delete -force $build
+    }
+    set result
+} -result {2 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} {DM-VDD 8 GA-GB 1 GA-NGA 2 GB-NGB 2} 4 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} {DM-VDD 8 GA-GB 1 GA-NGA 4 GB-NGB 4}}
+
+# R_B and R_F of 16 um put the lower edge of the ladder's NGB strap into the
+# seam of 16 um units, so the strap is moved up
+test generator-13 {a ladder with C_C of two units a side is drawn as two cap_cmim on PA and PB, every labelled net apart and none unlabelled} -body {
+    set build [scratch]
+    set folder [edited_sizing $build {filter_sections 2 rf_w 16 rf_l 2.17 cf_w 13 cf_l 13
+        c1_w 9 c1_l 9 rb_w 16 cc_units 2 cc_w 16 cc_l 16}]
+    kiltank_layout $folder
+    set result [list [extracted_nets $folder] [extracted_caps $folder]]
+    file delete -force $build
+    set result
+} -result {{DM GA GB IBIAS NGA NGB PA PB RS SA SB SX TN TP VDD VM VN VP VSS} {DM-VDD 8 GA-GB 1 NGA-PA 2 NGB-PB 2 PA-PB 1}}
+
+test generator-14 {five units of C_C fail before anything is written, naming cc_units} -body {
+    set build [scratch]
+    set folder [edited_sizing $build {cc_units 5}]
+    lassign [run_generator $folder] status output
+    set written [glob -nocomplain -directory $folder *.gds *.mag]
+    file delete -force $build
+    list $status [string match {*cc_units is 5, but the layout draws one to four units of C_C a side*} $output] $written
+} -result {1 1 {}}
+
+file delete -force $osc1_sized
 cleanupTests

@@ -205,6 +205,12 @@ test groups-5 {a device with one end off the supplies is no dummy} -body {
         [noise_post::group_of "X1 sa VSS VSS VSS sg13_lv_nmos w=5u l=0.13u"]
 } -result {dummy bias}
 
+test groups-5b {every unit of a C_C of several units lands in caps, from the schematic or the extraction} -body {
+    list [noise_post::group_of "XCC1B GA  NGA cap_cmim w=16u l=16u"] \
+        [noise_post::group_of "XCC2D NGB PB  cap_cmim w=16u l=16u"] \
+        [noise_post::group_of "X25 nga__cc2 ga__cc2 cap_cmim l=16u w=16u"]
+} -result {caps caps caps}
+
 test groups-6 {a device of another model has no group} -body {
     noise_post::group_of "X1 TP TN VSS rhigh l=1u w=2u"
 } -returnCodes error -result {no group for the card 'X1 TP TN VSS rhigh l=1u w=2u'}

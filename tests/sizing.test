@@ -172,6 +172,10 @@ test predict-5 {a reference current beyond the tables fails} -body {
 # ah0_target from 2.170 to 2.392 and idd_max down to 0.8555 mA.
 set reference [kiltank::spec::read [file join $root specs osc1.tcl]]
 
+# osc1's filter variant given, so that a case sizes one variant and not
+# every one that the tool tries
+set pinned [dict merge $reference {filter_sections 1 pole_ratio 2.6 pair_gm_id 13}]
+
 proc refusal {spec} {
     if {[catch {kiltank::sizing::derive $spec} message]} {
         return $message
@@ -188,16 +192,16 @@ proc tank {spec f0 rp q} {
 }
 
 test budget-1 {osc1 is sized with idd_max just above what it needs} -body {
-    refusal [dict replace $reference idd_max 0.86e-3]
+    refusal [dict replace $pinned idd_max 0.86e-3]
 } -result sized
 
 test budget-2 {osc1 is refused with idd_max just below what it needs, naming the budget} -body {
-    set message [refusal [dict replace $reference idd_max 0.85e-3]]
+    set message [refusal [dict replace $pinned idd_max 0.85e-3]]
     list [string match {key ah0_target 2.3 *} $message] [string match {*key idd_max 0.85 mA*} $message]
 } -result {1 1}
 
 test budget-3 {the supply target follows idd_max} -body {
-    set sizing [kiltank::sizing::derive [dict replace $reference idd_max 0.86e-3]]
+    set sizing [kiltank::sizing::derive [dict replace $pinned idd_max 0.86e-3]]
     set highest 0
     foreach {process temp} $kiltank::sizing::corners {
         set highest [expr {max($highest, [dict get [kiltank::sizing::bias $sizing $process $temp] idd])}]
@@ -206,46 +210,46 @@ test budget-3 {the supply target follows idd_max} -body {
 } -result 1
 
 test target-1 {osc1 accepts ah0_target just inside its low end} -body {
-    refusal [dict replace $reference ah0_target 2.175]
+    refusal [dict replace $pinned ah0_target 2.175]
 } -result sized
 
 test target-2 {osc1 refuses ah0_target just outside its low end} -body {
-    refusal [dict replace $reference ah0_target 2.16]
+    refusal [dict replace $pinned ah0_target 2.16]
 } -match glob -result {key ah0_target 2.16 can't be honoured*}
 
 test target-3 {osc1 accepts ah0_target just inside its high end} -body {
-    refusal [dict replace $reference ah0_target 2.385]
+    refusal [dict replace $pinned ah0_target 2.385]
 } -result sized
 
 test target-4 {osc1 refuses ah0_target just outside its high end} -body {
-    refusal [dict replace $reference ah0_target 2.40]
+    refusal [dict replace $pinned ah0_target 2.40]
 } -match glob -result {key ah0_target 2.4 *}
 
 test ends-1 {a 0.5 GHz tank of 1000 ohm and Q 20 is sized inside the window} -body {
-    set sizing [kiltank::sizing::derive [tank $reference 0.5 1000 20]]
+    set sizing [kiltank::sizing::derive [tank $pinned 0.5 1000 20]]
     lassign [kiltank::sizing::ah0_spread $sizing] low - high
     list [expr {$low >= 1.8*1.02}] [expr {$high <= 3.0/1.02}] [dict get $sizing rb_w]
 } -result {1 1 6}
 
 test ends-2 {a 2 GHz tank of 800 ohm and Q 15 gets an R_B wider than 10 um} -body {
-    set sizing [kiltank::sizing::derive [tank $reference 2.0 800 15]]
+    set sizing [kiltank::sizing::derive [tank $pinned 2.0 800 15]]
     lassign [kiltank::sizing::ah0_spread $sizing] low - high
     list [expr {$low >= 1.8*1.02}] [expr {$high <= 3.0/1.02}] [dict get $sizing rb_w] \
         [expr {[dict get $sizing rb_l] >= [kiltank::spec::limit rb_l_min]}]
 } -result {1 1 14 1}
 
 test ends-3 {a 400 ohm tank is refused by the budget, which the message names} -body {
-    refusal [tank $reference 1.0 400 20]
-} -match glob -result {key ah0_target 2.3 is unreachable: AH0 runs from 1.2* above the 0.970 mA target of key idd_max 1 mA}
+    refusal [tank $pinned 1.0 400 20]
+} -match glob -result {key ah0_target 2.3 is unreachable: AH0 runs from 1.2* above the 0.970 mA target of key idd_max 1 mA*}
 
 test ends-4 {a 2 GHz tank of 400 ohm is refused by the swing that the phase noise needs} -body {
-    refusal [tank $reference 2.0 400 15]
+    refusal [tank $pinned 2.0 400 15]
 } -match glob -result {key pn_dbchz -98 needs a swing of 476 mV, which needs more tail current than key idd_max 1 mA*}
 
 # A ladder keeps each bar's heads and wiring within 5% of it, while one
 # section takes the pole's R_B and only limits its heads.
 miss ends-5 {the R_B of a 2 GHz tank of 800 ohm and Q 15 keeps its path within 5%} -body {
-    set sizing [kiltank::sizing::derive [tank $reference 2.0 800 15]]
+    set sizing [kiltank::sizing::derive [tank $pinned 2.0 800 15]]
     set w [dict get $sizing rb_w]
     expr {[kiltank::sizing::path_resistance rb $w] <= 0.05*[kiltank::sizing::rppd $w [dict get $sizing rb_l]]}
 } -result 1
@@ -270,18 +274,19 @@ test bondwire-1 {bond-wire gain of osc1 within 10% of the extracted loop bench} 
 } -result {1 1}
 
 test bondwire-2 {the 2 GHz tank of 800 ohm and Q 20 is refused by its bond-wire mode} -body {
-    refusal [tank $reference 2.0 800 20]
-} -match glob -result {the bond-wire mode at 3.1* GHz reaches a loop gain of 0.8* at ff -40, above 0.69, the 0.7 of the bondwire_gain row less the 1.02 margin*}
+    refusal [tank $pinned 2.0 800 20]
+} -match glob -result {key ah0_target 2.3 is unreachable: AH0 runs from 1.* at ss 125 *, and from * tail fingers a side the bond-wire mode at 3.1* GHz reaches a loop gain of 0.7* at ff -40, above 0.63*}
 
 test bondwire-3 {the 2 GHz tank of 800 ohm and Q 15 is sized below the row} -body {
-    set sizing [kiltank::sizing::derive [tank $reference 2.0 800 15]]
+    set sizing [kiltank::sizing::derive [tank $pinned 2.0 800 15]]
     lassign [kiltank::sizing::bondwire_spread $sizing] gain
-    list [expr {$gain <= 0.7/1.02}] [dict get $sizing rb_w]
+    list [expr {$gain <= [kiltank::sizing::bondwire_bound $sizing]}] [dict get $sizing rb_w]
 } -result {1 14}
 
 # ---------------------------------------------------------------- gate-filter ladder
-set ladder500 [kiltank::sizing::derive [dict replace [kiltank::spec::read [file join $cases benches osc500.tcl]] filter_sections 2]]
-set ladder750 [kiltank::sizing::derive [dict replace [tank $reference 0.75 1000 20] filter_sections 2]]
+set ladder_pin {filter_sections 2 pole_ratio 2.6 pair_gm_id 13}
+set ladder500 [kiltank::sizing::derive [dict merge [kiltank::spec::read [file join $cases benches osc500.tcl]] $ladder_pin]]
+set ladder750 [kiltank::sizing::derive [dict merge [tank $reference 0.75 1000 20] $ladder_pin]]
 
 # device load on the pair gates at tt
 proc gate_load {sizing} {
@@ -336,7 +341,7 @@ test ladder-3 {a ladder core is sized inside the window and below the bond-wire 
 # The bars that keep their heads and wiring within 5% lower osc1's pole
 # to about 1.6 f0, and AH0 at ss 125 C falls out of the window.
 test ladder-3b {osc1 is refused a ladder, naming AH0 at the slow hot corner} -body {
-    refusal [dict replace $reference filter_sections 2]
+    refusal [dict replace $pinned filter_sections 2]
 } -match glob -result {key ah0_target 2.3 is unreachable: AH0 runs from 1.* at ss 125 to *}
 
 test ladder-4 {a vanishing second section leaves the loop gain of one section} -body {
@@ -405,13 +410,14 @@ miss predict-ladder-3c {the 750 MHz ladder at -40 C within 5% of its extraction}
 } -result {1 1}
 
 # Every device size given, the tool picks among the slope shares those whose
-# bond-wire gain stays below 0.7/1.02 = 0.686. A reference current raises
-# the gain with the tail. The 650 ohm core of one section (0.669 as sized)
-# reaches 0.6846 at 22.8 uA and is refused at 22.9 uA; the first ladder
-# reaches 0.6843 at 30.8 uA and is refused at 31 uA.
+# bond-wire gain stays below 0.7/1.02 over the extracted ratio of its
+# section count, 0.6308 for one section and 0.5729 for two. A reference
+# current raises the gain with the tail. The 700 ohm core of one section is
+# sized at 23.28 uA and refused at 23.36 uA, the first ladder at 26.15 uA
+# and 26.25 uA.
 proc given_core {edits} {
-    global reference
-    set spec [dict merge $reference [dict create idd_max 1.5e-3] $edits]
+    global pinned
+    set spec [dict merge $pinned [dict create idd_max 1.5e-3] $edits]
     set sizing [kiltank::sizing::derive $spec]
     foreach key [kiltank::spec::device_keys [kiltank::sizing::sections $sizing]] {
         dict set spec $key [dict get $sizing $key]
@@ -428,24 +434,24 @@ proc centred_refusal {spec} {
     return $message
 }
 
-set given_one [given_core {tank_rp 650}]
+set given_one [given_core {tank_rp 700}]
 set given_two [kiltank::spec::read [file join $cases sizing ladder_prototype.tcl]]
 
 test bondwire-4 {one section with every size given: just inside the bond-wire row} -body {
-    centred_refusal [dict replace $given_one ibias 22.8e-6]
+    centred_refusal [dict replace $given_one ibias 23.28e-6]
 } -result sized
 
 test bondwire-5 {one section with every size given: just outside the bond-wire row, refused naming it} -body {
-    centred_refusal [dict replace $given_one ibias 22.9e-6]
-} -match glob -result {the bond-wire mode at 2.3* GHz reaches a loop gain of 0.69 at ff -40, above 0.69, * with the gate-node pole at 2.6 f0}
+    centred_refusal [dict replace $given_one ibias 23.36e-6]
+} -match glob -result {the bond-wire mode at 2.1* GHz reaches a loop gain of 0.63 at ff -40, above 0.63, * with the gate-node pole at 2.* f0}
 
 test bondwire-6 {a ladder with every size given: just inside the bond-wire row} -body {
-    centred_refusal [dict replace $given_two ibias 30.8e-6]
+    centred_refusal [dict replace $given_two ibias 26.15e-6]
 } -result sized
 
 test bondwire-7 {a ladder with every size given: just outside the bond-wire row, refused naming it} -body {
-    centred_refusal [dict replace $given_two ibias 31e-6]
-} -match glob -result {the bond-wire mode at 2.24 GHz reaches a loop gain of 0.69 at ff -40, above 0.69, * with the ladder's lower pole at 2.* f0}
+    centred_refusal [dict replace $given_two ibias 26.25e-6]
+} -match glob -result {the bond-wire mode at 2.1* GHz reaches a loop gain of 0.57 at ff -40, above 0.57, * with the ladder's lower pole at 2.* f0}
 
 test sections-1 {a section count that the template and the layout can't draw is refused naming the key} -body {
     set messages {}
@@ -456,7 +462,7 @@ test sections-1 {a section count that the template and the layout can't draw is 
     set messages
 } -result {{key filter_sections is 3, above its limit of 2} {key filter_sections is 0, below its limit of 1} {key filter_sections must be a whole number of sections: 1.5} {key rf_w sizes the second gate-filter section, which a core of key filter_sections 1 leaves out}}
 
-test sections-2 {a missing filter_sections gives one section and the netlist of today} -body {
+test sections-2 {osc1 without filter_sections gets one section and the netlist of one} -body {
     set netlist [kiltank::netlist::fill [kiltank::netlist::read_template [file join $root templates lcosc.spice]] $osc1]
     list [dict get $osc1 filter_sections] [regexp -all -line {^XRF|^XCF} $netlist] \
         [regexp -line {^XMP1A TP  GA } $netlist] [regexp -line {^XCC1  GA  NGA } $netlist]
@@ -487,6 +493,126 @@ test bias-3 {K stays 8 for every reference current and share} -body {
 test bias-2 {the slope share of osc1 and its R_S} -body {
     list [dict get $osc1 slope_share] [dict get $osc1 rs_l] [dict get $osc1 mb_ng] [dict get $osc1 mr_ng]
 } -result {0.20 68.32 1 2}
+
+# ---------------------------------------------------------------- filter variants
+test choose-1 {osc1 keeps one section at 2.6 f0 and g_m/I_D 13, with the margin of every variant} -body {
+    set margins {}
+    set limits {}
+    dict for {key value} $osc1 {
+        if {[string match margin_* $key]} { lappend margins [string range $key 7 end] $value }
+        if {[string match limit_* $key]} { lappend limits [string range $key 6 end] }
+    }
+    set feasible [lmap {key value} $margins { if {$value eq "none" || $value < 1.02} continue; set value }]
+    list [dict get $osc1 filter_sections] [dict get $osc1 pole_ratio] [dict get $osc1 pair_gm_id] \
+        [dict get $osc1 cc_units] [llength [kiltank::sizing::variants $reference]] [expr {[llength $margins]/2}] \
+        [expr {[lsort -dictionary [dict keys $margins]] eq [lsort -dictionary $limits]}] \
+        [dict get $margins s1_p26_g13] [expr {[dict get $margins s1_p26_g13]*1.005 >= [tcl::mathfunc::max 0 {*}$feasible]}] \
+        [dict get $osc1 limit_s1_p26_g13]
+} -result {1 2.6 13 1 16 16 1 1.0670 1 ah0_ss_hot}
+
+# The plan's remedy for a tank whose one section can't hold the bond-wire
+# mode is the ladder. The 2 GHz tank of 800 ohm and Q 20 is such a tank,
+# but its ladder's bars at their access floors hold the lower pole near
+# 1 f0, so every ladder variant has less margin than one section.
+miss choose-1b {a 2 GHz tank that one section can't size is sized with two} -body {
+    set message [refusal [tank $reference 2.0 800 20]]
+    expr {$message eq "sized" ? "sized" : [regexp -inline {s2_p26_g13 [^,]*} $message]}
+} -result sized
+
+test choose-2 {a given key leaves only its value on its axis, and a given R_B or C_1 one section} -body {
+    lmap spec [list $pinned [dict remove $pinned pole_ratio] [dict remove $pinned filter_sections pair_gm_id] \
+            $reference [dict replace $reference c1_w 12] [dict replace $reference rb_w 10 filter_sections 2]] {
+        llength [kiltank::sizing::variants $spec]
+    }
+} -result {1 4 4 16 8 8}
+
+# outcomes as the tool records them, margin and supply current in A
+proc outcome {name feasible margin {supply 1e-3}} {
+    dict create variant $name feasible $feasible margin $margin supply $supply
+}
+
+proc kept {outcomes} {
+    lassign [kiltank::sizing::pick $outcomes] chosen nearest
+    list [expr {$chosen eq {} ? {} : [dict get $chosen variant]}] \
+        [expr {$nearest eq {} ? {} : [dict get $nearest variant]}]
+}
+
+test choose-3 {of two feasible variants of unequal margin the better is kept, given in both orders} -body {
+    set first [outcome one 1 1.031 0.7e-3]
+    set second [outcome two 1 1.062 0.9e-3]
+    list [kept [list $first $second]] [kept [list $second $first]]
+} -result {{two {}} {two {}}}
+
+test choose-4 {within half a percent of the most margin the least supply is kept, in both orders} -body {
+    set first [outcome one 1 1.0600 0.9e-3]
+    set second [outcome two 1 1.0560 0.8e-3]
+    set third [outcome three 1 1.0540 0.7e-3]
+    list [kept [list $first $second $third]] [kept [list $third $second $first]]
+} -result {{two {}} {two {}}}
+
+test choose-5 {with none feasible the variant of most margin names the refusal, in both orders} -body {
+    set first [outcome one 0 0.93]
+    set second [outcome two 0 0.97]
+    set third [outcome three 0 -1]
+    list [kept [list $first $second $third]] [kept [list $third $second $first]]
+} -result {{{} two} {{} two}}
+
+test choose-6 {a variant past the margin but infeasible is never kept} -body {
+    kept [list [outcome one 0 1.2] [outcome two 1 1.021]]
+} -result {two {}}
+
+test choose-7 {with two pole ratios given in both orders osc1 keeps 2.6 f0} -body {
+    set rules $kiltank::sizing::rules
+    set result {}
+    foreach ratios {{2.6 3.0} {3.0 2.6}} {
+        dict set kiltank::sizing::rules pole_ratios $ratios
+        set sizing [kiltank::sizing::derive [dict remove $pinned pole_ratio]]
+        lappend result [dict get $sizing pole_ratio] [dict get $sizing margin_s1_p26_g13] [dict get $sizing margin_s1_p3_g13]
+    }
+    set result
+} -cleanup {
+    set kiltank::sizing::rules $rules
+} -result {2.6 1.0670 1.0339 2.6 1.0670 1.0339}
+
+test choose-8 {a variant of fractional g_m/I_D and pole ratio is written to the sizing file and named there} -body {
+    set sizing [kiltank::sizing::derive [dict replace $pinned pole_ratio 2.45 pair_gm_id 13.5]]
+    set text [kiltank::sizing::dump $sizing]
+    list [regexp -line {^dict set sizing margin_s1_p245_g13p5 +[0-9.]+ +;# worst of AH0 .*one section with its pole at 2.45 f0 and pair g_m/I_D 13.5$} $text] \
+        [regexp -line {^dict set sizing limit_s1_p245_g13p5 +[a-z0-9_]+ +;# figure that sets the margin of one section} $text]
+} -result {1 1}
+
+test margin-1 {the worst of AH0 at both ends and the scaled bond-wire gain sets the margin} -body {
+    set spread {1.89 {ss 125} 2.70 {ff -40}}
+    list [format %.4f [kiltank::sizing::margin_of $spread]] \
+        [format %.4f [kiltank::sizing::margin_of $spread {0.60 2.3e9 {ff -40}} 1.0]] \
+        [format %.4f [kiltank::sizing::margin_of $spread {0.66 2.3e9 {ff -40}} 1.063]] \
+        [kiltank::sizing::limit_of $spread {0.60 2.3e9 {ff -40}}] \
+        [kiltank::sizing::limit_of $spread {0.66 2.3e9 {ff -40}} 1.063] \
+        [kiltank::sizing::limit_of {1.95 {ss 125} 2.95 {ff -40}} {0.5 2.3e9 {ff 125}}] \
+        [kiltank::sizing::limit_of {1.90 {ss -40} 2.95 {ff 125}} {0 0 {}}]
+} -result {1.0500 1.0500 0.9977 ah0_ss_hot ah_bw_ff_cold ah0_ff_cold ah0_ff_hot}
+
+test margin-2 {the bond-wire bound of each section count over its extracted ratio} -body {
+    list [format %.4f [kiltank::sizing::bondwire_bound {filter_sections 1}]] \
+        [format %.4f [kiltank::sizing::bondwire_bound {filter_sections 2}]]
+} -result {0.6308 0.5729}
+
+# The 1 GHz tank of 600 ohm and Q 29 needs more than 1 mA. At 1.4484 mA
+# one section with its pole at 2.0 f0 and g_m/I_D 13 keeps 2% of margin,
+# and at 1.4460 mA the budget stops the tail search of the slope share that
+# would keep it.
+set low_rp [dict merge [tank $reference 1.0 600 29] {filter_sections 1}]
+
+test budget-4 {a 600 ohm tank is sized with idd_max just above what it needs} -body {
+    set sizing [kiltank::sizing::derive [dict replace $low_rp idd_max 1.4484e-3]]
+    list [dict get $sizing pole_ratio] [dict get $sizing pair_gm_id] [expr {[dict get $sizing margin_s1_p2_g13] >= 1.02}]
+} -result {2.0 13 1}
+
+test budget-5 {a 600 ohm tank is refused with idd_max just below, naming the budget} -body {
+    set message [refusal [dict replace $low_rp idd_max 1.4460e-3]]
+    list [string match {*the tail search stops at * fingers a side, which draw * above the 1.403 mA target of key idd_max 1.446 mA; of 8 filter variants none keeps 1.02 of margin*} $message] \
+        [regexp {s1_p23_g13 0\.[0-9]+ \(idd_max\)} $message]
+} -result {1 1}
 
 # ---------------------------------------------------------------- sizing file
 # The file is data: a line that is not "dict set sizing KEY VALUE" fails, and

@@ -57,6 +57,12 @@ test range-2 {the tank must resonate within 10% of f0, on either side} -body {
     list [check_with f0 1.12e9] [check_with f0 1.11e9] [check_with f0 0.91e9] [check_with f0 0.92e9]
 } -result {{keys tank_lp and tank_cp resonate at 1.007 GHz, more than 10% from f0 1.12 GHz} ok {keys tank_lp and tank_cp resonate at 1.007 GHz, more than 10% from f0 0.91 GHz} ok}
 
+test range-4 {the filter variant keys pass on their bounds and fail just past them} -body {
+    list [check_with pole_ratio 1.5] [check_with pole_ratio 1.49] [check_with pole_ratio 4] [check_with pole_ratio 4.01] \
+        [check_with pair_gm_id 8] [check_with pair_gm_id 7.9] [check_with pair_gm_id 20] [check_with pair_gm_id 20.1] \
+        [check_with cc_units 4] [check_with cc_units 5] [check_with cc_units 1.5] [check_with cc_units x]
+} -result {ok {key pole_ratio is 1.49, below its limit of 1.5} ok {key pole_ratio is 4.01, above its limit of 4} ok {key pair_gm_id is 7.9 1/V, below its limit of 8 1/V} ok {key pair_gm_id is 20.1 1/V, above its limit of 20 1/V} ok {key cc_units is 5, above its limit of 4} {key cc_units must be a whole number of units: 1.5} {key cc_units is not a number: x}}
+
 test range-3 {a tank Q above 200 fails} -body {
     check_with tank_lp 0.2e-9 tank_cp 126.65e-12 tank_rp 1500
 } -result {key tank_cp is 1.2665e-10 F, above its limit of 1e-10 F}

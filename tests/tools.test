@@ -110,4 +110,13 @@ test study-1 {an unknown tank, an unknown option and -predict with a tank fail b
     set results
 } -result {1 1 1 1 1 1 1 1}
 
+test study-2 {-extract takes a known tank and goes with neither -tank nor -predict} -body {
+    set results {}
+    foreach arguments {{-extract Z9} {-extract} {-extract A -tank B} {-predict -extract A}} {
+        lappend results [catch {exec tclsh $range_study {*}$arguments} message] \
+            [regexp {^range_study: (unknown tank Z9|usage: )} $message]
+    }
+    set results
+} -result {1 1 1 1 1 1 1 1}
+
 cleanupTests

@@ -229,6 +229,7 @@ proc column {rows index} {
 # An R_F on either side makes a ladder, so that a ladder short of one R_F
 # fails on that device rather than passing as one section.
 set sections 1
+set units    {}
 foreach side {A B} {
     lassign $nets($side) - gate - - second
     if {[llength [ends_between $model(resistor) $gate $second]]} { set sections 2 }
@@ -245,6 +246,15 @@ if {[dict exists $options -sizing]} {
     if {$sections == 2} {
         take {-rf predicted_rf_ohm rf predicted_rf_path_ohm filter predicted_filter_wiring_ff}
     }
+
+    # units of each C_C, checked against the netlist on every side
+    set units 1
+    if {[dict exists $sizing cc_units]} { set units [dict get $sizing cc_units] }
+    set count [positive $units]
+    if {$count eq {} || $count != round($count)} {
+        fail "$sizing_path: cc_units is not a count of units: $units"
+    }
+    set units [expr {round($count)}]
 }
 if {$sections == 1 && [dict exists $options -rf]} {
     fail "-rf needs a ladder, $netlist_path has no R_F"
@@ -291,8 +301,13 @@ foreach side {A B} other {B A} {
     set rb_in  [single [between $model(resistor) $pin $other_gate] "R_B from $pin"]
     set rb_out [single [between $model(resistor) $other_pin $gate] "R_B into $gate"]
     set ree    [single [between $model(resistor) $tail $other_tail] R_EE]
-    set cc     [single [between $model(capacitor) $ngate $last] "C_C on $last"]
+    set cc     [between $model(capacitor) $ngate $last]
     set c1     [between $model(capacitor) $gate $other_gate]
+
+    # C_C can be several units in parallel
+    if {$units ne {} && [llength $cc] != $units} {
+        fail "C_C on $last counts [llength $cc] cap_cmim, $sizing_path has cc_units $units"
+    }
 
     # fingers
     set pmos   [fingers $model(pmos) $last $pin]
@@ -302,7 +317,7 @@ foreach side {A B} other {B A} {
     dict set paths pin_rb_$side     [list $pin               [list [lindex $rb_in 0]]]
     dict set paths rb_c1_$side      [list [lindex $rb_out 1] [column $c1 0]]
     if {$sections == 1} {
-        dict set paths rb_cc_$side      [list [lindex $rb_out 1] [list [lindex $cc 1]]]
+        dict set paths rb_cc_$side      [list [lindex $rb_out 1] [column $cc 1]]
         dict set paths rb_pgate_$side   [list [lindex $rb_out 1] [column $pmos 1]]
     } else {
         # second section
@@ -310,10 +325,10 @@ foreach side {A B} other {B A} {
         set cf [lindex [single [between $model(capacitor) $second $other_second] C_F] 0]
         dict set paths c1_rf_$side      [list [lindex $rf 0]     [column $c1 0]]
         dict set paths rf_cf_$side      [list [lindex $rf 1]     [list $cf]]
-        dict set paths cf_cc_$side      [list $cf                [list [lindex $cc 1]]]
+        dict set paths cf_cc_$side      [list $cf                [column $cc 1]]
         dict set paths cf_pgate_$side   [list $cf                [column $pmos 1]]
     }
-    dict set paths cc_ngate_$side   [list [lindex $cc 0]     [column $pair 1]]
+    dict set paths cc_ngate_$side   [list [column $cc 0]     [column $pair 1]]
     dict set paths pin_drain_$side  [list $pin               [concat [column $pmos 0] [column $pair 0]]]
     dict set paths ree_source_$side [list [lindex $ree 0]    [column $pair 2]]
     dict set paths ree_tail_$side   [list [lindex $ree 0]    [column $tails 0]]
@@ -324,16 +339,21 @@ foreach side {A B} other {B A} {
 # ---------------------------------------------------------------- resistance
 # Mean over every pair of sinks of the inverse of the net's conductance
 # matrix, source grounded. That equals the mean sink voltage for 1/k A into
-# each of the k sinks, so one solve per path does.
-proc resistance {source sinks} {
+# each of the k sinks, so one solve per path does. Several sources, the
+# plates of parallel C_C units, are grounded together.
+proc resistance {sources sinks} {
     global graph nodes
-    if {![dict exists $nodes $source]} { error "no node $source" }
-    set net [net_of $source]
+    foreach source $sources {
+        if {![dict exists $nodes $source]} { error "no node $source" }
+    }
+    set net [net_of [lindex $sources 0]]
     set adjacency [expr {[info exists graph($net)] ? $graph($net) : {}}]
 
-    # the source's part of the net
-    set reached [dict create $source 1]
-    set queue [list $source]
+    # the sources' part of the net
+    set grounded [dict create]
+    foreach source $sources { dict set grounded $source 1 }
+    set reached $grounded
+    set queue $sources
     while {[llength $queue]} {
         set queue [lassign $queue node]
         if {![dict exists $adjacency $node]} continue
@@ -350,7 +370,7 @@ proc resistance {source sinks} {
     set share [expr {1.0/[llength $sinks]}]
     foreach sink $sinks {
         if {![dict exists $reached $sink]} {
-            error "net $net is broken, $sink is not reached from $source"
+            error "net $net is broken, $sink is not reached from [join $sources {, }]"
         }
         set before [expr {[dict exists $weights $sink] ? [dict get $weights $sink] : 0.0}]
         dict set weights $sink [expr {$before + $share}]
@@ -358,7 +378,7 @@ proc resistance {source sinks} {
     set load $weights
 
     # elimination, fewest neighbours first
-    set open [dict remove $reached $source]
+    set open [dict remove $reached {*}$sources]
     set steps {}
     while {[dict size $open]} {
         set fewest Inf
@@ -376,7 +396,7 @@ proc resistance {source sinks} {
         lappend steps [list $pivot $total $current $neighbours]
 
         dict for {i gi} $neighbours {
-            if {$i eq $source} continue
+            if {[dict exists $grounded $i]} continue
             dict unset adjacency $i $pivot
             set before [expr {[dict exists $load $i] ? [dict get $load $i] : 0.0}]
             dict set load $i [expr {$before + $gi*$current/$total}]
@@ -394,7 +414,8 @@ proc resistance {source sinks} {
     }
 
     # back substitution
-    set voltage [dict create $source 0.0]
+    set voltage [dict create]
+    foreach source $sources { dict set voltage $source 0.0 }
     foreach step [lreverse $steps] {
         lassign $step node total current neighbours
         set sum $current
@@ -416,8 +437,8 @@ set ohm [dict create]
 foreach {kind reference} $kinds {
     foreach side {A B} {
         set name ${kind}_$side
-        lassign [dict get $paths $name] source sinks
-        if {[catch {resistance $source $sinks} value]} { fail "$name: $value" }
+        lassign [dict get $paths $name] sources sinks
+        if {[catch {resistance $sources $sinks} value]} { fail "$name: $value" }
         dict set ohm $name $value
     }
 }

@@ -94,7 +94,7 @@ small_ladder_c1    {{set filter_sections 2} {set c1_w 3} {set c1_l 3}} {key c1_w
 # specifications that the sizing tool can't honour
 fast_tank          {{set f0 2e9} {set tank_cp 1.2665e-12} {set c1_w 30} {set c1_l 30}} {key f0 2e+09 needs R_B of 10.6 ohm for the gate-node pole at 2.6 f0, below the shortest R_B bar of 16 um width}
 unreachable        {{set ibias 10e-6} {set tank_rp 650}}     {key ah0_target 2.3 is unreachable: AH0 runs from}
-bondwire_mode      {{set f0 2e9} {set tank_lp 3.183e-9} {set tank_cp 1.989e-12}} {the bond-wire mode at 3.16 GHz reaches a loop gain of 0.87 at ff -40, above 0.69}
+bondwire_mode      {{set f0 2e9} {set tank_lp 3.183e-9} {set tank_cp 1.989e-12}} {and from 20 tail fingers a side the bond-wire mode at 3.13 GHz reaches a loop gain of 0.71 at ff -40, above 0.63}
 wide_spread        {{set f0 2e9} {set tank_rp 1500} {set tank_lp 5.426e-9} {set tank_cp 1.167e-12}} {key ah0_target 2.3 is unreachable: AH0 runs from 1.81 at ss 125 to 3.06 at ff -40}
 high_target_unmet  {{set tank_rp 1400} {set ah0_target 2.6}} {key ah0_target 2.6 can't be honoured: AH0 runs from 1.99 at ss 125}
 high_target_capped {{set ah0_target 2.6}}                    {key ah0_target 2.6 can't be honoured}
@@ -102,13 +102,18 @@ low_target_unmet   {{set ah0_target 2.0}}                    {key ah0_target 2 c
 no_headroom        {{set pn_dbchz -125}}                     {key pn_dbchz -125 needs a swing of}
 no_supply          {{set pn_dbchz -112}}                     {key pn_dbchz -112 needs a swing of 1001 mV, which needs more tail current}
 
+# every filter variant tried, and the nearest named with the others' margins
+every_variant      {{drop filter_sections} {drop pole_ratio} {drop pair_gm_id} {set tank_rp 400}} {of 16 filter variants none keeps 1.02 of margin, and the nearest is one section with its pole at}
+bad_pole_ratio     {{set pole_ratio 1.4}}                    {key pole_ratio is 1.4, below its limit of 1.5}
+bad_units          {{set cc_units 2.5}}                      {key cc_units must be a whole number of units: 2.5}
+
 # supply target at the hot fast corner
 supply_target      {{set pn_dbchz -110.4}}                   {key idd_max 1 mA (0.970 mA with the 0.97 margin) is exceeded at ff 125}
 supply_just_over   {{set pn_dbchz -110.25}}                  {key idd_max 1 mA (0.970 mA with the 0.97 margin) is exceeded at ff 125: 38 tail fingers a side}
 small_budget       {{set idd_max 0.85e-3}}                   {above the 0.824 mA target of key idd_max 0.85 mA}
 
 # At 640 ohm the low corner needs 36 tail fingers a side, one step past the
-# budget. At 660 ohm 34 fingers reach it but centre too low, which is
+# budget. At 690 ohm 34 fingers reach it but centre too low, which is
 # refused as not honoured, with the same budget clause.
 supply_caps_ah0    {{set tank_rp 640}}                       {would draw 1.010 mA with the rise at ff 125, above the 0.970 mA target of key idd_max 1 mA}
-supply_caps_centre {{set tank_rp 660}}                       {can't be honoured: AH0 runs from 1.87 at ss 125 to 2.64 at ff -40 and centres on 2.22, more than 3% away, and 36 tail fingers a side}
+supply_caps_centre {{set tank_rp 690}}                       {can't be honoured: AH0 runs from 1.85 at ss 125 to 2.63 at ff -40 and centres on 2.20, more than 3% away, and 36 tail fingers a side}

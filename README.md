@@ -20,7 +20,10 @@ It reads a specification of the wanted oscillator, sizes every device of the
 core from it and writes FOLDER/NAME (build/lcosc by default). The folder holds
 the netlist, the layout, sizing.tcl, which gives every size and prediction
 with its origin, and tank.sp, the specified f0, tank and reference current
-that the fixture and every bench read. Sizing takes about 3 s.
+that the fixture and every bench read. Sizing specs/osc1.tcl, which tries
+sixteen filter variants, takes about 26 s without the layout, and about 3 s
+where the specification gives filter_sections, pole_ratio and pair_gm_id
+(`time bin/kiltank size SPEC --no-layout`).
 
 The following targets serve the design work and are not part of `make test`.
 
@@ -30,9 +33,9 @@ The following targets serve the design work and are not part of `make test`.
 | `make bias`      | schematic operating points of the core and its bias at the five corners |
 | `make agreement` | predicted AH0, supply current at rest and in oscillation, swing, NF, phase noise and bond-wire gain against the last sign-off at every corner |
 | `make access`    | wire and via resistance of the core's paths in the last sign-off's netlist |
-| `tclsh tools/tank_range.tcl` | which tanks the tool sizes, over f0, R_p and L_p (2 min) |
-| `tclsh tools/tank_range.tcl -limits` | the AH0 targets and the smallest idd_max that the reference tank accepts (75 s) |
-| `tclsh tools/range_study.tcl` | sizes the range study's tanks and runs the loop and osc benches on each schematic at the five corners (data/range_study.csv) |
+| `tclsh tools/tank_range.tcl` | which tanks the tool sizes, over f0, R_p and L_p (19 min) |
+| `tclsh tools/tank_range.tcl -limits` | the AH0 targets and the smallest idd_max that the reference tank accepts (12 min) |
+| `tclsh tools/range_study.tcl` | sizes the range study's nineteen tanks at idd_max 1 mA, and at 2 mA where refused, checks each drawn core in DRC and LVS, runs the loop and osc benches on each schematic at the five corners and judges every corner against the rows (data/range_study.csv); `-tank NAME` runs some tanks, `-predict` judges the stored runs, `-extract NAME` extracts a tank's core and runs its loop bench |
 
 The unit tests (`tclsh tests/all.tcl`) end with the counts of passed and
 failed cases and of listed misses. A listed miss is a case named in
@@ -74,20 +77,40 @@ is required, and values are plain decimal numbers in SI units.
 | ibias      | A      | 10e-6 to 40e-6               | reference current into IBIAS                 |
 | idd_max    | A      | 0.2e-3 to 5e-3               | supply current budget in steady oscillation, reference included |
 
-One key of the following table may be left out, and the tool then takes
-one section.
+The keys of the following table may be left out, and the tool then
+chooses them for the tank.
 
 | key             | unit | accepted range | meaning                                      |
 |-----------------|------|----------------|----------------------------------------------|
-| filter_sections | 1    | 1 to 2         | RC sections of the gate filter, R_B and C_1 then R_F and C_F; 1 where none is given |
+| filter_sections | 1    | 1 to 2         | RC sections of the gate filter, R_B and C_1 then R_F and C_F; chosen where none is given |
+| pole_ratio      | 1    | 1.5 to 4       | gate-node pole, or the ladder's lower pole, over f0; chosen where none is given |
+| pair_gm_id      | 1/V  | 8 to 20        | g_m/I_D of both pairs at tt; chosen where none is given |
+| cc_units        | 1    | 1 to 4         | cap_cmim units of cc_w by cc_l that make each C_C; as few as hold it where none is given |
+
+The tool sizes every filter variant that the specification leaves open:
+one or two sections, the pole at 2.0, 2.3, 2.6 or 3.0 f0 and pair g_m/I_D
+of 13 or 16, each with its own slope share, tail, degeneration and bias.
+It keeps the variant with the most margin, where the margin is the worst
+of AH0 at its lowest corner over 1.8, 3.0 over AH0 at its highest, and
+0.7 over the bond-wire gain. The bond-wire gain is taken as the model's
+times the ratio by which the extracted loop bench has exceeded it, 1.088
+for one section and 1.198 for two. A variant is feasible with 2% of
+margin. Of the feasible variants within 0.5% of the most margin, the one
+that draws the least supply current is kept. sizing.tcl names the choice
+and gives every variant's margin (margin_s1_p26_g13 for one section at
+2.6 f0 and g_m/I_D 13) and the figure that sets it (limit_s1_p26_g13). A
+tank that no variant sizes is refused with the message of the variant of
+most margin, followed by the margins of the others.
 
 With two sections, R_F leads each gate node on to its PMOS gate (nets PA
 and PB), where C_F bridges the two sides and the NMOS coupling capacitors
 sit. C_F is sized by the rule that C_1 follows in one section, three times
-half the device load on the node. C_1 becomes a quarter of C_F, and R_B and
-R_F are equal bars that put the ladder's lower pole at 2.6 f0. A count
-other than 1 or 2 is refused, and so is a size of R_F or C_F in a
-specification of one section.
+half the device load on the node. R_B and R_F are the shortest bars whose
+heads and wiring keep within 5%, and C_1 is the largest that keeps the
+ladder's lower pole at pole_ratio f0. A count other than 1 or 2 is
+refused, and so is a size of R_F or C_F in a specification of one
+section. Where one 30 um cap_cmim can't hold C_C, each side gets the
+fewest equal units that can.
 
 The tank must resonate within 10% of f0, and its Q, tank_rp/(2 pi f0
 tank_lp), must lie between 5 and 200. AH0 over the five corners must centre
@@ -103,8 +126,8 @@ kept. Its partner is derived around it: the fingers of a given width, the
 other side of a capacitor, the length of a resistor of given width. The
 widths of R_B and R_EE are chosen before their lengths, so rb_l and ree_l
 need rb_w and ree_w. R_B is at most 10 um wide, and 12 to 16 um wide where
-the gate-node pole at 2.6 f0 asks for a bar shorter than its TopMetal1 pads
-allow (from about 1.5 GHz). The device keys and their limits are listed in the
+the gate-node pole asks for a bar shorter than its TopMetal1 pads allow
+(from about 1.5 GHz at 2.6 f0). The device keys and their limits are listed in the
 following table. The limits come from the kit's Magic device generator and
 device parameters, except the MOSFET lengths, which are those of the sizing
 tool's tables, and the length and width of R_B, which its TopMetal1 pads
@@ -116,7 +139,7 @@ and the filter row of the layout set.
 | mn_w, mn_l, mn_ng, mt_w, mt_l, mt_ng, mr_w, mr_l, mr_ng | sg13_lv_nmos | as sg13_lv_pmos                 |
 | ree_w, ree_l, rb_w, rb_l, rt_w, rt_l, rg_w, rg_l, rd_w, rd_l | rppd | w and l 0.5 to 1000, rb_l at least 2.1, rb_w at most 16 |
 | rf_w, rf_l                             | rppd         | as R_B, two sections only                       |
-| c1_w, c1_l, cc_w, cc_l, cd_w, cd_l     | cap_cmim     | w and l 2 to 30                                 |
+| c1_w, c1_l, cc_w, cc_l, cd_w, cd_l     | cap_cmim     | w and l 2 to 30, cc_w and cc_l for each of cc_units |
 | cf_w, cf_l                             | cap_cmim     | w and l 2 to 30, square, two sections only      |
 
 The devices of the temperature-tracking bias (prefixes mb, mk, mq, mu, mv,

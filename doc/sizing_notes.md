@@ -1801,3 +1801,239 @@ ends over mismatch, where one section keeps 2.9% at ss_hot and 4.1% at
 ff_cold. One section has the larger worst margin and stays, and every row
 that it met stays met. Less capacitance at the pins, the other lever of the
 plan, was not tried.
+
+## 20 Filter Chosen per Tank
+
+The tool sizes every filter variant that a specification leaves open and
+keeps the one with the most margin. A variant is a section count (1 or 2),
+a pole ratio (the gate-node pole, or the ladder's lower pole, at 2.0, 2.3,
+2.6 or 3.0 f0) and a pair g_m/I_D (13 or 16), and each variant gets its own
+slope share, tail, filter, degeneration and bias by the steps of sections
+12 to 19. The margin is the worst of three ratios: the lowest AH0 over 1.8,
+3.0 over the highest AH0, and 0.7 over the bond-wire gain, taken as the
+model's gain times the ratio by which the extracted loop bench exceeds it
+(section 20.3). A variant is feasible with 2% of margin on each. Of the
+feasible variants within 0.5% of the most margin, the one that draws the
+least supply current is kept. The figures of this section come from
+`bin/kiltank size`, and the simulated ones from copies of the project run
+with `signoff run signoff/lcosc.toml --only drc,lvs,pex` and `signoff sim
+signoff/lcosc.toml loop --samples 0 --corner C`, with `--schematic` where a
+row says schematic.
+
+### 20.1 Variants, Margin and C_C Units
+
+The tail search now weighs each tail by the same margin, so that a tail
+whose bond-wire gain breaks the row is passed over for a smaller one that
+keeps both (design review M1). The bond-wire gain is found only for a tail
+whose AH0 alone would be kept, because it can only lower the margin.
+sizing.tcl names the chosen filter_sections, pole_ratio, pair_gm_id and
+cc_units, and gives every variant's margin (margin_s1_p26_g13) and the
+figure or key that sets it (limit_s1_p26_g13). A key that the
+specification gives is the only value of its axis, and a given size of R_B
+or C_1 means one section unless filter_sections is given too.
+
+With g_m/I_D of 16 the NMOS gates ask for a C_C above one 30 um cap_cmim
+from about 0.7 mA of tail. C_C is now made of the fewest equal square units
+that hold it, up to four a side (key cc_units). The template holds the
+further units on lines marked `*+N`, kept where cc_units is N or more, and
+the generator stacks each side's units in a column whose first unit keeps
+its place in the filter row. The following table gives the cores that were
+drawn, each clean in DRC, LVS and PEX, with the extracted wiring of GB.
+
+| core                        | C_C a side | area, um2 | GB wiring, fF | `make access` |
+|-----------------------------|------------|-----------|---------------|---------------|
+| osc1 (reference)            | 1 x 22 um  | 15907     | 39.4          | pass          |
+| osc1, cc_units 2            | 2 x 16 um  | 16988     | 42.6          | pass          |
+| osc1, cc_units 3            | 3 x 13 um  | 17951     | 44.9          | pass          |
+| osc1, cc_units 4            | 4 x 11 um  | 18914     | 46.5          | fails on GB   |
+| osc1, cc_units 2 of 30 um   | 2 x 30 um  | 20850     | 62            | fails on GB   |
+| osc1, cc_units 4 of 30 um   | 4 x 30 um  | 28560     | 95            | fails on GB   |
+| 750 MHz ladder, cc_units 2  | 2 x 16 um  | 20470     | -             | fails on R_B's path, as with one unit |
+
+The bottom plates of C_C2 sit on GB and those of C_C1 on NGA, so GB's
+wiring grows with the units while GA's does not. The tool adds
+0.015 fF/um2 of unit area beyond one 22 um unit and 2.8 fF a unit beyond
+the first to GB, which reproduces the table within 1.3 fF, and takes half
+of it into the gate node of its half circuit. `make access` holds each
+gate node to that mean within 25%, which GB of four units and more breaks.
+A core of one unit has the netlist and GDS of before, with no shape in the
+XOR of all layers.
+
+The reference tank keeps one section at 2.6 f0 and g_m/I_D 13, and its
+netlist is unchanged. The following table gives its variants' margins.
+
+| variant                 | g_m/I_D 13 | g_m/I_D 16 |
+|-------------------------|------------|------------|
+| one section, 2.0 f0     | 0.9893     | 0.9678     |
+| one section, 2.3 f0     | 1.0476     | 1.0201     |
+| one section, 2.6 f0     | 1.0670     | 1.0428     |
+| one section, 3.0 f0     | 1.0339     | 1.0580     |
+| two sections, any ratio | 0.7066     | 0.3625 to 0.4138 |
+
+Every margin but one is set by AH0 at ss_hot, and that of one section at
+3.0 f0 and g_m/I_D 13 by ah_bw at ff_cold. Without the extracted ratio of
+section 20.3 the tool would have moved osc1 to 3.0 f0 (1.0876), with a
+predicted ah_bw of 0.626 at ff_cold that the extraction would put near
+0.681, above the 0.616 that the sign-off reads over mismatch now. `tclsh tools/tank_range.tcl -limits` finds that the
+reference tank now takes AH0 targets from 2.127 to 2.438 and idd_max down
+to 0.7063 mA, against 2.170 to 2.392 and 0.8555 mA with one fixed variant.
+
+### 20.2 Two Sections
+
+No tank of the range study gets more margin from two sections than from
+one, and neither does any tank of a grid of 0.5, 0.75 and 1 GHz, 1000 and
+1500 ohm and Q of 5, 10 and 60, each sized with the pole ratio at 3.0 and
+g_m/I_D 13 in both forms. Where both were sized, one section led by 0.025
+to 0.083 in margin, every one limited by AH0 at ss_hot, and the ladders of
+the 1 GHz tanks of 1000 ohm were refused. The ladder's bars at their
+access floors and C_F at three times half the device load hold its lower
+pole at or below one section's, so its second pole only adds phase lag at
+f0. With its lower pole allowed to 4.0 f0, the ladder would beat one
+section at 3.0 f0 on the 0.5 GHz tank of 1000 ohm (1.1266 against 1.1061)
+and the 0.75 GHz tank of 1500 ohm (1.0977 against 1.0922), but one section
+at 4.0 f0 beats both again (1.1372 and 1.1133). The pole ratios stop at
+3.0 because the tool does not model the spur, whose third harmonic the
+filter holds down. The ladder stays a variant, and sizing.test choose-1b
+is a listed miss until a tank needs it.
+
+### 20.3 Bond-Wire Model against the Extraction
+
+No ladder is admitted for a tank of 600 ohm or less, so the first low-R_p
+tank that the tool admits was extracted instead: the 1 GHz tank of 600 ohm
+and Q 29 at idd_max 2 mA, one section at 2.0 f0, g_m/I_D 13, slope share
+0.20, 21 tail fingers a side and 21167 um2, clean in DRC, LVS and PEX. The
+following table gives its loop bench against the tool.
+
+| corner  | AH0, tool | AH0, schematic | AH0, extracted | ah_bw, tool | ah_bw, schematic | ah_bw, extracted |
+|---------|-----------|----------------|----------------|-------------|------------------|------------------|
+| tt      | 2.368     | 2.554          | 2.337          | 0.4427      | 0.5288           | 0.4395           |
+| ss_hot  | 1.861     | 2.035          | 1.808          | 0.2645      | 0.3028           | 0                |
+| ff_cold | 2.841     | 3.060          | 2.854          | 0.6366      | 0.7661           | 0.6768           |
+
+The extracted ah_bw lies 6.3% above the model at ff_cold, where the row
+binds, and 0.7% below it at tt. The schematic reads 20% above the model,
+because it lacks the wiring whose resistance damps the mode, so a schematic
+run is no ground for the row. The extracted AH0 at ss_hot, 1.808, lies 2.8%
+below the tool's 1.861 and inside the row by 0.4%, so this core would not
+keep its margin over mismatch (osc1 loses 1.8% from its nominal there).
+
+The tool first took 1.063 from this core. The range study then extracted
+every tank whose schematic and model part by more than 0.1 in ah_bw
+(`tclsh tools/range_study.tcl -extract NAME`, cores sized with that
+ratio), and the following table gives the ratio of the extracted ah_bw to
+the model's.
+
+| core                                        | ff_cold | ff_hot |
+|---------------------------------------------|---------|--------|
+| REF, 800 ohm, 2.6 f0 (osc1)                 | 1.058   | 1.056  |
+| L1, 1 GHz, 600 ohm, 2.0 f0                  | 1.063   | 1.060  |
+| L4, 0.75 GHz, 500 ohm, 2.3 f0               | 1.078   | 1.074  |
+| R2, 0.75 GHz, 600 ohm, 3.0 f0, two C_C units | 1.078  | 1.074  |
+| R1, 0.5 GHz, 400 ohm, 3.0 f0, two C_C units | 1.088   | 1.073  |
+| L2, F and H                                 | no crossing extracted | no crossing extracted |
+| ladders of section 19.4                     | 1.127 to 1.198 | - |
+
+The tool takes the highest ratio of each section count, 1.088 and 1.198
+(rule bondwire_scale), and refuses a model gain above 0.6308 for one
+section and 0.5729 for two. On the cores of L2, F and H the extraction
+finds no bond-wire crossing at all, where their schematics read 0.785,
+0.781 and 0.970 at ff_cold.
+
+### 20.4 Range Study
+
+`tclsh tools/range_study.tcl` sizes nineteen tanks with every other key of
+osc1, first at idd_max 1 mA and, where the tool refuses that, at 2 mA.
+Each sized core is drawn and checked in DRC and LVS, and its loop and osc
+benches run on its schematic at the five corners. Every corner is judged
+against the rows: AH0 within 1.8 to 3.0, ah_bw below 0.7, spur_pins and
+spur at -40 dBc or below, the oscillation within 10% of the tank's f0 and
+the supply in oscillation within the budget. Where the schematic's ah_bw
+lies more than 0.1 from the model's, the core is extracted and its loop
+bench run at tt, ss_hot, ff_cold and that corner (`-extract NAME`), and
+its AH0 and ah_bw are judged there. data/range_study.csv holds every
+corner. The following table condenses it, with the worst figure of each
+row over the corners, extracted where the core was extracted.
+
+| tank | f0, GHz | R_p, ohm | Q  | idd_max, mA | variant             | margin | AH0 range        | ah_bw  | spur, worst, dBc    | osc f0 over tank f0 | outcome |
+|------|---------|----------|----|-------------|---------------------|--------|------------------|--------|---------------------|---------------------|---------|
+| A    | 0.5     | 1000     | 20 | 1           | 1, 3.0 f0, 13       | 1.1060 | 2.116 to 2.822   | 0.254  | -43.9               | 0.959 to 0.966      | meets every row |
+| B    | 0.75    | 1500     | 15 | 1           | 1, 3.0 f0, 13       | 1.0922 | 2.133 to 2.834   | 0.154  | -39.3               | 0.919 to 0.931      | misses spur |
+| REF  | 1.0     | 800      | 25 | 1           | 1, 2.6 f0, 13       | 1.0670 | 1.887 to 2.768 extracted | 0.586 extracted | -40.2 | 0.945 to 0.955 | meets every row |
+| D    | 1.0     | 1500     | 30 | 1           | 1, 3.0 f0, 13       | 1.0636 | 2.094 to 2.872   | 0.362  | -41.6               | 0.942 to 0.951      | meets every row |
+| E    | 1.25    | 1200     | 15 | 1           | 1, 3.0 f0, 13       | 1.0766 | 2.068 to 2.864   | 0.452  | -32.8               | 0.887 to 0.902      | misses spur and osc_freq |
+| G    | 1.5     | 1500     | 22 | 1           | 1, 3.0 f0, 13       | 1.0416 | 2.061 to 2.931   | 0.436  | -37.0               | 0.885 to 0.901      | misses spur and osc_freq |
+| H    | 2.0     | 800      | 15 | 1           | 1, 2.6 f0, 13       | 1.0210 | 1.813 to 2.976 extracted | 0 extracted | -42.4 | 0.813 to 0.831 | misses osc_freq |
+| R1   | 0.5     | 400      | 15 | 2           | 1, 3.0 f0, 16, 2 units | 1.1140 | 2.004 to 2.718 extracted | 0.601 extracted | -37.9 | 0.942 to 0.951 | misses spur |
+| R2   | 0.75    | 600      | 25 | 1           | 1, 3.0 f0, 16, 2 units | 1.0850 | 1.932 to 2.757 extracted | 0.639 extracted | -40.1 | 0.942 to 0.951 | meets every row |
+| R3   | 2.0     | 1500     | 22 | 1           | 1, 3.0 f0, 13       | 1.0202 | 2.044 to 3.020   | 0      | -42.0               | 0.840 to 0.861      | misses osc_freq and AH0 on the schematic |
+| L1   | 1.0     | 600      | 29 | 2           | 1, 2.0 f0, 13       | 1.0260 | 1.823 to 2.863 extracted | 0.666 extracted | -43.4 | 0.937 to 0.947 | meets every row |
+| L2   | 1.0     | 500      | 16 | 2           | 1, 2.3 f0, 16, 2 units | 1.0387 | 1.860 to 2.815 extracted | 0 extracted | -40.8 | 0.875 to 0.893 | misses osc_freq |
+| L4   | 0.75    | 500      | 20 | 2           | 1, 2.3 f0, 13       | 1.0784 | 1.928 to 2.779 extracted | 0.637 extracted | -38.7 | 0.945 to 0.955 | misses spur |
+
+Every sized core is clean in DRC and LVS, and every one oscillates at every
+corner within its budget with spur_pins of -88 dBc or below. The
+extraction brings each AH0 above 3.0 on a schematic back inside the row
+(H 2.976, L1 2.863, L2 2.815), and each ah_bw above 0.7 on a schematic
+below it (L1 0.666, R2 0.639, L4 0.637, H and L2 no crossing). Five of the
+thirteen cores meet every row: A, REF, D and two of the low-R_p tanks that
+the fixed filter refused, L1 at 2 mA and R2 within 1 mA. Two figures that
+the tool does not model miss on the others (design review M8 and M9):
+
+- The spur across the tank at ff_hot misses on B, E, G, R1 and L4, by up to
+  7.2 dB on E. These are tanks of Q 15 to 22. Sized at 2.6 f0 instead, E
+  and G read -32.7 and -36.4 dBc, and B -40.3 dBc, so the pole ratio moves
+  it by less than 1 dB.
+- The oscillation runs 10 to 19% below f0 on E, G, H, R3 and L2, and the
+  tool's crossing lies 4 to 10% above it. The pads, wiring and the devices'
+  large-signal capacitance load tanks of 1.9 pF and less from 1.25 GHz,
+  and L2's pairs at g_m/I_D 16 with two C_C units load its 500 ohm tank.
+
+R3's schematic reads AH0 3.020 at ff_cold, and it was not extracted,
+because its ah_bw on the schematic and the model part by less than 0.1.
+The tanks were sized at `bondwire_scale` 1.088, with the tool of the final
+commit.
+
+### 20.5 Refused Tanks
+
+Six tanks stay refused at both budgets. Each was tried three times, at
+1 mA, at 2 mA and at 2 mA with key ibias at its limit of 40 uA, and a
+fourth time at 5 mA, every time over all sixteen variants. None is refused
+for the current that its swing needs: the current-limited swing that
+-98 dBc/Hz asks for, pi V/(4 R_p), takes 0.24 to 0.57 mA of tail for five
+of them and 0.94 mA for R4, against up to 1.3 mA of tail that the mirror
+ratio of 25 allows. The following table gives the figure that limits the
+variant of most margin at 2 mA, and whether the limit is physical or one
+of the tool.
+
+| tank | f0, GHz | R_p, ohm | Q  | variant of most margin | margin | figure at 2 mA | kind |
+|------|---------|----------|----|------------------------|--------|----------------|------|
+| F    | 1.5     | 600      | 15 | 1, 2.0 f0, 13          | 1.0173 | AH0 1.84 to 2.95, bond-wire mode 0.64 from 34 fingers, tail stopped by the mirror ratio | tool: mirror ratio and AH0 spread |
+| H20  | 2.0     | 800      | 20 | 1, 2.3 f0, 13          | 0.9909 | AH0 1.84 to 3.01, R_B of 39 ohm below its shortest padded bar | tool: AH0 spread and the R_B pads |
+| R4   | 2.0     | 400      | 15 | 1, 2.0 f0, 13          | 0.7035 | AH0 1.54 at ss_hot, R_B of 38.9 ohm below its shortest padded bar | physical at 1 mA (0.94 mA of tail for 476 mV), tool at 2 mA |
+| L3   | 1.0     | 400      | 15 | 1, 2.0 f0, 16          | 0.9772 | AH0 1.76 at ss_hot, R_B of 38.1 ohm below its shortest padded bar | tool: the R_B pads |
+| L5   | 1.25    | 600      | 30 | 1, 2.0 f0, 16          | 0.9286 | AH0 1.68 at ss_hot, R_B of 40.3 ohm below its shortest padded bar | tool: the R_B pads |
+| L6   | 1.25    | 450      | 15 | 1, 2.0 f0, 13          | 0.8733 | AH0 1.59 at ss_hot, tail stopped by the mirror ratio | tool: mirror ratio, then the bond-wire mode |
+
+The attempts at 40 uA of ibias and at 5 mA end on the same figures, with
+two exceptions. With 40 uA, L6's mirror lets 64 fingers a side lift
+ss_hot to 1.84, but they draw 1.969 mA against the 1.940 mA target and
+the bond-wire mode breaks its bound from 36 fingers. F's mirror lets its
+tail grow until R_B of 37.3 ohm falls below its shortest padded bar, and
+its best margin falls to 1.0142. Every refusal is therefore a limit of
+the tool (the R_B pads, the mirror ratio, the AH0 spread over the corners
+and the bond-wire mode at that spread), and none is physical at 2 mA. A
+second R_B bar in parallel, a larger mirror reference or a flatter AH0
+over temperature would be the next levers.
+
+### 20.6 Run Time
+
+`time bin/kiltank size specs/osc1.tcl --no-layout` takes 26 s for its
+sixteen variants, where the tool of the last step took 5.7 s for one
+variant. A specification that gives filter_sections, pole_ratio and
+pair_gm_id takes about 3 s. The crossing of the loop gain is found on every
+25th point of its grid near f0 and every 20th of the bond-wire sweep and
+halved down to neighbouring points, which gave the same figures as the
+full grid on 170 corner cases of the sized tanks. The bias at a corner is
+kept between variants, and ladders whose bars come out alike share their
+R_EE search. `tclsh tools/tank_range.tcl` took 1112 s and its `-limits`
+705 s, and one pass of the range study with five processes about 20 min.
