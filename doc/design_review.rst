@@ -689,7 +689,7 @@ let a broken core pass or a good one fail, and minor otherwise.
        sizing.tcl holds every variant's margin and the figure that sets
        it. At 2 mA the 600 ohm tank of Q 29 is sized with its pole at
        2.0 f0, and within 1 mA the budget still refuses it.
-     - sizing.test choose-1 to choose-7, budget-4, budget-5, range study
+     - sizing.test choose-1 to choose-8, budget-4, budget-5, range study
        (sizing notes, section 20)
    * - K2
      - The range study marked a tank sized when its benches ran, so a
@@ -733,9 +733,10 @@ let a broken core pass or a good one fail, and minor otherwise.
      - minor
      - The refusal names the tail from which the bond-wire mode breaks its
        bound and the tail at which the mirror ratio of 25 stops the
-       search, with key ibias as the key that moves it. A refusal over
-       several variants gives each variant's margin and the figure or
-       key that limits it.
+       search, with key ibias as the key that moves it, and where the
+       budget stopped a slope share's tail search, the share, the tail
+       and key idd_max. A refusal over several variants gives each
+       variant's margin and the figure or key that limits it.
      - sizing.test bondwire-2, budget-5, ends-3
    * - M4
      - A C_C above one 30 um cap_cmim stopped the tail search of g_m/I_D
