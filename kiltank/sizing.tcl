@@ -1191,25 +1191,15 @@ proc kiltank::sizing::size_variant {sizing spec given swing_min} {
     # Of the shares within half a percent of the most margin, the one that
     # draws the least supply current at its highest corner is taken.
     set outcomes {}
-    set most -1
     foreach share [rule slope_shares] {
         set trial [mirror [slope_bias $sizing $share] $given]
         set outcome [tail_search $trial $spec $given $swing_min]
+        set best [dict get $outcome best]
+        dict set outcome feasible [expr {$best ne {} && [dict get $best feasible]}]
+        dict set outcome supply [expr {$best eq {} ? {} : [lindex [dict get $best supply] 0]}]
         lappend outcomes $outcome
-        set best [dict get $outcome best]
-        if {$best ne {} && [dict get $best feasible]} {
-            set most [expr {max($most, [dict get $outcome margin])}]
-        }
     }
-    set chosen {}
-    foreach outcome $outcomes {
-        set best [dict get $outcome best]
-        if {$best eq {} || ![dict get $best feasible]
-                || [dict get $outcome margin]*(1 + [rule margin_step]) < $most} continue
-        if {$chosen eq {} || [lindex [dict get $best supply] 0] < [lindex [dict get $chosen best supply] 0]} {
-            set chosen $outcome
-        }
-    }
+    set chosen [lindex [pick $outcomes] 0]
     if {$chosen eq {}} {
         # The share that came nearest names the refusal: the most margin,
         # or where no share found a tail, the least supply current.
