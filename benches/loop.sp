@@ -4,9 +4,10 @@ loop gain of lcosc, loop broken at the tank pins
 * ----------------------------------------------------------------------------
 * A series voltage source and a shunt current source sit between each core pin
 * and the fixture, driven in antiphase on TP and TN. loop_ac.inc sweeps the
-* voltage injection and finds the crossings. With the voltage sources idle,
-* the same T follows from the split of the injected current, T =
-* -i_core/i_ext, which is printed as ah0_i for comparison.
+* voltage injection, finds the crossings and reads AH0 at the loaded
+* resonance. With the voltage sources idle, the same T follows from the split
+* of the injected current, T = -i_core/i_ext, which is printed as ah0_i
+* beside ah0_t, Re T at the wanted crossing.
 
 .include fixture.sp
 .param vdd=1.2
@@ -53,10 +54,16 @@ setplot ac1
 if best < 1e30
   let ah0_i = ac2.tir[wanted_k-1] + wanted_share*(ac2.tir[wanted_k]-ac2.tir[wanted_k-1])
   print f0_ghz
-  print ah0
+  print ah0_t
   print ah0_i
   print gneg_ms
   print gext_ms
+end
+if resonance_best < 1e30
+  print ah0
+  print f_res_ghz
+  print gneg_res_ms
+  print gext_res_ms
 end
 print ah_bw
 print f_bw_ghz

@@ -1,30 +1,42 @@
 * ----------------------------------------------------------------------------
-* loop_ac.inc  loop-gain sweep and its zero-phase crossings
+* loop_ac.inc  loop-gain sweep, its crossings and the loaded resonance
 * ----------------------------------------------------------------------------
 * Control lines that a deck includes after its operating point. The deck
 * breaks the loop at the pins with vinjp and vinjn, driven in antiphase,
 * between the core pins tpc, tnc and the fixture pins tpx, tnx. T is
-* v_ext/v_core, and gneg_ms and gext_ms split it at the wanted mode into
-* the core's net negative conductance and the fixture's conductance, both
-* differential.
+* v_ext/v_core = -Y_core/Y_ext, both admittances differential at the pins.
 *
-* f0_ghz and ah0 belong to the positive-real zero-phase crossing nearest the
-* specified f0 (f0_hz from tank.sp), the wanted mode. ah_bw is the largest
+* f0_ghz belongs to the positive-real zero-phase crossing of T nearest the
+* specified f0 (f0_hz from tank.sp), the wanted crossing, and ah0_t is Re T
+* there. gneg_ms and gext_ms split T at that crossing into the core's net
+* negative conductance and the fixture's conductance. ah_bw is the largest
 * Re T at any other such crossing from 0.1 to 30 GHz outside 0.8 to 1.25
 * times the wanted crossing, and 0 when there is none. A nearest crossing
 * outside 0.8 to 1.25 times f0_hz does not count as the wanted mode. It is
-* still given as f0_ghz and ah0, and ah_bw then takes every crossing, that
+* still given as f0_ghz and ah0_t, and ah_bw then takes every crossing, that
 * one included. best stays at 1e30 when T has no positive-real crossing,
 * and wanted_k and wanted_share then locate nothing.
+*
+* ah0 is R_p/R_N, the core's negative conductance over the fixture's, taken
+* where the two susceptances cancel (f_res_ghz): the rising zero of
+* Im(Y_core + Y_ext) nearest the wanted crossing, or nearest f0_hz without
+* one. Re T at the wanted crossing is the same ratio at the frequency where
+* the fixture cancels only 1/AH0 of the core's susceptance, so it reads low
+* wherever the fixture's conductance rises with frequency, as it does behind
+* the bond wires.
 
 * voltage injection
 ac dec 1000 0.1G 30G
-let tv   = (v(tpx)-v(tnx))/(v(tpc)-v(tnc))
-let tvr  = real(tv)
-let tvi  = imag(tv)
-let freq = real(frequency)
-let gneg = -1000*real(i(vinjp)/(v(tpc)-v(tnc)))
-let gext = -1000*real(i(vinjp)/(v(tpx)-v(tnx)))
+let tv    = (v(tpx)-v(tnx))/(v(tpc)-v(tnc))
+let tvr   = real(tv)
+let tvi   = imag(tv)
+let freq  = real(frequency)
+let idiff = (i(vinjp)-i(vinjn))/2
+let ycore = idiff/(v(tpc)-v(tnc))
+let yext  = -idiff/(v(tpx)-v(tnx))
+let gneg  = -1000*real(ycore)
+let gext  = 1000*real(yext)
+let bsum  = imag(ycore)+imag(yext)
 
 * zero-phase crossings of T with positive real part
 let points       = length(freq)
@@ -56,11 +68,36 @@ while k < points
           let wanted_k     = k
           let wanted_share = share
           let f0_ghz       = 1e-9*fx
-          let ah0          = rx
+          let ah0_t        = rx
           let gneg_ms      = gnx
           let gext_ms      = gex
         end
       end
+    end
+  end
+  let k = k + 1
+end
+
+* loaded resonance
+let resonance_near = f0_hz
+if best < 1e30
+  let resonance_near = wanted_hz
+end
+let resonance_best = 1e30
+let k              = 1
+while k < points
+  let lower = bsum[k-1]
+  let upper = bsum[k]
+  if lower < 0 & upper >= 0
+    let share = lower/(lower-upper)
+    let fx    = freq[k-1] + share*(freq[k]-freq[k-1])
+    let away  = abs(fx-resonance_near)
+    if away < resonance_best
+      let resonance_best = away
+      let f_res_ghz      = 1e-9*fx
+      let gneg_res_ms    = gneg[k-1] + share*(gneg[k]-gneg[k-1])
+      let gext_res_ms    = gext[k-1] + share*(gext[k]-gext[k-1])
+      let ah0            = gneg_res_ms/gext_res_ms
     end
   end
   let k = k + 1

@@ -64,9 +64,11 @@ proc one_tank {gn r1 {vsa 0.3} {vsb 0.25}} {
 test loop-1 {T equals gn Rp exactly at the tank resonance} -body {
     set figures [run_loop [one_tank 2.5m 800]]
     list [near [dict get $figures ah0] 2.0 0.005] \
+         [near [dict get $figures ah0_t] 2.0 0.005] \
          [near [dict get $figures f0_ghz] [expr {$f1/1e9}] 0.001] \
-         [near [dict get $figures ah0_i] [dict get $figures ah0] 0.001]
-} -result {1 1 1}
+         [near [dict get $figures f_res_ghz] [expr {$f1/1e9}] 0.001] \
+         [near [dict get $figures ah0_i] [dict get $figures ah0_t] 0.001]
+} -result {1 1 1 1 1}
 
 test loop-1b {T splits into the core and fixture conductances} -body {
     set figures [run_loop [one_tank 2.5m 800]]
@@ -79,15 +81,72 @@ test loop-2 {T scales with the core conductance} -body {
     near [dict get $figures ah0] 1.2 0.005
 } -result 1
 
-test loop-3 {a lossy core prints no wanted mode} -body {
+# A lossy core has no zero-phase crossing with a positive real part, and
+# its AH0 at the tank resonance is negative, so loop_gain fails with a value.
+test loop-3 {a lossy core prints no wanted crossing and a negative AH0} -body {
     set figures [run_loop [one_tank -2.5m 800]]
-    list [dict exists $figures f0_ghz] [dict exists $figures ah0] [expr {[dict get $figures ah_bw] == 0}]
+    list [dict exists $figures f0_ghz] [dict exists $figures ah0_t] \
+         [near [dict get $figures ah0] -2.0 0.005] [expr {[dict get $figures ah_bw] == 0}]
+} -result {0 0 1 1}
+
+test loop-4 {a dead core prints no wanted crossing and AH0 of 0} -body {
+    set figures [run_loop [one_tank 0 800]]
+    list [dict exists $figures f0_ghz] [dict exists $figures ah0_t] \
+         [expr {abs([dict get $figures ah0]) < 1e-6}]
 } -result {0 0 1}
 
-test loop-4 {a dead core prints no wanted mode} -body {
-    set figures [run_loop [one_tank 0 800]]
-    list [dict exists $figures f0_ghz] [dict exists $figures ah0]
-} -result {0 0}
+# ---------------------------------------------------------------- loaded resonance
+# The stand-in core of 3 mS with 0.5 pF of its own across the pins drives
+# the 800 ohm tank behind 4 nH on each side. The loaded resonance is where
+# Im Y_ext = -omega C_core, found here by bisection, and AH0 is gn over Re
+# Y_ext there. Re T at T's own zero-phase crossing reads 2.69, 18% low.
+proc fixture_admittance {f rp lp cp ls} {
+    set omega [expr {2*$::pi*$f}]
+    set tank_re [expr {1.0/$rp}]
+    set tank_im [expr {$omega*$cp - 1.0/($omega*$lp)}]
+    set magnitude [expr {$tank_re**2 + $tank_im**2}]
+    set z_re [expr {$tank_re/$magnitude}]
+    set z_im [expr {-$tank_im/$magnitude + 2*$omega*$ls}]
+    set magnitude [expr {$z_re**2 + $z_im**2}]
+    return [list [expr {$z_re/$magnitude}] [expr {-$z_im/$magnitude}]]
+}
+
+proc loaded_resonance {gn ccore rp lp cp ls} {
+    set low 0.7e9
+    set high 1.2e9
+    for {set step 0} {$step < 60} {incr step} {
+        set middle [expr {($low + $high)/2}]
+        lassign [fixture_admittance $middle $rp $lp $cp $ls] g_ext b_ext
+        if {$b_ext + 2*$::pi*$middle*$ccore < 0} { set low $middle } else { set high $middle }
+    }
+    lassign [fixture_admittance $low $rp $lp $cp $ls] g_ext
+    return [list $low [expr {$gn/$g_ext}]]
+}
+
+set bondwired "gn=3m ccore=0.5p vsa=0.3 vsb=0.25 rp=800 lp=5n cp=5p ls=4n"
+
+test resonance-1 {AH0 is gn over the fixture's conductance at the loaded resonance} -body {
+    lassign [loaded_resonance 3e-3 0.5e-12 800 5e-9 5e-12 4e-9] f_res expected
+    set figures [run_loop $bondwired bondwired.sp]
+    list [near [dict get $figures ah0] $expected 0.003] \
+         [near [dict get $figures f_res_ghz] [expr {$f_res/1e9}] 0.001] \
+         [near [dict get $figures gneg_res_ms] 3.0 0.001] \
+         [near [dict get $figures ah0] 3.263 0.005]
+} -result {1 1 1 1}
+
+test resonance-2 {Re T at the zero-phase crossing reads below R_p/R_N} -body {
+    set figures [run_loop $bondwired bondwired.sp]
+    list [near [dict get $figures ah0_t] 2.691 0.005] \
+         [expr {[dict get $figures f0_ghz] > 1.03*[dict get $figures f_res_ghz]}]
+} -result {1 1}
+
+# Linear interpolation across the peak of Re T reads ah0_t 0.3% low.
+test resonance-3 {without its capacitance the core reads alike both ways} -body {
+    lassign [loaded_resonance 3e-3 0 800 5e-9 5e-12 4e-9] f_res expected
+    set figures [run_loop "gn=3m vsa=0.3 vsb=0.25 rp=800 lp=5n cp=5p ls=4n" bondwired.sp]
+    list [near [dict get $figures ah0] $expected 0.001] \
+         [near [dict get $figures ah0_t] $expected 0.005]
+} -result {1 1}
 
 # ---------------------------------------------------------------- tail voltage
 test tail-1 {vtail_mv takes the lower tail node, SB lower} -body {
@@ -239,7 +298,7 @@ test spec-4 {a wanted crossing at 1.26 f0 leaves the window empty} -body {
     set figures [run_loop [offset_tank 1.26]]
     list [near [dict get $figures f0_ghz] 0.63 0.002] \
          [near [dict get $figures f_bw_ghz] 0.63 0.002] \
-         [expr {[dict get $figures ah_bw] == [dict get $figures ah0]}]
+         [expr {[dict get $figures ah_bw] == [dict get $figures ah0_t]}]
 } -result {1 1 1}
 
 test spec-5 {a wanted crossing at 0.81 f0 keeps its window} -body {
@@ -251,7 +310,7 @@ test spec-5 {a wanted crossing at 0.81 f0 keeps its window} -body {
 test spec-6 {a wanted crossing at 0.79 f0 leaves the window empty} -body {
     set figures [run_loop [offset_tank 0.79]]
     list [near [dict get $figures f0_ghz] 0.395 0.002] \
-         [expr {[dict get $figures ah_bw] == [dict get $figures ah0]}]
+         [expr {[dict get $figures ah_bw] == [dict get $figures ah0_t]}]
 } -result {1 1}
 
 # ---------------------------------------------------------------- bad input
