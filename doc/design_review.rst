@@ -12,8 +12,8 @@ core, T1 onwards from the transient osc bench and its fixture, B1 to B7,
 E5 and E7 from the review of the temperature-tracking bias, G1 to G7
 from the review of the sizing for any tank, E4 with H1 to H4 from the
 noise bench and the Leeson figure, K3, K5 and L1 to L6 from the
-two-section gate filter, and F2, K2 and M1 to M9 from the filter chosen per
-tank, with its fix and the test or run that covers it. A finding whose cover
+two-section gate filter, F2, K2 and M1 to M9 from the filter chosen per
+tank, and A1 from AH0 at the loaded resonance, with its fix and the test or run that covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
 let a broken core pass or a good one fail, and minor otherwise.
 
@@ -116,9 +116,11 @@ let a broken core pass or a good one fail, and minor otherwise.
        Sized for 2.3 by the formula, a core reads near 2.8.
      - serious
      - AH0 = R_p (Re H_LP G_m - G_load), with R_p free of core loading. The
-       loop bench prints gneg_ms and gext_ms, the two sides of that formula,
-       and the engine takes T = -Y_core/Y_ext at its zero-phase crossing.
-     - sizing notes, sections 4 and 11; tests/sizing.test (predict-2)
+       loop bench prints gneg_res_ms and gext_res_ms, the two sides of that
+       formula at the loaded resonance, and the engine takes the same ratio
+       there (A1).
+     - sizing notes, sections 4, 11 and 21; tests/sizing.test (predict-2);
+       tests/loop.test (resonance-1)
    * - S2
      - Without C_1 the core runs at the bond-wire mode, so a post script that
        takes the carrier from zero crossings calls the spur the carrier and
@@ -144,9 +146,11 @@ let a broken core pass or a good one fail, and minor otherwise.
        running frequency, because at that crossing the fixture cancels only
        1/AH0 of the core's susceptance.
      - minor
-     - osc_freq is taken from the steady transient, and mc_freq from the loop
-       bench is read with that offset in mind.
-     - growth bench (sizing notes, section 9)
+     - AH0 is read at the loaded resonance (f_res_ghz), within 0.5% of the
+       small-signal envelope's frequency, and osc_freq is taken from the
+       steady transient. mc_freq keeps the zero-phase crossing that its row
+       names.
+     - growth bench (sizing notes, sections 9 and 21.5)
    * - N3
      - At ss_cold, TP falls to 359 mV in the steady cycle, below the 0.4 V pin
        budget of the plan. No specification row limits it.
@@ -755,7 +759,7 @@ let a broken core pass or a good one fail, and minor otherwise.
        point of the same grid and halved down to neighbouring points,
        which gave the same figures as the full grid on 170 corner cases,
        the bias points are kept between variants, and ladders that come
-       out alike share their R_EE search. osc1 takes 26 s, and a
+       out alike share their R_EE search. osc1 takes 37 s, and a
        specification that gives the variant keys about 3 s.
      - README section 1, sizing.test choose-2
    * - M6
@@ -801,3 +805,10 @@ let a broken core pass or a good one fail, and minor otherwise.
      - Not mended. The misses stay in signoff/pending under
        kiltank:sizing:tank_range with their figures.
      - range study (sizing notes, section 20.4)
+   * - A1
+     - Re T at the zero-phase crossing reads about 20% below R_p/R_N, so
+       osc1 centred on 2.3 read 2.31 to 3.50.
+     - serious
+     - Bench and tool read R_p/R_N where the susceptances cancel, and osc1
+       is re-sized.
+     - loop.test resonance-1 to -3, loop_gain

@@ -150,7 +150,7 @@ namespace eval kiltank::sizing {
 
 namespace eval kiltank::sizing {
     foreach corner {tt ss_hot ss_cold ff_cold ff_hot} {
-        dict set origins predicted_ah0_$corner       "loop factor times Re(-Y_core/Y_ext) at the zero-phase crossing, $corner"
+        dict set origins predicted_ah0_$corner       "resonance factor times -Re Y_core/Re Y_ext where the susceptances cancel, $corner"
         dict set origins predicted_idd_op_ma_$corner "tail, summed reference and slope branches at the operating point, $corner"
         dict set origins predicted_idd_ma_$corner    "the operating point's supply current times the rise of 1.07 in oscillation, $corner"
         dict set origins predicted_swing_mv_$corner  "(4/pi) I_tail in the fixture at the pins, blended with the pins' headroom, $corner"
@@ -457,8 +457,11 @@ proc kiltank::sizing::operating_point {sizing process temp} {
 }
 
 # ---------------------------------------------------------------- loop gain and swing
-# AH0 is T = -Y_core/Y_ext at its zero-phase crossing, with the core as
-# -G_m H_LP plus the filter, bias and output loads, all differential.
+# AH0 is R_p/R_N, the core's negative conductance over the fixture's at the
+# loaded resonance, where their susceptances cancel. The core is -G_m H_LP
+# plus the filter, bias and output loads, all differential. f_loop is the
+# zero-phase crossing of T = -Y_core/Y_ext, which the swing, the noise and
+# the bond-wire window take.
 proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     if {$point eq {}} {
         set point [bias $sizing $process $temp]
@@ -509,8 +512,16 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
         set crossing [dict create f $f0 real 0.0 \
             g_ext [dict get $sample g_ext] g_load [dict get $sample g_load]]
     }
-    set ah0 [expr {[rule loop_factor]*[dict get $crossing real]}]
     set f_loop [dict get $crossing f]
+    set ah0_t [expr {[rule loop_factor]*[dict get $crossing real]}]
+    if {[dict get $crossing real] > 0} {
+        set loaded [resonance $sizing $core $f_loop]
+        set ah0 [expr {[rule resonance_factor]*[dict get $loaded ratio]}]
+        set f_res [dict get $loaded f]
+    } else {
+        set ah0 0.0
+        set f_res $f0
+    }
     set g_load [dict get $crossing g_load]
 
     # The steady swing sits between the current limit, the tail's
@@ -522,8 +533,8 @@ proc kiltank::sizing::predict {sizing {process tt} {temp 27} {point {}}} {
     set v_current [expr {4/acos(-1)*$itail/[dict get $crossing g_ext]}]
     set swing [expr {($v_current**-2 + $headroom**-2)**-0.5}]
 
-    set prediction [dict create ah0 $ah0 itail $itail swing $swing v_current $v_current fp $fp c_node $c_node \
-        g_m $g_m g_load $g_load g_ext [dict get $crossing g_ext] f_loop $f_loop \
+    set prediction [dict create ah0 $ah0 ah0_t $ah0_t itail $itail swing $swing v_current $v_current fp $fp c_node $c_node \
+        g_m $g_m g_load $g_load g_ext [dict get $crossing g_ext] f_loop $f_loop f_res $f_res \
         v_tail $v_tail v_pins $v_pins headroom $headroom filter $filter \
         ree $ree rb $rb rg $rg cc $cc core [list $g_m $filter $rg $g_out]]
     return $prediction
@@ -668,6 +679,54 @@ proc kiltank::sizing::bondwire {sizing prediction} {
     return $highest
 }
 
+# Loaded resonance next to the zero-phase crossing f_loop: the rising zero
+# of Im(Y_core + Y_ext) nearest it, stepped by 2% of f_loop, down where the
+# sum is positive at f_loop (AH0 above 1) and up where it is negative, then
+# closed by false position to 1e-5 of f_loop. Returns the frequency and
+# -Re Y_core/Re Y_ext there.
+proc kiltank::sizing::resonance {sizing core f_loop} {
+    set near $f_loop
+    set near_sum [susceptance $sizing $core $near]
+    set direction [expr {$near_sum >= 0 ? -1 : 1}]
+    for {set step 1} {$step <= 20} {incr step} {
+        set far [expr {$f_loop*(1 + 0.02*$direction*$step)}]
+        set far_sum [susceptance $sizing $core $far]
+        if {($far_sum >= 0) != ($near_sum >= 0)} break
+        set near $far
+        set near_sum $far_sum
+    }
+    if {$step > 20} {
+        error [format "no loaded resonance within 40%% of the zero-phase crossing at %.4g GHz" [expr {1e-9*$f_loop}]]
+    }
+
+    # false position, the end kept twice halved (Illinois)
+    lassign [list $near $near_sum $far $far_sum 0] low low_sum high high_sum kept
+    set f $low
+    for {set pass 0} {$pass < 30} {incr pass} {
+        set previous $f
+        set f [expr {$low - $low_sum*($high - $low)/($high_sum - $low_sum)}]
+        set sum [susceptance $sizing $core $f]
+        if {($sum >= 0) == ($low_sum >= 0)} {
+            lassign [list $f $sum] low low_sum
+            if {$kept == 1} { set high_sum [expr {$high_sum/2.0}] }
+            set kept 1
+        } else {
+            lassign [list $f $sum] high high_sum
+            if {$kept == -1} { set low_sum [expr {$low_sum/2.0}] }
+            set kept -1
+        }
+        if {abs($f - $previous) < 1e-5*$f_loop} break
+    }
+    set sample [loop_gain $sizing $f {*}$core]
+    return [dict create f $f ratio [expr {-[dict get $sample core_re]/[dict get $sample g_ext]}]]
+}
+
+# Im(Y_core + Y_ext) at frequency f
+proc kiltank::sizing::susceptance {sizing core f} {
+    set sample [loop_gain $sizing $f {*}$core]
+    return [expr {[dict get $sample core_im] + [dict get $sample ext_im]}]
+}
+
 # integers from first to last
 proc kiltank::sizing::range {first last} {
     set values {}
@@ -779,7 +838,7 @@ proc kiltank::sizing::loop_gain {sizing f g_m filter rg g_out} {
     set magnitude [expr {$ext_re**2 + $ext_im**2}]
     set t_re [expr {-($core_re*$ext_re + $core_im*$ext_im)/$magnitude}]
     set t_im [expr {-($core_im*$ext_re - $core_re*$ext_im)/$magnitude}]
-    return [dict create f $f real $t_re imaginary $t_im g_ext $ext_re g_load $load_re \
+    return [dict create f $f real $t_re imaginary $t_im g_ext $ext_re ext_im $ext_im g_load $load_re \
         core_re $core_re core_im $core_im]
 }
 
@@ -850,11 +909,15 @@ proc kiltank::sizing::predictions {sizing} {
 # rb_wide are the bar widths that R_B takes where the narrow bars would be
 # shorter than their TopMetal1 pads allow. bondwire_high is the
 # bondwire_gain row, held with the margin of ah0_margin.
-# loop_factor scales the predicted AH0 to the extracted loop bench, which read
-# 0.941 to 0.949 of the model's T on two engine-sized cores at tt, ss_hot and
-# ff_cold. head_budget is the share of R_B that both of its contact heads may
-# take, half of the 5% that the pin to C_1 path may take. ah0_honour is how far
-# the centre of AH0 over the corners may sit from the target.
+# resonance_factor scales the model's R_p/R_N at the loaded resonance to the
+# extracted loop bench's AH0, which read 0.944 to 0.980 of it on osc1's
+# earlier core (pole at 2.6 f0) and 0.963 to 0.970 on the present one
+# (3.0 f0), at tt, ss_hot and ff_cold. loop_factor does the same for Re T
+# at a zero-phase crossing, which ah_bw and ah0_t take: 0.941 to 0.949 on
+# two earlier cores. head_budget is the share of R_B that both of its
+# contact heads may take, half of the 5% that the pin to C_1 path may take.
+# ah0_honour is how far the centre of AH0 over the corners may sit from the
+# target.
 # section_counts, pole_ratios and pair_gm_ids span the filter variants that
 # the tool sizes for a specification that gives none of them.
 # bondwire_scale is the highest ratio of the extracted loop bench's ah_bw to
@@ -881,6 +944,7 @@ namespace eval kiltank::sizing {
         pole_ratios     {2.6 2.3 2.0 3.0}
         pair_gm_ids     {13 16}
         loop_factor     0.945
+        resonance_factor 0.96
         c1_rule         3.0
         cc_divider      0.92
         rg_ratio        25
@@ -1194,6 +1258,7 @@ proc kiltank::sizing::size_variant {sizing spec given swing_min} {
     foreach share [rule slope_shares] {
         set trial [mirror [slope_bias $sizing $share] $given]
         set outcome [tail_search $trial $spec $given $swing_min]
+        dict set outcome share $share
         set best [dict get $outcome best]
         dict set outcome feasible [expr {$best ne {} && [dict get $best feasible]}]
         dict set outcome supply [expr {$best eq {} ? {} : [lindex [dict get $best supply] 0]}]
@@ -1465,7 +1530,7 @@ proc kiltank::sizing::budget_note {spec outcomes} {
         return {}
     }
     lassign [dict get $stopped supply_hit] idd where count
-    set share [dict get [dict get $stopped best] sizing slope_share]
+    set share [dict get $stopped share]
     return [format ", and with slope share %s the tail search stops at %d fingers a side, which draw %.3f mA with the rise at %s, above the %.3f mA target of key idd_max %g mA" \
         $share $count [expr {1e3*$idd*[rule supply_rise]}] $where \
         [expr {1e3*[supply_target $spec]}] [expr {1e3*[dict get $spec idd_max]}]]

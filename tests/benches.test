@@ -61,7 +61,7 @@ proc agrees {name figure prediction} {
 }
 
 # ---------------------------------------------------------------- 500 MHz tank
-miss tank500-1 {the loop bench agrees with the sizing at 500 MHz} -body {
+test tank500-1 {the loop bench agrees with the sizing at 500 MHz} -body {
     list [agrees osc500 f0_ghz predicted_f0_ghz] [agrees osc500 ah0 predicted_ah0_tt]
 } -result {1 1}
 
@@ -83,7 +83,7 @@ test tank500-3 {the osc bench runs the 500 MHz core near its loop crossing} -set
 } -result {1 1 1}
 
 # ---------------------------------------------------------------- 750 MHz tank
-miss tank750-1 {the loop bench agrees with the sizing at 750 MHz} -body {
+test tank750-1 {the loop bench agrees with the sizing at 750 MHz} -body {
     list [agrees osc750 f0_ghz predicted_f0_ghz] [agrees osc750 ah0 predicted_ah0_tt]
 } -result {1 1}
 

@@ -48,7 +48,7 @@ proc snapshot {folder} {
 proc variant {folder name edits} {
     global osc1
     set lines [split [read_file $osc1] \n]
-    lappend lines "filter_sections 1" "pole_ratio  2.6" "pair_gm_id  13"
+    lappend lines "filter_sections 1" "pole_ratio  3.0" "pair_gm_id  13"
     foreach edit $edits {
         lassign $edit action key value
         switch -- $action {
@@ -94,10 +94,10 @@ set before [snapshot $earlier]
 set variants [scratch]
 
 # ---------------------------------------------------------------- good input
-# R_S by hand: the slope share of 0.20 gives a 5 uA copy of 20 uA, two
-# copies of a 2.5 uA branch, and 1.62 x 25.87 mV x ln 8 over 2.5 uA is
-# 34.85 kohm, or a 0.5 um bar that gains 0.0117 um of width,
-# (34.85 kohm x 0.5117 um - 70 ohm um)/260 ohm = 68.32 um.
+# R_S by hand: the slope share of 0.25 gives a 6.667 uA copy of 20 uA, two
+# copies of a 3.333 uA branch, and 1.62 x 25.865 mV x ln 8 over 3.333 uA is
+# 26.139 kohm, or a 0.5 um bar that gains 0.0117 um of width,
+# (26.139 kohm x 0.5117 um - 70 ohm um)/260 ohm = 51.17 um.
 test size-1 {osc1 is sized and fills the template completely} -body {
     set sizing [read_file [file join $earlier lcosc sizing.tcl]]
     set netlist [read_file [file join $earlier lcosc lcosc.spice]]
@@ -108,10 +108,10 @@ test size-1 {osc1 is sized and fills the template completely} -body {
         }
     }
     list [regexp {@[a-z_0-9]+@} $netlist] [regexp {\.subckt lcosc TP TN IBIAS VDD VSS} $netlist] \
-        [regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=35u l=0.13u ng=7$} $netlist] \
-        [regexp -line {^dict set sizing mt_ng +14 +;# step 2} $sizing] \
-        [regexp -line {^dict set sizing predicted_ah0_tt +[0-9.]+ +;# loop factor} $sizing] \
-        [regexp -line {^XRS   RS  VSS VSS rppd w=0.5u l=68.32u b=0$} $netlist] $corners
+        [regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6$} $netlist] \
+        [regexp -line {^dict set sizing mt_ng +11 +;# step 2} $sizing] \
+        [regexp -line {^dict set sizing predicted_ah0_tt +[0-9.]+ +;# resonance factor} $sizing] \
+        [regexp -line {^XRS   RS  VSS VSS rppd w=0.5u l=51.17u b=0$} $netlist] $corners
 } -result {0 1 1 1 1 1 25}
 
 test size-2 {no m on any instance} -body {
@@ -144,46 +144,46 @@ proc kiltank_sizing {path} {
     return $found
 }
 
+# osc1 takes 12 x 12 um.
 test given-1 {given C_1 sides are kept} -body {
-    lassign [sized c1 {{set c1_w 12} {set c1_l 12}}] sizing netlist
-    regexp -line {^XC1   GA  GB  cap_cmim w=12u l=12u$} $netlist
+    lassign [sized c1 {{set c1_w 13} {set c1_l 13}}] sizing netlist
+    regexp -line {^XC1   GA  GB  cap_cmim w=13u l=13u$} $netlist
 } -result 1
 
-# osc1 takes the shortest bar of the widest R_EE, so a narrower bar only
-# centres on a lower target.
+# osc1 takes a 4 um R_EE.
 test given-2 {a given R_EE width is kept and called the specification's} -body {
-    lassign [sized ree {{set ree_w 4} {set ah0_target 2.2}}] sizing
+    lassign [sized ree {{set ree_w 2}}] sizing
     list [dict get $sizing ree_w] [lindex [dict get $sizing ree_l] 1]
-} -result {{4 specification} {step 6, R_EE centres AH0 over the corners, less the access allowance}}
+} -result {{2 specification} {step 6, R_EE centres AH0 over the corners, less the access allowance}}
 
-# C_1 needs 228.5 fF here: 10 x 15 um holds 227.0 fF, 10 x 16 um 242.1 fF.
+# C_1 needs 187.2 fF here: 10 x 12 um holds 181.8 fF, 10 x 13 um 196.8 fF.
 test given-3 {one given side of C_1 keeps it and derives the other} -body {
     lassign [sized c1_side {{set c1_w 10}}] sizing
     list [lindex [dict get $sizing c1_w] 0] [lindex [dict get $sizing c1_l] 0]
-} -result {10 16}
+} -result {10 13}
 
 test given-4 {a given pair width gets fingers near 5 um} -body {
     lassign [sized pair {{set mn_w 25}}] sizing
     list [lindex [dict get $sizing mn_w] 0] [lindex [dict get $sizing mn_ng] 0]
 } -result {25 5}
 
-# R_B by hand: the pole at 2.6 f0 on 2 x 255.6 fF of C_1 and 152.3 fF of
-# device load wants 92.26 ohm. Less the access of 3.03 ohm at 10 um and
+# R_B by hand: the pole at 3 f0 on 2 x 217.9 fF of C_1 and 124.8 fF of
+# device load wants 94.63 ohm. Less the access of 3.03 ohm at 10 um and
 # 3.47 ohm at 8 um, and with the 0.0117 um that a bar gains in width, the
-# bars are 3.17 um and 2.47 um long.
+# bars are 3.26 um and 2.54 um long.
 test given-5 {a given R_B width is kept with a length of its own} -body {
     lassign [sized rb {{set rb_w 10}}] sizing
     list [dict get $sizing rb_w] [lindex [dict get $sizing rb_l] 0]
-} -result {{10 specification} 3.17}
+} -result {{10 specification} 3.26}
 
 test given-7 {a given R_B width other than the tool's own gets a length of its own} -body {
     lassign [sized rb_narrow {{set rb_w 8}}] sizing
     list [dict get $sizing rb_w] [lindex [dict get $sizing rb_l] 0]
-} -result {{8 specification} 2.47}
+} -result {{8 specification} 2.54}
 
 test given-8 {a given R_B width too narrow for a larger tail stops the tail search} -body {
     lassign [kiltank [variant $variants rb_six {{set rb_w 6}}] --no-layout --build [scratch]] code output
-    list $code [string match {*unreachable*, and a larger tail fails because key rb_w of 6 um puts R_B of 92.2 ohm in a bar of 1.77 um*} $output]
+    list $code [string match {*unreachable*, and a larger tail fails because key rb_w of 6 um puts R_B of 94.6 ohm in a bar of 1.82 um*} $output]
 } -result {1 1}
 
 # With every size given the tool only checks, and the target must still be
@@ -196,7 +196,7 @@ test given-6 {every size given: kept, and a target they don't centre on is refus
         lappend sizes [list set $key $value]
     }
     lassign [sized every $sizes] sizing netlist
-    set kept [expr {[regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=35u l=0.13u ng=7$} $netlist]
+    set kept [expr {[regexp -line {^XMP1A TP  GA  VDD VDD sg13_lv_pmos w=30u l=0.13u ng=6$} $netlist]
         && [lindex [dict get $sizing ree_l] 1] eq "specification"}]
     lassign [kiltank [variant $variants every_high [concat $sizes {{set ah0_target 2.6}}]] --no-layout --build $earlier] code output
     list $kept $code [string match {*key ah0_target 2.6 can't be honoured*} $output]

@@ -196,13 +196,14 @@ test generator-5 {narrow and wide tails keep every labelled net apart and leave 
     set result
 } -result {6 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 26 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
 
-# A 40 uA reference doubles the branch devices and the mirror, and a 2 GHz
-# tank of 800 ohm and Q 15 gets a 14 um R_B.
+# A 40 uA reference doubles the branch devices and the mirror, and a 1.7 GHz
+# tank of 700 ohm and Q 15 gets a 12 um R_B. Faster tanks of this Q, which
+# would take a wider R_B, are refused by kiltank size for the spread of AH0.
 test generator-6 {a larger bias and a wide R_B keep every labelled net apart and leave none unlabelled} -body {
     set result {}
     foreach {name edits} {
         bias {ibias 40e-6}
-        wide {f0 2.0e9 tank_rp 800 tank_lp 4.244e-9 tank_cp 1.492e-12}
+        wide {f0 1.7e9 tank_rp 700 tank_lp 4.369e-9 tank_cp 2.006e-12}
     } {
         set build [scratch]
         set text [read_file [file join $root specs osc1.tcl]]
@@ -219,7 +220,7 @@ test generator-6 {a larger bias and a wide R_B keep every labelled net apart and
         file delete -force $build
     }
     set result
-} -result {bias 4 2 10 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} wide 2 1 14 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
+} -result {bias 4 2 10 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} wide 2 1 12 {DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS}}
 
 # ---------------------------------------------------------------- ladder
 # Copies the sizing of osc1 into build and sets the given sizing keys, each
@@ -312,7 +313,7 @@ test generator-10 {an R_F too short for its TopMetal1 pads or too wide for the f
     foreach {key value message} {
         rf_l  2.0  {*R_F of 2.0 um is too short for the TopMetal1 pads*}
         rf_w  17   {*R_F of 17 um is too wide for the filter row*}
-        c1_l  3    {*C_1 of 13 by 3 um is below the 4 um that the row of a ladder's C_1 draws*}
+        c1_l  3    {*C_1 of 12 by 3 um is below the 4 um that the row of a ladder's C_1 draws*}
     } {
         set build [scratch]
         set edits [dict merge {filter_sections 2 rf_w 10 rf_l 2.5 cf_w 13 cf_l 13} [list $key $value]]

@@ -85,7 +85,7 @@ set tank_range [file join $root tools tank_range.tcl]
 
 test range-1 {the reference tank is sized and a 400 ohm one refused, in the order given} -body {
     set rows [lrange [split [exec tclsh $tank_range -f0 1.0 -rp {800 400} -lp 5] \n] 2 end]
-    list [llength $rows] [string match {| 1.0 | 800 | 5 | sized: AH0 1.92 to 2.75, 0.66 mA |} [lindex $rows 0]] \
+    list [llength $rows] [string match {| 1.0 | 800 | 5 | sized: AH0 1.94 to 2.72, 0.55 mA |} [lindex $rows 0]] \
         [string match {| 1.0 | 400 | 5 | refused: key ah0_target 2.3 is unreachable:*} [lindex $rows 1]]
 } -result {2 1 1}
 

@@ -92,11 +92,18 @@ oblong_cf          {{set filter_sections 2} {set cf_w 13} {set cf_l 14}} {cf_w o
 small_ladder_c1    {{set filter_sections 2} {set c1_w 3} {set c1_l 3}} {key c1_w is 3 um, below the 4 um of C_1 that the layout draws in a ladder}
 
 # specifications that the sizing tool can't honour
-fast_tank          {{set f0 2e9} {set tank_cp 1.2665e-12} {set c1_w 30} {set c1_l 30}} {key f0 2e+09 needs R_B of 10.6 ohm for the gate-node pole at 2.6 f0, below the shortest R_B bar of 16 um width}
-unreachable        {{set ibias 10e-6} {set tank_rp 650}}     {key ah0_target 2.3 is unreachable: AH0 runs from}
-bondwire_mode      {{set f0 2e9} {set tank_lp 3.183e-9} {set tank_cp 1.989e-12}} {and from 20 tail fingers a side the bond-wire mode at 3.13 GHz reaches a loop gain of 0.71 at ff -40, above 0.63}
-wide_spread        {{set f0 2e9} {set tank_rp 1500} {set tank_lp 5.426e-9} {set tank_cp 1.167e-12}} {key ah0_target 2.3 is unreachable: AH0 runs from 1.81 at ss 125 to 3.06 at ff -40}
-high_target_unmet  {{set tank_rp 1400} {set ah0_target 2.6}} {key ah0_target 2.6 can't be honoured: AH0 runs from 1.99 at ss 125}
+fast_tank          {{set f0 2e9} {set tank_cp 1.2665e-12} {set c1_w 30} {set c1_l 30}} {key f0 2e+09 needs R_B of 9.2 ohm for the gate-node pole at 3 f0, below the shortest R_B bar of 16 um width}
+
+# A 10 uA reference stops the tail at 50 fingers a side (rule mirror_max).
+# At 619 ohm kiltank size finds the bond-wire gain of 50 fingers above its
+# bound, and the 0.64 mA of tail that it keeps leave the low corner just
+# below the window (printed as 1.84). At 620 ohm that tail reaches the low
+# corner but centres on 2.13, which is refused as not honoured.
+unreachable        {{set ibias 10e-6} {set tank_rp 619}}     {key ah0_target 2.3 is unreachable: AH0 runs from}
+
+bondwire_mode      {{set f0 2e9} {set tank_lp 3.183e-9} {set tank_cp 1.989e-12}} {and from 20 tail fingers a side the bond-wire mode at 3.09 GHz reaches a loop gain of 0.66 at ff -40, above 0.63}
+wide_spread        {{set f0 2e9} {set tank_rp 1500} {set tank_lp 5.426e-9} {set tank_cp 1.167e-12}} {key ah0_target 2.3 is unreachable: AH0 runs from 1.84 at ss 125 to 3.21 at ff -40}
+high_target_unmet  {{set tank_rp 1400} {set ah0_target 2.6}} {key ah0_target 2.6 can't be honoured: AH0 runs from 1.86 at ss 125}
 high_target_capped {{set ah0_target 2.6}}                    {key ah0_target 2.6 can't be honoured}
 low_target_unmet   {{set ah0_target 2.0}}                    {key ah0_target 2 can't be honoured}
 no_headroom        {{set pn_dbchz -125}}                     {key pn_dbchz -125 needs a swing of}
@@ -110,10 +117,16 @@ bad_units          {{set cc_units 2.5}}                      {key cc_units must 
 # supply target at the hot fast corner
 supply_target      {{set pn_dbchz -110.4}}                   {key idd_max 1 mA (0.970 mA with the 0.97 margin) is exceeded at ff 125}
 supply_just_over   {{set pn_dbchz -110.25}}                  {key idd_max 1 mA (0.970 mA with the 0.97 margin) is exceeded at ff 125: 38 tail fingers a side}
-small_budget       {{set idd_max 0.85e-3}}                   {above the 0.824 mA target of key idd_max 0.85 mA}
 
-# At 640 ohm the low corner needs 36 tail fingers a side, one step past the
-# budget. At 690 ohm 34 fingers reach it but centre too low, which is
-# refused as not honoured, with the same budget clause.
-supply_caps_ah0    {{set tank_rp 640}}                       {would draw 1.010 mA with the rise at ff 125, above the 0.970 mA target of key idd_max 1 mA}
-supply_caps_centre {{set tank_rp 690}}                       {can't be honoured: AH0 runs from 1.85 at ss 125 to 2.63 at ff -40 and centres on 2.20, more than 3% away, and 36 tail fingers a side}
+# kiltank size sizes osc1 down to an idd_max of 0.7 mA. At 0.699 mA the 26
+# tail fingers a side that lift the low corner draw 0.6782 mA with the rise,
+# just above the 0.6780 mA target.
+small_budget       {{set idd_max 0.699e-3}}                  {above the 0.678 mA target of key idd_max 0.699 mA}
+
+# At 631 ohm kiltank size leaves the low corner at 1.83, and 32 tail fingers
+# a side, one step past the budget, would lift it to 1.93. The bond-wire
+# gain is above its bound from 26 fingers as well, and from 632 ohm that is
+# refused first. At 657 ohm the tail kept centres on 2.21, which is refused
+# as not honoured with the same budget clause, and 658 ohm is sized.
+supply_caps_ah0    {{set tank_rp 631}}                       {would draw 0.985 mA with the rise at ff 125, above the 0.970 mA target of key idd_max 1 mA}
+supply_caps_centre {{set tank_rp 657}}                       {can't be honoured: AH0 runs from 1.89 at ss 125 to 2.59 at ff -40 and centres on 2.21, more than 3% away, and 30 tail fingers a side}

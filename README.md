@@ -21,7 +21,7 @@ core from it and writes FOLDER/NAME (build/lcosc by default). The folder holds
 the netlist, the layout, sizing.tcl, which gives every size and prediction
 with its origin, and tank.sp, the specified f0, tank and reference current
 that the fixture and every bench read. Sizing specs/osc1.tcl, which tries
-sixteen filter variants, takes about 26 s without the layout, and about 3 s
+sixteen filter variants, takes about 37 s without the layout, and about 3 s
 where the specification gives filter_sections, pole_ratio and pair_gm_id
 (`time bin/kiltank size SPEC --no-layout`).
 
@@ -113,10 +113,15 @@ section. Where one 30 um cap_cmim can't hold C_C, each side gets the
 fewest equal units that can.
 
 The tank must resonate within 10% of f0, and its Q, tank_rp/(2 pi f0
-tank_lp), must lie between 5 and 200. AH0 over the five corners must centre
-on ah0_target within 3%, inside the specification's window of 1.8 to 3.0
-with a 2% margin at each end. A target that the degeneration cannot centre,
-or that the slowest corner overrides, is refused. idd_max is the budget of
+tank_lp), must lie between 5 and 200. AH0 is R_p/R_N as the loop bench
+reads it (section 7), the core's negative conductance over the fixture's
+where their susceptances cancel. The tool finds that loaded resonance in
+its model of the core and the fixture and takes 0.96 of the model's ratio
+there, the share that the extracted loop bench has read. The geometric
+mean of the lowest and highest corner of AH0 must lie within 3% of
+ah0_target, inside the specification's window of 1.8 to 3.0 with a 2%
+margin at each end. A target that the degeneration cannot centre, or that
+the slowest corner overrides, is refused. idd_max is the budget of
 the supply_current row: the tool keeps the predicted supply current in
 steady oscillation at 0.97 idd_max or below at every corner, and a tank that
 needs more is refused with the figure that limits it and the budget.
@@ -238,7 +243,7 @@ tenth of the wanted period (144 aC in 100 ps for lcosc, 29 uV across
 
 | bench  | deck                                   | analyses                                            | figures                                   |
 |--------|----------------------------------------|-----------------------------------------------------|-------------------------------------------|
-| loop   | benches/loop.sp                        | op, then ac from 0.1 to 30 GHz with the loop broken at the pins | f0_ghz, ah0, ah_bw, idd_op_ma, vtail_mv |
+| loop   | benches/loop.sp                        | op, then ac from 0.1 to 30 GHz with the loop broken at the pins | f0_ghz, ah0, f_res_ghz, ah0_t, ah_bw, idd_op_ma, vtail_mv |
 | biasstart | benches/biasstart.sp                | op with the bias held off, 1 us transient after its release, op forced onto the running state | start_ratio, vn_held_mv, core_forced_ma, idd_forced_ma |
 | supply_sweep | benches/supply_sweep.sp          | DC sweep of the board supply from 0 V in 10 mV steps, each from the last solution (study, outside CI) | sweep_ratio, vn_sweep_mv |
 | osc_slow | benches/osc_slow.sp                  | 101.5 us transient from a 100 us supply ramp (study, outside CI, schematic) | swing_end_mv, idd_end_ma, vn_end_mv |
@@ -250,8 +255,17 @@ tenth of the wanted period (144 aC in 100 ps for lcosc, 29 uV across
 
 The loop, noise, noise_sc and osc decks break the loop at the pins with
 the same injection sources, and benches/loop_ac.inc, which they include,
-sweeps T = -Y_core/Y_ext from 0.1 to 30 GHz and finds the wanted crossing,
-AH0, the fixture's conductance gext_ms and ah_bw. benches/noise_factor.inc
+sweeps T = -Y_core/Y_ext from 0.1 to 30 GHz and finds the wanted crossing
+(f0_ghz), Re T there (ah0_t), the fixture's conductance there (gext_ms) and
+ah_bw. AH0 is R_p/R_N of "Practical Harmonic Oscillator Design", section
+1.4.1: the core's negative conductance over the fixture's conductance, both
+differential at the pins, at the loaded resonance (f_res_ghz), the rising
+zero of Im(Y_core + Y_ext) nearest the wanted crossing. Re T at the
+crossing is the same ratio where the fixture cancels only 1/AH0 of the
+core's susceptance, about 3% higher in frequency, where the bond-wired tank
+shows a higher conductance, so ah0_t reads 13 to 16% below AH0 on the
+signed-off lcosc (sizing notes, section 21.1). ah_bw keeps Re T at the
+other crossings. benches/noise_factor.inc
 runs .noise at the wanted crossing with the tank nodes as output and gives
 NF = 1 + (every source but Rp)/(Rp), both as power densities there. The
 totals of .noise on the closed core scale as 1/(AH0 - 1)^2, so only this

@@ -12,9 +12,12 @@ its command, run from the repository's root after
 `bin/kiltank size specs/osc1_hand.tcl` with the tool of that time. The tool
 now refuses that file, because its R_B of 1.46 um is shorter than the 2.1 um
 that the TopMetal1 pads of the present layout need. Section 12 records the first
-engine-sized core, signed off with capacitance-only extraction. The core that
-CI signs off now is sized by `kiltank size` from specs/osc1.tcl, extracted
-with wire and via resistance, and recorded in section 13.
+engine-sized core, signed off with capacitance-only extraction, and section
+13 the first one extracted with wire and via resistance. Up to section 20,
+AH0 is Re T at T's zero-phase crossing, which reads 13 to 22% below R_p/R_N
+and which the loop bench now prints as ah0_t. The core that CI signs off now
+is sized by `kiltank size` from specs/osc1.tcl with AH0 read as R_p/R_N at
+the loaded resonance, and recorded in section 21.
 
 ## 1 Devices
 
@@ -220,8 +223,10 @@ the same order over the corners. A drive convention off by two would make the
 loop bench read 4.66 at tt, 67% above the growth figure, and a probe in one
 cross-coupling wire (2 AH0 - 1) would read 3.66, 31% above it, so both are
 ruled out. The remaining
-offset is expected, because the formula refers R_p and C to the tank while
-the bench refers T to the pins, and the bond wires transform both.
+offset is not one of reference planes. Re T at the zero-phase crossing
+reads the conductance ratio where the fixture's conductance at the pins has
+risen above its value at the loaded resonance, and R_p/R_N taken at the
+loaded resonance agrees with the growth figure within 0.5% (section 21.5).
 
 Note that the small-signal envelope runs at 0.949 GHz, 3% below the loop
 bench's zero-phase frequency. At that crossing the fixture's susceptance
@@ -644,8 +649,9 @@ of section 15.7 (`signoff sim signoff/lcosc.toml growth`).
 Every late peak lies below 50 mV. Against the windows of section 13.4,
 ah0_growth is unchanged within 0.06 at tt and the slow corners and rises at
 ff_cold from 3.41 to 3.62 and at ff_hot from 2.71 to 2.78, where the old late
-window had compressed. The ratio to the loop bench, 1.22 to 1.31, keeps the
-sense and order of sections 9 and 12. The growth rates equal those taken
+window had compressed. The ratio to the loop bench's Re T, 1.22 to 1.31,
+keeps the sense and order of sections 9 and 12, and section 21.5 gives its
+cause. The growth rates equal those taken
 with the earlier seed to the fourth digit, because the rate does not depend
 on the seed.
 
@@ -2037,3 +2043,193 @@ full grid on 170 corner cases of the sized tanks. The bias at a corner is
 kept between variants, and ladders whose bars come out alike share their
 R_EE search. `tclsh tools/tank_range.tcl` took 1112 s and its `-limits`
 705 s, and one pass of the range study with five processes about 20 min.
+
+## 21 AH0 at the Loaded Resonance
+
+The loop_gain rows take AH0 as R_p/R_N of "Practical Harmonic Oscillator
+Design", section 1.4.1: the core's negative conductance over the fixture's
+conductance, both differential at the pins, at the loaded resonance where
+their susceptances cancel. The loop bench and the sizing tool read it so,
+and osc1 is sized and signed off on that reading. Sections 1 to 20 give AH0
+as Re T at T's own zero-phase crossing, which the loop bench still prints as
+ah0_t.
+
+### 21.1 Reading
+
+At T's zero-phase crossing the fixture cancels only 1/AH0 of the core's
+susceptance, and Re T there equals the conductance ratio at that frequency.
+The crossing lies 2.7 to 3.4% above the loaded resonance, and the
+bond-wired tank shows 0.99 to 1.05 mS at the pins there against 0.87 to
+0.91 mS at the resonance, so Re T reads 13 to 16% below R_p/R_N on osc1
+(section 21.4). benches/loop_ac.inc takes the rising zero of
+Im(Y_core + Y_ext) nearest the wanted crossing and prints
+ah0 = gneg_res_ms/gext_res_ms there, with f_res_ghz. tests/loop.test holds
+the reading to a stand-in of 3 mS and 0.5 pF across the pins that drives
+the 800 ohm tank behind 4 nH a side (resonance-1 to -3). Its loaded
+resonance, found by bisection in the test, gives 3.263, and the bench
+reads 3.263, while Re T at the crossing reads 2.690.
+
+The core signed off before this step, sized with the pole at 2.6 f0 and
+AH0 centred on 2.3 as Re T, read the following on the new bench
+(`signoff run signoff/lcosc.toml --only lock,drc,lvs,pex,spec` at 8cbe9d7,
+whose sizing is that of c120883).
+
+| corner  | ah0_t | AH0, R_p/R_N | f_res_ghz | 30 mismatch samples |
+|---------|-------|--------------|-----------|---------------------|
+| tt      | 2.336 | 2.925        | 0.9281    | 2.857 to 2.986      |
+| ss_hot  | 1.887 | 2.310        | 0.9255    | 2.260 to 2.354      |
+| ss_cold | 2.346 | 3.018        | 0.9208    | 2.912 to 3.170      |
+| ff_cold | 2.768 | 3.498        | 0.9315    | 3.391 to 3.659      |
+| ff_hot  | 2.447 | 3.027        | 0.9338    | 2.975 to 3.073      |
+
+loop_gain failed at three corners and mc_loop_gain_corners in 73 of 150
+samples. Every other row passed.
+
+### 21.2 Prediction
+
+`kiltank::sizing::predict` finds the loaded resonance in its model of the
+core and the fixture (proc `resonance`: steps of 2% from the zero-phase
+crossing, then false position to 1e-5) and takes -Re Y_core/Re Y_ext there
+times the rule resonance_factor, 0.96. ah0_t keeps the old prediction, Re T
+at the crossing times loop_factor, and the bond-wire gain keeps its
+reading. The engine centres this AH0 on ah0_target.
+
+On the earlier core the model's ratio was 3.052, 2.446, 3.013, 3.569 and
+3.078 at the five corners, so the extracted bench read 0.958, 0.944, 1.002,
+0.980 and 0.983 of it. The factor is the mean over tt, ss_hot and ff_cold,
+and ss_cold sits apart for the reason of section 17.8. On the re-sized core
+the model's ratio lies 1.1% (ff_cold) to 4.8% (ff_hot) below the schematic
+loop bench (`signoff sim signoff/lcosc.toml loop --schematic --samples 0`:
+2.535, 2.118, 2.520, 2.873 and 2.647), with the tail current within 0.5%
+at both ss corners, so tests/sizing.test lists ss_hot, ss_cold and ff_hot
+as misses of its 3% (predict-7b to -7d).
+
+The resonance adds seven evaluations of the model to the eleven of the
+crossing search at each corner, so `time bin/kiltank size specs/osc1.tcl
+--no-layout` takes 37 s for the sixteen variants (26 s before) and 3.1 s
+with the variant given.
+
+### 21.3 Re-sized Core
+
+With the new reading the tool keeps one section with the pole at 3.0 f0,
+pair g_m/I_D 13 and a slope share of 0.25, at a margin of 1.0778 against
+1.0447 for the earlier variant at 2.6 f0. The sizes that moved are given in
+the following table.
+
+| size               | earlier core | core now   |
+|--------------------|--------------|------------|
+| pole_ratio         | 2.6          | 3.0        |
+| slope_share        | 0.20         | 0.25       |
+| mt_w, mt_ng        | 112, 14      | 88, 11     |
+| mn_w, mn_ng        | 20, 4        | 15, 3      |
+| mp_w, mp_ng        | 35, 7        | 30, 6      |
+| C_1 (c1_w)         | 13 um        | 12 um      |
+| C_C (cc_w)         | 22 um        | 19 um      |
+| R_B (rb_w, rb_l)   | 10, 3.17 um  | 10, 3.26 um |
+| R_EE (ree_w, ree_l) | 10, 0.65 um | 4, 0.52 um |
+| R_S (rs_l)         | 68.32 um     | 51.17 um   |
+| R_T (rt_l)         | 35.04 um     | 33.61 um   |
+| core area          | 15907 um2    | 14344 um2  |
+
+The smaller tail and the larger slope share flatten AH0 over temperature,
+and the higher pole lets the smaller pairs reach the target. The predicted
+spread, 1.94 to 2.728, is 1.406 against 1.459 for the earlier core on the
+same reading. `tclsh tools/tank_range.tcl -limits` finds that the reference
+tank now takes AH0 targets from 2.168 to 2.430 and idd_max down to
+0.5992 mA, against 2.127 to 2.438 and 0.7063 mA on the earlier reading.
+
+### 21.4 Figures after Extraction
+
+The re-sized core gave the figures of the following table
+(`signoff run signoff/lcosc.toml`, clean-clone CI of this step). The
+predictions are those of its sizing.tcl.
+
+| corner  | AH0 predicted | AH0   | ah0_t | f_res_ghz | 30 mismatch samples | ah_bw | osc f0, GHz | supply, mA | spur, dBc | swing, mV |
+|---------|---------------|-------|-------|-----------|---------------------|-------|-------------|------------|-----------|-----------|
+| tt      | 2.365         | 2.389 | 2.029 | 0.9424    | 2.338 to 2.457      | 0.386 | 0.9529      | 0.616      | -47.2     | 530       |
+| ss_hot  | 1.940         | 1.947 | 1.688 | 0.9395    | 1.906 to 1.988      | 0.187 | 0.9474      | 0.657      | -49.3     | 478       |
+| ss_cold | 2.322         | 2.358 | 1.978 | 0.9373    | 2.269 to 2.472      | 0.298 | 0.9492      | 0.538      | -46.4     | 432       |
+| ff_cold | 2.728         | 2.752 | 2.320 | 0.9459    | 2.691 to 2.845      | 0.569 | 0.9573      | 0.595      | -47.0     | 560       |
+| ff_hot  | 2.419         | 2.509 | 2.141 | 0.9467    | 2.465 to 2.561      | 0.507 | 0.9540      | 0.757      | -41.7     | 591       |
+
+AH0 spans 1.947 to 2.752 and, over 150 mismatch samples, 1.906 to 2.845,
+5.9% above 1.8 and 5.2% below 3.0. The spur at ff_hot keeps 1.7 dB
+(-41.4 dBc before), spur_pins reads -101.9 dBc or below, the supply at most
+0.757 mA (0.862 before) and the phase noise -102.6 dBc/Hz or below. ah_bw
+reaches 0.588 over mismatch. NF falls from 10.9 to 13.5 to 8.4 to 9.5,
+because the smaller pairs and R_EE add less noise than before. The swing
+at ss_cold, 432 mV, stays inside the stretch row's 400 to 700 mV. The
+predicted AH0 lies within 3.6% of the extracted one at every corner
+(`make agreement`).
+
+### 21.5 Second Method
+
+The growth bench takes AH0 from the envelope's growth rate,
+1 + 2 R_p C sigma, which refers R_p and the tank capacitance to the tank
+and needs no break of the loop (`signoff sim signoff/lcosc.toml growth
+--samples 0` on the re-sized core). It agrees with the new reading within
+0.5% at every corner, as the following table shows, where Re T read 1.16
+to 1.31 times low (sections 9 and 15.2).
+
+| corner  | ah0_growth | AH0, loop bench | ratio | growth frequency | f_res_ghz |
+|---------|------------|-----------------|-------|------------------|-----------|
+| tt      | 2.385      | 2.389           | 0.998 | 0.9459 GHz       | 0.9424    |
+| ss_hot  | 1.951      | 1.947           | 1.002 | 0.9418 GHz       | 0.9395    |
+| ss_cold | 2.359      | 2.358           | 1.000 | 0.9408 GHz       | 0.9373    |
+| ff_cold | 2.737      | 2.752           | 0.995 | 0.9507 GHz       | 0.9459    |
+| ff_hot  | 2.500      | 2.509           | 0.996 | 0.9506 GHz       | 0.9467    |
+
+The small-signal envelope runs 0.3 to 0.5% above f_res_ghz, against 3%
+below the zero-phase crossing.
+
+### 21.6 Range Study
+
+The range study of section 20.4 was run again with the tool of this step
+(`tclsh tools/range_study.tcl` in five processes of three to four tanks,
+`-extract` on R1, R2, L1, L2, L3 and L4, whose schematic ah_bw lay more than
+0.1 from the model's, then `-predict`). data/range_study.csv holds every
+corner. The following table condenses it, with AH0 on the schematic, and
+extracted at tt, ss_hot, ff_cold and ff_hot where the core was extracted.
+
+| tank | f0, GHz | R_p, ohm | Q  | idd_max, mA | variant                | margin | AH0, schematic | AH0, extracted | ah_bw, worst           | spur, worst, dBc | osc f0 over tank f0 | outcome |
+|------|---------|----------|----|-------------|------------------------|--------|----------------|----------------|------------------------|------------------|---------------------|---------|
+| A    | 0.5     | 1000     | 20 | 1           | 1, 3.0 f0, 13          | 1.1100 | 2.094 to 2.767 | -              | 0.242                  | -45.4            | 0.962 to 0.969      | meets every row |
+| B    | 0.75    | 1500     | 15 | 1           | 1, 3.0 f0, 13          | 1.0826 | 2.050 to 2.835 | -              | 0.123                  | -41.6            | 0.919 to 0.931      | meets every row |
+| REF  | 1.0     | 800      | 25 | 1           | 1, 3.0 f0, 13          | 1.0778 | 2.118 to 2.873 | 1.947 to 2.752 | 0.569 extracted        | -40.5            | 0.954 to 0.963      | meets every row |
+| D    | 1.0     | 1500     | 30 | 1           | 1, 3.0 f0, 13          | 1.0491 | 2.011 to 2.942 | -              | 0.321                  | -44.4            | 0.942 to 0.951      | meets every row |
+| E    | 1.25    | 1200     | 15 | 1           | 1, 3.0 f0, 13          | 1.0611 | 2.045 to 2.910 | -              | 0.355                  | -36.3            | 0.891 to 0.907      | misses spur and osc_freq |
+| G    | 1.5     | 1500     | 22 | 1           | 1, 3.0 f0, 13          | 1.0326 | 2.049 to 2.961 | -              | 0.374                  | -39.1            | 0.898 to 0.914      | misses spur and osc_freq |
+| R1   | 0.5     | 400      | 15 | 2           | 1, 3.0 f0, 13          | 1.1271 | 2.170 to 2.737 | 2.045 to 2.642 | 0.583 extracted        | -40.2            | 0.960 to 0.968      | meets every row |
+| R2   | 0.75    | 600      | 25 | 1           | 1, 3.0 f0, 13          | 1.0953 | 2.098 to 2.811 | 1.959 to 2.706 | 0.611 extracted        | -43.4            | 0.964 to 0.970      | meets every row |
+| L1   | 1.0     | 600      | 29 | 1           | 1, 2.6 f0, 16          | 1.0205 | 2.038 to 3.200 | 1.788 to 3.043 | 0.616 extracted        | -46.7            | 0.939 to 0.949      | misses AH0 at both ends |
+| L2   | 1.0     | 500      | 16 | 1           | 1, 3.0 f0, 16, 2 units | 1.0333 | 2.130 to 3.058 | 1.924 to 2.931 | 0.606 extracted        | -42.6            | 0.899 to 0.914      | misses osc_freq |
+| L3   | 1.0     | 400      | 15 | 2           | 1, 2.3 f0, 16, 2 units | 1.0212 | 2.144 to 3.264 | 1.868 to 3.090 | 0.495 extracted        | -42.7            | 0.895 to 0.913      | misses AH0 and osc_freq |
+| L4   | 0.75    | 500      | 20 | 2           | 1, 3.0 f0, 16, 2 units | 1.0759 | 2.092 to 2.945 | 1.919 to 2.828 | 0.617 extracted        | -39.9            | 0.939 to 0.949      | misses spur |
+
+Every sized core is clean in DRC and LVS and oscillates at every corner
+within its budget, with spur_pins of -86 dBc or below. Six of the twelve
+meet every row, one more than before, B among them, whose spur at ff_hot
+now reads -41.6 dBc. L1 at 1 mA and L3 at 2 mA take pairs of g_m/I_D 16 with
+the pole at 2.6 and 2.3 f0, and the ratio of their extracted AH0 over
+the corners, 1.70 and 1.65, exceeds the model's 1.59, so L1 reads 1.788 at
+ss_hot and 3.043 at ff_cold, and L3 3.090 at ff_cold. The extracted ratio
+lies 0.5 to 4.5% above the model's on the other extracted cores too. The spur at ff_hot misses on E, G and L4
+(-36.3 to -39.9 dBc), and the oscillation runs up to 10.9% below f0 on E,
+G, L2 and L3, for the reasons of design review M8 and M9.
+
+Seven tanks are refused at both budgets. The following table gives the
+variant of most margin at 2 mA and the figure that stops it.
+
+| tank | f0, GHz | R_p, ohm | Q  | variant of most margin | margin | figure at 2 mA |
+|------|---------|----------|----|------------------------|--------|----------------|
+| F    | 1.5     | 600      | 15 | 1, 2.6 f0, 13          | 1.0169 | bond-wire mode 0.63 at 2.62 GHz at ff_cold |
+| H    | 2.0     | 800      | 15 | 1, 3.0 f0, 13          | 0.8776 | AH0 1.84 to 3.42, R_B of 40 ohm below its shortest padded bar |
+| H20  | 2.0     | 800      | 20 | 1, 3.0 f0, 13          | 0.9505 | AH0 1.84 to 3.16, R_B of 40 ohm below its shortest padded bar, bond-wire mode 0.66 |
+| R3   | 2.0     | 1500     | 22 | 1, 3.0 f0, 13          | 0.9342 | AH0 1.84 to 3.21, R_B of 40 ohm below its shortest padded bar |
+| R4   | 2.0     | 400      | 15 | 1, 2.0 f0, 13          | 0.7105 | AH0 1.84 to 4.22, R_B of 38.9 ohm below its shortest padded bar |
+| L5   | 1.25    | 600      | 30 | 1, 2.0 f0, 13          | 0.9671 | AH0 1.80 to 3.10, tail stopped by the mirror ratio |
+| L6   | 1.25    | 450      | 15 | 1, 2.0 f0, 13          | 0.9842 | AH0 1.84 to 3.05, bond-wire mode 0.63, tail stopped by the mirror ratio |
+
+H and R3, sized before on Re T, are refused now, because the wider spread
+of R_p/R_N over the corners no longer fits the window at 2 GHz, and L3 is
+sized at 2 mA.
