@@ -2141,7 +2141,7 @@ tank now takes AH0 targets from 2.168 to 2.430 and idd_max down to
 ### 21.4 Figures after Extraction
 
 The re-sized core gave the figures of the following table
-(`signoff run signoff/lcosc.toml`, clean-clone CI of this step). The
+(`signoff run signoff/lcosc.toml` in the clean-clone CI of fab9524). The
 predictions are those of its sizing.tcl.
 
 | corner  | AH0 predicted | AH0   | ah0_t | f_res_ghz | 30 mismatch samples | ah_bw | osc f0, GHz | supply, mA | spur, dBc | swing, mV |
@@ -2154,7 +2154,7 @@ predictions are those of its sizing.tcl.
 
 AH0 spans 1.947 to 2.752 and, over 150 mismatch samples, 1.906 to 2.845,
 5.9% above 1.8 and 5.2% below 3.0. The spur at ff_hot keeps 1.7 dB
-(-41.4 dBc before), spur_pins reads -101.9 dBc or below, the supply at most
+(-41.4 dBc before), spur_pins reads -101.7 dBc or below, the supply at most
 0.757 mA (0.862 before) and the phase noise -102.6 dBc/Hz or below. ah_bw
 reaches 0.588 over mismatch. NF falls from 10.9 to 13.5 to 8.4 to 9.5,
 because the smaller pairs and R_EE add less noise than before. The swing
