@@ -177,8 +177,9 @@ test bw-1 {ah_bw is the larger crossing, 3 GHz tank larger} -body {
     set figures [run_loop [tanks $wanted {3e9 200 0.5e-9} {5e9 120 0.5e-9}]]
     list [near [dict get $figures ah_bw] 0.5 0.05] \
          [near [dict get $figures f_bw_ghz] 3.0 0.03] \
-         [near [dict get $figures ah0] 2.0 0.05]
-} -result {1 1 1}
+         [near [dict get $figures ah0] 2.0 0.05] \
+         [near [dict get $figures f_res_ghz] [expr {$f1/1e9}] 0.01]
+} -result {1 1 1 1}
 
 test bw-2 {ah_bw is the larger crossing, 5 GHz tank larger} -body {
     set figures [run_loop [tanks $wanted {3e9 120 0.5e-9} {5e9 200 0.5e-9}]]
@@ -194,12 +195,16 @@ test bw-3 {a crossing at 1.9 GHz counts} -body {
 
 # The 0.6 GHz tanks take 2 nH. With 0.5 nH their Q is near 100, and the grid
 # reads the peak up to 6 % low.
+# The loaded resonance nearest the wanted crossing is taken, with the other
+# tank's resonance above it in bw-1 and below it here.
 test bw-4 {a crossing at 0.6 GHz, below the wanted mode, counts} -body {
     set figures [run_loop [tanks $wanted {0.6e9 200 2e-9} $shorted]]
     list [near [dict get $figures ah_bw] 0.5 0.03] \
          [near [dict get $figures f_bw_ghz] 0.6 0.01] \
-         [near [dict get $figures f0_ghz] [expr {$f1/1e9}] 0.001]
-} -result {1 1 1}
+         [near [dict get $figures f0_ghz] [expr {$f1/1e9}] 0.001] \
+         [near [dict get $figures f_res_ghz] [expr {$f1/1e9}] 0.01] \
+         [near [dict get $figures ah0] 2.0 0.05]
+} -result {1 1 1 1 1}
 
 test bw-5 {ah_bw is the larger crossing, 0.6 GHz tank larger} -body {
     set figures [run_loop [tanks $wanted {0.6e9 200 2e-9} {3e9 120 0.5e-9}]]
