@@ -13,7 +13,8 @@ E5 and E7 from the review of the temperature-tracking bias, G1 to G7
 from the review of the sizing for any tank, E4 with H1 to H4 from the
 noise bench and the Leeson figure, K3, K5 and L1 to L6 from the
 two-section gate filter, F2, K2 and M1 to M9 from the filter chosen per
-tank, and A1 from AH0 at the loaded resonance, with its fix and the test or run that covers it. A finding whose cover
+tank, A1 from AH0 at the loaded resonance, and P1 from the package that
+the rows assume, with its fix and the test or run that covers it. A finding whose cover
 is a later step names that step. Severity is serious where the finding would
 let a broken core pass or a good one fail, and minor otherwise.
 
@@ -812,3 +813,9 @@ let a broken core pass or a good one fail, and minor otherwise.
      - Bench and tool read R_p/R_N where the susceptances cancel, and osc1
        is re-sized.
      - loop.test resonance-1 to -3, loop_gain
+   * - P1
+     - Tank-pin bond wires other than the fixture's 4 nH, 1 ohm move AH0 and
+       the bond-wire gain; the README did not say so.
+     - minor
+     - README section 7 names them and the pads as every row's condition.
+     - documents only

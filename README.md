@@ -233,9 +233,14 @@ the same expressions in sympy from the circuit equations.
 
 Every bench places the core in benches/fixture.sp, the reference fixture of
 the specification, and `signoff` runs it at the five corners on the extracted
-core. The fixture feeds IBIAS through an output stage of about 0.1 V of
-compliance, I = ibias tanh((V(board supply) - V(IBIAS))/50 mV), so IBIAS
-never rises above the board supply. Its seed is one differential current
+core. Each tank pin reaches the tank through a bond wire of 4 nH and 1 ohm
+and sits on an 8 by 8 um pad with the kit's ESD diodes. The tool sizes the
+core for these bond wires and pads, and every row is claimed with them.
+Other bond wires move AH0 and the bond-wire gain, so a core for another
+package needs its own fixture and loop bench. The fixture feeds IBIAS
+through an output stage of about 0.1 V of compliance,
+I = ibias tanh((V(board supply) - V(IBIAS))/50 mV), so IBIAS never rises
+above the board supply. Its seed is one differential current
 pulse across the tank at 40 ns, drawn from the tank's TN end and driven
 into its TP end, of the tank's kT/C charge (k T Cp)^0.5 at 300 K in one
 tenth of the wanted period (144 aC in 100 ps for lcosc, 29 uV across
