@@ -19,7 +19,14 @@ unit:
 signoff: all
 	signoff run $(CONFIG)
 
-test: unit signoff
+# The unit tests run beside the sign-off, whose log is printed after
+# theirs, so that its verdict stays the last line.
+test: all
+	signoff run $(CONFIG) > build/signoff.out 2>&1 & signoff=$$!; \
+	tclsh tests/all.tcl; unit_status=$$?; \
+	wait $$signoff; signoff_status=$$?; \
+	cat build/signoff.out; \
+	[ $$unit_status -eq 0 ] && [ $$signoff_status -eq 0 ]
 
 clean:
 	rm -rf build

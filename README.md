@@ -13,7 +13,7 @@ The project has two commands, run from the repository's root.
 | command     | result                                                                              |
 |-------------|-------------------------------------------------------------------------------------|
 | `make`      | sizes specs/osc1.tcl and writes build/lcosc (netlist, layout, sizing.tcl, tank.sp)  |
-| `make test` | unit tests, every view from source, then `signoff run signoff/lcosc.toml`          |
+| `make test` | every view from source, then the unit tests beside `signoff run signoff/lcosc.toml`, whose log follows theirs |
 
 `bin/kiltank size SPEC [--no-layout] [--build FOLDER]` is the tool itself.
 It reads a specification of the wanted oscillator, sizes every device of the
@@ -37,8 +37,12 @@ The following targets serve the design work and are not part of `make test`.
 | `tclsh tools/tank_range.tcl -limits` | the AH0 targets and the smallest idd_max that the reference tank accepts (12 min) |
 | `tclsh tools/range_study.tcl` | sizes the range study's nineteen tanks at idd_max 1 mA, and at 2 mA where refused, checks each drawn core in DRC and LVS, runs the loop and osc benches on each schematic at the five corners and judges every corner against the rows (data/range_study.csv); `-tank NAME` runs some tanks, `-predict` judges the stored runs, `-extract NAME` extracts a tank's core and runs its loop bench |
 
-The unit tests (`tclsh tests/all.tcl`) end with the counts of passed and
-failed cases and of listed misses. A listed miss is a case named in
+The unit tests (`tclsh tests/all.tcl`) run every file of tests/ in its own
+tclsh, four files at a time, and end with the counts of passed and failed
+cases and of listed misses, summed over the files. A file that stops
+before its counts, or fails while it is read, counts as a failed case.
+`tclsh tests/all.tcl -file NAME.test` runs one file in the same process.
+A listed miss is a case named in
 tests/misses with its reason. It still runs and prints its failure, but it
 does not fail the run, and a listed case that passes fails, so that the list
 is cleared as the misses are mended.
