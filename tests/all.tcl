@@ -5,7 +5,7 @@ package require tcltest 2
 namespace import tcltest::*
 
 namespace eval all {
-    variable workers 4
+    variable workers 2
     variable script  [file normalize [info script]]
 }
 

@@ -38,7 +38,7 @@ The following targets serve the design work and are not part of `make test`.
 | `tclsh tools/range_study.tcl` | sizes the range study's nineteen tanks at idd_max 1 mA, and at 2 mA where refused, checks each drawn core in DRC and LVS, runs the loop and osc benches on each schematic at the five corners and judges every corner against the rows (data/range_study.csv); `-tank NAME` runs some tanks, `-predict` judges the stored runs, `-extract NAME` extracts a tank's core and runs its loop bench |
 
 The unit tests (`tclsh tests/all.tcl`) run every file of tests/ in its own
-tclsh, four files at a time, and end with the counts of passed and failed
+tclsh, two files at a time, and end with the counts of passed and failed
 cases and of listed misses, summed over the files. A file that stops
 before its counts, or fails while it is read, counts as a failed case.
 `tclsh tests/all.tcl -file NAME.test` runs one file in the same process.
