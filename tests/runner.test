@@ -52,10 +52,16 @@ test runner-4 {a file that ends without its totals fails the run} -body {
         b.test $passing]
 } -result {1 {1 passed, 1 failed, 0 listed misses} 1}
 
-test runner-5 {a file that dies with a status fails the run} -body {
+test runner-5 {a killed tclsh fails the run} -body {
     run_folder [list \
         a.test $passing \
         b.test "$passing\nexec kill -9 \[pid\]"]
+} -result {1 {1 passed, 1 failed, 0 listed misses} 1}
+
+test runner-7 {a file that prints its totals but exits non-zero fails the run} -body {
+    run_folder [list \
+        a.test $passing \
+        b.test "$passing\nrename exit real_exit\nproc exit {args} {real_exit 3}"]
 } -result {1 {1 passed, 1 failed, 0 listed misses} 1}
 
 test runner-6 {a folder without test files fails} -body {
