@@ -3,8 +3,9 @@
 # ----------------------------------------------------------------------------
 SPEC    ?= specs/osc1.tcl
 CONFIG  ?= signoff/lcosc.toml
+PYTHON  ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all netlist test unit signoff bias tables agreement access clean
+.PHONY: all netlist test unit signoff bias tables agreement access spacing clean
 
 # netlist and layout of the chapter's oscillator
 all:
@@ -47,3 +48,7 @@ agreement:
 # extracted access resistance against the 5% budget and the sizing allowances
 access:
 	tclsh tools/access.tcl build/signoff/lcosc/netlists/lcosc.spice -sizing build/lcosc/sizing.tcl -limit 0.05
+
+# metal spacing beside wide lines in the built layout
+spacing:
+	$(PYTHON) tools/wide_spacing.py build/lcosc/lcosc.gds lcosc

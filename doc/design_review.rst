@@ -5,18 +5,19 @@ lcosc Design Review
 1 Findings
 ==========
 
-Every finding against the plan of the ``lcosc`` core is kept in the following
-table, R1 to R12 from the first review of the plan, S1 and S2 from the second,
-N1 onwards from the schematic runs, C1 onwards from the review of the built
-core, T1 onwards from the transient osc bench and its fixture, B1 to B7,
-E5 and E7 from the review of the temperature-tracking bias, G1 to G7
-from the review of the sizing for any tank, E4 with H1 to H4 from the
-noise bench and the Leeson figure, K3, K5 and L1 to L6 from the
-two-section gate filter, F2, K2 and M1 to M9 from the filter chosen per
-tank, A1 from AH0 at the loaded resonance, and P1 from the package that
-the rows assume, with its fix and the test or run that covers it. A finding whose cover
-is a later step names that step. Severity is serious where the finding would
-let a broken core pass or a good one fail, and minor otherwise.
+Every finding against the plan of the ``lcosc`` core is kept in the
+following table, R1 to R12 from the first review of the plan, S1 and S2
+from the second, N1 onwards from the schematic runs, C1 onwards from the
+review of the built core, T1 onwards from the transient osc bench and its
+fixture, B1 to B7, E5 and E7 from the review of the temperature-tracking
+bias, G1 to G7 from the review of the sizing for any tank, E4 with H1 to
+H4 from the noise bench and the Leeson figure, K3, K5 and L1 to L6 from
+the two-section gate filter, F2, K2 and M1 to M9 from the filter chosen
+per tank, A1 from AH0 at the loaded resonance, P1 from the package that
+the rows assume, and W1 from the wide-line spacing rules, with its fix and
+the test or run that covers it. A finding whose cover is a later step
+names that step. Severity is serious where the finding would let a broken
+core pass or a good one fail, and minor otherwise.
 
 .. list-table::
    :header-rows: 1
@@ -819,3 +820,16 @@ let a broken core pass or a good one fail, and minor otherwise.
      - minor
      - README section 7 names them and the pads as every row's condition.
      - documents only
+   * - W1
+     - The NGA strap lay 0.21 um below the two R_B head stacks on its side,
+       all wider than 0.39 um, where M5.e asks for 0.24 um. The kit's deck
+       executes M5.e in the sign-off's DRC, but its shielded separation
+       against the metal's own wide part reports no pair, so the core
+       passed.
+     - serious
+     - The strap's top keeps 0.24 um from the head stacks.
+       tools/wide_spacing.py runs M1.e, M1.f, M2.e to M5.f and TM2.bR
+       unshielded with the kit's figures, and the item stays in
+       signoff/pending as a tool row.
+     - make spacing in CI, tests/layout.test (generator-1 and every drawn
+       layout), tests/wide_spacing.test

@@ -1103,13 +1103,16 @@ proc lcosc::wire_passives {} {
     # NGA from the bottom plate of C_C1, NGB from the top plate of C_C2.
     # A wide tail puts the landings outside the capacitors, so each takes a
     # strap to its plate: NGA in Metal5 under the heads of R_B1 and R_D,
-    # NGB in TopMetal1 above the pin pad of R_B2.
+    # NGB in TopMetal1 above the pin pad of R_B2. The NGA strap and the head
+    # stacks above it are both wider than 0.39 um, so the gap between them
+    # is the 0.24 um of M5.e, not the 0.21 um of M5.b.
     set plate_x   [- [+ $cc_x [/ [key cc_w] 2.0]] 2.0]
-    set nga_top   [- $rb_y [/ $head 2.0] 0.26]
+    set nga_top   [- $rb_y [/ $head 2.0] 0.29]
+    set nga_low   [- $rb_y [/ $head 2.0] 1.66]
     lassign [seam_clear [+ $rb_y [/ $head 2.0] 0.22 1.64 0.2] [+ $rb_y [/ $head 2.0] 0.22 1.64 0.2 2.0] \
         $cap_bottom $cc_high] ngb_strap ngb_top
     rect m5 [- -$landing_x 1.0] [- $nga_y 0.7] [+ -$landing_x 1.0] $nga_top
-    rect m5 [- -$landing_x 1.0] [- $nga_top 1.4] -$plate_x $nga_top
+    rect m5 [- -$landing_x 1.0] $nga_low -$plate_x $nga_top
     if {$ladder} {
         # NGB in Metal5 above the heads of R_F2 and R_B2
         rect m6 $plate_x $ngb_low [+ $cc_edge 1.0] $ngb_high

@@ -5,6 +5,7 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 
 set python [expr {[info exists env(PYTHON_EXE)] ? $env(PYTHON_EXE) : "python3"}]
 set extblock [file join $root tools add_extblock.py]
+set wide_spacing [file join $root tools wide_spacing.py]
 
 # runs a klayout.db script and returns what it prints
 proc klayout_db {script} {
@@ -76,14 +77,18 @@ test extblock-4 {a missing GDS fails} -body {
 } -returnCodes error -match glob -result {*}
 
 # ---------------------------------------------------------------- generator
+# Every drawn layout is held to the wide-line spacing rules, which the kit's
+# deck as the sign-off runs it does not find. A space below them fails the
+# test with the checker's lines.
 proc kiltank_layout {folder} {
-    global root
+    global root python wide_spacing
     lappend ::auto_path [file join $root kiltank]
     package require kiltank
     kiltank::layout::generate $folder $root
+    exec $python $wide_spacing [file join $folder lcosc.gds]
 }
 
-test generator-1 {osc1 gives a GDS with every net labelled and eight EXTBlocks, R_S's among them} -body {
+test generator-1 {osc1 gives a GDS with every net labelled, eight EXTBlocks, R_S's among them, and no space below the wide-line rules} -body {
     set build [scratch]
     exec tclsh [file join $root bin kiltank] size [file join $root specs osc1.tcl] --build $build
     set gds [file join $build lcosc lcosc.gds]
@@ -98,9 +103,10 @@ for index in layout.layer_indexes():
             names.add(shape.text.string)
 print(top.name, ' '.join(sorted(names)))"]
     set blocks [lindex [extblocks $gds] 0]
+    set spacing [exec $python $wide_spacing $gds]
     file delete -force $build
-    list $labels $blocks
-} -result {{lcosc DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 8}
+    list $labels $blocks $spacing
+} -result {{lcosc DM GA GB IBIAS NGA NGB RS SA SB SX TN TP VDD VM VN VP VSS} 8 {wide_spacing: 0 spaces below the wide-line rules in lcosc}}
 
 test generator-2 {Magic without a sizing file fails} -body {
     set build [scratch]
@@ -407,6 +413,28 @@ test generator-14 {five units of C_C fail before anything is written, naming cc_
     file delete -force $build
     list $status [string match {*cc_units is 5, but the layout draws one to four units of C_C a side*} $output] $written
 } -result {1 1 {}}
+
+# ---------------------------------------------------------------- planted fault
+# The deliberate test bug of tests/cases/layout applied to a copy of the
+# generator, drawn with the sizing of osc1
+test generator-15 {the NGA strap drawn at the M5.b space below the R_B head stacks fails M5.e at both} -body {
+    set build [scratch]
+    set project [file join $build project]
+    file mkdir $project
+    foreach folder {kiltank magic tools data} {
+        file copy [file join $root $folder] $project
+    }
+    set status [catch {exec patch -d $project -p1 -F0 \
+        -i [file join $root tests cases layout narrow_nga_gap.patch] 2>@1} output]
+    if {$status} { error "patch failed: $output" }
+    set folder [edited_sizing $build {}]
+    lappend ::auto_path [file join $root kiltank]
+    package require kiltank
+    kiltank::layout::generate $folder $project
+    set status [catch {exec $python $wide_spacing [file join $folder lcosc.gds]} output]
+    file delete -force $build
+    list $status [lsearch -all -inline -glob [split $output \n] lcosc/*]
+} -result {1 {{lcosc/M5.e: 0.210 um over 2.300 um, below 0.24 um, at (-35.190, 29.105)} {lcosc/M5.e: 0.210 um over 2.300 um, below 0.24 um, at (-29.750, 29.105)}}}
 
 file delete -force $osc1_sized
 cleanupTests
